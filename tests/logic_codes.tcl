@@ -1,0 +1,285 @@
+#!/usr/bin/env tclsh
+# edemix logic code test
+
+package require Tcl 8.6
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set pi [expr {acos(-1.0)}]
+
+# Stop with a reason
+proc fail {message} {
+    puts stderr "logic_codes: FAIL $message"
+    exit 1
+}
+
+# Run a tool and return its output
+proc run {log args} {
+    set tool [lindex $args 0]
+    if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
+    set status [catch {exec -ignorestderr {*}$args 2>@1} output]
+    set channel [open $log a]
+    puts $channel "% [join $args]\n$output"
+    close $channel
+    if {$status} {
+        puts [join [lrange [split $output \n] 0 20] \n]
+        fail "$tool exited with an error, see $log"
+    }
+    return $output
+}
+
+# Read unit counts and codes from the table
+proc readTable {source} {
+    set channel [open $source]
+    set text [read $channel]
+    close $channel
+
+    set units {}
+    if {[regexp {EDEMIX_UNITS\s*\[4\]\s*=\s*'\{([^\}]*)\}} $text -> list]} {
+        foreach count [split $list ,] { lappend units [string trim $count] }
+    } else {
+        for {set n 0} {$n < 4} {incr n} {
+            if {![regexp "EDEMIX_UNITS_$n\\s*=\\s*(\\d+)" $text -> count]} { fail "no unit count $n in $source" }
+            lappend units $count
+        }
+    }
+    if {[llength $units] != 4} { fail "expected four unit counts in $source, read '$units'" }
+    foreach count $units {
+        if {![string is integer -strict $count] || $count <= 0} { fail "bad unit count '$count' in $source" }
+    }
+
+    set codes [dict create]
+    foreach class {HIGH MID LOW ZERO} {
+        foreach set {V W} {
+            if {![regexp "EDEMIX_${set}_$class\\s*=\\s*4'b(\[01\]{4})\\s*;" $text -> bits]} {
+                fail "no code EDEMIX_${set}_$class in $source"
+            }
+            dict set codes $set $class $bits
+        }
+    }
+    return [list $units $codes]
+}
+
+# Turn V and W nibbles into digits
+# A nibble is written with weight 3 first, the digit list starts at weight 0.
+proc digits {v w} {
+    set sigma {}
+    for {set n 0} {$n < 4} {incr n} {
+        set vn [string index $v [expr {3 - $n}]]
+        set wn [string index $w [expr {3 - $n}]]
+        if {$vn == 1 && $wn == 0} { return {} }
+        lappend sigma [expr {$vn + $wn - 1}]
+    }
+    return $sigma
+}
+
+# Turn digits into V and W nibbles
+proc nibbles {sigma} {
+    set v ""
+    set w ""
+    foreach s $sigma {
+        set v "[expr {$s == 1 ? 1 : 0}]$v"
+        set w "[expr {$s >= 0 ? 1 : 0}]$w"
+    }
+    return [list $v $w]
+}
+
+# Level of a counter state
+proc level {state} {
+    return [expr {cos(2.0 * $::pi * $state / 10.0 + $::pi / 10.0)}]
+}
+
+# Product class of two states
+proc productClass {i j} {
+    set a [level $i]
+    set b [level $j]
+    if {abs($a) < 1e-9 || abs($b) < 1e-9} { return [list ZERO 0] }
+    set sign [expr {$a * $b > 0 ? 1 : -1}]
+    set large [expr {cos($::pi / 10.0)}]
+    set highA [expr {abs(abs($a) - $large) < 1e-9}]
+    set highB [expr {abs(abs($b) - $large) < 1e-9}]
+    if {$highA && $highB} { return [list HIGH $sign] }
+    if {$highA || $highB} { return [list MID $sign] }
+    return [list LOW $sign]
+}
+
+# Johnson pattern of a state
+proc johnson {state} {
+    set bits ""
+    for {set k 0} {$k < 5} {incr k} {
+        set bits "[expr {($state - $k - 1 + 10) % 10 < 5 ? 1 : 0}]$bits"
+    }
+    return $bits
+}
+
+# Count one result
+proc tally {name ok {detail ""}} {
+    if {$ok} {
+        incr ::passed
+    } else {
+        incr ::failed
+        puts "logic_codes: MISS $name $detail"
+    }
+}
+
+set source [file join $root rtl edemix_codes.svh]
+if {![file readable $source]} { fail "$source missing" }
+lassign [readTable $source] units codes
+set total [tcl::mathop::+ {*}$units]
+puts "logic_codes: unit counts $units, total $total"
+
+# Check the table against the digit rules
+set digitTable [dict create]
+foreach class {HIGH MID LOW ZERO} {
+    set sigma [digits [dict get $codes V $class] [dict get $codes W $class]]
+    if {$sigma eq ""} { fail "code $class has V set where W is clear" }
+    dict set digitTable $class $sigma
+    puts "logic_codes: code $class digits ([join $sigma {, }])"
+}
+if {[dict get $digitTable ZERO] ne {0 0 0 0}} { fail "zero code is not all zero digits" }
+
+# Make a fresh run folder
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set folder [file join $env(SIGNOFF_DIR) logic_codes]
+} else {
+    set folder [file join $root build logic codes]
+}
+file delete -force $folder
+file mkdir $folder
+set log [file join $folder run.log]
+puts "logic_codes: run folder $folder"
+
+# Compile and simulate
+puts "logic_codes: compiling rtl/edemix_logic.sv with tests/logic_codes.sv"
+run $log iverilog -g2012 -Wall -I [file join $root rtl] \
+    -o [file join $folder logic_codes.vvp] [file join $root rtl edemix_logic.sv] [file join $root tests logic_codes.sv]
+puts "logic_codes: simulating"
+set output [run $log vvp -n [file join $folder logic_codes.vvp]]
+
+# Sort the output lines
+set samples {}
+set traces {}
+set done 0
+foreach line [split $output \n] {
+    if {[string match "codes:*" $line]} {
+        puts "logic_codes: [string range $line 7 end]"
+    } elseif {[regexp {^S ([01]) (\d+) (\d+) (\S{5}) (\S{5}) (\S{40})$} $line -> mode edgesA edgesB qA qB d]} {
+        lappend samples [list $mode $edgesA $edgesB $qA $qB $d]
+    } elseif {[regexp {^C ([AB]) (\d+) ((?:\S{5} ?){13})$} $line -> counter start trace]} {
+        lappend traces [list $counter $start $trace]
+    } elseif {[regexp {^DONE (\d+)$} $line -> count]} {
+        set done 1
+    } elseif {[string match "S *" $line] || [string match "C *" $line]} {
+        fail "unreadable line '$line'"
+    }
+}
+if {!$done} { fail "simulation ended early, see $log" }
+if {[llength $samples] != $count} { fail "read [llength $samples] samples of $count" }
+puts "logic_codes: read [llength $samples] samples and [llength $traces] counter traces"
+
+set passed 0
+set failed 0
+
+# Check every slice in every time step
+foreach mode {0 1} {
+    set modeSamples [lsearch -all -inline -index 0 $samples $mode]
+    if {[llength $modeSamples] < 300} { fail "only [llength $modeSamples] samples in mode $mode" }
+
+    # Check counter states against edge counts
+    set stateMisses {0 0}
+    foreach sample $modeSamples {
+        lassign $sample - edgesA edgesB qA qB
+        if {$qA ne [johnson [expr {$edgesA % 10}]]} { lset stateMisses 0 [expr {[lindex $stateMisses 0] + 1}] }
+        if {$qB ne [johnson [expr {$edgesB % 10}]]} { lset stateMisses 1 [expr {[lindex $stateMisses 1] + 1}] }
+    }
+    tally "mode $mode counter A state" [expr {[lindex $stateMisses 0] == 0}] "[lindex $stateMisses 0] samples"
+    tally "mode $mode counter B state" [expr {[lindex $stateMisses 1] == 0}] "[lindex $stateMisses 1] samples"
+
+    for {set n 0} {$n < 5} {incr n} {
+        set codeMisses 0
+        set sumMisses 0
+        set pairs [dict create]
+        set firstCode ""
+        set firstSum ""
+        foreach sample $modeSamples {
+            lassign $sample - edgesA edgesB - - d
+
+            # Rotate the states of slice n
+            set i [expr {($edgesA + 2 * $n) % 10}]
+            if {$mode == 0} {
+                set j [expr {($edgesB + 2 * $n) % 10}]
+            } else {
+                set j [expr {($edgesB - 2 * $n + 100) % 10}]
+            }
+            dict set pairs "$i $j" 1
+
+            # Form the expected code
+            lassign [productClass $i $j] class sign
+            set sigma {}
+            foreach s [dict get $digitTable $class] { lappend sigma [expr {$sign * $s}] }
+            lassign [nibbles $sigma] expectV expectW
+
+            # Read the slice, D[8n+7:8n+4] = W and D[8n+3:8n] = V
+            set low [expr {39 - 8 * $n}]
+            set gotV [string range $d [expr {$low - 3}] $low]
+            set gotW [string range $d [expr {$low - 7}] [expr {$low - 4}]]
+            if {$gotV ne $expectV || $gotW ne $expectW} {
+                incr codeMisses
+                if {$firstCode eq ""} { set firstCode "edges $edgesA $edgesB, states $i $j: V $gotV W $gotW, expected V $expectV W $expectW" }
+            }
+
+            # Compare the weighted sum with the quantised product
+            set got [digits $gotV $gotW]
+            set value 0
+            if {$got eq ""} {
+                set value nan
+            } else {
+                foreach s $got c $units { set value [expr {$value + $s * $c}] }
+            }
+            set ideal [expr {[level $i] * [level $j] / (cos($::pi / 10.0) ** 2)}]
+            set quantised [expr {round($total * $ideal)}]
+            if {$value ne $quantised} {
+                incr sumMisses
+                if {$firstSum eq ""} { set firstSum "edges $edgesA $edgesB, states $i $j: sum $value/$total, expected $quantised/$total" }
+            }
+        }
+        puts "logic_codes: mode $mode slice $n, [llength $modeSamples] steps, [dict size $pairs] state pairs, $codeMisses code and $sumMisses sum misses"
+        tally "mode $mode slice $n code" [expr {$codeMisses == 0}] "$codeMisses steps, first at $firstCode"
+        tally "mode $mode slice $n sum" [expr {$sumMisses == 0}] "$sumMisses steps, first at $firstSum"
+    }
+}
+
+# Check self-correction from every state
+set legal {}
+for {set s 0} {$s < 10} {incr s} { lappend legal [johnson $s] }
+set worst 0
+foreach counter {A B} {
+    for {set start 0} {$start < 32} {incr start} {
+        set entry [lsearch -inline -index 1 [lsearch -all -inline -index 0 $traces $counter] $start]
+        if {$entry eq ""} {
+            tally "counter $counter from state $start" 0 "no trace"
+            continue
+        }
+        set trace [lindex $entry 2]
+        set ok [expr {[lindex $trace 0] eq [format %05b $start]}]
+
+        # Find the first legal state and follow the cycle
+        set steps -1
+        for {set k 0} {$k < [llength $trace]} {incr k} {
+            if {[lsearch -exact $legal [lindex $trace $k]] >= 0} { set steps $k; break }
+        }
+        if {$steps < 0 || $steps > 4} {
+            set ok 0
+        } else {
+            set index [lsearch -exact $legal [lindex $trace $steps]]
+            for {set k $steps} {$k < [llength $trace]} {incr k} {
+                if {[lindex $trace $k] ne [lindex $legal [expr {($index + $k - $steps) % 10}]]} { set ok 0 }
+            }
+            if {$steps > $worst} { set worst $steps }
+        }
+        tally "counter $counter from state $start" $ok "trace $trace"
+    }
+}
+puts "logic_codes: every counter state joins the cycle within $worst clocks"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,62 @@
+#!/usr/bin/env tclsh
+# edemix logic reset test
+
+package require Tcl 8.6
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set rtl [file join $root rtl edemix_logic.sv]
+
+# Stop with a reason
+proc fail {message} {
+    puts stderr "logic_reset: FAIL $message"
+    exit 1
+}
+
+# Run a tool and return its output
+proc run {log args} {
+    set tool [lindex $args 0]
+    if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
+    set status [catch {exec -ignorestderr {*}$args 2>@1} output]
+    set channel [open $log a]
+    puts $channel "% [join $args]\n$output"
+    close $channel
+    if {$status} {
+        puts $output
+        fail "$tool exited with an error, see $log"
+    }
+    return $output
+}
+
+# Make a fresh run folder
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set folder [file join $env(SIGNOFF_DIR) logic_reset]
+} else {
+    set folder [file join $root build logic reset]
+}
+file delete -force $folder
+file mkdir $folder
+set log [file join $folder run.log]
+puts "logic_reset: run folder $folder"
+
+# Compile
+puts "logic_reset: compiling [file tail $rtl] with tests/logic_reset.sv"
+run $log iverilog -g2012 -Wall -I [file join $root rtl] \
+    -o [file join $folder logic_reset.vvp] $rtl [file join $root tests logic_reset.sv]
+
+# Simulate
+puts "logic_reset: simulating"
+set output [run $log vvp -n [file join $folder logic_reset.vvp]]
+foreach line [split $output \n] {
+    if {[string match "reset:*" $line]} { puts "logic_reset: [string range $line 7 end]" }
+}
+
+# Read the result
+if {![regexp -line {^RESULT samples (\d+) unknown (\d+) pre_reset (\d+)$} $output -> samples unknown preReset]} {
+    fail "no result line in the simulation output, see $log"
+}
+if {$samples < 600} { fail "only $samples samples taken" }
+
+# Check that the test started from unknown registers
+if {$preReset == 0} { fail "outputs known before reset, so the test can't see a missing reset" }
+
+puts "unknown_outputs = $unknown"
