@@ -17,7 +17,7 @@ weights:
 # Print every level of the DAC
 dc:
 	$(SIM) dc --corner $(CORNER) --out build/make/dc
-	@cat build/make/dc/spec/dc/$(CORNER)/run.log | grep -E '^(level|slice|fullscale|supply)' || true
+	@for run in build/make/dc/spec/dc/*/; do echo "dc: $$run"; sed -n '/^Index/,/^vdda_current_ma/p' $$run/run.log; done
 
 # Simulate the whole circuit and take its spectrum
 tran:

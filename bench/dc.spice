@@ -182,9 +182,12 @@ meas tran step10 avg idiff from=2169n to=2199n
 meas tran step11 avg idiff from=2369n to=2399n
 meas tran supply avg i(VDDA) from=769n to=799n
 
+* Move to a plot with no time scale, so the level table prints seven rows
+setplot new
+
 * Fit gain and offset to the end levels
-let gain = (step0 - step6) / 2
-let offset = (step0 + step6) / 2
+let gain = (tran1.step0 - tran1.step6) / 2
+let offset = (tran1.step0 + tran1.step6) / 2
 let ideal = vector(7)
 let ideal[0] = 1
 let ideal[1] = 0.6180340
@@ -194,28 +197,33 @@ let ideal[4] = -0.3819660
 let ideal[5] = -0.6180340
 let ideal[6] = -1
 let level = vector(7)
-let level[0] = step0
-let level[1] = step1
-let level[2] = step2
-let level[3] = step3
-let level[4] = step4
-let level[5] = step5
-let level[6] = step6
+let level[0] = tran1.step0
+let level[1] = tran1.step1
+let level[2] = tran1.step2
+let level[3] = tran1.step3
+let level[4] = tran1.step4
+let level[5] = tran1.step5
+let level[6] = tran1.step6
 let error = abs((level - offset) / gain - ideal) * 100
 let level_error_pct = maximum(error)
 
 * Spread of the slice gains
 let slice = vector(5)
-let slice[0] = step7 - step3
-let slice[1] = step8 - step3
-let slice[2] = step9 - step3
-let slice[3] = step10 - step3
-let slice[4] = step11 - step3
+let slice[0] = tran1.step7 - tran1.step3
+let slice[1] = tran1.step8 - tran1.step3
+let slice[2] = tran1.step9 - tran1.step3
+let slice[3] = tran1.step10 - tran1.step3
+let slice[4] = tran1.step11 - tran1.step3
 let slice_gain_spread_pct = (maximum(slice) - minimum(slice)) / mean(slice) * 100
+
+* Print every level against its ideal
+let normalised = (level - offset) / gain
+let error_pct = error
+print ideal normalised error_pct
 
 * Report
 let full_scale_ma = gain * 1000
-let vdda_current_ma = -supply * 1000
+let vdda_current_ma = -tran1.supply * 1000
 echo level_error_pct = $&level_error_pct
 echo slice_gain_spread_pct = $&slice_gain_spread_pct
 echo full_scale_ma = $&full_scale_ma

@@ -41,3 +41,21 @@ Fit optimiser stalled
 
 Fitted delays ran away
    With a wrong ideal the unclamped refinement wandered to delays of about 11 us. The delays are now clamped to between minus half and one clock period.
+
+Analog blocks
+-------------
+
+Probe on a nested instance ignored
+   ``.probe i(xcore.xload:1)`` was dropped, because ngspice's .probe reaches only the pins of top-level instances. The benches read the load current that the kit's rppd model reports itself (``ibody`` of the r3_cmc element).
+
+Range copies switched in their drains
+   A series switch in the drains of the low-range copies left their cascodes at a lower drain voltage than the diode's cascode, and the low-range ratio was off. The copies are now switched at their gates, where no current flows.
+
+Reference leak into the off copies
+   At ff and 105 C about 0.6 % of the reference leaks into the 165 off copy units at zero gate voltage, so full scale is 0.5 % low at high range. This is inside the tone rows and was accepted.
+
+VBN recovery at unequal supplies
+   At ff, 105 C, VDDA 1.08 V and VDDD 1.32 V the switches run in triode, the tails follow the outputs and the unit drains couple into VBN, which recovers with about 85 ns. With 100 ns steps the dc bench read 0.105 % level error and 0.136 % spread. The dc bench now holds each code for 200 ns, which reads 0.051 %. More capacitance on VBC or VBN and a larger cascode did not help. The whole-circuit bench at that crossing is still to be run.
+
+Whole-circuit transient too slow
+   The first whole-circuit run, at a relative tolerance of 1e-4 and a 0.5 ns print step, needed about 13,000 time points a microsecond and 10 ms of model evaluation for each Newton iteration, so 8.5 us would take well over an hour. Most points sit in the 2 ns after each clock edge, where the bits switch. The tran and range decks now run at a relative tolerance of 1e-3 with a 2 ns print step, which needs about half the iterations. The dc bench keeps 1e-4.

@@ -6,26 +6,8 @@ package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 set pi [expr {acos(-1.0)}]
 
-# Stop with a reason
-proc fail {message} {
-    puts stderr "logic_codes: FAIL $message"
-    exit 1
-}
-
-# Run a tool and return its output
-proc run {log args} {
-    set tool [lindex $args 0]
-    if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
-    set status [catch {exec -ignorestderr {*}$args 2>@1} output]
-    set channel [open $log a]
-    puts $channel "% [join $args]\n$output"
-    close $channel
-    if {$status} {
-        puts [join [lrange [split $output \n] 0 20] \n]
-        fail "$tool exited with an error, see $log"
-    }
-    return $output
-}
+set testName logic_codes
+source [file join $root tests logic_common.tcl]
 
 # Read unit counts and codes from the table
 proc readTable {source} {
@@ -138,15 +120,8 @@ foreach class {HIGH MID LOW ZERO} {
 if {[dict get $digitTable ZERO] ne {0 0 0 0}} { fail "zero code is not all zero digits" }
 
 # Make a fresh run folder
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set folder [file join $env(SIGNOFF_DIR) logic_codes]
-} else {
-    set folder [file join $root build logic codes]
-}
-file delete -force $folder
-file mkdir $folder
+set folder [runFolder $root codes]
 set log [file join $folder run.log]
-puts "logic_codes: run folder $folder"
 
 # Compile and simulate
 puts "logic_codes: compiling rtl/edemix_logic.sv with tests/logic_codes.sv"

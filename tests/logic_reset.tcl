@@ -6,37 +6,12 @@ package require Tcl 8.6
 set root [file normalize [file join [file dirname [info script]] ..]]
 set rtl [file join $root rtl edemix_logic.sv]
 
-# Stop with a reason
-proc fail {message} {
-    puts stderr "logic_reset: FAIL $message"
-    exit 1
-}
-
-# Run a tool and return its output
-proc run {log args} {
-    set tool [lindex $args 0]
-    if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
-    set status [catch {exec -ignorestderr {*}$args 2>@1} output]
-    set channel [open $log a]
-    puts $channel "% [join $args]\n$output"
-    close $channel
-    if {$status} {
-        puts $output
-        fail "$tool exited with an error, see $log"
-    }
-    return $output
-}
+set testName logic_reset
+source [file join $root tests logic_common.tcl]
 
 # Make a fresh run folder
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set folder [file join $env(SIGNOFF_DIR) logic_reset]
-} else {
-    set folder [file join $root build logic reset]
-}
-file delete -force $folder
-file mkdir $folder
+set folder [runFolder $root reset]
 set log [file join $folder run.log]
-puts "logic_reset: run folder $folder"
 
 # Compile
 puts "logic_reset: compiling [file tail $rtl] with tests/logic_reset.sv"

@@ -1,0 +1,72 @@
+# edemix
+
+edemix is a frequency mixer IP on IHP SG13G2 for the offset loop of a multiloop frequency synthesizer. It takes two PLL clocks, CK1 and CK2, each at ten times its tone frequency and up to 50 MHz, and gives their difference or their sum as a differential current tone at OUTP and OUTN. It runs on 1.2 V sg13_lv devices over 1.08 to 1.32 V and -40 to 105 C.
+
+The mixer is a multiphase nonlinear current-steering DAC with N = 10 divisions and P = 5 phases. Each clock drives a five-stage Johnson counter whose ten states stand for the ten levels of a sampled cosine at theta = pi/10. Five phase slices each form the product of one phase of each counter in a look-up table, and the DAC turns the product into a differential current. The slices add at the output nodes, so the intermodulation products that cancel between phases vanish. The method follows "A Nearly All-Digital Frequency Mixer Based on Nonlinear Digital-to-Analog Conversion and Intermodulation Cancellation" (Ling and Sotiriadis, IEEE TCAS-I, 2011), sections III to V, with current sources in place of its resistor network.
+
+```
+ CK1 -> Johnson A --+                                  +-- slice 0 -- switches 0 --+
+                    +-> LUT x5 -> 40 steering bits ->  +-- ...                     +-> OUTP/OUTN -> rppd loads -> next stage
+ CK2 -> Johnson B --+   (MODE reverses B's phases)     +-- slice 4 -- switches 4 --+
+ IREF, RANGE -> bias mirror -> VBN, VBC to every slice (star)
+```
+
+## Ports
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| CK1, CK2 | in | PLL clocks at ten times each tone frequency, up to 50 MHz |
+| RST_N | in | Asynchronous reset of both counters, active low |
+| MODE | in | 0 keeps the difference F1 - F2, 1 keeps the sum F1 + F2 |
+| RANGE | in | 1 gives 1 mA full scale, 0 gives 0.25 mA |
+| IREF | in | 100 uA reference current, sunk |
+| OUTP, OUTN | out | Differential current into two 250 ohm rppd loads to VDDA |
+| VDDA, VDDD, VSS | supply | Analog supply, logic supply and the common ground |
+
+## Design
+
+The weights come from a search of the minimum-norm problem of the paper's equation (17) over theta and integer unit counts (tools/weights.tcl). It first reproduces the paper's resistor ratios 6, 7, 12, 23 at theta = pi/10 as a known answer. It then searches currents proportional to integer counts with a set total of at most 60 units. The best levels are 34/55 and 21/55 for 0.618034 and 0.381966, an error of 1.5e-4 of full scale. Among the 405 count vectors that reach them, the search keeps the one with the fewest units split by a 0 digit, then the lowest vector, which is 1, 6, 10, 38.
+
+| Product level | Ideal | DAC level | Digits, weight 0 to 3 |
+| --- | --- | --- | --- |
+| High | 1 | 55/55 | 1, 1, 1, 1 |
+| Middle | 0.618034 | 34/55 | 0, 1, -1, 1 |
+| Low | 0.381966 | 21/55 | -1, -1, -1, 1 |
+| Zero | 0 | 0 | 0, 0, 0, 0 |
+
+A digit of +1 steers both sets of a weight to OUTP, 0 steers set V to OUTN and set W to OUTP, and -1 steers both to OUTN. A negative product uses the negated code, so every level comes in an exactly opposite pair when each V cell matches its W partner, and even-order products cancel whatever the weights are.
+
+| Block | File | Content |
+| --- | --- | --- |
+| Bias mirror | circuit/edemix_bias.spice | Cascoded NMOS mirror, 100 uA into a 55-unit diode, three more copies switched in at low range |
+| Phase slice | circuit/edemix_slice.spice | Two sets of four cascoded weights of 1, 6, 10 and 38 separate unit instances (generated) |
+| Switches | circuit/edemix_switch.spice | Eight differential NMOS pairs with CMOS inverter drivers of high crossing point |
+| Loads | circuit/edemix_load.spice | Two 250 ohm rppd resistors to VDDA |
+| Core | circuit/edemix_core.spice | Bias, five slices, five switch blocks, loads, and the estimated resistance of the VSS, VBN and VBC star |
+| Logic | rtl/edemix_logic.sv | Two self-correcting Johnson counters and one LUT module in five instances |
+
+## Results
+
+Every figure below comes from the schematic on transistors at the corner named, from the run named beside it. Nothing here comes from an extracted layout or from a model, because neither is built yet.
+
+RESULTS_TABLE
+
+The open items, with their reasons, are in signoff/pending, which CI prints.
+
+## Run time
+
+RUNTIME_TABLE
+
+## Using it
+
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus Verilog 13, Tcl 8.6 with tcllib, and the project's sign-off tool `signoff`. Sign-off is a tool that this project needs: `signoff run signoff/edemix.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. .ci/run installs the Debian packages and checks for the rest.
+
+You run the whole circuit at typical and take its spectrum with
+
+    make tran F1=5e6 F2=2.75e6
+
+which prints every bin from DC to 20 MHz as present or absent in the ideal product with its lowest-order (k, m), then spur_dbc, tone_dbfs and analog_power_mw, and writes the spectrum to doc/spectrum_tt.png. You run the tests of the weight search, the spectrum tool and the logic with
+
+    make test
+
+`make weights` reruns the weight search and rewrites rtl/edemix_codes.svh and circuit/edemix_slice.spice. `make dc` prints every level of the DAC against its ideal value at both ranges, and `make range` runs the range step.
