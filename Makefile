@@ -22,7 +22,7 @@ dc:
 # Simulate the whole circuit and take its spectrum
 tran:
 	$(SIM) tran --corner $(CORNER) --at f1=$(F1) --at f2=$(F2) --out build/make/tran
-	tclsh tools/tran_post.tcl build/make/tran/spec/tran/$(CORNER) -bins -png doc/spectrum_$(CORNER).png
+	tclsh tools/tran_post.tcl $$(ls -d build/make/tran/spec/tran/$(CORNER)_f1* | head -n 1) -bins -png doc/spectrum_$(CORNER).png
 
 # Step the range pin
 range:

@@ -59,3 +59,6 @@ VBN recovery at unequal supplies
 
 Whole-circuit transient too slow
    The first whole-circuit run, at a relative tolerance of 1e-4 and a 0.5 ns print step, needed about 13,000 time points a microsecond and 10 ms of model evaluation for each Newton iteration, so 8.5 us would take well over an hour. Most points sit in the 2 ns after each clock edge, where the bits switch. The tran and range decks now run at a relative tolerance of 1e-3 with a 2 ns print step, which needs about half the iterations. The dc bench keeps 1e-4.
+
+Break before make on a rising bit
+   The switch block drove the OUTN-side gate straight from the bit and the OUTP-side gate through one more inverter, so on a rising bit both switches of a pair were off for an inverter delay and the tail fell by 88 mV at tt and 121 mV at ss, -40 C, 1.08 V. The gate feedthrough of the 1.2 V swings then showed at the output as a dip that, summed over weights of unequal driver strength, looked like ringing. The OUTN-side driver now takes its input through an always-on pass gate matched to the OUTP-side inverter, so both gates start together and the dip falls to about 25 mV at every corner.

@@ -53,6 +53,20 @@ RESULTS_TABLE
 
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
+## Unequal supplies
+
+The dc bench was run once, outside CI, at the crossings of the supplies that the specification allows, with `signoff sim signoff/edemix.toml dc --corner C --at vdd=V` or `--at vddd=V`, on the schematic with the earlier switch drivers (before the matched gate stages). At VDDA 1.08 V with VDDD 1.32 V the switches run in triode, as the plan expects, and the unit drains couple into VBN, which recovers with about 85 ns. The dc bench holds each code for 200 ns, long enough for that recovery.
+
+| Corner | VDDA | VDDD | Range | level_error_pct | slice_gain_spread_pct |
+| --- | --- | --- | --- | --- | --- |
+| fast_hot | 1.08 V | 1.32 V | high | 0.044 | 0.050 |
+| fast_hot | 1.08 V | 1.32 V | low | 0.017 | not recorded |
+| slow_cold | 1.08 V | 1.32 V | high | 0.021 | not recorded |
+| fast_hot | 1.32 V | 1.08 V | high | 0.017 | not recorded |
+| slow_cold | 1.32 V | 1.08 V | high | 0.016 | not recorded |
+
+The whole-circuit transient has not been run at these crossings, so the effect of the 85 ns recovery on the spur figure there is not known yet.
+
 ## Run time
 
 RUNTIME_TABLE
