@@ -49,7 +49,29 @@ A digit of +1 steers both sets of a weight to OUTP, 0 steers set V to OUTN and s
 
 Every figure below comes from the schematic on transistors at the corner named, from the run named beside it. Nothing here comes from an extracted layout or from a model, because neither is built yet.
 
-RESULTS_TABLE
+The figures come from the sign-off run of .ci/run (`signoff run signoff/edemix.toml`) on a clean clone, on the schematic with estimated wire loads, without mismatch. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode unless the row says otherwise.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+| --- | --- | --- | --- | --- | --- |
+| spur_high, spur_dbc at high range | -55 dBc or lower | -67.1 | -63.2 | -68.5 | met |
+| spur_low, spur_dbc at low range | -50 dBc or lower | -66.1 | -61.9 | -64.5 | met |
+| static_error, level_error_pct at high range | 0.1 % or less | 0.0166 | 0.0160 | 0.0180 | met |
+| static_error, level_error_pct at low range | 0.1 % or less | 0.0149 | 0.0149 | 0.0150 | met |
+| slice_gain_spread_pct at high range (plan budget) | 0.3 % or less | 0.0103 | 0.0123 | 0.0089 | met |
+| range_ratio | 0.2375 to 0.2625 | 0.2516 | 0.2511 | 0.2576 | met |
+| analog_power, analog_power_mw | 3 mW or less at tt | 1.32 | 1.19 | 1.45 | met |
+| function_typical and function_corners, tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | -5.42 | -5.44 | -5.48 | met |
+| tone_dbfs at low range (no row) | | -5.36 | -5.40 | -5.22 | |
+| sum_residual, difference_dbc (stretch) | -50 dBc or lower at tt | SUM_TT | not run in CI | not run in CI | SUM_STATUS |
+| logic_reset, unknown_outputs | 0 | 0 | | | met |
+
+The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. At every corner the largest residual sits in the DC bin, an offset of the differential current, and not at a tone. In a run outside CI (`signoff sim signoff/edemix.toml tran --corner slow_cold,fast_hot`, same schematic) the sum-mode difference tone read -57.0 dBc at slow_cold and -56.9 dBc at fast_hot.
+
+The spectrum at tt, from the tran run of the same sign-off, is in doc/spectrum_tt.png (made with `tclsh tools/tran_post.tcl RUNFOLDER -bins -png doc/spectrum_tt.png`).
+
+![Spectrum at tt](doc/spectrum_tt.png)
+
+The rows of the real-number model (even_order, model_agreement, model_spur), the self-checking logic bench and the OpenROAD flow have no bench yet and stand in signoff/pending. So do the drawn slice, the datasheet and the faults of the switch block, the layout and the logic. The bias-block fault (RANGE adds two copies instead of three) is planted by the sign-off run and must fail range_ratio.
 
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
@@ -69,7 +91,15 @@ The whole-circuit transient has not been run at these crossings, so the effect o
 
 ## Run time
 
-RUNTIME_TABLE
+The whole-circuit transient is far over the plan's budget, and so is CI.
+
+| Quantity | Plan budget | Measured | Run |
+| --- | --- | --- | --- |
+| CPU time of one tran run at tt (8.5 us, one thread) | 15 min | 48 min | tt tran of the CI sign-off run, eight runs sharing eight cores |
+| Devices in that run | about 1,300 | 1,164 kit devices (1,160 sg13_lv MOS of which 160 in the 40 kit buffers, 4 rppd), plus 67 wire estimates and the logic in Icarus | counted from the circuits and bench/tran.spice |
+| Wall time of the whole CI | 30 min on 8 cores | CI_WALL | .ci/run on a clean clone, 8 cores |
+
+The transient runs at a relative tolerance of 1e-3. About 80 % of its time points lie in the 2 ns after each clock edge, where the 40 kit buffers and 80 driver gates swing, and each Newton iteration spends about 10 ms evaluating the PSP models. With seven tran runs of about 50 min each, CI does not fit in its 120 min on a machine with two cores.
 
 ## Using it
 
