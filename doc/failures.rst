@@ -52,13 +52,13 @@ Range copies switched in their drains
    A series switch in the drains of the low-range copies left their cascodes at a lower drain voltage than the diode's cascode, and the low-range ratio was off. The copies are now switched at their gates, where no current flows.
 
 Reference leak into the off copies
-   At ff and 105 C about 0.6 % of the reference leaks into the 165 off copy units at zero gate voltage, so full scale is 0.5 % low at high range. This is inside the tone rows and was accepted.
+   In the dc bench at ff and 105 C (schematic) about 0.6 % of the reference leaks into the 165 off copy units at zero gate voltage, so full scale is 0.5 % low at high range. This is inside the tone rows and was accepted.
 
 VBN recovery at unequal supplies
-   At ff, 105 C, VDDA 1.08 V and VDDD 1.32 V the switches run in triode, the tails follow the outputs and the unit drains couple into VBN, which recovers with about 85 ns. With 100 ns steps the dc bench read 0.105 % level error and 0.136 % spread. The dc bench now holds each code for 200 ns, which reads 0.051 %. More capacitance on VBC or VBN and a larger cascode did not help. The whole-circuit bench at that crossing is still to be run.
+   At ff, 105 C, VDDA 1.08 V and VDDD 1.32 V the switches run in triode, the tails follow the outputs and the unit drains couple into VBN, which recovers with about 85 ns. With 100 ns steps the dc bench (schematic, run with signoff sim at that crossing) read 0.105 % level error and 0.136 % spread. The dc bench now holds each code for 200 ns, which reads 0.051 %. More capacitance on VBC or VBN and a larger cascode did not help. The whole-circuit bench at that crossing is still to be run.
 
 Whole-circuit transient too slow
-   The first whole-circuit run, at a relative tolerance of 1e-4 and a 0.5 ns print step, needed about 13,000 time points a microsecond and 10 ms of model evaluation for each Newton iteration, so 8.5 us would take well over an hour. Most points sit in the 2 ns after each clock edge, where the bits switch. The tran and range decks now run at a relative tolerance of 1e-3 with a 2 ns print step, which needs about half the iterations, and the dc bench keeps 1e-4. A run still takes about 48 min against the 15 min of the plan. Slower clock edges from kit buffers driven by sine sources added iterations instead, and a higher truncation tolerance changed nothing, because the steps follow the bit edges and not the truncation error. This stays open.
+   The first whole-circuit run (tran bench at tt, schematic), at a relative tolerance of 1e-4 and a 0.5 ns print step, needed about 13,000 time points a microsecond and 10 ms of model evaluation for each Newton iteration, so 8.5 us would take well over an hour. Most points sit in the 2 ns after each clock edge, where the bits switch. The tran and range decks now run at a relative tolerance of 1e-3 with a 2 ns print step, which needs about half the iterations, and the dc bench keeps 1e-4. A run still takes about 48 min against the 15 min of the plan. Slower clock edges from kit buffers driven by sine sources added iterations instead, and a higher truncation tolerance changed nothing, because the steps follow the bit edges and not the truncation error. This stays open.
 
 Break before make on a rising bit
-   The switch block drove the OUTN-side gate straight from the bit and the OUTP-side gate through one more inverter, so on a rising bit both switches of a pair were off for an inverter delay and the tail fell by 88 mV at tt and 121 mV at ss, -40 C, 1.08 V. The gate feedthrough of the 1.2 V swings then showed at the output as a dip that, summed over weights of unequal driver strength, looked like ringing. The OUTN-side driver now takes its input through an always-on pass gate matched to the OUTP-side inverter, so both gates start together and the dip falls to about 25 mV at every corner.
+   The switch block drove the OUTN-side gate straight from the bit and the OUTP-side gate through one more inverter, so on a rising bit both switches of a pair were off for an inverter delay. In a transient of one bias block, one slice and one switch block with 1 pF loads (schematic, outside CI) the tail fell by 88 mV at tt and 121 mV at ss, -40 C, 1.08 V. The gate feedthrough of the 1.2 V swings then showed at the output as a dip that, summed over weights of unequal driver strength, looked like ringing. The OUTN-side driver now takes its input through an always-on pass gate matched to the OUTP-side inverter, so both gates start together and the dip falls to about 25 mV at every corner.
