@@ -62,7 +62,7 @@ The figures come from the sign-off run of .ci/run (`signoff run signoff/edemix.t
 | analog_power, analog_power_mw | 3 mW or less at tt | 1.32 | 1.19 | 1.45 | met |
 | function_typical and function_corners, tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | -5.42 | -5.44 | -5.48 | met |
 | tone_dbfs at low range (no row) | | -5.36 | -5.40 | -5.22 | |
-| sum_residual, difference_dbc (stretch) | -50 dBc or lower at tt | SUM_TT | not run in CI | not run in CI | SUM_STATUS |
+| sum_residual, difference_dbc (stretch) | -50 dBc or lower at tt | -57.0 | not run in CI | not run in CI | met, gates nothing |
 | logic_reset, unknown_outputs | 0 | 0 | | | met |
 
 The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. At every corner the largest residual sits in the DC bin, an offset of the differential current, and not at a tone. In a run outside CI (`signoff sim signoff/edemix.toml tran --corner slow_cold,fast_hot`, same schematic) the sum-mode difference tone read -57.0 dBc at slow_cold and -56.9 dBc at fast_hot.
@@ -97,9 +97,9 @@ The whole-circuit transient is far over the plan's budget, and so is CI.
 | --- | --- | --- | --- |
 | CPU time of one tran run at tt (8.5 us, one thread) | 15 min | 48 min | tt tran of the CI sign-off run, eight runs sharing eight cores |
 | Devices in that run | about 1,300 | 1,164 kit devices (1,160 sg13_lv MOS of which 160 in the 40 kit buffers, 4 rppd), plus 67 wire estimates and the logic in Icarus | counted from the circuits and bench/tran.spice |
-| Wall time of the whole CI | 30 min on 8 cores | CI_WALL | .ci/run on a clean clone, 8 cores |
+| Wall time of the whole CI | 30 min on 8 cores | 112 min (80 min for the rows, 28 min for the planted fault) | .ci/run on a clean clone, 8 cores, with signoff's default number of runs at once |
 
-The transient runs at a relative tolerance of 1e-3. About 80 % of its time points lie in the 2 ns after each clock edge, where the 40 kit buffers and 80 driver gates swing, and each Newton iteration spends about 10 ms evaluating the PSP models. With seven tran runs of about 50 min each, CI does not fit in its 120 min on a machine with two cores.
+The transient runs at a relative tolerance of 1e-3. About 80 % of its time points lie in the 2 ns after each clock edge, where the 40 kit buffers and 80 driver gates swing, and each Newton iteration spends about 10 ms evaluating the PSP models. With seven tran runs of about 50 min each, CI does not fit in its 120 min on a machine with two cores. .ci/run now starts half again as many runs as there are cores, so that the last transient, which the rows list last, no longer waits for the dc and range runs; that change has not been timed in a whole CI run yet.
 
 ## Using it
 
