@@ -7,6 +7,7 @@ namespace eval spectrumTest {
     variable pi [expr {acos(-1.0)}]
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable tool [file join $root tools spectrum.tcl]
+    variable post [file join $root tools tran_post.tcl]
     variable generator [file join $root tests cases spectrum_generate.tcl]
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         spectrum_test.[pid]]
@@ -35,13 +36,14 @@ proc spectrumTest::generate {name arguments} {
     return $path
 }
 
-# Run the tool and collect its figures
-proc spectrumTest::run {arguments} {
+# Run a script and collect its figures
+proc spectrumTest::run {arguments {script {}}} {
     variable tool
     variable scratch
+    if {$script eq ""} { set script $tool }
     set errors [file join $scratch stderr.txt]
     set started [clock milliseconds]
-    set status [catch {exec [info nameofexecutable] $tool {*}$arguments 2> $errors} output]
+    set status [catch {exec [info nameofexecutable] $script {*}$arguments 2> $errors} output]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set channel [open $errors]
     set message [string trim [read $channel]]
@@ -50,7 +52,7 @@ proc spectrumTest::run {arguments} {
         regsub {\n?child process exited abnormally$} $output {} output
     }
 
-    # Parse the figure lines and the worst bin
+    # Parse the figure lines, the worst bin and the delays
     set figures [dict create]
     set worst {}
     set delays {}
@@ -59,8 +61,9 @@ proc spectrumTest::run {arguments} {
             dict set figures $name $value
         }
         regexp {largest residual in bin \d+ at (\S+) MHz} $line -> worst
-        if {[regexp {fitted delays (\S+) ns \(CK1\) and (\S+) ns \(CK2\)} $line -> one two]} {
-            set delays [list $one $two]
+        if {[regexp {measured delays (\S+) ns \(CK1, (\d+) edges\) and (\S+) ns \(CK2, (\d+) edges\)} \
+                $line -> one countOne two countTwo]} {
+            set delays [list $one $two $countOne $countTwo]
         }
     }
     return [dict create status $status output $output message $message \
@@ -68,17 +71,23 @@ proc spectrumTest::run {arguments} {
 }
 
 # Record one check
+#
+# Writes pass or FAIL, the case name and the detail, separated by tabs.
 proc spectrumTest::check {name ok detail} {
     variable passed
     variable failed
     variable misses
+    if {[regexp {[\t\n]} $name]} {
+        error "case name '$name' holds a tab or a line break"
+    }
+    set detail [string map {"\t" " " "\n" " "} $detail]
     if {$ok} {
         incr passed
-        puts "  pass  $name ($detail)"
+        puts "pass\t$name\t$detail"
     } else {
         incr failed
         lappend misses $name
-        puts "  FAIL  $name ($detail)"
+        puts "FAIL\t$name\t$detail"
     }
 }
 
@@ -112,6 +121,14 @@ proc spectrumTest::worstAt {name result megahertz} {
         "largest residual at '$worst' MHz, expected $megahertz MHz"
 }
 
+# Check both measured delays
+proc spectrumTest::delays {name result one two} {
+    lassign [dict get $result delays] first second countOne countTwo
+    set ok [expr {$first ne "" && abs($first - $one) < 0.01 && abs($second - $two) < 0.01}]
+    check $name $ok "measured '$first' ns and '$second' ns from '$countOne' and '$countTwo'\
+        edges, expected $one ns and $two ns within 0.01 ns"
+}
+
 # Check that a run was refused with a message
 proc spectrumTest::refused {name result pattern} {
     set message [dict get $result message]
@@ -121,12 +138,26 @@ proc spectrumTest::refused {name result pattern} {
     check $name $ok "exit [dict get $result status], '$message'"
 }
 
+# One row of the bin table by its frequency
+proc spectrumTest::binRow {result megahertz} {
+    set pattern [format {^\s+%.3f\s.*$} $megahertz]
+    return [string trim [lindex [regexp -line -inline -- $pattern [dict get $result output]] 0]]
+}
+
+# Amplitude of a tone at a level against the ideal tone of 1 mA gain
+proc spectrumTest::spurAmplitude {dbc} {
+    return [expr {[idealTone 1e-3] * 10 ** ($dbc / 20.0)}]
+}
+
 proc spectrumTest::main {} {
     variable scratch
     variable plan
     variable passed
     variable failed
     variable misses
+    variable pi
+    variable post
+    set started [clock milliseconds]
     file mkdir $scratch
     puts "spectrum_test: records in $scratch"
 
@@ -142,9 +173,8 @@ proc spectrumTest::main {} {
     near "tone against 0.25 mA full scale" $result tone_dbfs [expr {20 * log10(1.2)}] 0.05
 
     # Two unequal spurs on the ideal, in both orders
-    set tone [idealTone 1e-3]
-    set large [expr {$tone * 10 ** (-60 / 20.0)}]
-    set small [expr {$tone * 10 ** (-66 / 20.0)}]
+    set large [spurAmplitude -60.0]
+    set small [spurAmplitude -66.0]
     foreach {label low high expected at} [list \
             "larger first" $large $small -60.0 3.125 \
             "larger second" $small $large -60.0 11.375] {
@@ -154,6 +184,23 @@ proc spectrumTest::main {} {
         set result [run [list -raw $record {*}$plan]]
         near "spur, $label" $result spur_dbc $expected 0.05
         worstAt "spur frequency, $label" $result $at
+    }
+
+    # Spurs on the bins of ideal lines, at eight phases
+    #
+    # Fitted delays once traded the ideal line of these bins against the
+    # spur, so a -50 dBc spur read as low as -57.3 dBc.
+    set spur [spurAmplitude -50.0]
+    foreach megahertz {2.75 7.25 12.25 15.25 19.75} {
+        puts "case: -50 dBc spur at $megahertz MHz, delays 1 and 2 ns, eight phases"
+        for {set degrees 0} {$degrees < 360} {incr degrees 45} {
+            set phase [expr {$degrees * $pi / 180.0}]
+            set record [generate spur_grid [list -delay1 1e-9 -delay2 2e-9 \
+                -tones [list [expr {$megahertz * 1e6}] $spur $phase]]]
+            set result [run [list -raw $record {*}$plan]]
+            near "-50 dBc spur at $megahertz MHz, phase $degrees" $result spur_dbc -50.0 0.5
+            worstAt "-50 dBc spur frequency at $megahertz MHz, phase $degrees" $result $megahertz
+        }
     }
 
     # Records that must be refused
@@ -179,9 +226,40 @@ proc spectrumTest::main {} {
     set record [generate garbled_variables {-garble variables}]
     refused "missing variable list" [run [list -raw $record {*}$plan]] "unparsed"
     set record [file join $scratch plain.raw]
-    refused "missing vector" [run [list -raw $record {*}$plan -signal ixyz]] "no vector"
+    refused "missing vector" [run [list -raw $record {*}$plan -signal ixyz]] "no signal vector"
     refused "unknown option" [run [list -raw $record {*}$plan -window 4u]] "unknown argument"
+    refused "first-edge option gone" [run [list -raw $record {*}$plan -t1 30e-9]] "unknown argument"
     refused "missing raw file" [run [list -raw [file join $scratch none.raw] {*}$plan]] "cannot read"
+
+    puts "case: samples and full scales that are not numbers"
+    set record [generate nan {-garble nan}]
+    refused "NaN sample in a binary record" [run [list -raw $record {*}$plan]] "idiff.*not a finite number"
+    set record [generate inf {-garble inf}]
+    refused "infinite sample in a binary record" [run [list -raw $record {*}$plan]] "idiff.*not a finite number"
+    set record [generate nan_ascii {-garble nan -format ascii}]
+    refused "NaN sample in an ASCII record" [run [list -raw $record {*}$plan]] "not a finite number"
+    set record [file join $scratch plain.raw]
+    refused "NaN full scale" [run [list -raw $record {*}$plan -fullscale NaN]] "-fullscale takes a finite number"
+    refused "zero full scale" [run [list -raw $record {*}$plan -fullscale 0]] "-fullscale must be positive"
+    refused "negative full scale" [run [list -raw $record {*}$plan -fullscale -1e-3]] "-fullscale must be positive"
+
+    puts "case: clock vectors missing or wrong"
+    set record [generate no_clocks {-clocks none}]
+    refused "record without clock vectors" [run [list -raw $record {*}$plan]] "no CK1 vector 'v\\(ck1\\)'"
+    set record [file join $scratch plain.raw]
+    refused "clock vectors swapped" \
+        [run [list -raw $record {*}$plan -clock1 v(ck2) -clock2 v(ck1)]] "rising edges in the"
+    set record [generate late_start {-t1 -5e-9 -delay1 1e-9 -delay2 2e-9}]
+    refused "clock high at the record start" [run [list -raw $record {*}$plan]] "starts high"
+
+    puts "case: window and interval options that must fail"
+    set record [file join $scratch plain.raw]
+    refused "interval count not a power of two" \
+        [run [list -raw $record {*}$plan -intervals 10000]] "power of two"
+    refused "window of 7.9 us" [run [list -raw $record {*}$plan -end 8.4e-6]] "common period"
+    refused "window past the record" [run [list -raw $record {*}$plan -end 12.5e-6]] "truncated"
+    refused "too few intervals for the band" \
+        [run [list -raw $record {*}$plan -intervals 256]] "too slowly"
 
     # Exact ideal with clock delays and a gain, at simulator density
     puts "case: exact ideal, 2.3 and 3.7 ns delays, 0.9 mA, 40 ps steps"
@@ -190,17 +268,16 @@ proc spectrumTest::main {} {
     below "exact ideal spur" $result spur_dbc -90.0
     near "exact ideal tone" $result tone_dbfs \
         [expr {20 * log10([idealTone 0.9e-3] / 1e-3)}] 0.05
+    delays "exact ideal delays" $result 2.3 3.7
     check "run time of a 2e5-point record" [expr {[dict get $result seconds] < 60.0}] \
         "[dict get $result seconds] s"
 
     # First edges after reset and late clocks
     puts "case: exact ideal, first edges at 30 and 10 ns, delays 9 and 14 ns"
     set record [generate late {-t1 30e-9 -t2 10e-9 -delay1 9e-9 -delay2 14e-9}]
-    set result [run [list -raw $record {*}$plan -t1 30e-9 -t2 10e-9]]
+    set result [run [list -raw $record {*}$plan]]
     below "late clocks spur" $result spur_dbc -90.0
-    lassign [dict get $result delays] one two
-    check "late clocks delays" [expr {$one ne "" && abs($one - 9.0) < 0.01 && abs($two - 14.0) < 0.01}] \
-        "fitted $one ns and $two ns, expected 9 ns and 14 ns within 0.01 ns"
+    delays "late clocks delays" $result 9.0 14.0
 
     # Search levels 21/55 and 34/55
     puts "case: ideal quantised to 21/55 and 34/55"
@@ -210,25 +287,57 @@ proc spectrumTest::main {} {
     # One slice 1 % strong leaves the sum image
     puts "case: slice 2 scaled by 1.01"
     set record [generate slice {-delay1 1.1e-9 -delay2 4.2e-9 -slice 2 -slicegain 1.01}]
-    set plot [file join $scratch slice.png]
-    set result [run [list -raw $record {*}$plan -bins -png $plot]]
+    set table [file join $scratch slice.txt]
+    set result [run [list -raw $record {*}$plan -bins -table $table]]
     near "slice gain error" $result spur_dbc -54.0 1.0
     worstAt "slice gain error frequency" $result 7.75
 
-    # Bin table and plot of the same run
+    # Bin table of the same run
     set rows [regexp -all -line {^\s+\d+\.\d{3}\s} [dict get $result output]]
     check "bin table rows" [expr {$rows == 161}] "$rows rows from DC to 20 MHz"
-    set toneRow [regexp -line -inline {^\s+2\.250\s.*$} [dict get $result output]]
-    check "tone row present as 1 -1" [regexp {present\s+1\s+-1$} [lindex $toneRow 0]] \
-        "'[string trim [lindex $toneRow 0]]'"
-    set header {}
-    if {[file exists $plot]} {
-        set channel [open $plot rb]
-        set header [read $channel 8]
+    set row [binRow $result 2.25]
+    check "tone row present as 1,-1" [regexp {present\s+1,-1$} $row] "'$row'"
+    set row [binRow $result 0.0]
+    check "DC row labelled 0,0" [regexp {\s0,0$} $row] "'$row'"
+    set row [binRow $result 2.5]
+    check "2.5 MHz row lists 5,-10 and 6,-10" [regexp {\s5,-10 6,-10$} $row] "'$row'"
+    set row [binRow $result 7.25]
+    check "7.25 MHz ideal line present" [regexp {\spresent\s+2,-1$} $row] "'$row'"
+
+    # Data table of the same run
+    set lines {}
+    if {[file exists $table]} {
+        set channel [open $table]
+        set lines [split [string trim [read $channel]] \n]
         close $channel
     }
-    check "plot is a PNG" [expr {$header eq "\x89PNG\r\n\x1a\n"}] \
-        "[expr {[file exists $plot] ? [file size $plot] : 0}] bytes"
+    set data 0
+    set columns 1
+    foreach line $lines {
+        if {[string index $line 0] eq "#"} continue
+        incr data
+        if {[llength $line] != 5} { set columns 0 }
+    }
+    check "data table rows" [expr {$data == 161 && $columns}] \
+        "$data rows, [expr {$columns ? "five columns each" : "not all of five columns"}]"
+
+    # Window, interval and label options
+    puts "case: options on the exact ideal with 1 and 2 ns delays"
+    set exact [generate options {-delay1 1e-9 -delay2 2e-9}]
+    set record $exact
+    set result [run [list -raw $record {*}$plan -start 4.5e-6 -end 8.5e-6 -intervals 8192 -bins]]
+    below "one common period, 8192 intervals" $result spur_dbc -90.0
+    near "tone over one common period" $result tone_dbfs \
+        [expr {20 * log10([idealTone 1e-3] / 1e-3)}] 0.05
+    set rows [regexp -all -line {^\s+\d+\.\d{3}\s} [dict get $result output]]
+    check "bin table rows over one common period" [expr {$rows == 81}] "$rows rows of 250 kHz"
+    set result [run [list -raw $record {*}$plan -intervals 32768]]
+    below "32768 intervals" $result spur_dbc -90.0
+    set result [run [list -raw $record {*}$plan -order 3 -present 30 -bins]]
+    set row [binRow $result 2.5]
+    check "order limit 3 leaves 2.5 MHz unlabelled" [regexp {\s-$} $row] "'$row'"
+    set row [binRow $result 7.25]
+    check "present threshold of 30 dB marks 7.25 MHz absent" [regexp {\sabsent\s+2,-1$} $row] "'$row'"
 
     # Sum mode, exact and with a difference tone
     puts "case: sum mode, exact ideal"
@@ -237,26 +346,46 @@ proc spectrumTest::main {} {
     below "sum mode exact spur" $result spur_dbc -90.0
     near "sum mode tone" $result tone_dbfs [expr {20 * log10([idealTone 1e-3] / 1e-3)}] 0.05
 
-    # The sampled ideal has its own -58.8 dBc line in the difference bin.
-    # It moves the measured bin by up to 0.31 dB, and the delay fit may turn
-    # it against the tone, so the residual can move by twice that.
+    # The sampled ideal has its own -58.8 dBc line in the difference bin,
+    # which the fitted ideal removes from the residual.
     puts "case: sum mode with a -30 dBc difference tone"
-    set leak [expr {$tone * 10 ** (-30 / 20.0)}]
-    set line [expr {10 ** ((-58.8 + 30.0) / 20.0)}]
     set record [generate sum_leak [list -mode sum -delay1 2.1e-9 -delay2 1.4e-9 \
-        -tones [list 2.25e6 $leak 0.7]]]
+        -tones [list 2.25e6 [spurAmplitude -30.0] 0.7]]]
     set result [run [list -raw $record {*}$plan -mode sum]]
-    near "difference tone in sum mode" $result difference_dbc -30.0 \
-        [expr {20 * log10(1 + $line) + 0.01}]
-    near "difference tone as residual" $result spur_dbc -30.0 \
-        [expr {20 * log10(1 + 2 * $line) + 0.01}]
+    near "difference tone in sum mode" $result difference_dbc -30.0 0.05
+    near "difference tone as residual" $result spur_dbc -30.0 0.05
     worstAt "difference tone frequency" $result 2.25
+
+    # Plot through the transient post-processor
+    puts "case: plot of a run folder through tools/tran_post.tcl"
+    set folder [file join $scratch run]
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "* run folder for tests/spectrum_test.tcl"
+    puts $channel ".param vdd=1.2 vddd=1.2 range_high=1 sum_mode=0"
+    puts $channel ".param f1=5e6 f2=2.75e6 treset=20n"
+    puts $channel ".param range_high=0"
+    close $channel
+    file copy -force $exact [file join $folder tran.raw]
+    set plot [file join $scratch spectrum.png]
+    set result [run [list $folder -png $plot] $post]
+    near "tone through tran_post at 0.25 mA full scale" $result tone_dbfs \
+        [expr {20 * log10([idealTone 1e-3] / 0.25e-3)}] 0.05
+    set header {}
+    if {[file exists $plot]} {
+        set channel [open $plot rb]
+        set header [read $channel 8]
+        close $channel
+    }
+    check "plot is a PNG" [expr {$header eq "\x89PNG\r\n\x1a\n"}] \
+        "[expr {[file exists $plot] ? [file size $plot] : 0}] bytes, [dict get $result message]"
 
     # Report
     file delete -force $scratch
     if {[llength $misses] > 0} {
         puts "spectrum_test: missed [join $misses {, }]"
     }
+    puts [format "spectrum_test: run time %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
     puts "$passed passed, $failed failed"
     return [expr {$failed == 0 ? 0 : 1}]
 }

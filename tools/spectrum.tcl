@@ -6,34 +6,48 @@ package require math::fourier
 
 namespace eval spectrum {
     variable pi [expr {acos(-1.0)}]
-    variable windowStart 0.5e-6
-    variable windowEnd 8.5e-6
-    variable intervals 16384
     variable bandTop 20e6
     variable toneLimit 5e6
     variable divisions 10
     variable phases 5
-    variable presentFloor 90.0
-    variable orderLimit 60
-    variable gridSteps 16
-    variable gridBins 24
+    variable guard 6e-9
+    variable searchStep 0.25e-9
+    variable fewestEdges 10
+    variable defaults [dict create raw {} f1 {} f2 {} mode difference fullscale 1e-3 \
+        signal idiff clock1 v(ck1) clock2 v(ck2) start 0.5e-6 end 8.5e-6 \
+        intervals 16384 order 20 present 90.0 bins 0 table {}]
     variable settings {}
-    variable cosTable {}
-    variable sinTable {}
     variable levelTable {}
+    variable printer puts
+}
+
+# Progress and result lines
+proc spectrum::say {text} {
+    variable printer
+    {*}$printer $text
 }
 
 # Command line
 proc spectrum::usage {} {
     return "usage: tclsh spectrum.tcl -raw FILE -f1 HZ -f2 HZ\
         \[-mode difference|sum\] \[-fullscale AMPS\] \[-signal NAME\]\
-        \[-t1 S\] \[-t2 S\] \[-bins\] \[-png FILE\]"
+        \[-clock1 NAME\] \[-clock2 NAME\] \[-start S\] \[-end S\] \[-intervals N\]\
+        \[-order N\] \[-present DB\] \[-bins\] \[-table FILE\]"
+}
+
+# Finite number test
+#
+# Tcl reads NaN and Inf as doubles, and expr refuses them as operands.
+proc spectrum::isFinite {value} {
+    if {![string is double -strict $value]} { return 0 }
+    return [expr {![catch {expr {$value * 0.0}}]}]
 }
 
 proc spectrum::parseArguments {arguments} {
-    set options [dict create raw {} f1 {} f2 {} mode difference fullscale 1e-3 \
-        signal idiff t1 0.0 t2 0.0 bins 0 png {}]
-    set numeric {f1 f2 fullscale t1 t2}
+    variable defaults
+    set options $defaults
+    set numeric {f1 f2 fullscale start end present}
+    set whole {intervals order}
 
     # Walk the options
     while {[llength $arguments] > 0} {
@@ -50,8 +64,11 @@ proc spectrum::parseArguments {arguments} {
             error "option $flag needs a value\n[usage]"
         }
         set arguments [lassign $arguments value]
-        if {$name in $numeric && ![string is double -strict $value]} {
-            error "option $flag takes a number, not '$value'"
+        if {$name in $numeric && ![isFinite $value]} {
+            error "option $flag takes a finite number, not '$value'"
+        }
+        if {$name in $whole && ![string is integer -strict $value]} {
+            error "option $flag takes a whole number, not '$value'"
         }
         dict set options $name $value
     }
@@ -66,17 +83,45 @@ proc spectrum::parseArguments {arguments} {
         error "option -mode takes difference or sum, not '[dict get $options mode]'"
     }
     if {[dict get $options fullscale] <= 0.0} {
-        error "option -fullscale must be positive"
+        error "option -fullscale must be positive, not '[dict get $options fullscale]'"
+    }
+    if {[dict get $options present] <= 0.0} {
+        error "option -present must be a positive number of dB"
+    }
+    if {[dict get $options order] < 0} {
+        error "option -order must not be negative"
+    }
+
+    # Require a power of two of intervals
+    set intervals [dict get $options intervals]
+    if {$intervals < 2 || ($intervals & ($intervals - 1)) != 0} {
+        error "option -intervals must be a power of two, not $intervals"
     }
     return $options
 }
 
+# Window in microseconds for messages
+proc spectrum::windowText {} {
+    variable settings
+    return "[format %.6g [expr {[dict get $settings start] * 1e6}]] to\
+        [format %.6g [expr {[dict get $settings end] * 1e6}]] us"
+}
+
 # Frequency plan
-proc spectrum::checkFrequencies {f1 f2} {
+proc spectrum::checkFrequencies {} {
+    variable settings
     variable toneLimit
-    variable windowStart
-    variable windowEnd
-    set window [expr {$windowEnd - $windowStart}]
+    variable bandTop
+    set f1 [dict get $settings f1]
+    set f2 [dict get $settings f2]
+    set start [dict get $settings start]
+    set end [dict get $settings end]
+    set window [expr {$end - $start}]
+
+    # Reject a window that runs backwards
+    if {$start < 0.0 || $window <= 0.0} {
+        error "the window [windowText] is empty or starts before time zero"
+    }
 
     # Reject tones that the window cannot hold
     foreach name {F1 F2} value [list $f1 $f2] {
@@ -96,10 +141,17 @@ proc spectrum::checkFrequencies {f1 f2} {
         set cycles [expr {$value * $window}]
         if {abs($cycles - round($cycles)) > 1e-6} {
             set common [commonPeriod $f1 $f2]
-            error "the 0.5 to 8.5 us window is not a whole number of common\
+            error "the [windowText] window is not a whole number of common\
                 periods of F1 and F2 ($name makes [format %.4f $cycles] cycles,\
                 common period $common)"
         }
+    }
+
+    # Keep the band below half the averaged sample rate
+    set count [expr {int(round($bandTop * $window)) + 1}]
+    if {2 * $count > [dict get $settings intervals]} {
+        error "[dict get $settings intervals] intervals over the [windowText] window\
+            sample too slowly for the 20 MHz band"
     }
 }
 
@@ -191,21 +243,29 @@ proc spectrum::readHeader {channel} {
 }
 
 # Raw file data
-proc spectrum::readRaw {path signal} {
+#
+# Returns the time column and one column for each name, in order. Roles,
+# when given, name what each vector is for in the messages.
+proc spectrum::readRaw {path names {roles {}}} {
     if {![file readable $path]} {
         error "cannot read raw file '$path'"
     }
     set channel [open $path rb]
     try {
         set header [readHeader $channel]
-        set names [dict get $header names]
-        set width [llength $names]
+        set held [dict get $header names]
+        set width [llength $held]
         set points [dict get $header "No. Points"]
 
-        # Find the signal column
-        set column [lsearch -exact -nocase $names $signal]
-        if {$column < 1} {
-            error "raw file has no vector '$signal' (it has [join $names {, }])"
+        # Find the wanted columns
+        set columns {}
+        foreach name $names role $roles {
+            set column [lsearch -exact -nocase $held $name]
+            if {$column < 1} {
+                set what [expr {$role eq "" ? "vector" : "$role vector"}]
+                error "raw file has no $what '$name' (it has [join $held {, }])"
+            }
+            lappend columns $column
         }
 
         # Read binary doubles or ASCII values
@@ -213,9 +273,9 @@ proc spectrum::readRaw {path signal} {
             set size [expr {8 * $width * $points}]
             set data [read $channel $size]
             if {[string length $data] < $size} {
-                set held [expr {[string length $data] / (8 * $width)}]
+                set whole [expr {[string length $data] / (8 * $width)}]
                 error "raw file is truncated: the header says $points points,\
-                    the file holds $held"
+                    the file holds $whole"
             }
             binary scan $data q* values
         } else {
@@ -225,15 +285,17 @@ proc spectrum::readRaw {path signal} {
         close $channel
     }
 
-    # Split time and signal
-    set times {}
-    set samples {}
-    for {set i 0} {$i < $points} {incr i} {
-        set base [expr {$i * $width}]
-        lappend times [lindex $values $base]
-        lappend samples [lindex $values [expr {$base + $column}]]
+    # Split the columns
+    set total [llength $values]
+    set result {}
+    foreach column [list 0 {*}$columns] {
+        set vector {}
+        for {set i $column} {$i < $total} {incr i $width} {
+            lappend vector [lindex $values $i]
+        }
+        lappend result $vector
     }
-    return [list $times $samples]
+    return $result
 }
 
 # ASCII value block
@@ -261,22 +323,37 @@ proc spectrum::readValues {channel width points} {
     return $values
 }
 
+# Reject NaN and infinite samples
+proc spectrum::checkFinite {name values} {
+    if {![catch {foreach value $values { expr {$value * 0.0} }}]} return
+    set index 0
+    foreach value $values {
+        if {![isFinite $value]} {
+            error "raw vector '$name' holds '$value' at point $index,\
+                not a finite number"
+        }
+        incr index
+    }
+}
+
 # Record checks
 proc spectrum::checkRecord {times} {
-    variable windowStart
-    variable windowEnd
+    variable settings
+    set start [dict get $settings start]
+    set end [dict get $settings end]
     set first [lindex $times 0]
     set last [lindex $times end]
-    if {$last < $windowEnd * (1.0 - 1e-9)} {
+    if {$last < $end * (1.0 - 1e-9)} {
         error "raw file is truncated: it ends at [format %.4g [expr {$last * 1e6}]] us,\
-            before 8.5 us"
+            before [format %.6g [expr {$end * 1e6}]] us"
     }
-    if {$first > $windowStart} {
-        error "raw file starts at [format %.4g [expr {$first * 1e6}]] us, after 0.5 us"
+    if {$first > $start} {
+        error "raw file starts at [format %.4g [expr {$first * 1e6}]] us,\
+            after [format %.6g [expr {$start * 1e6}]] us"
     }
     set previous $first
     foreach t $times {
-        if {![string is double -strict $t] || $t < $previous} {
+        if {$t < $previous} {
             error "raw file time is not monotonic near $previous s"
         }
         set previous $t
@@ -285,13 +362,14 @@ proc spectrum::checkRecord {times} {
 
 # Interval averages of the piecewise-linear record
 proc spectrum::averageRecord {times samples} {
-    variable windowStart
-    variable windowEnd
-    variable intervals
-    set step [expr {($windowEnd - $windowStart) / $intervals}]
+    variable settings
+    set start [dict get $settings start]
+    set end [dict get $settings end]
+    set intervals [dict get $settings intervals]
+    set step [expr {($end - $start) / $intervals}]
     set averages {}
     set boundary 0
-    set edge $windowStart
+    set edge $start
     set integral 0.0
     set previousIntegral {}
     set ta [lindex $times 0]
@@ -311,7 +389,7 @@ proc spectrum::averageRecord {times samples} {
                 set previousIntegral $here
                 incr boundary
                 if {$boundary > $intervals} break
-                set edge [expr {$windowStart + $boundary * $step}]
+                set edge [expr {$start + $boundary * $step}]
             }
             if {$boundary > $intervals} break
             set integral [expr {$integral + 0.5 * $length * ($va + $vb)}]
@@ -326,15 +404,147 @@ proc spectrum::averageRecord {times samples} {
         incr boundary
     }
     if {[llength $averages] != $intervals} {
-        error "the record does not cover the 0.5 to 8.5 us window"
+        error "the record does not cover the [windowText] window"
     }
     return $averages
 }
 
-# Measured bins from DC to the band top
-proc spectrum::measuredBins {averages count} {
-    set transform [math::fourier::dft $averages]
-    return [lrange $transform 0 $count-1]
+# Last index whose time is at or before t
+proc spectrum::bisect {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0]} { return -1 }
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    return $low
+}
+
+# Record value at one time
+proc spectrum::valueAt {times values t} {
+    set i [bisect $times $t]
+    if {$i < 0} { return [lindex $values 0] }
+    if {$i >= [llength $times] - 1} { return [lindex $values end] }
+    set ta [lindex $times $i]
+    set tb [lindex $times $i+1]
+    set va [lindex $values $i]
+    if {$tb <= $ta} { return $va }
+    return [expr {$va + ([lindex $values $i+1] - $va) * ($t - $ta) / ($tb - $ta)}]
+}
+
+# Record values on an even grid of times
+proc spectrum::sampleGrid {times values first spacing count} {
+    set last [expr {[llength $times] - 1}]
+    set i [expr {max([bisect $times $first], 0)}]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$first + $k * $spacing}]
+        while {$i < $last - 1 && [lindex $times $i+1] <= $t} { incr i }
+        set ta [lindex $times $i]
+        set tb [lindex $times $i+1]
+        set va [lindex $values $i]
+        if {$tb <= $ta || $t <= $ta} {
+            lappend result $va
+        } elseif {$t >= $tb} {
+            lappend result [lindex $values $i+1]
+        } else {
+            lappend result [expr {$va + ([lindex $values $i+1] - $va) * ($t - $ta) / ($tb - $ta)}]
+        }
+    }
+    return $result
+}
+
+# Mean of the piecewise-linear record between two times
+proc spectrum::meanOver {times values from to} {
+    set last [expr {[llength $times] - 1}]
+    set i [expr {max([bisect $times $from], 0)}]
+    set ta $from
+    set va [valueAt $times $values $from]
+    set integral 0.0
+    while {$i < $last && [lindex $times $i+1] < $to} {
+        incr i
+        set tb [lindex $times $i]
+        set vb [lindex $values $i]
+        if {$tb > $ta} {
+            set integral [expr {$integral + 0.5 * ($tb - $ta) * ($va + $vb)}]
+            set ta $tb
+            set va $vb
+        }
+    }
+    set vb [valueAt $times $values $to]
+    set integral [expr {$integral + 0.5 * ($to - $ta) * ($va + $vb)}]
+    return [expr {$integral / ($to - $from)}]
+}
+
+# Rising threshold crossings of one clock vector
+#
+# A crossing counts once the vector has risen through three quarters of
+# its swing, and the next one only after it fell below one quarter, so a
+# slow or ringing edge gives one crossing.
+proc spectrum::risingEdges {name times values} {
+    set low [lindex $values 0]
+    set high $low
+    foreach value $values {
+        if {$value < $low} { set low $value }
+        if {$value > $high} { set high $value }
+    }
+    set swing [expr {$high - $low}]
+    if {$swing <= 0.0} {
+        error "clock vector '$name' does not switch"
+    }
+    set threshold [expr {0.5 * ($low + $high)}]
+    set lowMark [expr {$low + 0.25 * $swing}]
+    set highMark [expr {$low + 0.75 * $swing}]
+
+    # Refuse a clock that starts high
+    if {[lindex $values 0] >= $threshold} {
+        error "clock vector '$name' starts high, so an edge before the record\
+            may be missing from the count of counter states"
+    }
+
+    # Walk the record with hysteresis
+    set edges {}
+    set armed 1
+    set crossing {}
+    set ta [lindex $times 0]
+    set va [lindex $values 0]
+    foreach tb [lrange $times 1 end] vb [lrange $values 1 end] {
+        if {$va < $threshold && $vb >= $threshold && $tb > $ta} {
+            set crossing [expr {$ta + ($threshold - $va) * ($tb - $ta) / ($vb - $va)}]
+        }
+        if {$armed && $vb >= $highMark && $crossing ne ""} {
+            lappend edges $crossing
+            set armed 0
+        } elseif {!$armed && $vb <= $lowMark} {
+            set armed 1
+            set crossing {}
+        }
+        set ta $tb
+        set va $vb
+    }
+    return [list $edges $threshold]
+}
+
+# Check the edge count against the tone
+proc spectrum::checkEdgeCount {name edges frequency} {
+    variable settings
+    variable divisions
+    set start [dict get $settings start]
+    set end [dict get $settings end]
+    set count 0
+    foreach edge $edges {
+        if {$edge >= $start && $edge < $end} { incr count }
+    }
+    set expected [expr {round($divisions * $frequency * ($end - $start))}]
+    if {abs($count - $expected) > 1} {
+        error "clock vector '$name' has $count rising edges in the [windowText]\
+            window, where a tone of [format %g $frequency] Hz needs $expected"
+    }
 }
 
 # Ideal level of each pair of counter states
@@ -365,167 +575,226 @@ proc spectrum::buildLevels {mode} {
     }
 }
 
-# Twiddle tables of the transform length
-proc spectrum::buildTables {} {
-    variable pi
-    variable intervals
-    variable cosTable
-    variable sinTable
-    set cosTable {}
-    set sinTable {}
-    for {set i 0} {$i < $intervals} {incr i} {
-        set angle [expr {2.0 * $pi * $i / $intervals}]
-        lappend cosTable [expr {cos($angle)}]
-        lappend sinTable [expr {sin($angle)}]
-    }
-}
-
-# Steps of the ideal waveform inside the window
-proc spectrum::idealSteps {firstA firstB} {
-    variable settings
+# Output steps of the ideal for given path delays
+#
+# Both counters leave reset in state 0 before their first edge in the
+# record. Each step is time, level change, clock, clock edge.
+proc spectrum::stepTrain {edgesA edgesB delayA delayB} {
     variable divisions
     variable levelTable
-    variable windowStart
-    variable windowEnd
-    variable intervals
-    set periodA [expr {1.0 / ($divisions * [dict get $settings f1])}]
-    set periodB [expr {1.0 / ($divisions * [dict get $settings f2])}]
-    set step [expr {($windowEnd - $windowStart) / $intervals}]
+    set events {}
+    foreach edge $edgesA { lappend events [list [expr {$edge + $delayA}] A $edge] }
+    foreach edge $edgesB { lappend events [list [expr {$edge + $delayB}] B $edge] }
 
-    # Count the edges before the window
-    set countA [expr {$windowStart < $firstA ? 0
-        : int(floor(($windowStart - $firstA) / $periodA)) + 1}]
-    set countB [expr {$windowStart < $firstB ? 0
-        : int(floor(($windowStart - $firstB) / $periodB)) + 1}]
-    set stateA [expr {$countA % $divisions}]
-    set stateB [expr {$countB % $divisions}]
-    set level [lindex $levelTable [expr {$stateA * $divisions + $stateB}]]
-    set initial $level
-
-    # Merge the two edge trains
-    set edgeA [expr {$firstA + $countA * $periodA}]
-    set edgeB [expr {$firstB + $countB * $periodB}]
-    set stepsA {}
-    set stepsB {}
-    while {1} {
-        if {$edgeA <= $edgeB} {
-            set time $edgeA
-            set clock A
-        } else {
-            set time $edgeB
-            set clock B
-        }
-        if {$time >= $windowEnd} break
+    # Merge the two trains, CK1 first on a tie
+    set stateA 0
+    set stateB 0
+    set initial [lindex $levelTable 0]
+    set level $initial
+    set steps {}
+    foreach event [lsort -real -index 0 $events] {
+        lassign $event time clock edge
         if {$clock eq "A"} {
-            incr countA
-            set stateA [expr {$countA % $divisions}]
-            set edgeA [expr {$firstA + $countA * $periodA}]
+            set stateA [expr {($stateA + 1) % $divisions}]
         } else {
-            incr countB
-            set stateB [expr {$countB % $divisions}]
-            set edgeB [expr {$firstB + $countB * $periodB}]
+            set stateB [expr {($stateB + 1) % $divisions}]
         }
         set next [lindex $levelTable [expr {$stateA * $divisions + $stateB}]]
-        set change [expr {$next - $level}]
+        lappend steps [list $time [expr {$next - $level}] $clock $edge]
         set level $next
-        if {$change == 0.0} continue
-
-        # Place the step inside its interval
-        set position [expr {($time - $windowStart) / $step}]
-        set index [expr {int(floor($position))}]
-        set fraction [expr {$position - $index}]
-        if {$index < 0} {
-            set index 0
-            set fraction 0.0
-        }
-        if {$clock eq "A"} {
-            lappend stepsA $index $change $fraction
-        } else {
-            lappend stepsB $index $change $fraction
-        }
     }
-    return [list $initial $stepsA $stepsB]
+    return [list $initial $steps]
 }
 
-# Ideal bins and their delay slopes, exact for the averaged record
+# Largest ideal step of one clock
+proc spectrum::largestStep {steps clock} {
+    set largest 0.0
+    foreach step $steps {
+        lassign $step time change which
+        if {$which eq $clock && abs($change) > $largest} { set largest [expr {abs($change)}] }
+    }
+    return $largest
+}
+
+# Rough delay of one clock path by correlation
 #
-# Each step of the ideal adds its height to every later interval and a
-# fraction of it to its own, so bin k of the averaged record has a closed
-# form in the step positions. This equals averaging the ideal and taking
-# the FFT, without the 2^14-point transform at every trial delay.
-proc spectrum::idealBins {firstA firstB bins} {
-    variable pi
-    variable intervals
-    variable cosTable
-    variable sinTable
-    variable windowStart
-    variable windowEnd
-    lassign [idealSteps $firstA $firstB] initial stepsA stepsB
-    set mask [expr {$intervals - 1}]
-    set scale [expr {-1e-9 * $intervals / ($windowEnd - $windowStart)}]
+# Sums the record's rise over one search step after each large ideal step,
+# signed by the step, for every trial delay within one clock period.
+proc spectrum::roughDelay {times values steps clock period} {
+    variable searchStep
+    set largest [largestStep $steps $clock]
+    set points [expr {int(ceil($period / $searchStep))}]
+    set sums [lrepeat $points 0.0]
+    set last [lindex $times end]
 
-    # Total height of the steps of each clock
-    set totalA 0.0
-    foreach {index change fraction} $stepsA { set totalA [expr {$totalA + $change}] }
-    set total $totalA
-    foreach {index change fraction} $stepsB { set total [expr {$total + $change}] }
+    foreach step $steps {
+        lassign $step time change which edge
+        if {$which ne $clock || abs($change) < 0.5 * $largest} continue
+        if {$edge - $searchStep < [lindex $times 0]
+                || $edge + $period + $searchStep > $last} continue
 
-    set ideal {}
-    set slopeA {}
-    set slopeB {}
-    foreach k $bins {
-        # Sum the step phasors of each clock
-        set ar 0.0
-        set ai 0.0
-        set br 0.0
-        set bi 0.0
-        set fr 0.0
-        set fi 0.0
-        set dc 0.0
-        foreach {index change fraction} $stepsA {
-            set i [expr {($k * $index) & $mask}]
-            set c [lindex $cosTable $i]
-            set s [lindex $sinTable $i]
-            set ar [expr {$ar + $change * $c}]
-            set ai [expr {$ai - $change * $s}]
-            set fr [expr {$fr + $change * $fraction * $c}]
-            set fi [expr {$fi - $change * $fraction * $s}]
-            set dc [expr {$dc + $change * ($intervals - $index - $fraction)}]
+        # Sample the record on the search grid
+        set sign [expr {$change > 0 ? 1.0 : -1.0}]
+        set grid [sampleGrid $times $values [expr {$edge - $searchStep}] $searchStep \
+            [expr {$points + 2}]]
+        for {set i 0} {$i < $points} {incr i} {
+            lset sums $i [expr {[lindex $sums $i]
+                + $sign * ([lindex $grid $i+2] - [lindex $grid $i])}]
         }
-        foreach {index change fraction} $stepsB {
-            set i [expr {($k * $index) & $mask}]
-            set c [lindex $cosTable $i]
-            set s [lindex $sinTable $i]
-            set br [expr {$br + $change * $c}]
-            set bi [expr {$bi - $change * $s}]
-            set fr [expr {$fr + $change * $fraction * $c}]
-            set fi [expr {$fi - $change * $fraction * $s}]
-            set dc [expr {$dc + $change * ($intervals - $index - $fraction)}]
-        }
+    }
 
-        # Apply the geometric sum of the later intervals
-        if {$k == 0} {
-            lappend ideal [list [expr {$initial * $intervals + $dc}] 0.0]
-            lappend slopeA [list [expr {$scale * $totalA}] 0.0]
-            lappend slopeB [list [expr {$scale * ($total - $totalA)}] 0.0]
+    # Take the strongest trial, either sign
+    set best 0
+    for {set i 1} {$i < $points} {incr i} {
+        if {abs([lindex $sums $i]) > abs([lindex $sums $best])} { set best $i }
+    }
+    return [expr {$best * $searchStep}]
+}
+
+# Measured delay of one clock path
+#
+# Takes the isolated large steps of the ideal placed with the rough delays.
+# Each gives the crossing of the midpoint between the settled levels before
+# and after it, and the delay is the median over these edges.
+proc spectrum::measureDelay {times values steps clock} {
+    variable guard
+    set largest [largestStep $steps $clock]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set count [llength $steps]
+    set delays {}
+
+    for {set j 0} {$j < $count} {incr j} {
+        lassign [lindex $steps $j] centre change which edge
+        if {$which ne $clock || abs($change) < 0.5 * $largest} continue
+
+        # Skip steps with another edge near
+        set previous [expr {$j > 0 ? [lindex $steps $j-1 0] : -Inf}]
+        set next [expr {$j < $count - 1 ? [lindex $steps $j+1 0] : Inf}]
+        if {$centre - $previous < $guard || $next - $centre < $guard} continue
+        if {$centre - 0.5 * $guard < $first || $centre + 0.5 * $guard > $last} continue
+
+        # Read the settled levels on both sides
+        set before [meanOver $times $values [expr {$centre - 0.5 * $guard}] \
+            [expr {$centre - 0.25 * $guard}]]
+        set after [meanOver $times $values [expr {$centre + 0.25 * $guard}] \
+            [expr {$centre + 0.5 * $guard}]]
+        if {$after == $before} continue
+        set middle [expr {0.5 * ($before + $after)}]
+        set direction [expr {$after > $before ? 1.0 : -1.0}]
+
+        # Find the first crossing of the midpoint
+        set from [expr {$centre - 0.25 * $guard}]
+        set to [expr {$centre + 0.25 * $guard}]
+        set ta $from
+        set va [valueAt $times $values $from]
+        if {($va - $middle) * $direction >= 0.0} continue
+        set i [bisect $times $from]
+        set crossing {}
+        while {$ta < $to} {
+            incr i
+            set tb [expr {min([lindex $times $i], $to)}]
+            if {$tb < [lindex $times $i]} {
+                set vb [valueAt $times $values $tb]
+            } else {
+                set vb [lindex $values $i]
+            }
+            if {($vb - $middle) * $direction >= 0.0 && $tb > $ta} {
+                set crossing [expr {$ta + ($middle - $va) * ($tb - $ta) / ($vb - $va)}]
+                break
+            }
+            set ta $tb
+            set va $vb
+        }
+        if {$crossing ne ""} { lappend delays [expr {$crossing - $edge}] }
+    }
+    return $delays
+}
+
+# Median of a list
+proc spectrum::median {values} {
+    set sorted [lsort -real $values]
+    set n [llength $sorted]
+    if {$n % 2} { return [lindex $sorted [expr {$n / 2}]] }
+    return [expr {0.5 * ([lindex $sorted [expr {$n / 2 - 1}]] + [lindex $sorted [expr {$n / 2}]])}]
+}
+
+# Both path delays from the record
+proc spectrum::pathDelays {times samples edgesA edgesB} {
+    variable settings
+    variable divisions
+    variable fewestEdges
+    variable guard
+    set periodA [expr {1.0 / ($divisions * [dict get $settings f1])}]
+    set periodB [expr {1.0 / ($divisions * [dict get $settings f2])}]
+
+    # Find rough delays with the states at the clock edges
+    lassign [stepTrain $edgesA $edgesB 0.0 0.0] initial steps
+    set roughA [roughDelay $times $samples $steps A $periodA]
+    set roughB [roughDelay $times $samples $steps B $periodB]
+    say [format "spectrum: rough delays %.2f ns (CK1) and %.2f ns (CK2)" \
+        [expr {1e9 * $roughA}] [expr {1e9 * $roughB}]]
+
+    # Measure each path at its isolated edges
+    lassign [stepTrain $edgesA $edgesB $roughA $roughB] initial steps
+    set result {}
+    foreach clock {A B} name {CK1 CK2} {
+        set delays [measureDelay $times $samples $steps $clock]
+        if {[llength $delays] < $fewestEdges} {
+            error "only [llength $delays] edges of $name qualify for the delay\
+                measurement (a large ideal step, no other edge within\
+                [format %g [expr {$guard * 1e9}]] ns, a clean midpoint crossing),\
+                $fewestEdges are needed"
+        }
+        set sorted [lsort -real $delays]
+        set quarter [expr {[llength $sorted] / 4}]
+        lappend result [median $delays] [llength $delays] \
+            [expr {[lindex $sorted end-$quarter] - [lindex $sorted $quarter]}]
+    }
+    return $result
+}
+
+# Interval averages of the ideal step waveform
+proc spectrum::idealAverages {initial steps} {
+    variable settings
+    set start [dict get $settings start]
+    set end [dict get $settings end]
+    set intervals [dict get $settings intervals]
+    set width [expr {($end - $start) / $intervals}]
+    set carry [lrepeat [expr {$intervals + 1}] 0.0]
+    set partial [lrepeat $intervals 0.0]
+    set level $initial
+
+    # Spread each step over its own interval and the later ones
+    foreach step $steps {
+        lassign $step time change
+        if {$time >= $end} break
+        if {$time <= $start} {
+            set level [expr {$level + $change}]
             continue
         }
-        set c [lindex $cosTable $k]
-        set s [lindex $sinTable $k]
-        set denominator [expr {(1.0 - $c) ** 2 + $s * $s}]
-        set qr [expr {(1.0 - $c) / $denominator}]
-        set qi [expr {-$s / $denominator}]
-        set ur [expr {$ar + $br - $total}]
-        set ui [expr {$ai + $bi}]
-        lappend ideal [list [expr {$qr * $ur - $qi * $ui - $fr}] \
-            [expr {$qr * $ui + $qi * $ur - $fi}]]
-        lappend slopeA [list [expr {$scale * $ar}] [expr {$scale * $ai}]]
-        lappend slopeB [list [expr {$scale * $br}] [expr {$scale * $bi}]]
+        set position [expr {($time - $start) / $width}]
+        set index [expr {min(int($position), $intervals - 1)}]
+        set fraction [expr {$position - $index}]
+        lset partial $index [expr {[lindex $partial $index] + $change * (1.0 - $fraction)}]
+        lset carry $index+1 [expr {[lindex $carry $index+1] + $change}]
     }
-    return [list $ideal $slopeA $slopeB]
+
+    # Accumulate the carried steps
+    set averages {}
+    for {set i 0} {$i < $intervals} {incr i} {
+        set level [expr {$level + [lindex $carry $i]}]
+        lappend averages [expr {$level + [lindex $partial $i]}]
+    }
+    return $averages
 }
 
-# Best complex gain for fixed delays
+# Bins from DC to the band top
+proc spectrum::transform {averages count} {
+    return [lrange [math::fourier::dft $averages] 0 $count-1]
+}
+
+# Best complex gain of the ideal
 proc spectrum::bestGain {measured ideal} {
     set nr 0.0
     set ni 0.0
@@ -541,233 +810,11 @@ proc spectrum::bestGain {measured ideal} {
     return [list [expr {$nr / $power}] [expr {$ni / $power}]]
 }
 
-# Residual power for fixed delays, gain fitted
-proc spectrum::residualPower {measured ideal} {
-    lassign [bestGain $measured $ideal] gr gi
-    set sum 0.0
-    foreach x [lrange $measured 1 end] y [lrange $ideal 1 end] {
-        lassign $x xr xi
-        lassign $y yr yi
-        set rr [expr {$xr - $gr * $yr + $gi * $yi}]
-        set ri [expr {$xi - $gr * $yi - $gi * $yr}]
-        set sum [expr {$sum + $rr * $rr + $ri * $ri}]
-    }
-    return $sum
-}
-
-# Solve a small dense system
-proc spectrum::solve {matrix vector} {
-    set n [llength $vector]
-    for {set col 0} {$col < $n} {incr col} {
-        set pivot $col
-        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
-            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} {
-                set pivot $row
-            }
-        }
-        if {[lindex $matrix $pivot $col] == 0.0} { return {} }
-        if {$pivot != $col} {
-            set swap [lindex $matrix $col]
-            lset matrix $col [lindex $matrix $pivot]
-            lset matrix $pivot $swap
-            set swap [lindex $vector $col]
-            lset vector $col [lindex $vector $pivot]
-            lset vector $pivot $swap
-        }
-        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
-            set factor [expr {[lindex $matrix $row $col] / [lindex $matrix $col $col]}]
-            for {set k $col} {$k < $n} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k]
-                    - $factor * [lindex $matrix $col $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $col]}]
-        }
-    }
-    set result [lrepeat $n 0.0]
-    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
-        }
-        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $result
-}
-
-# Levenberg-Marquardt refinement of gain and both delays
-proc spectrum::refine {measured bins delayA delayB} {
-    variable settings
-    variable divisions
-    set t1 [dict get $settings t1]
-    set t2 [dict get $settings t2]
-    set periodA [expr {1.0 / ($divisions * [dict get $settings f1])}]
-    set periodB [expr {1.0 / ($divisions * [dict get $settings f2])}]
-    lassign [idealBins [expr {$t1 + $delayA}] [expr {$t2 + $delayB}] $bins] ideal slopeA slopeB
-    set cost [residualPower $measured $ideal]
-    set damping 1e-3
-
-    for {set iteration 0} {$iteration < 40} {incr iteration} {
-        lassign [bestGain $measured $ideal] gr gi
-
-        # Build the normal equations in gain and delay (ns)
-        set matrix [lrepeat 4 [lrepeat 4 0.0]]
-        set vector [lrepeat 4 0.0]
-        foreach x [lrange $measured 1 end] y [lrange $ideal 1 end] \
-                da [lrange $slopeA 1 end] db [lrange $slopeB 1 end] {
-            lassign $x xr xi
-            lassign $y yr yi
-            lassign $da ar ai
-            lassign $db br bi
-            set rr [expr {$xr - $gr * $yr + $gi * $yi}]
-            set ri [expr {$xi - $gr * $yi - $gi * $yr}]
-            set columns [list \
-                [list $yr $yi] \
-                [list [expr {-$yi}] $yr] \
-                [list [expr {$gr * $ar - $gi * $ai}] [expr {$gr * $ai + $gi * $ar}]] \
-                [list [expr {$gr * $br - $gi * $bi}] [expr {$gr * $bi + $gi * $br}]]]
-            for {set p 0} {$p < 4} {incr p} {
-                lassign [lindex $columns $p] pr pi
-                lset vector $p [expr {[lindex $vector $p] + $pr * $rr + $pi * $ri}]
-                for {set q $p} {$q < 4} {incr q} {
-                    lassign [lindex $columns $q] qr qi
-                    lset matrix $p $q [expr {[lindex $matrix $p $q] + $pr * $qr + $pi * $qi}]
-                }
-            }
-        }
-        for {set p 0} {$p < 4} {incr p} {
-            for {set q 0} {$q < $p} {incr q} {
-                lset matrix $p $q [lindex $matrix $q $p]
-            }
-        }
-
-        # Raise the damping until the residual falls
-        set accepted 0
-        for {set attempt 0} {$attempt < 12} {incr attempt} {
-            set damped $matrix
-            for {set p 0} {$p < 4} {incr p} {
-                lset damped $p $p [expr {(1.0 + $damping) * [lindex $matrix $p $p]}]
-            }
-            set delta [solve $damped $vector]
-            if {$delta eq ""} break
-            set moveA [expr {1e-9 * [lindex $delta 2]}]
-            set moveB [expr {1e-9 * [lindex $delta 3]}]
-            set trialA [expr {$delayA + $moveA}]
-            set trialB [expr {$delayB + $moveB}]
-
-            # Keep each delay near the searched clock period
-            if {$trialA < -0.5 * $periodA || $trialA > $periodA
-                    || $trialB < -0.5 * $periodB || $trialB > $periodB} {
-                set damping [expr {$damping * 8.0}]
-                continue
-            }
-            set trial [idealBins [expr {$t1 + $trialA}] [expr {$t2 + $trialB}] $bins]
-            set trialCost [residualPower $measured [lindex $trial 0]]
-            if {$trialCost <= $cost} {
-                set accepted 1
-                set damping [expr {max($damping / 4.0, 1e-9)}]
-                break
-            }
-            set damping [expr {$damping * 8.0}]
-        }
-        if {!$accepted} break
-
-        # Take the step and stop once it no longer pays
-        set delayA $trialA
-        set delayB $trialB
-        lassign $trial ideal slopeA slopeB
-        set improvement [expr {$cost - $trialCost}]
-        set cost $trialCost
-        if {abs($moveA) < 1e-14 && abs($moveB) < 1e-14} break
-        if {$improvement <= 1e-5 * $cost} break
-    }
-    return [list $cost $delayA $delayB $ideal]
-}
-
-# Fit gain and delays to the measured bins
-proc spectrum::fitIdeal {measured} {
-    variable settings
-    variable divisions
-    variable gridSteps
-    variable gridBins
-    set t1 [dict get $settings t1]
-    set t2 [dict get $settings t2]
-    set count [llength $measured]
-    set bins {}
-    for {set k 0} {$k < $count} {incr k} { lappend bins $k }
-
-    # Pick the strongest ideal bins for the coarse search
-    lassign [idealBins $t1 $t2 $bins] ideal
-    set ranked {}
-    for {set k 1} {$k < $count} {incr k} {
-        lassign [lindex $ideal $k] yr yi
-        lappend ranked [list $k [expr {$yr * $yr + $yi * $yi}]]
-    }
-    set strong {0}
-    foreach pair [lrange [lsort -real -decreasing -index 1 $ranked] 0 $gridBins-1] {
-        lappend strong [lindex $pair 0]
-    }
-    set strongMeasured {}
-    foreach k $strong { lappend strongMeasured [lindex $measured $k] }
-
-    # Search one clock period of each path, mostly late
-    set periodA [expr {1.0 / ($divisions * [dict get $settings f1])}]
-    set periodB [expr {1.0 / ($divisions * [dict get $settings f2])}]
-    set grid [dict create]
-    for {set i 0} {$i < $gridSteps} {incr i} {
-        set delayA [expr {$periodA * (double($i) / $gridSteps - 0.25)}]
-        for {set j 0} {$j < $gridSteps} {incr j} {
-            set delayB [expr {$periodB * (double($j) / $gridSteps - 0.25)}]
-            lassign [idealBins [expr {$t1 + $delayA}] [expr {$t2 + $delayB}] $strong] trial
-            dict set grid $i,$j [list $delayA $delayB [residualPower $strongMeasured $trial]]
-        }
-    }
-
-    # Keep the grid points lower than their neighbours
-    set starts {}
-    dict for {key point} $grid {
-        lassign [split $key ,] i j
-        set lowest 1
-        foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
-            set neighbour [expr {$i + $di}],[expr {$j + $dj}]
-            if {[dict exists $grid $neighbour]
-                    && [lindex [dict get $grid $neighbour] 2] < [lindex $point 2]} {
-                set lowest 0
-                break
-            }
-        }
-        if {$lowest} { lappend starts $point }
-    }
-
-    # Refine the three best minima on every bin
-    set best {}
-    foreach start [lrange [lsort -real -index 2 $starts] 0 2] {
-        lassign $start delayA delayB
-        set result [refine $measured $bins $delayA $delayB]
-        if {$best eq "" || [lindex $result 0] < [lindex $best 0]} {
-            set best $result
-        }
-    }
-    lassign $best cost delayA delayB ideal
-    lassign [bestGain $measured $ideal] gr gi
-
-    # Scale the ideal by the gain, real part only at DC
-    set fitted {}
-    foreach y $ideal k $bins {
-        lassign $y yr yi
-        if {$k == 0} {
-            lappend fitted [list [expr {$gr * $yr}] 0.0]
-        } else {
-            lappend fitted [list [expr {$gr * $yr - $gi * $yi}] [expr {$gr * $yi + $gi * $yr}]]
-        }
-    }
-    return [dict create delayA $delayA delayB $delayB gain [list $gr $gi] fitted $fitted]
-}
-
 # Peak amplitude of one bin
 proc spectrum::amplitude {bin k} {
-    variable intervals
+    variable settings
     lassign $bin re im
-    set magnitude [expr {hypot($re, $im) / $intervals}]
+    set magnitude [expr {hypot($re, $im) / [dict get $settings intervals]}]
     return [expr {$k == 0 ? $magnitude : 2.0 * $magnitude}]
 }
 
@@ -776,28 +823,27 @@ proc spectrum::decibel {ratio} {
     return [expr {$ratio > 1e-15 ? 20.0 * log10($ratio) : -300.0}]
 }
 
-# Lowest-order product on each bin
+# Every product up to the order limit on each bin
+#
+# Lists k and m with k > 0, or k = 0 and m >= 0, lowest order first, after
+# folding at the averaged sample rate.
 proc spectrum::productLabels {count} {
     variable settings
-    variable orderLimit
-    variable intervals
-    variable windowStart
-    variable windowEnd
-    set window [expr {$windowEnd - $windowStart}]
+    set intervals [dict get $settings intervals]
+    set window [expr {[dict get $settings end] - [dict get $settings start]}]
     set cyclesA [expr {round([dict get $settings f1] * $window)}]
     set cyclesB [expr {round([dict get $settings f2] * $window)}]
     set labels [lrepeat $count {}]
 
-    # Walk the orders and fold at the averaged sample rate
-    for {set order 0} {$order <= $orderLimit} {incr order} {
+    for {set order 0} {$order <= [dict get $settings order]} {incr order} {
         for {set k $order} {$k >= 0} {incr k -1} {
             set rest [expr {$order - $k}]
-            foreach m [lsort -unique [list $rest [expr {-$rest}]]] {
+            foreach m [lsort -integer -unique [list [expr {-$rest}] $rest]] {
                 if {$k == 0 && $m < 0} continue
                 set bin [expr {($k * $cyclesA + $m * $cyclesB) % $intervals}]
                 if {$bin > $intervals / 2} { set bin [expr {$intervals - $bin}] }
-                if {$bin < $count && [lindex $labels $bin] eq ""} {
-                    lset labels $bin [list $k $m]
+                if {$bin < $count} {
+                    lset labels $bin [concat [lindex $labels $bin] [list "$k,$m"]]
                 }
             }
         }
@@ -805,162 +851,38 @@ proc spectrum::productLabels {count} {
     return $labels
 }
 
-# Plot glyphs, 5 by 7
-namespace eval spectrum {
-    variable glyphs [dict create \
-        0 {" ### " "#   #" "#  ##" "# # #" "##  #" "#   #" " ### "} \
-        1 {"  #  " " ##  " "  #  " "  #  " "  #  " "  #  " " ### "} \
-        2 {" ### " "#   #" "    #" "   # " "  #  " " #   " "#####"} \
-        3 {"#####" "   # " "  #  " "   # " "    #" "#   #" " ### "} \
-        4 {"   # " "  ## " " # # " "#  # " "#####" "   # " "   # "} \
-        5 {"#####" "#    " "#### " "    #" "    #" "#   #" " ### "} \
-        6 {"  ## " " #   " "#    " "#### " "#   #" "#   #" " ### "} \
-        7 {"#####" "    #" "   # " "  #  " " #   " " #   " " #   "} \
-        8 {" ### " "#   #" "#   #" " ### " "#   #" "#   #" " ### "} \
-        9 {" ### " "#   #" "#   #" " ####" "    #" "   # " " ##  "} \
-        - {"     " "     " "     " " ### " "     " "     " "     "} \
-        . {"     " "     " "     " "     " "     " " ##  " " ##  "} \
-        m {"     " "     " "## # " "# # #" "# # #" "#   #" "#   #"} \
-        e {"     " "     " " ### " "#   #" "#####" "#    " " ### "} \
-        a {"     " "     " " ### " "    #" " ####" "#   #" " ####"} \
-        s {"     " "     " " ####" "#    " " ### " "    #" "#### "} \
-        u {"     " "     " "#   #" "#   #" "#   #" "#  ##" " ## #"} \
-        r {"     " "     " "# ## " "##  #" "#    " "#    " "#    "} \
-        d {"    #" "    #" " ## #" "#  ##" "#   #" "#   #" " ####"} \
-        i {"  #  " "     " " ##  " "  #  " "  #  " "  #  " " ### "} \
-        l {" ##  " "  #  " "  #  " "  #  " "  #  " "  #  " " ### "} \
-        c {"     " "     " " ### " "#    " "#    " "#   #" " ### "} \
-        z {"     " "     " "#####" "   # " "  #  " " #   " "#####"} \
-        M {"#   #" "## ##" "# # #" "# # #" "#   #" "#   #" "#   #"} \
-        H {"#   #" "#   #" "#   #" "#####" "#   #" "#   #" "#   #"} \
-        B {"#### " "#   #" "#   #" "#### " "#   #" "#   #" "#### "}]
-}
-
-# Fill a rectangle of the pixel raster
-proc spectrum::fillBox {rasterName x0 y0 x1 y1 color} {
-    upvar 1 $rasterName raster
-    set height [llength $raster]
-    set width [llength [lindex $raster 0]]
-    for {set y [expr {max($y0, 0)}]} {$y <= min($y1, $height - 1)} {incr y} {
-        for {set x [expr {max($x0, 0)}]} {$x <= min($x1, $width - 1)} {incr x} {
-            lset raster $y $x $color
-        }
+# Plain data table for the plot
+proc spectrum::writeTable {path rows tone present} {
+    variable settings
+    set channel [open $path w]
+    puts $channel "# Spectrum table, generated by tools/spectrum.tcl from [dict get $settings raw]"
+    puts $channel "# Columns: frequency (MHz), measured, ideal and residual (dBc),\
+        1 if present in the ideal"
+    foreach row $rows {
+        lassign $row frequency level ideal residual
+        puts $channel [format "%.6f %.3f %.3f %.3f %d" $frequency \
+            [decibel [expr {$level / $tone}]] [decibel [expr {$ideal / $tone}]] \
+            [decibel [expr {$residual / $tone}]] [expr {$ideal >= $present}]]
     }
-}
-
-# Draw text with its top left corner at x, y
-proc spectrum::drawText {rasterName x y text color} {
-    variable glyphs
-    upvar 1 $rasterName raster
-    foreach character [split $text ""] {
-        if {[dict exists $glyphs $character]} {
-            set row 0
-            foreach line [dict get $glyphs $character] {
-                for {set column 0} {$column < 5} {incr column} {
-                    if {[string index $line $column] eq "#"} {
-                        lset raster [expr {$y + $row}] [expr {$x + $column}] $color
-                    }
-                }
-                incr row
-            }
-        }
-        incr x 6
-    }
-}
-
-# PNG chunk with its length and CRC
-proc spectrum::pngChunk {type data} {
-    set body "$type$data"
-    return [binary format Ia*I [string length $data] $body [zlib crc32 $body]]
-}
-
-# Plot measured and residual levels against frequency
-#
-# Neither gnuplot nor matplotlib nor a display for Tk is certain on the
-# build machines, so the plot is drawn into a palette raster here and
-# written with Tcl's own zlib.
-proc spectrum::writePlot {path frequencies measured residual} {
-    set width 640
-    set height 400
-    set left 56
-    set right 624
-    set top 24
-    set bottom 360
-    set floor -140.0
-    set ceiling 0.0
-    set fmax [lindex $frequencies end]
-    set raster [lrepeat $height [lrepeat $width 0]]
-
-    # Draw the grid and axis labels
-    for {set level 0} {$level >= -140} {incr level -20} {
-        set y [expr {$top + round(($ceiling - $level) / ($ceiling - $floor) * ($bottom - $top))}]
-        fillBox raster $left $y $right $y 2
-        drawText raster [expr {$left - 6 * [string length $level] - 6}] [expr {$y - 3}] $level 1
-    }
-    for {set step 0} {$step <= 8} {incr step} {
-        set frequency [expr {$step * $fmax / 8.0}]
-        set x [expr {$left + round($frequency / $fmax * ($right - $left))}]
-        fillBox raster $x $top $x $bottom 2
-        set label [format %g $frequency]
-        drawText raster [expr {$x - 3 * [string length $label]}] [expr {$bottom + 6}] $label 1
-    }
-    fillBox raster $left $top $left $bottom 1
-    fillBox raster $left $bottom $right $bottom 1
-    drawText raster [expr {($left + $right) / 2 - 9}] [expr {$bottom + 20}] MHz 1
-    drawText raster 8 8 dBc 1
-
-    # Draw measured stems and residual marks
-    foreach frequency $frequencies level $measured miss $residual {
-        set x [expr {$left + round($frequency / $fmax * ($right - $left))}]
-        if {$level > $floor} {
-            set y [expr {$top + round(($ceiling - min($level, $ceiling)) / ($ceiling - $floor) * ($bottom - $top))}]
-            fillBox raster [expr {$x - 1}] $y $x [expr {$bottom - 1}] 3
-        }
-        if {$miss > $floor} {
-            set y [expr {$top + round(($ceiling - min($miss, $ceiling)) / ($ceiling - $floor) * ($bottom - $top))}]
-            fillBox raster [expr {$x - 2}] [expr {$y - 2}] [expr {$x + 2}] [expr {$y + 2}] 4
-        }
-    }
-
-    # Draw the legend
-    fillBox raster 470 8 480 14 3
-    drawText raster 484 8 measured 1
-    fillBox raster 550 8 560 14 4
-    drawText raster 564 8 residual 1
-
-    # Encode rows with filter 0 and a five-colour palette
-    set rows ""
-    foreach row $raster {
-        append rows [binary format cc* 0 $row]
-    }
-    set palette [binary format c* {
-        -1 -1 -1  0 0 0  -35 -35 -35  31 90 -76  -52 40 40}]
-    set data "\x89PNG\r\n\x1a\n"
-    append data [pngChunk IHDR [binary format IIccccc $width $height 8 3 0 0 0]]
-    append data [pngChunk PLTE $palette]
-    append data [pngChunk IDAT [zlib compress $rows 9]]
-    append data [pngChunk IEND ""]
-    set channel [open $path wb]
-    puts -nonewline $channel $data
     close $channel
 }
 
-# Whole run
-proc spectrum::main {arguments} {
+# Whole analysis of one record
+#
+# Returns the figures, the worst bin and the measured delays, and reports
+# progress through the printer.
+proc spectrum::analyse {arguments} {
     variable settings
-    variable intervals
     variable bandTop
-    variable windowStart
-    variable windowEnd
-    variable presentFloor
     set started [clock milliseconds]
 
     set settings [parseArguments $arguments]
     set f1 [dict get $settings f1]
     set f2 [dict get $settings f2]
     set mode [dict get $settings mode]
-    checkFrequencies $f1 $f2
-    set window [expr {$windowEnd - $windowStart}]
+    set intervals [dict get $settings intervals]
+    checkFrequencies
+    set window [expr {[dict get $settings end] - [dict get $settings start]}]
     set binWidth [expr {1.0 / $window}]
     set count [expr {int(round($bandTop / $binWidth)) + 1}]
     if {$mode eq "sum"} {
@@ -971,28 +893,57 @@ proc spectrum::main {arguments} {
     set differenceBin [expr {int(round(abs($f1 - $f2) / $binWidth))}]
 
     # Read and check the record
-    puts "spectrum: reading [dict get $settings raw]"
-    lassign [readRaw [dict get $settings raw] [dict get $settings signal]] times samples
+    say "spectrum: reading [dict get $settings raw]"
+    set clock1 [dict get $settings clock1]
+    set clock2 [dict get $settings clock2]
+    lassign [readRaw [dict get $settings raw] \
+        [list [dict get $settings signal] $clock1 $clock2] {signal CK1 CK2}] \
+        times samples wave1 wave2
+    foreach name [list time [dict get $settings signal] $clock1 $clock2] \
+            values [list $times $samples $wave1 $wave2] {
+        checkFinite $name $values
+    }
     checkRecord $times
-    puts "spectrum: [llength $times] points from [format %.4g [expr {[lindex $times 0] * 1e6}]]\
+    say "spectrum: [llength $times] points from [format %.4g [expr {[lindex $times 0] * 1e6}]]\
         to [format %.4g [expr {[lindex $times end] * 1e6}]] us"
 
-    # Average and transform
-    puts "spectrum: averaging over $intervals intervals of 0.5 to 8.5 us"
-    set averages [averageRecord $times $samples]
-    unset times samples
-    set measured [measuredBins $averages $count]
+    # Find the clock edges
+    lassign [risingEdges $clock1 $times $wave1] edgesA threshold1
+    lassign [risingEdges $clock2 $times $wave2] edgesB threshold2
+    unset wave1 wave2
+    checkEdgeCount $clock1 $edgesA $f1
+    checkEdgeCount $clock2 $edgesB $f2
+    say [format "spectrum: %d edges of %s at %.3f V, %d edges of %s at %.3f V" \
+        [llength $edgesA] $clock1 $threshold1 [llength $edgesB] $clock2 $threshold2]
 
-    # Fit the ideal product
-    puts "spectrum: fitting the ideal $mode product"
+    # Measure both path delays
     buildLevels $mode
-    buildTables
-    set fit [fitIdeal $measured]
-    set fitted [dict get $fit fitted]
-    lassign [dict get $fit gain] gr gi
-    puts [format "spectrum: fitted delays %.4f ns (CK1) and %.4f ns (CK2),\
-        gain %.6g A at %.3f degrees" \
-        [expr {1e9 * [dict get $fit delayA]}] [expr {1e9 * [dict get $fit delayB]}] \
+    lassign [pathDelays $times $samples $edgesA $edgesB] \
+        delayA usedA spreadA delayB usedB spreadB
+    say [format "spectrum: measured delays %.4f ns (CK1, %d edges) and %.4f ns (CK2, %d edges)" \
+        [expr {1e9 * $delayA}] $usedA [expr {1e9 * $delayB}] $usedB]
+    say [format "spectrum: interquartile spread %.1f ps (CK1) and %.1f ps (CK2)" \
+        [expr {1e12 * $spreadA}] [expr {1e12 * $spreadB}]]
+
+    # Average and transform the record
+    say "spectrum: averaging over $intervals intervals of [windowText]"
+    set measured [transform [averageRecord $times $samples] $count]
+    unset times samples
+
+    # Build the ideal and fit its gain
+    say "spectrum: fitting the gain of the ideal $mode product"
+    lassign [stepTrain $edgesA $edgesB $delayA $delayB] initial steps
+    set ideal [transform [idealAverages $initial $steps] $count]
+    lassign [bestGain $measured $ideal] gr gi
+    set fitted {}
+    foreach y $ideal {
+        lassign $y yr yi
+        lappend fitted [list [expr {$gr * $yr - $gi * $yi}] [expr {$gr * $yi + $gi * $yr}]]
+    }
+
+    # Scale the DC bin by the real part only
+    lset fitted 0 [list [expr {$gr * [lindex $ideal 0 0]}] 0.0]
+    say [format "spectrum: gain %.6g A at %.3f degrees" \
         [expr {hypot($gr, $gi)}] [expr {atan2($gi, $gr) * 180.0 / acos(-1.0)}]]
 
     # Judge every bin against the tone
@@ -1003,11 +954,13 @@ proc spectrum::main {arguments} {
     set worst -1
     set worstLevel -1.0
     set rows {}
+    set residuals {}
     for {set k 0} {$k < $count} {incr k} {
         lassign [lindex $measured $k] xr xi
         lassign [lindex $fitted $k] yr yi
         set residual [amplitude [list [expr {$xr - $yr}] [expr {$xi - $yi}]] $k]
-        lappend rows [list $k [amplitude [lindex $measured $k] $k] \
+        lappend residuals $residual
+        lappend rows [list [expr {$k * $binWidth / 1e6}] [amplitude [lindex $measured $k] $k] \
             [amplitude [lindex $fitted $k] $k] $residual]
         if {$k != $toneBin && $residual > $worstLevel} {
             set worst $k
@@ -1015,55 +968,52 @@ proc spectrum::main {arguments} {
         }
     }
     set labels [productLabels $count]
-    set floor [expr {$tone * 10.0 ** (-$presentFloor / 20.0)}]
+    set present [expr {$tone * 10.0 ** (-[dict get $settings present] / 20.0)}]
 
     # Print the table of bins
     if {[dict get $settings bins]} {
-        puts "spectrum bins: MHz, measured, ideal, residual (dBc), ideal line, lowest k m"
+        say "spectrum bins: MHz, measured, ideal, residual (dBc), ideal line,\
+            every k,m up to order [dict get $settings order]"
         foreach row $rows label $labels {
-            lassign $row k level ideal residual
-            set present [expr {$ideal >= $floor ? "present" : "absent"}]
-            if {$label eq ""} { set label {{} {}} }
-            puts [format "%8.3f %9.2f %9.2f %9.2f  %-7s %4s %4s" \
-                [expr {$k * $binWidth / 1e6}] [decibel [expr {$level / $tone}]] \
-                [decibel [expr {$ideal / $tone}]] [decibel [expr {$residual / $tone}]] \
-                $present {*}$label]
+            lassign $row frequency level ideal residual
+            say [format "%8.3f %9.2f %9.2f %9.2f  %-7s %s" $frequency \
+                [decibel [expr {$level / $tone}]] [decibel [expr {$ideal / $tone}]] \
+                [decibel [expr {$residual / $tone}]] \
+                [expr {$ideal >= $present ? "present" : "absent"}] \
+                [expr {$label eq "" ? "-" : [join $label " "]}]]
         }
     }
 
-    # Plot on request
-    if {[dict get $settings png] ne ""} {
-        set frequencies {}
-        set levels {}
-        set residuals {}
-        foreach row $rows {
-            lassign $row k level ideal residual
-            lappend frequencies [expr {$k * $binWidth / 1e6}]
-            lappend levels [decibel [expr {$level / $tone}]]
-            lappend residuals [decibel [expr {$residual / $tone}]]
-        }
-        writePlot [dict get $settings png] $frequencies $levels $residuals
-        puts "spectrum: plot written to [dict get $settings png]"
+    # Write the data table on request
+    if {[dict get $settings table] ne ""} {
+        writeTable [dict get $settings table] $rows $tone $present
+        say "spectrum: table written to [dict get $settings table]"
     }
 
     # Report the figures
     set worstRow [lindex $rows $worst]
     set worstLabel [lindex $labels $worst]
-    set presence [expr {[lindex $worstRow 2] >= $floor ? "present" : "absent"}]
-    puts [format "spectrum: largest residual in bin %d at %.3f MHz (lowest k m %s),\
-        %s in the ideal" $worst [expr {$worst * $binWidth / 1e6}] \
-        [expr {$worstLabel eq "" ? "none" : $worstLabel}] $presence]
-    puts [format "spectrum: run time %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
-    puts [format "spur_dbc = %.3f" [decibel [expr {$worstLevel / $tone}]]]
-    puts [format "tone_dbfs = %.3f" [decibel [expr {$tone / [dict get $settings fullscale]}]]]
+    set figures [dict create \
+        spur_dbc [decibel [expr {$worstLevel / $tone}]] \
+        tone_dbfs [decibel [expr {$tone / [dict get $settings fullscale]}]]]
     if {$mode eq "sum"} {
-        set difference [amplitude [lindex $measured $differenceBin] $differenceBin]
-        puts [format "difference_dbc = %.3f" [decibel [expr {$difference / $tone}]]]
+        dict set figures difference_dbc \
+            [decibel [expr {[lindex $residuals $differenceBin] / $tone}]]
     }
+    say [format "spectrum: largest residual in bin %d at %.3f MHz (k,m %s),\
+        %s in the ideal" $worst [lindex $worstRow 0] \
+        [expr {$worstLabel eq "" ? "none" : [join $worstLabel " "]}] \
+        [expr {[lindex $worstRow 2] >= $present ? "present" : "absent"}]]
+    say [format "spectrum: run time %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    dict for {name value} $figures {
+        say [format "%s = %.3f" $name $value]
+    }
+    return [dict create figures $figures worst [lindex $worstRow 0] \
+        delays [list $delayA $delayB] edges [list $usedA $usedB]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {spectrum::main $argv} message]} {
+    if {[catch {spectrum::analyse $argv} message]} {
         puts stderr "spectrum: error: $message"
         exit 1
     }

@@ -7,9 +7,10 @@ namespace eval generate {
     variable pi [expr {acos(-1.0)}]
     variable options [dict create \
         out {} format binary kind ideal mode difference f1 5e6 f2 2.75e6 \
-        t1 0.0 t2 0.0 delay1 0.0 delay2 0.0 gain 1e-3 levels exact \
+        t1 30e-9 t2 30e-9 delay1 0.0 delay2 0.0 gain 1e-3 levels exact \
         slice -1 slicegain 1.0 tones {} step 1e-9 jitter 0.3 rise 20e-12 \
-        end 8.5e-6 drop 0 garble none seed 7 signal idiff]
+        begin 0.0 end 8.5e-6 drop 0 garble none seed 7 signal idiff \
+        clocks both vddd 1.2 clockrise 0.2e-9 rescale {}]
 }
 
 # Read the command line
@@ -63,16 +64,27 @@ proc generate::level {stateA stateB} {
     return [expr {[dict get $options gain] * $sum / 5.0}]
 }
 
-# Counter edges as time, level change
-proc generate::steps {} {
+# Clock edges of one clock, mid-swing of each rising edge
+proc generate::clockEdges {clock} {
     variable options
     set end [expr {[dict get $options end] + 1e-9}]
+    set first [dict get $options t$clock]
+    set period [expr {0.1 / [dict get $options f$clock]}]
+    set edges {}
+    for {set j 0} {$first + $j * $period < $end} {incr j} {
+        lappend edges [expr {$first + $j * $period}]
+    }
+    return $edges
+}
+
+# Counter steps as time, level change
+proc generate::steps {} {
+    variable options
     set edges {}
     foreach clock {1 2} {
-        set first [expr {[dict get $options t$clock] + [dict get $options delay$clock]}]
-        set period [expr {0.1 / [dict get $options f$clock]}]
-        for {set j 0} {$first + $j * $period < $end} {incr j} {
-            lappend edges [list [expr {$first + $j * $period}] $clock]
+        set delay [dict get $options delay$clock]
+        foreach edge [clockEdges $clock] {
+            lappend edges [list [expr {$edge + $delay}] $clock]
         }
     }
     set stateA 0
@@ -96,24 +108,63 @@ proc generate::steps {} {
 # Sample times, a jittered grid plus every ramp corner
 proc generate::sampleTimes {stepList} {
     variable options
+    set begin [dict get $options begin]
     set end [dict get $options end]
     set step [dict get $options step]
     set jitter [dict get $options jitter]
     set half [expr {0.5 * [dict get $options rise]}]
-    set times {0.0}
-    set t 0.0
+    set times [list $begin]
+    set t $begin
     while {1} {
         set t [expr {$t + $step * (1.0 + $jitter * (2.0 * rand() - 1.0))}]
         if {$t >= $end} break
         lappend times $t
     }
     lappend times $end
+    set corners {}
     foreach {time change} $stepList {
-        foreach corner [list [expr {$time - $half}] [expr {$time + $half}]] {
-            if {$corner > 0.0 && $corner < $end} { lappend times $corner }
+        lappend corners [expr {$time - $half}] [expr {$time + $half}]
+    }
+
+    # Add the corners of both clock vectors
+    set edge [expr {0.5 * [dict get $options clockrise]}]
+    foreach clock {1 2} {
+        set period [expr {0.1 / [dict get $options f$clock]}]
+        foreach rise [clockEdges $clock] {
+            foreach offset [list -$edge $edge [expr {0.5 * $period - $edge}] \
+                    [expr {0.5 * $period + $edge}]] {
+                lappend corners [expr {$rise + $offset}]
+            }
         }
     }
+
+    # Add the time of the gain change
+    if {[llength [dict get $options rescale]] == 2} {
+        lappend corners [lindex [dict get $options rescale] 0]
+    }
+    foreach corner $corners {
+        if {$corner > $begin && $corner < $end} { lappend times $corner }
+    }
     return [lsort -real -unique $times]
+}
+
+# Clock vector at one time, low before its first edge
+proc generate::clockValue {clock t} {
+    variable options
+    set high [dict get $options vddd]
+    set rise [dict get $options clockrise]
+    set period [expr {0.1 / [dict get $options f$clock]}]
+    set since [expr {$t - [dict get $options t$clock] + 0.5 * $rise}]
+    if {$since < 0.0} { return 0.0 }
+
+    # Place the time within its clock period
+    set phase [expr {$since - floor($since / $period) * $period}]
+    if {$phase < $rise} { return [expr {$high * $phase / $rise}] }
+    if {$phase < 0.5 * $period} { return $high }
+    if {$phase < 0.5 * $period + $rise} {
+        return [expr {$high * (1.0 - ($phase - 0.5 * $period) / $rise)}]
+    }
+    return 0.0
 }
 
 # Waveform at each sample time
@@ -128,6 +179,8 @@ proc generate::waveform {} {
     set done 0
     set settled $initial
     set values {}
+    set clocks {}
+    lassign [concat [dict get $options rescale] {Inf 1.0}] rescaleTime rescaleFactor
     foreach t $times {
         # Add the ramps that have finished
         while {$done < $count && [lindex $stepList [expr {2 * $done}]] + $half <= $t} {
@@ -149,17 +202,28 @@ proc generate::waveform {} {
         foreach {frequency amplitude phase} [dict get $options tones] {
             set value [expr {$value + $amplitude * cos(2.0 * $pi * $frequency * $t + $phase)}]
         }
+
+        # Scale the whole output after the gain change
+        if {$t >= $rescaleTime} { set value [expr {$value * $rescaleFactor}] }
         lappend values $value
+        lappend clocks [clockValue 1 $t] [clockValue 2 $t]
     }
-    return [list $times $values]
+    return [list $times $values $clocks]
 }
 
 # Raw file in the ngspice layout
-proc generate::writeRaw {times values} {
+proc generate::writeRaw {times values clocks} {
     variable options
     set points [llength $times]
     set written [expr {$points - [dict get $options drop]}]
     set garble [dict get $options garble]
+    set withClocks [expr {[dict get $options clocks] eq "both"}]
+
+    # Plant a value that is not a number
+    if {$garble in {nan inf}} {
+        set index [expr {$points / 2}]
+        lset values $index [dict get {nan NaN inf Inf} $garble]
+    }
 
     # Write the header
     set channel [open [dict get $options out] wb]
@@ -167,7 +231,7 @@ proc generate::writeRaw {times values} {
     puts $channel "Date: none"
     puts $channel "Plotname: Transient Analysis"
     puts $channel "Flags: real"
-    puts $channel "No. Variables: 3"
+    puts $channel "No. Variables: [expr {$withClocks ? 5 : 3}]"
     if {$garble eq "points"} {
         puts $channel "No. Points: [expr {$points}]x"
     } else {
@@ -179,22 +243,43 @@ proc generate::writeRaw {times values} {
     puts $channel "\t0\ttime\ttime"
     puts $channel "\t1\tv(outp)\tvoltage"
     puts $channel "\t2\t[dict get $options signal]\tcurrent"
+    if {$withClocks} {
+        puts $channel "\t3\tv(ck1)\tvoltage"
+        puts $channel "\t4\tv(ck2)\tvoltage"
+    }
 
     # Write the values, short by the dropped points
     if {[dict get $options format] eq "binary"} {
         puts $channel "Binary:"
         set data {}
-        foreach t [lrange $times 0 $written-1] v [lrange $values 0 $written-1] {
-            lappend data $t [expr {0.6 + 250.0 * $v}] $v
+        foreach t [lrange $times 0 $written-1] v [lrange $values 0 $written-1] \
+                {c1 c2} [lrange $clocks 0 [expr {2 * $written - 1}]] {
+            if {[string is double -strict $v] && ![catch {expr {$v * 0.0}}]} {
+                set outp [expr {0.6 + 250.0 * $v}]
+            } else {
+                set outp $v
+            }
+            lappend data $t $outp $v
+            if {$withClocks} { lappend data $c1 $c2 }
         }
         puts -nonewline $channel [binary format q* $data]
     } else {
         puts $channel "Values:"
         set index 0
-        foreach t [lrange $times 0 $written-1] v [lrange $values 0 $written-1] {
+        foreach t [lrange $times 0 $written-1] v [lrange $values 0 $written-1] \
+                {c1 c2} [lrange $clocks 0 [expr {2 * $written - 1}]] {
             puts $channel [format " %d\t%.16e" $index $t]
-            puts $channel [format "\t%.16e" [expr {0.6 + 250.0 * $v}]]
-            puts $channel [format "\t%.16e" $v]
+            if {[string is double -strict $v] && ![catch {expr {$v * 0.0}}]} {
+                puts $channel [format "\t%.16e" [expr {0.6 + 250.0 * $v}]]
+                puts $channel [format "\t%.16e" $v]
+            } else {
+                puts $channel "\t$v"
+                puts $channel "\t$v"
+            }
+            if {$withClocks} {
+                puts $channel [format "\t%.16e" $c1]
+                puts $channel [format "\t%.16e" $c2]
+            }
             incr index
         }
     }
@@ -206,8 +291,8 @@ proc generate::main {arguments} {
     variable options
     parseArguments $arguments
     expr {srand([dict get $options seed])}
-    lassign [waveform] times values
-    set written [writeRaw $times $values]
+    lassign [waveform] times values clocks
+    set written [writeRaw $times $values $clocks]
     puts "generate: wrote $written of [llength $times] points to [dict get $options out]"
 }
 
