@@ -5,8 +5,10 @@ edemix range step
 .param f1=5e6 f2=4e6 tck=30n treset=20n tstep=1.5u
 
 * Simulator settings
-* Hold the relative tolerance at 1e-3, since 1e-4 took three times as long.
-.option reltol=1e-3
+* KLU, the looser absolute tolerances and the 10 ns step limit cut CPU time
+* as in the tran bench. KLU stays out of the shared options, because it
+* breaks .noise.
+.option reltol=1e-3 klu abstol=1e-10 vntol=1e-5
 
 * Models and cells for a standalone run
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -33,11 +35,14 @@ VRANGE RANGESRC 0 PWL(0 0 {tstep} 0 {tstep+1n} {vddd})
 RRANGE RANGESRC RANGE 1k
 
 * Clocks, reset and mode
-* Both clocks start at tck, after the reset is released at treset.
-VCK1 CK1SRC 0 PULSE(0 {vddd} {tck} 0.2n 0.2n {0.5/(10*f1)-0.2n} {1/(10*f1)})
+* Each clock is a repeated PWL ramp of 0.2 ns with a corner just above the
+* bridge threshold, so a time point lands where the logic sees the edge.
+.param trise=0.2n
+.param tcorner={trise*(0.5+0.02/vddd)}
+VCK1 CK1SRC 0 PWL(0 0 {tcorner} {0.5*vddd+0.02} {trise} {vddd} {0.5/(10*f1)} {vddd} {0.5/(10*f1)+tcorner} {0.5*vddd-0.02} {0.5/(10*f1)+trise} 0 {1/(10*f1)} 0) r=0 td={tck}
 RCK1 CK1SRC CK1 50
 CCK1 CK1 0 5f
-VCK2 CK2SRC 0 PULSE(0 {vddd} {tck} 0.2n 0.2n {0.5/(10*f2)-0.2n} {1/(10*f2)})
+VCK2 CK2SRC 0 PWL(0 0 {tcorner} {0.5*vddd+0.02} {trise} {vddd} {0.5/(10*f2)} {vddd} {0.5/(10*f2)+tcorner} {0.5*vddd-0.02} {0.5/(10*f2)+trise} 0 {1/(10*f2)} 0) r=0 td={tck}
 RCK2 CK2SRC CK2 50
 CCK2 CK2 0 5f
 VRST RSTSRC 0 PWL(0 0 {treset} 0 {treset+0.2n} {vddd})
@@ -118,11 +123,12 @@ if $vvp_ready = 0
 end
 
 save @n.xcore.xload.xrp.nr1[ibody] @n.xcore.xload.xrn.nr1[ibody]
-tran 2n 4u
+tran 2n 4u 0 10n
 
 * Write the differential load current
-* The load resistors report their current from VDDA towards the outputs as ibody.
-let idiff = @n.xcore.xload.xrp.nr1[ibody] - @n.xcore.xload.xrn.nr1[ibody]
+* The rppd loads report as ibody a current that falls when an output draws
+* more, so idiff is the current into OUTP less the current into OUTN.
+let idiff = @n.xcore.xload.xrn.nr1[ibody] - @n.xcore.xload.xrp.nr1[ibody]
 write range.raw idiff
 .endc
 

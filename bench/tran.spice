@@ -5,8 +5,12 @@ edemix whole circuit transient
 .param f1=5e6 f2=2.75e6 tck=30n treset=20n
 
 * Simulator settings
-* Hold the relative tolerance at 1e-3, since 1e-4 took three times as long.
-.option reltol=1e-3
+* A relative tolerance of 1e-3 keeps the numerical floor over 10 dB under the
+* spur limits (make floor compares it with 1e-4). KLU, the looser absolute
+* tolerances and the 10 ns step limit cut CPU time without moving a figure.
+* KLU stays out of the shared options, because it breaks .noise.
+.param reltol=1e-3
+.option reltol={reltol} klu abstol=1e-10 vntol=1e-5
 
 * Models and cells for a standalone run
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -32,11 +36,17 @@ VRANGE RANGESRC 0 {range_high*vddd}
 RRANGE RANGESRC RANGE 1k
 
 * Clocks, reset and mode
-* Both clocks start at tck, after the reset is released at treset.
-VCK1 CK1SRC 0 PULSE(0 {vddd} {tck} 0.2n 0.2n {0.5/(10*f1)-0.2n} {1/(10*f1)})
+* Each clock is a repeated PWL ramp of 0.2 ns with a corner just above the
+* bridge threshold, so a time point lands where the logic sees the edge. With
+* plain PULSE edges the bridge took each edge 100 to 191 ps late, wherever
+* the simulator's steps happened to fall. Both clocks start at tck, after the
+* reset is released at treset.
+.param trise=0.2n
+.param tcorner={trise*(0.5+0.02/vddd)}
+VCK1 CK1SRC 0 PWL(0 0 {tcorner} {0.5*vddd+0.02} {trise} {vddd} {0.5/(10*f1)} {vddd} {0.5/(10*f1)+tcorner} {0.5*vddd-0.02} {0.5/(10*f1)+trise} 0 {1/(10*f1)} 0) r=0 td={tck}
 RCK1 CK1SRC CK1 50
 CCK1 CK1 0 5f
-VCK2 CK2SRC 0 PULSE(0 {vddd} {tck} 0.2n 0.2n {0.5/(10*f2)-0.2n} {1/(10*f2)})
+VCK2 CK2SRC 0 PWL(0 0 {tcorner} {0.5*vddd+0.02} {trise} {vddd} {0.5/(10*f2)} {vddd} {0.5/(10*f2)+tcorner} {0.5*vddd-0.02} {0.5/(10*f2)+trise} 0 {1/(10*f2)} 0) r=0 td={tck}
 RCK2 CK2SRC CK2 50
 CCK2 CK2 0 5f
 VRST RSTSRC 0 PWL(0 0 {treset} 0 {treset+0.2n} {vddd})
@@ -116,8 +126,8 @@ if $vvp_ready = 0
   quit 1
 end
 
-save @n.xcore.xload.xrp.nr1[ibody] @n.xcore.xload.xrn.nr1[ibody] i(VDDA) v(SUPA) v(OUTP) v(OUTN)
-tran 2n 8.5u
+save @n.xcore.xload.xrp.nr1[ibody] @n.xcore.xload.xrn.nr1[ibody] i(VDDA) v(SUPA) v(CK1) v(CK2)
+tran 2n 8.5u 0 10n
 
 * Average the analog supply power
 meas tran supply_current avg i(VDDA) from=0.5u to=8.5u
@@ -126,9 +136,10 @@ let analog_power_mw = -1000 * supply_current * supply_voltage
 echo "analog_power_mw = $&analog_power_mw"
 
 * Write the differential load current
-* The load resistors report their current from VDDA towards the outputs as ibody.
-let idiff = @n.xcore.xload.xrp.nr1[ibody] - @n.xcore.xload.xrn.nr1[ibody]
-write tran.raw idiff
+* The rppd loads report as ibody a current that falls when an output draws
+* more, so idiff is the current into OUTP less the current into OUTN.
+let idiff = @n.xcore.xload.xrn.nr1[ibody] - @n.xcore.xload.xrp.nr1[ibody]
+write tran.raw idiff v(CK1) v(CK2)
 .endc
 
 .end
