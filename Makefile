@@ -3,10 +3,11 @@
 F1 ?= 5e6
 F2 ?= 2.75e6
 CORNER ?= tt
+RANGE ?= 0
 CONFIG := signoff/edemix.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all weights dc tran range logic test test-weights test-spectrum test-logic signoff clean
+.PHONY: all weights stimulus dc tran range cells drivers floor logic test signoff clean
 
 all: test
 
@@ -14,19 +15,44 @@ all: test
 weights:
 	tclsh tools/weights.tcl
 
+# Rewrite the static bench bits from the code table
+stimulus:
+	tclsh tools/dc_stimulus.tcl
+
 # Print every level of the DAC
 dc:
 	$(SIM) dc --corner $(CORNER) --out build/make/dc
-	@for run in build/make/dc/spec/dc/*/; do echo "dc: $$run"; sed -n '/^Index/,/^vdda_current_ma/p' $$run/run.log; done
+	@for run in build/make/dc/spec/dc/*/; do echo "dc: $$run"; sed -n '/^Index/,/^diode_cascode_margin_mv/p' $$run/run.log; done
 
-# Simulate the whole circuit and take its spectrum
+# Simulate the whole circuit once and take its spectrum
+# Only difference mode at high range runs, not the other rows of the bench.
+# Naming the corner's own supplies keeps the crossing row's run out as well.
+SUPPLY_tt := 1.2
+SUPPLY_slow_cold := 1.08
+SUPPLY_fast_hot := 1.32
 tran:
-	$(SIM) tran --corner $(CORNER) --at f1=$(F1) --at f2=$(F2) --out build/make/tran
-	tclsh tools/tran_post.tcl $$(ls -d build/make/tran/spec/tran/$(CORNER)_f1* | head -n 1) -bins -png doc/spectrum_$(CORNER).png
+	$(SIM) tran --corner $(CORNER) --at f1=$(F1) --at f2=$(F2) --at range_high=1 --at sum_mode=0 \
+	    --at vdd=$(SUPPLY_$(CORNER)) --at vddd=$(SUPPLY_$(CORNER)) --out build/make/tran
+	tclsh tools/tran_post.tcl $$(ls -d build/make/tran/spec/tran/$(CORNER)* | head -n 1) -bins -png doc/spectrum_$(CORNER).png
 
 # Step the range pin
 range:
 	$(SIM) range --corner $(CORNER) --out build/make/range
+
+# Print the weight currents of every slice with mismatch
+# Twelve seeds, four at a time, then the ideal-DAC spur of each seed.
+cells:
+	$(SIM) -j 4 cells --corner $(CORNER) --at range_high=$(RANGE) --samples 12 --out build/make/cells
+	tclsh tools/mismatch_spur.tcl build/make/cells/spec/cells/*/run.log
+
+# Print the gate spread of one switch block
+drivers:
+	$(SIM) drivers --corner $(CORNER) --out build/make/drivers
+
+# Compare the transient at two tolerances, the numerical floor
+# Four runs of the tt tran, about an hour of CPU at 1e-4; not part of CI.
+floor:
+	tclsh tools/floor.tcl
 
 # Run the reset test of the logic
 logic:
@@ -42,3 +68,5 @@ signoff:
 
 clean:
 	rm -rf build
+
+-include layout/make.inc
