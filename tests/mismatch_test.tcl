@@ -2,6 +2,7 @@
 # Mismatch spur tests
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] case_common.tcl]
 
 namespace eval mismatchTest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -10,9 +11,7 @@ namespace eval mismatchTest {
         mismatch_test.[pid]]
     variable units {1 6 10 38}
     variable unitCurrent 2.5e-6
-    variable passed 0
-    variable failed 0
-    variable misses {}
+    namespace import ::cases::*
 }
 
 # Write one cells log
@@ -56,32 +55,10 @@ proc mismatchTest::writeLog {name {scale {}} {garble none}} {
 proc mismatchTest::run {path args} {
     variable tool
     variable scratch
-    set errors [file join $scratch stderr.txt]
-    set status [catch {exec [info nameofexecutable] $tool {*}$args $path 2> $errors} output]
-    set channel [open $errors]
-    set message [string trim [read $channel]]
-    close $channel
+    set result [runTool $scratch $tool [concat $args [list $path]]]
     set spur {}
-    regexp -line {^mismatch_spur_dbc = (\S+)$} $output -> spur
-    return [dict create status $status message $message spur $spur]
-}
-
-# Record one check
-#
-# Writes pass or FAIL, the case name and the detail, separated by tabs.
-proc mismatchTest::check {name ok detail} {
-    variable passed
-    variable failed
-    variable misses
-    set detail [string map {"\t" " " "\n" " "} $detail]
-    if {$ok} {
-        incr passed
-        puts "pass\t$name\t$detail"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL\t$name\t$detail"
-    }
+    regexp -line {^mismatch_spur_dbc = (\S+)$} [dict get $result output] -> spur
+    return [dict set result spur $spur]
 }
 
 # Check a spur against its known level
@@ -93,19 +70,8 @@ proc mismatchTest::level {name result expected tolerance} {
         exit [dict get $result status] [dict get $result message]"
 }
 
-# Check that a log was refused with a message
-proc mismatchTest::refused {name result pattern} {
-    set message [dict get $result message]
-    set ok [expr {[dict get $result status] != 0 && [dict get $result spur] eq ""
-        && [regexp -nocase -- $pattern $message]}]
-    check $name $ok "exit [dict get $result status], '$message'"
-}
-
 proc mismatchTest::main {} {
     variable scratch
-    variable passed
-    variable failed
-    variable misses
     file mkdir $scratch
     puts "mismatch_test: logs in $scratch"
 
@@ -125,18 +91,14 @@ proc mismatchTest::main {} {
 
     # Logs that must be refused
     puts "case: logs that miss or spoil a weight"
-    refused "missing weight line" [run [writeLog missing {} missing]] "lacks the current of slice 2 weight W3"
-    refused "NaN current" [run [writeLog nan {} nan]] "unparsed weight line"
-    refused "negative current" [run [writeLog negative {} negative]] "unparsed weight line"
-    refused "missing log" [run [file join $scratch absent.log]] "cannot read"
+    refused "missing weight line" [run [writeLog missing {} missing]] spur "lacks the current of slice 2 weight W3"
+    refused "NaN current" [run [writeLog nan {} nan]] spur "unparsed weight line"
+    refused "negative current" [run [writeLog negative {} negative]] spur "unparsed weight line"
+    refused "missing log" [run [file join $scratch absent.log]] spur "cannot read"
 
     # Report
     file delete -force $scratch
-    if {[llength $misses] > 0} {
-        puts "mismatch_test: missed [join $misses {, }]"
-    }
-    puts "$passed passed, $failed failed"
-    return [expr {$failed == 0 ? 0 : 1}]
+    return [report mismatch_test]
 }
 
 exit [mismatchTest::main]

@@ -2,6 +2,7 @@
 # Range step tests
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] case_common.tcl]
 
 namespace eval rangeTest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -9,9 +10,7 @@ namespace eval rangeTest {
     variable generator [file join $root tests cases spectrum_generate.tcl]
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         range_test.[pid]]
-    variable passed 0
-    variable failed 0
-    variable misses {}
+    namespace import ::cases::*
 }
 
 # Write one run folder with its range record
@@ -28,32 +27,10 @@ proc rangeTest::folder {name arguments} {
 proc rangeTest::run {path} {
     variable tool
     variable scratch
-    set errors [file join $scratch stderr.txt]
-    set status [catch {exec [info nameofexecutable] $tool $path 2> $errors} output]
-    set channel [open $errors]
-    set message [string trim [read $channel]]
-    close $channel
+    set result [runTool $scratch $tool [list $path]]
     set ratio {}
-    regexp -line {^range_ratio = (\S+)$} $output -> ratio
-    return [dict create status $status message $message ratio $ratio]
-}
-
-# Record one check
-#
-# Writes pass or FAIL, the case name and the detail, separated by tabs.
-proc rangeTest::check {name ok detail} {
-    variable passed
-    variable failed
-    variable misses
-    set detail [string map {"\t" " " "\n" " "} $detail]
-    if {$ok} {
-        incr passed
-        puts "pass\t$name\t$detail"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL\t$name\t$detail"
-    }
+    regexp -line {^range_ratio = (\S+)$} [dict get $result output] -> ratio
+    return [dict set result ratio $ratio]
 }
 
 # Check the ratio against its known value
@@ -65,19 +42,8 @@ proc rangeTest::ratio {name result expected tolerance} {
         exit [dict get $result status] [dict get $result message]"
 }
 
-# Check that a run was refused with a message
-proc rangeTest::refused {name result pattern} {
-    set message [dict get $result message]
-    set ok [expr {[dict get $result status] != 0 && [dict get $result ratio] eq ""
-        && [regexp -nocase -- $pattern $message]}]
-    check $name $ok "exit [dict get $result status], '$message'"
-}
-
 proc rangeTest::main {} {
     variable scratch
-    variable passed
-    variable failed
-    variable misses
     file mkdir $scratch
     puts "range_test: records in $scratch"
 
@@ -97,22 +63,18 @@ proc rangeTest::main {} {
     # Records that must be refused
     puts "case: records that miss a window"
     set path [folder late {-f1 5e6 -f2 4e6 -begin 0.6e-6 -end 4e-6}]
-    refused "record starting at 0.6 us" [run $path] "starts at 0.6 us, after the low-range window"
+    refused "record starting at 0.6 us" [run $path] ratio "starts at 0.6 us, after the low-range window"
     set path [folder short {-f1 5e6 -f2 4e6 -end 3.8e-6}]
-    refused "record ending at 3.8 us" [run $path] "ends at 3.8 us"
+    refused "record ending at 3.8 us" [run $path] ratio "ends at 3.8 us"
     set path [folder nan {-f1 5e6 -f2 4e6 -end 4e-6 -garble nan}]
-    refused "NaN sample" [run $path] "not a finite number"
+    refused "NaN sample" [run $path] ratio "not a finite number"
     set path [file join $scratch empty]
     file mkdir $path
-    refused "missing record" [run $path] "cannot read"
+    refused "missing record" [run $path] ratio "cannot read"
 
     # Report
     file delete -force $scratch
-    if {[llength $misses] > 0} {
-        puts "range_test: missed [join $misses {, }]"
-    }
-    puts "$passed passed, $failed failed"
-    return [expr {$failed == 0 ? 0 : 1}]
+    return [report range_test]
 }
 
 exit [rangeTest::main]

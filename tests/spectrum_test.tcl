@@ -2,6 +2,7 @@
 # Spectrum tool tests
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] case_common.tcl]
 
 namespace eval spectrumTest {
     variable pi [expr {acos(-1.0)}]
@@ -11,10 +12,8 @@ namespace eval spectrumTest {
     variable generator [file join $root tests cases spectrum_generate.tcl]
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         spectrum_test.[pid]]
-    variable passed 0
-    variable failed 0
-    variable misses {}
     variable plan {-f1 5e6 -f2 2.75e6}
+    namespace import ::cases::check ::cases::report
 }
 
 # Peak tone of the ideal product per ampere of gain
@@ -68,27 +67,6 @@ proc spectrumTest::run {arguments {script {}}} {
     }
     return [dict create status $status output $output message $message \
         figures $figures worst $worst delays $delays seconds $seconds]
-}
-
-# Record one check
-#
-# Writes pass or FAIL, the case name and the detail, separated by tabs.
-proc spectrumTest::check {name ok detail} {
-    variable passed
-    variable failed
-    variable misses
-    if {[regexp {[\t\n]} $name]} {
-        error "case name '$name' holds a tab or a line break"
-    }
-    set detail [string map {"\t" " " "\n" " "} $detail]
-    if {$ok} {
-        incr passed
-        puts "pass\t$name\t$detail"
-    } else {
-        incr failed
-        lappend misses $name
-        puts "FAIL\t$name\t$detail"
-    }
 }
 
 # Check one figure against a value and tolerance
@@ -152,9 +130,6 @@ proc spectrumTest::spurAmplitude {dbc} {
 proc spectrumTest::main {} {
     variable scratch
     variable plan
-    variable passed
-    variable failed
-    variable misses
     variable pi
     variable post
     set started [clock milliseconds]
@@ -382,12 +357,8 @@ proc spectrumTest::main {} {
 
     # Report
     file delete -force $scratch
-    if {[llength $misses] > 0} {
-        puts "spectrum_test: missed [join $misses {, }]"
-    }
     puts [format "spectrum_test: run time %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
-    puts "$passed passed, $failed failed"
-    return [expr {$failed == 0 ? 0 : 1}]
+    return [report spectrum_test]
 }
 
 exit [spectrumTest::main]

@@ -5,25 +5,8 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Read the product codes
-# Each code is a nibble of weights 3 down to 0 for set V and for set W.
-proc readCodes {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set codes {}
-    foreach {-> set name bits} [regexp -all -inline {EDEMIX_([VW])_(HIGH|MID|LOW|ZERO) = 4'b([01]{4})} $text] {
-        dict set codes $name $set $bits
-    }
-    foreach name {HIGH MID LOW ZERO} {
-        foreach set {V W} {
-            if {![dict exists $codes $name $set]} {
-                error "no code EDEMIX_${set}_$name in $path"
-            }
-        }
-    }
-    return $codes
-}
+# Take the code reader of the mismatch tool
+source [file join $root tools mismatch_spur.tcl]
 
 # Invert a nibble
 proc invert {bits} {
@@ -107,7 +90,7 @@ proc writeStimulus {path steps hold} {
     close $channel
 }
 
-set codes [readCodes [file join $root rtl edemix_codes.svh]]
+set codes [mismatch::readCodes [file join $root rtl edemix_codes.svh]]
 set stepList [steps $codes]
 writeStimulus [file join $root bench dc_bits.spice] $stepList 200
 puts "dc_stimulus: wrote bench/dc_bits.spice, [llength $stepList] steps of 200 ns"
