@@ -98,3 +98,101 @@ Second review
      - major
      - Register each counter's decoded next state on its own clock and form every steering bit through one identical hazard-free network of instantiated cells, preserved in synthesis, with output_spread_ns gated at 0.1 ns.
      - Not built yet. The flow and its output_spread_ns figure are pending, and the rule stands in the logic's description.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against its netlists, benches, measurement and run times. The findings below carry the same columns. Where a fix is not built yet, its item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With both clock-path delays fitted, the exact ideal delayed by 1 and 2 ns with a -50 dBc tone at 7.25 MHz read -57.25 dBc, and over eight phases a -50 dBc spur read as low as -57.3 dBc.
+     - blocker
+     - Both clock-path delays are measured in the record, from each clock's threshold crossing to the midpoint crossing of the steering it causes. Only the gain is fitted.
+     - Spectrum tests with a -50 dBc tone at 2.75, 7.25, 12.25, 15.25 and 19.75 MHz on the exact ideal delayed by 1 and 2 ns, eight phases each, read -50 dBc within 0.5 dB.
+   * - R2
+     - At fast_hot with VDDA 1.08 V and VDDD 1.32 V, the switch gates at VDDD put the pairs in triode and each code change kicked VBC by 8 mV. spur_high read -55.43 dBc.
+     - major
+     - The last driver stage runs from VDDA. VBC is the top of the stacked reference diode, a branch of its own, and VBN and VBC carry a MIM capacitor at each slice.
+     - The project row spur_crossing on the tran at fast_hot with vdd 1.08 and vddd 1.32, and the other crossings run once outside CI and recorded in the README.
+   * - R3
+     - Final drivers scaled with the weight made the gates of the 38-unit pairs cross 136 to 273 ps after those of the 1-unit pairs.
+     - major
+     - Every bit has the same driver chain, sized for the 38-unit pair, and every gate carries 38 units of switch gate, real or dummy.
+     - drivers bench, gate_spread_ns at every corner as the project row gate_spread, and at the supply crossings once outside CI.
+   * - R4
+     - The unregistered logic spread the bit arrivals by 0.35 to 0.62 ns, while the whole-circuit bench switched all 40 bits at one instant.
+     - major
+     - Registered decoded levels and one identical network a bit, with the routed netlist in the whole-circuit bench.
+     - Not built yet (pending with the flow). Until then the spur figures in the README assume no logic skew.
+   * - R5
+     - The logic saw each clock edge 100 to 191 ps late by an amount that depended on step placement, so runs at reltol 1e-3 and 1e-4 differed by about -68 dBc.
+     - major
+     - Each clock is a PWL source repeated with r=0, whose corner sits just above the logic's threshold, so every edge is a breakpoint at the threshold.
+     - make floor, the tt tran at reltol 1e-3 and 1e-4 at both ranges, recorded in the README.
+   * - R6
+     - The reference diode's cascode sat in triode at ff, 105 C, low range, so the slices carried 2.4 % more than their share, and the off copies leaked 1.35 uA.
+     - major
+     - A stacked diode-connected reference, cascode 0.5 um by 0.3 um a unit, and a transmission gate that opens the copies' drains at high range.
+     - dc bench, diode_cascode_margin_mv at every corner and both ranges as the project row diode_cascode_margin, and range_ratio at every corner.
+   * - R7
+     - Units missed the 1 % matching budget at low range, 1.5 % at tt and 1.8 % at ss, -40 C.
+     - minor
+     - Units of 5 um by 10 um, and an ideal-DAC calculation of the largest spur from the cells bench's currents at 12 seeds.
+     - cells bench with mismatch at 12 seeds as the project row pair_mismatch, and tools/mismatch_spur.tcl on its currents, recorded in the README.
+   * - R8
+     - One tt transient took 24 CPU min and CI took 112 of its 120 min.
+     - major
+     - One kit device a weight in the schematic and in the simulated extraction, KLU with abstol 1e-10 and vntol 1e-5 and a 10 ns step limit in the tran deck, and no more sign-off runs at once than cores.
+     - CPU time and device count of the tt tran on the extracted slice, and the CI time, both in the README.
+   * - R9
+     - A listed miss hid every failing case sharing its first word, the sum-mode run gated nothing, set W was never toggled alone, and NaN passed the argument checks.
+     - major
+     - Whole names for misses with cured misses reported, a project row on tone_dbfs in sum mode, each set of each slice toggled alone, and NaN refused with a message.
+     - tests/run_all.tcl, the project row sum_tone, the dc bench's slice_gain_spread_pct, and the NaN cases of the spectrum, range and mismatch tests.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A replica of the switch drop cannot sit in a diode branch, since its cascode's drain would have to sit above VBN.
+     - major
+     - No replica and no loop. The reference stack's cascode is kept saturated by its size and by VBC taken from the top of the stack.
+     - dc bench, diode_cascode_margin_mv at every corner and both ranges.
+   * - P2
+     - Equal fan-out at the last stage alone moves the weight skew onto the kit buffer.
+     - major
+     - Every stage from the kit buffer's input is the same for every weight, with dummy gate load on the smaller pairs.
+     - drivers bench, gate_spread_ns measured from the buffers' inputs at every corner.
+   * - P3
+     - Runs sharing all cores take twice as long as alone, so the CI budget did not hold.
+     - major
+     - One device a weight, no more sign-off runs at once than cores, and the floor run as a make target outside CI.
+     - CI time in the README.
+   * - P4
+     - Mismatch taken from one slice misstates the spurs by 5 to 9 dB.
+     - major
+     - The cells bench steers each weight of every slice, each slice with its own draws, and prints all 80 currents.
+     - cells bench with mismatch at 12 seeds. The model that takes the currents is not built yet (pending).
+   * - P5
+     - A zero flag and a sign flag reach a bit through different cells, so one bit switches at two times after the same clock.
+     - major
+     - Every register-to-output arc through the same cell types.
+     - Not built yet (pending with the flow).

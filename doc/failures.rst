@@ -34,13 +34,19 @@ Spectrum tool
 -------------
 
 Sum-mode residual bar
-   The first bar of 0.05 dB on a -30 dBc difference tone in sum mode failed at -30.23 dBc. The sampled ideal has its own -58.8 dBc line in that bin, and the delay fit can turn it against the injected tone. The bar is now the physical bound of 20 log10(1 + 2 x 10^(-28.8/20)), about 0.62 dB, and the case stays in.
+   The first bar of 0.05 dB on a -30 dBc difference tone in sum mode failed at -30.23 dBc, because the delay fit turned the sampled ideal's own -58.8 dBc line in that bin against the injected tone. With the delays measured instead of fitted the case reads -30.001 dBc, and the bar is back at 0.05 dB.
 
 Fit optimiser stalled
-   Plain Gauss-Newton oscillated along the common-delay direction, so one call took 35 s. Damped Levenberg-Marquardt with a relative-improvement stop and a smaller start grid brings it to about 12 s.
+   Plain Gauss-Newton oscillated along the common-delay direction, so one call took 35 s. Damped Levenberg-Marquardt brought it to about 12 s. The delay fit has since been removed (see below).
 
-Fitted delays ran away
-   With a wrong ideal the unclamped refinement wandered to delays of about 11 us. The delays are now clamped to between minus half and one clock period.
+Fitted delays hid spurs
+   With one delay fitted for each clock path, the fit traded ideal lines against real spurs. The exact ideal delayed by 1 and 2 ns with a -50 dBc tone added read as low as -57.3 dBc (7.25 MHz), -54.5 (19.75), -53.8 (15.25), -52.1 (2.75) and -51.2 dBc (12.25) over eight phases. The tool now measures both delays in the record, from each clock's threshold crossing to the midpoint crossing of the output step that it causes, and fits only the gain. The forty cases read -50.00 to -50.01 dBc.
+
+NaN full scale accepted
+   Tcl takes "NaN" as a double, and a NaN compares false with zero, so a NaN full scale and NaN samples passed the argument checks. Samples and numeric options now go through an explicit finite-number check.
+
+Range windows short by a step
+   tools/range_post.tcl integrated only over the simulator's own points inside each window, so each window could be up to one step short at either end. Both window ends are now interpolated.
 
 Analog blocks
 -------------
@@ -51,14 +57,53 @@ Probe on a nested instance ignored
 Range copies switched in their drains
    A series switch in the drains of the low-range copies left their cascodes at a lower drain voltage than the diode's cascode, and the low-range ratio was off. The copies are now switched at their gates, where no current flows.
 
-Reference leak into the off copies
-   In the dc bench at ff and 105 C (schematic) about 0.6 % of the reference leaks into the 165 off copy units at zero gate voltage, so full scale is 0.5 % low at high range. This is inside the tone rows and was accepted.
-
 VBN recovery at unequal supplies
-   At ff, 105 C, VDDA 1.08 V and VDDD 1.32 V the switches run in triode, the tails follow the outputs and the unit drains couple into VBN, which recovers with about 85 ns. With 100 ns steps the dc bench (schematic, run with signoff sim at that crossing) read 0.105 % level error and 0.136 % spread. The dc bench now holds each code for 200 ns, which reads 0.051 %. More capacitance on VBC or VBN and a larger cascode did not help. The whole-circuit bench at that crossing is still to be run.
+   At ff, 105 C, VDDA 1.08 V and VDDD 1.32 V the switch gates rose to VDDD, the switches ran in triode, the tails followed the outputs and the unit drains coupled into VBN, which recovered with about 85 ns. With 100 ns steps the dc bench (schematic, run with signoff sim at that crossing) read 0.105 % level error and 0.136 % spread, and the whole-circuit tran read -55.43 dBc. The last driver stage now runs from VDDA, so the gates never rise above the outputs' supply, and VBN and VBC carry a MIM capacitor at each slice. The dc bench holds each code for 200 ns and now reads 0.021 % at that crossing (extracted slice).
 
 Whole-circuit transient too slow
-   The first whole-circuit run (tran bench at tt, schematic), at a relative tolerance of 1e-4 and a 0.5 ns print step, needed about 13,000 time points a microsecond and 10 ms of model evaluation for each Newton iteration, so 8.5 us would take well over an hour. Most points sit in the 2 ns after each clock edge, where the bits switch. The tran and range decks now run at a relative tolerance of 1e-3 with a 2 ns print step, which needs about half the iterations, and the dc bench keeps 1e-4. A run still takes about 48 min against the 15 min of the plan. Slower clock edges from kit buffers driven by sine sources added iterations instead, and a higher truncation tolerance changed nothing, because the steps follow the bit edges and not the truncation error. This stays open.
+   The first whole-circuit run (tran bench at tt, schematic), at a relative tolerance of 1e-4 and a 0.5 ns print step, needed about 13,000 time points a microsecond and 10 ms of model evaluation for each Newton iteration, and a later run at 1e-3 still took about 24 CPU min. Half of the time went to the 510 separate unit sources and a quarter to the 40 kit buffers, and a higher truncation tolerance changed nothing, because XSPICE holds trtol at 1. Each weight and cascode is now one kit device with m equal to its count, the tran deck uses KLU with abstol 1e-10, vntol 1e-5 and a 10 ns step limit, and the clocks are PWL sources whose edges are breakpoints. The run time that results is in the README.
 
 Break before make on a rising bit
    The switch block drove the OUTN-side gate straight from the bit and the OUTP-side gate through one more inverter, so on a rising bit both switches of a pair were off for an inverter delay. In a transient of one bias block, one slice and one switch block with 1 pF loads (schematic, outside CI) the tail fell by 88 mV at tt and 121 mV at ss, -40 C, 1.08 V. The gate feedthrough of the 1.2 V swings then showed at the output as a dip that, summed over weights of unequal driver strength, looked like ringing. The OUTN-side driver now takes its input through an always-on pass gate matched to the OUTP-side inverter, so both gates start together and the dip falls to about 25 mV at every corner.
+
+Dummy gates heavier than real ones
+   The first identical driver chains tied the dummy gate load of the smaller pairs to VSS. In the drivers bench at tt (schematic), the 1-unit pairs then steered 18 ps after the 38-unit pairs on a rising bit, because a dummy with its channel at ground takes the whole inversion charge while a switch that turns on sits with its drain in saturation. The dummies now sit on their own pair's tail and are 0.75 um wide a unit, which brings the weights within 9 ps of each other at tt.
+
+Rising bits steered late
+   With the GP inverter balanced for equal rise and fall, a rising bit steered 29 ps after a falling one in the drivers bench at tt (schematic), because the GP side of a rising bit waits for that inverter to pull down while the GN side of a falling bit only follows the kit buffer through the pass gate. The inverter's NMOS is now 1.2 um wide, which leaves 1 ps at tt and 12 ps at fast_hot. A bit that steers late on one edge only lengthens or shortens every pulse of that bit, which leaves a DC offset, about -90 dBc for each picosecond by an estimate from the bit pattern. The largest residual of the first cut's tran at tt sat at DC at -67 dBc, and with the new drivers the DC bin reads -99 dBc (tt tran of the sign-off run, extracted slice).
+
+Wide-swing bias out of reach at ff, 105 C
+   A cascode bias from a branch of its own, with the reference cascode's gate on it, needs the unit's Vgs to exceed the unit's saturation voltage plus the cascode's by 50 mV. At ff, 105 C and low range the unit (5 um by 10 um) has a Vgs of 0.155 V, only about 0.1 V (its threshold) above its own saturation voltage, while the cascode alone needs 0.14 V plus 50 mV. Such a bias also cannot start by itself, because its own cascode takes its gate from a branch that draws its current from VBN. The reference is now a stack of two diode-connected devices at slice density, so its cascode is saturated by its own gate voltage and its unit drain sits at VBN, where the slice cascodes put the slice unit drains.
+
+Reference cascode at the edge of saturation
+   With the cascode at 1 um by 0.5 um a unit, the dc bench at fast_hot and low range (schematic) read a diode cascode margin of 40.7 mV against the 50 mV rule, because the diode-connected cascode ran in weak inversion where its Vgs hardly exceeds its saturation voltage. The cascode is now 0.5 um by 0.3 um a unit, which runs in moderate inversion and leaves 79 mV in a stand-alone operating point at the same corner.
+
+Off range copies leaked the reference
+   With only the gates of the 165 copy units and cascodes at VSS, the copies still drew 0.83 uA of the reference at ff, 105 C and high range (stand-alone operating point of the bias block and one slice), so full scale read 0.65 % low. A transmission gate now opens the copies' drain at high range, and the leak falls to 12 nA. The switch drops under 10 mV at low range, which the copy cascodes absorb because they keep their saturation margin.
+
+Short cascodes shift the slice drains
+   A slice cascode sees 0.5 to 0.6 V from drain to source, the reference's diode-connected cascode only its own Vgs, so drain-induced barrier lowering puts the slice unit drains up to 19 mV above VBN at ff, 105 C and low range. The units there sit only 15 mV above their saturation voltage, so the slices carry 1.2 % more than their share, and the range bench of the sign-off run (extracted slice) reads range_ratio 0.2538 at fast_hot, 1.5 % above 0.25, against 0.2519 at tt. Longer cascodes shift less but lose the 50 mV margin at ss, -40 C, 1.08 V, high range, so the 0.3 um cascode stays. The row's window of 5 % holds, and the 1 % aim of the plan stays open.
+
+Octal codes in the stimulus generator
+   tools/dc_stimulus.tcl first picked a code nibble with expr's conditional operator, which turned "0111" into the octal number 73 and "0000" into 0, so the bit sources read garbage. The nibble is now selected with if, which keeps it a string.
+
+Cell currents lost between operating points
+   In the cells bench every op command opens a new plot, so vectors built in the control section before an op were gone after it and the loop stopped with "vector bit is not available". The results now carry over in control variables, and each weight's current is printed as soon as it is measured.
+
+Layout
+------
+
+Substrate ties for latch-up
+   The kit's DRC rule LU.b wants a substrate tie within 20 um of every n+ diffusion, and the first slice had ties in the guard ring alone, which the middle rows of units are too far from. A tie strip in every gap between unit rows keeps every row alike and meets the rule.
+
+Via2 landing across the tracks
+   The kit's via2 procedure puts the Metal2 ends of the cut north and south, across the east-west Metal2 tracks of the slice, which failed the Metal2 rule M2.b against the next track. The script paints the cut itself, with its Metal2 ends along the track and its Metal3 ends along the strap.
+
+VSS label off the ring
+   A VSS label placed beside the guard ring instead of on its metal left the substrate ties on a net of their own, and LVS saw an untied substrate. The label now sits on the ring's metal.
+
+V and W partners wired unlike
+   With the W tracks laid in the same order as the V tracks, each V source net and its W partner carried different wire capacitance in the extraction. The W tracks now mirror the V tracks about the middle of each row, with a ground track at each end, so both partners have the same neighbours.
+
+Via procedures in internal units
+   The kit's via1 procedure reads the current box in Magic's internal units, while the script works in microns. The script now switches to internal units around each call.

@@ -38,79 +38,131 @@ A digit of +1 steers both sets of a weight to OUTP, 0 steers set V to OUTN and s
 
 | Block | File | Content |
 | --- | --- | --- |
-| Bias mirror | circuit/edemix_bias.spice | Cascoded NMOS mirror, 100 uA into a 55-unit diode, three more copies switched in at low range |
-| Phase slice | circuit/edemix_slice.spice | Two sets of four cascoded weights of 1, 6, 10 and 38 separate unit instances (generated) |
-| Switches | circuit/edemix_switch.spice | Eight differential NMOS pairs with CMOS inverter drivers of high crossing point |
+| Bias mirror | circuit/edemix_bias.spice | 100 uA into a stack of two diode-connected devices of 55 units, the cascode above the unit, so VBC is the top of the stack. Three copies are switched in at low range, at their gates and through a transmission gate in their drain |
+| Phase slice | circuit/edemix_slice.spice | Two sets of four cascoded weights of 1, 6, 10 and 38 units, one kit device a weight with m equal to its count (generated) |
+| Phase slice layout | layout/edemix_slice.tcl | The drawn slice, see below |
+| Switches | circuit/edemix_switch.spice | Eight differential NMOS pairs, each behind the same driver chain sized for the 38-unit pair, with dummy gate load on the smaller pairs and the last stage on VDDA |
 | Loads | circuit/edemix_load.spice | Two 250 ohm rppd resistors to VDDA |
-| Core | circuit/edemix_core.spice | Bias, five slices, five switch blocks, loads, and the estimated resistance of the VSS, VBN and VBC star |
+| Core | circuit/edemix_core.spice | Bias, five slices, five switch blocks, loads, a MIM capacitor on VBN and on VBC at each slice, and the estimated resistance of the VSS, VBN and VBC star |
 | Logic | rtl/edemix_logic.sv | Two self-correcting Johnson counters and one LUT module in five instances |
+
+The unit source is 5 um by 10 um (50 um2) and its cascode 0.5 um by 0.3 um a unit. The reference's own cascode is diode-connected, so it keeps its drain 50 mV or more above its saturation voltage at every corner and range by its size alone, and VBC needs no branch that could fail to start. The switch drivers give every weight the same load from the kit buffer on, so all pairs of a block steer together, and the last stage takes its high level from VDDA, so a pair stays saturated whatever VDDD is.
+
+## Layout
+
+The phase slice is drawn by a short Magic script from the kit's generators (`make layout`). It places the units of sets V and W so that each matched V/W pair of a weight sits on a common centroid, with the cascodes in a row below the array, a ring of edge dummies of poly alone (so that the extraction finds no device in them), a guard ring with substrate ties between the unit rows, and every port labelled on metal. The slice is 138.5 um by 95.7 um.
+
+![Phase slice layout](doc/edemix_slice_layout.png)
+
+`make extract` extracts the slice with capacitance only and merges the parallel units into one device a weight (build/extracted/edemix_slice_merged.spice, 16 devices and 164 capacitors of 4,356 fF in all, against 4,672 fF that Magic reports before small capacitors are folded). signoff's own extraction keeps the 110 units and their 110 cascodes apart as 220 devices, which would double every transient, so signoff/edemix.toml names the merged netlist as the slice's extraction, and every bench of signoff/edemix.toml simulates the extracted slice in place of the schematic. The other blocks are simulated as schematics. `make layout-png` renders doc/edemix_slice_layout.png with KLayout.
+
+signoff/edemix_slice.toml judges the slice alone. In the sign-off run of that configuration, DRC reports no error, LVS matches the schematic, and the slice bench (each weight's current against its count, extracted slice fed by the bias block at high range) meets its row weight_ratio of 0.02 % at every corner. Its planted fault wires one W3 unit to the V3 cascode through a patch to the Magic script and must fail LVS, which it does.
 
 ## Results
 
-Every figure below comes from the schematic on transistors at the corner named, from the run named beside it. Nothing here comes from an extracted layout or from a model, because neither is built yet.
-
-The figures come from the sign-off run of .ci/run (`signoff run signoff/edemix.toml`) on a clean clone, on the schematic with estimated wire loads, without mismatch. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode unless the row says otherwise.
+The figures below come from one `signoff run -j 6 signoff/edemix.toml` on the extracted slice (capacitance only) with the other blocks as schematics, without mismatch unless the row says so. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The spur figures assume no logic skew: the whole-circuit bench runs the RTL in Icarus, which switches all 40 bits at one instant, until the routed netlist with its delays replaces it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- |
-| spur_high, spur_dbc at high range | -55 dBc or lower | -67.1 | -63.2 | -68.5 | met |
-| spur_low, spur_dbc at low range | -50 dBc or lower | -66.1 | -61.9 | -64.5 | met |
-| static_error, level_error_pct at high range | 0.1 % or less | 0.0166 | 0.0160 | 0.0180 | met |
-| static_error, level_error_pct at low range | 0.1 % or less | 0.0149 | 0.0149 | 0.0150 | met |
-| slice_gain_spread_pct at high range (plan budget) | 0.3 % or less | 0.0103 | 0.0123 | 0.0089 | met |
-| range_ratio | 0.2375 to 0.2625 | 0.2516 | 0.2511 | 0.2576 | met |
-| analog_power, analog_power_mw | 3 mW or less at tt | 1.32 | 1.19 | 1.45 | met |
-| function_typical and function_corners, tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | -5.42 | -5.44 | -5.48 | met |
-| tone_dbfs at low range (no row) | | -5.36 | -5.40 | -5.22 | |
-| sum_residual, difference_dbc (stretch) | -50 dBc or lower at tt | -57.0 | not run in CI | not run in CI | met, gates nothing |
+| spur_high, spur_dbc | -55 dBc or lower | -71.6 | -71.0 | -71.1 | met |
+| spur_low, spur_dbc at low range | -50 dBc or lower | -65.6 | -65.7 | -65.6 | met |
+| static_error, level_error_pct at high range | 0.1 % or less | 0.0191 | 0.0189 | 0.0194 | met |
+| static_error, level_error_pct at low range | 0.1 % or less | 0.0154 | 0.0154 | 0.0183 | met |
+| slice_gain_spread_pct at high range (plan budget, no row) | 0.3 % or less | 0.0034 | 0.0032 | 0.0035 | met |
+| range_ratio | 0.2375 to 0.2625 | 0.2519 | 0.2521 | 0.2538 | met |
+| analog_power, analog_power_mw | 3 mW or less at tt | 1.387 | 1.237 | 1.550 | met |
+| function_typical and function_corners, tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | -5.468 | -5.507 | -5.434 | met |
+| tone_dbfs at low range (no row) | | -5.404 | -5.435 | -5.309 | |
+| sum_tone, tone_dbfs in sum mode (project) | -5.94 to -4.94 at tt | -5.472 | | | met |
+| sum_residual, difference_dbc in sum mode (stretch) | -50 dBc or lower at tt | -83.1 | | | met |
+| spur_crossing, spur_dbc at VDDA 1.08 V and VDDD 1.32 V (project) | -55 dBc or lower at fast_hot | | | -61.6 | met |
+| gate_spread, gate_spread_ns (project) | 0.05 ns or less | 0.0089 | 0.0152 | 0.0191 | met |
+| diode_cascode_margin, diode_cascode_margin_mv at both ranges (project) | 50 mV or more | 235 | 374 | 79.2 | met |
+| pair_mismatch, pair_mismatch_pct at 12 seeds (project) | 6.4 % or less | 2.28 | | | met |
 | logic_reset, unknown_outputs | 0 | 0 | | | met |
 
-The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. At every corner the largest residual sits in the DC bin, an offset of the differential current, and not at a tone. In a run outside CI (`signoff sim signoff/edemix.toml tran --corner slow_cold,fast_hot`, same schematic) the sum-mode difference tone read -57.0 dBc at slow_cold and -56.9 dBc at fast_hot.
+The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted. At tt the largest residual sits at 7.25 MHz, on the ideal line (2, -1), and the DC bin reads -99 dBc. In sum mode, where no row judges the spur, the largest residual is -54.3 dBc at 19.75 MHz, on the -19 dBc sampling image (1, -9). It is the phase lag of the output pole (the loads with the next stage's 1 pF), which the fitted gain takes up at the tone only, 0.63 degrees at 7.75 MHz and about 1.6 degrees at 19.75 MHz.
 
-The spectrum at tt, from the tran run of the same sign-off, is in doc/spectrum_tt.png (made with `tclsh tools/tran_post.tcl RUNFOLDER -bins -png doc/spectrum_tt.png`).
+range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains while the units sit close to saturation at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
+
+The spectrum at tt, from the tran run of the same sign-off, is in doc/spectrum_tt.png, plotted by gnuplot through tools/spectrum_plot.gp.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
-The rows of the real-number model (even_order, model_agreement, model_spur), the self-checking logic bench and the OpenROAD flow have no bench yet and stand in signoff/pending. So do the drawn slice, the datasheet and the faults of the switch block, the layout and the logic. The bias-block fault (RANGE adds two copies instead of three) is planted by the sign-off run and must fail range_ratio.
+The rows of the real-number model (even_order, model_agreement, model_spur), the self-checking logic bench and the OpenROAD flow have no bench yet. They stand in signoff/pending with the datasheet and the faults of the switch block and the logic. The bias-block fault (RANGE adds two copies instead of three) is planted by the sign-off run and fails range_ratio at every corner.
 
-The open items, with their reasons, are in signoff/pending, which CI prints.
+## Mismatch
 
-## Unequal supplies
+The unit budget is 1 % sigma of current. From the kit's mismatch coefficients and the simulated gm/Id of the 5 um by 10 um unit, sigma(I)/I is about 0.66 % at tt and high range, but 1.05 % at tt and 1.30 % at ss, -40 C at low range, so the unit does not meet 1 % at every corner of the low range. The larger unit that would was not taken, because the ideal-DAC calculation from the cells bench's own currents shows the spurs in reach.
 
-The dc bench was run once, outside CI, at the crossings of the supplies that the specification allows, with `signoff sim signoff/edemix.toml dc --corner C --at vdd=V` or `--at vddd=V`, on the schematic with the earlier switch drivers (before the matched gate stages). At VDDA 1.08 V with VDDD 1.32 V the switches run in triode, as the plan expects, and the unit drains couple into VBN, which recovers with about 85 ns. The dc bench holds each code for 200 ns, long enough for that recovery.
+The cells bench draws mismatch for each slice on its own (fixed seeds), steers each of the 40 weights alone to OUTP and prints all 80 weight currents. tools/mismatch_spur.tcl builds the output of an ideal DAC with those currents over the common period at 5 and 2.75 MHz and reports its largest residual against the ideal product, as in the spur rows. The runs below were made outside CI with `signoff sim -j 3 signoff/edemix.toml cells --corner C --at range_high=0 --samples 12` and `tclsh tools/mismatch_spur.tcl RUN/*/run.log`, on the extracted slice.
 
-| Corner | VDDA | VDDD | Range | level_error_pct | slice_gain_spread_pct |
+| Corner, low range | Worst seed | Median seed | pair_mismatch_pct, largest |
+| --- | --- | --- | --- |
+| tt | -56.7 dBc | -64.2 dBc | 3.61 % |
+| slow_cold | -55.6 dBc | -63.3 dBc | 4.41 % |
+| fast_hot | -57.5 dBc | -65.0 dBc | 2.99 % |
+
+Every seed stays at -55 dBc or lower at low range, against the spur_low limit of -50 dBc, with 0.6 dB to spare at slow_cold. The largest residual of 8 or 9 seeds of 12 at each corner is at 7.75 MHz, F1 + F2.
+
+## Numerical floor
+
+`make floor` runs the tt tran at a relative tolerance of 1e-3 (as in sign-off) and at 1e-4, at both ranges, and prints the largest bin of the difference of the two records. It was run once outside CI, two runs at a time.
+
+| Range | spur_dbc at 1e-3 | spur_dbc at 1e-4 | Largest difference | Bar, 10 dB under the limit | Tone moved |
 | --- | --- | --- | --- | --- | --- |
-| fast_hot | 1.08 V | 1.32 V | high | 0.044 | 0.050 |
-| fast_hot | 1.08 V | 1.32 V | low | 0.017 | not recorded |
-| slow_cold | 1.08 V | 1.32 V | high | 0.021 | not recorded |
-| fast_hot | 1.32 V | 1.08 V | high | 0.017 | not recorded |
-| slow_cold | 1.32 V | 1.08 V | high | 0.016 | not recorded |
+| high | -71.6 dBc at 7.25 MHz | -73.9 dBc at 7.25 MHz | -78.7 dBc at 12.25 MHz | -65 dBc | 0.0009 dB |
+| low | -65.6 dBc at 12.25 MHz | -71.1 dBc at 7.25 MHz | -68.4 dBc at 12.25 MHz | -60 dBc | 0.0007 dB |
 
-The whole-circuit transient has not been run at these crossings, so the effect of the 85 ns recovery on the spur figure there is not known yet.
+The floor sits 23.7 dB under the spur_high limit and 18.4 dB under the spur_low limit, more than the 10 dB that each needs. At low range the largest residual at 1e-3 lies in the bin where the two tolerances differ most, so the sign-off's spur_low figure of -65.6 dBc at tt is set by the simulator and the circuit's own spur there is nearer -71 dBc. The figures are from the extracted slice, run with `make floor` two runs at a time on 8 cores.
+
+## Supply and passive crossings
+
+Each crossing was run once outside CI with `signoff sim`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -61.6 dBc. All figures are on the extracted slice.
+
+| Crossing | VDDA | VDDD | level_error_pct, high / low | slice_gain_spread_pct, high | diode_cascode_margin_mv, high / low | Full-scale ratio | gate_spread_ns | Rising minus falling delay |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ff, 105 C | 1.08 V | 1.08 V | 0.0208 / 0.0162 | 0.0041 | 153 / 79 | 0.2533 | 0.0249 | -16.4 ps |
+| ss, -40 C | 1.32 V | 1.32 V | 0.0184 / 0.0152 | 0.0029 | 422 / 374 | 0.2515 | 0.0091 | -1.2 ps |
+| ss, -40 C | 1.08 V | 1.32 V | 0.0189 / 0.0154 | 0.0032 | 422 / 374 | 0.2519 | 0.0211 | -11.2 ps |
+| ss, -40 C | 1.32 V | 1.08 V | 0.0185 / 0.0152 | 0.0029 | 422 / 374 | 0.2515 | 0.0076 | 0.7 ps |
+| ff, 105 C | 1.32 V | 1.08 V | 0.0195 / 0.0182 | 0.0036 | 153 / 79 | 0.2534 | 0.0189 | -10.9 ps |
+| ff, 105 C | 1.08 V | 1.32 V | 0.0208 / 0.0162 | 0.0042 | 153 / 79 | 0.2533 | 0.0305 | -22.4 ps |
+| ss, -40 C, res and cap bcs | 1.08 V | 1.08 V | 0.0181 / 0.0152 | 0.0026 | 422 / 374 | 0.2519 | 0.0152 | -1.4 ps |
+| ff, 105 C, res and cap wcs | 1.32 V | 1.32 V | 0.0221 / 0.0183 | 0.0048 | 153 / 79 | 0.2534 | 0.0191 | -12.4 ps |
+
+The full-scale ratio is the dc bench's full scale at low range over that at high range, a static stand-in for range_ratio. The gate spread and the difference of the mean steering delay after rising and after falling bits come from the drivers bench.
+
+At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.24 V under its source, and at fast_hot its PMOS leak adds 63 uA of static current a switch block on VDDA while the gates stay within 7 mV of VSS. Every block keeps its rows at every crossing. The closest is the diode cascode margin of 79 mV against 50 mV at ff, 105 C and low range, which no supply moves, so the whole circuit was run only at the crossing of its row.
 
 ## Run time
 
-The whole-circuit transient is far over the plan's budget, and so is CI.
-
-| Quantity | Plan budget | Measured | Run |
+| Quantity | Budget | Measured | Run |
 | --- | --- | --- | --- |
-| CPU time of one tran run at tt (8.5 us, one thread) | 15 min | 48 min | tt tran of the CI sign-off run, eight runs sharing eight cores |
-| Devices in that run | about 1,300 | 1,164 kit devices (1,160 sg13_lv MOS of which 160 in the 40 kit buffers, 4 rppd), plus 67 wire estimates and the logic in Icarus | counted from the circuits and bench/tran.spice |
-| Wall time of the whole CI | 30 min on 8 cores | 112 min (80 min for the rows, 28 min for the planted fault) | .ci/run on a clean clone, 8 cores, with signoff's default number of runs at once |
-
-The transient runs at a relative tolerance of 1e-3. About 80 % of its time points lie in the 2 ns after each clock edge, where the 40 kit buffers and 80 driver gates swing, and each Newton iteration spends about 10 ms evaluating the PSP models. With seven tran runs of about 50 min each, CI does not fit in its 120 min on a machine with two cores. .ci/run now starts half again as many runs as there are cores, so that the last transient, which the rows list last, no longer waits for the dc and range runs; that change has not been timed in a whole CI run yet.
+| CPU time of one tt tran, extracted slice, 8.5 us, one thread | 15 min | 13.6 min (814 s user, 4 s system) | `signoff sim signoff/edemix.toml tran --corner tt --at range_high=1 --at sum_mode=0 --at vdd=1.2 --at vddd=1.2` under /usr/bin/time, the only simulation on the machine (a one-minute `make test` ran beside it) |
+| Devices in that run | | 728 kit devices (471 sg13_lv_nmos, 244 sg13_lv_pmos of which 160 MOS in the 40 kit buffers, 3 rppd, 10 MIM), 916 linear capacitors of which 820 from the extracted slices, and the logic in Icarus | counted from the deck as run |
+| Wall time of the whole CI | 60 min on 8 cores | CI_TIME | .ci/run on a clean clone, 8 cores, eight sign-off runs at once |
 
 ## Using it
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus Verilog 13, Tcl 8.6 with tcllib, and the project's sign-off tool `signoff`. Sign-off is a tool that this project needs: `signoff run signoff/edemix.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. .ci/run installs the Debian packages and checks for the rest.
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus Verilog 13, Tcl 8.6 with tcllib, Magic, Netgen, KLayout, gnuplot and the project's sign-off tool `signoff`. Sign-off is a tool that this project needs: `signoff run signoff/edemix.toml` judges every row of the specification, `signoff run signoff/edemix_slice.toml` the drawn slice, and only a last line of SIGNOFF PASS is signed off. .ci/run installs the Debian packages and checks for the rest. Run `make layout extract` first, since every bench simulates the extracted slice.
 
-You run the whole circuit at typical and take its spectrum with
+You run the whole circuit once, difference mode at high range, and take its spectrum with
 
     make tran F1=5e6 F2=2.75e6
 
-which prints every bin from DC to 20 MHz as present or absent in the ideal product with its lowest-order (k, m), then spur_dbc, tone_dbfs and analog_power_mw, and writes the spectrum to doc/spectrum_tt.png. You run the tests of the weight search, the spectrum tool and the logic with
+which prints every bin from DC to 20 MHz with its measured, ideal and residual level, whether the ideal holds a line there, and every (k, m) up to order 20 that falls in the bin. It then prints spur_dbc, tone_dbfs and analog_power_mw and plots the spectrum with gnuplot into doc/spectrum_tt.png. `CORNER=slow_cold` or `fast_hot` runs another corner. You run the tests of the weight search, the spectrum, range and mismatch tools and the logic with
 
     make test
 
-`make weights` reruns the weight search and rewrites rtl/edemix_codes.svh and circuit/edemix_slice.spice. `make dc` prints every level of the DAC against its ideal value at both ranges, and `make range` runs the range step.
+| Target | What it does |
+| --- | --- |
+| make weights | Reruns the weight search and rewrites rtl/edemix_codes.svh and circuit/edemix_slice.spice |
+| make stimulus | Rewrites the dc bench's bit sources, bench/dc_bits.spice |
+| make dc | Prints every level of the DAC against its ideal value at both ranges |
+| make range | Runs the range step |
+| make cells | Runs the cells bench at 12 seeds (RANGE=0 or 1) and the ideal-DAC spur of each seed |
+| make drivers | Prints the gate spread of one switch block |
+| make floor | Runs the numerical floor, four tt transients, outside CI |
+| make layout extract | Draws the slice and extracts it with one device a weight |
+| make layout-png | Renders the slice picture with KLayout |
