@@ -60,7 +60,7 @@ signoff/edemix_slice.toml judges the slice alone. In the sign-off run of that co
 
 ## Results
 
-The figures below come from one `signoff run -j 6 signoff/edemix.toml` on the extracted slice (capacitance only) with the other blocks as schematics, without mismatch unless the row says so. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The spur figures assume no logic skew: the whole-circuit bench runs the RTL in Icarus, which switches all 40 bits at one instant, until the routed netlist with its delays replaces it.
+The figures below come from one `signoff run -j 6 signoff/edemix.toml` on the extracted slice (capacitance only) with the other blocks as schematics, without mismatch unless the row says so. The sign-off run of .ci/run on a clean clone gave the same table to the last digit. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The spur figures assume no logic skew: the whole-circuit bench runs the RTL in Icarus, which switches all 40 bits at one instant, until the routed netlist with its delays replaces it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -141,7 +141,7 @@ At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.2
 | --- | --- | --- | --- |
 | CPU time of one tt tran, extracted slice, 8.5 us, one thread | 15 min | 13.6 min (814 s user, 4 s system) | `signoff sim signoff/edemix.toml tran --corner tt --at range_high=1 --at sum_mode=0 --at vdd=1.2 --at vddd=1.2` under /usr/bin/time, the only simulation on the machine (a one-minute `make test` ran beside it) |
 | Devices in that run | | 728 kit devices (471 sg13_lv_nmos, 244 sg13_lv_pmos of which 160 MOS in the 40 kit buffers, 3 rppd, 10 MIM), 916 linear capacitors of which 820 from the extracted slices, and the logic in Icarus | counted from the deck as run |
-| Wall time of the whole CI | 60 min on 8 cores | CI_TIME | .ci/run on a clean clone, 8 cores, eight sign-off runs at once |
+| Wall time of the whole CI | 60 min on 8 cores | 37.0 min (2,222 s), of which 27.6 min for the rows of signoff/edemix.toml and 7.8 min for its planted fault | .ci/run on a clean clone with an empty HOME, 8 cores, at most eight sign-off runs at once |
 
 ## Using it
 
