@@ -2,15 +2,16 @@
 # Ideal-DAC spur from cell currents
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 
 namespace eval mismatch {
     variable pi [expr {acos(-1.0)}]
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable divisions 10
     variable phases 5
-    variable windowStart 0.5e-6
-    variable windowEnd 8.5e-6
-    variable bandTop 20e6
+    variable windowStart [dict get $spectrum::defaults start]
+    variable windowEnd [dict get $spectrum::defaults end]
+    variable bandTop $spectrum::bandTop
 }
 
 # Read the product codes
@@ -132,24 +133,10 @@ proc mismatch::levelTable {codes currents mode} {
 }
 
 # Ideal product table, full scale at 1
+# The spectrum tool builds the same table for its own ideal.
 proc mismatch::idealTable {mode} {
-    variable divisions
-    variable phases
-    set sign [expr {$mode eq "sum" ? -1 : 1}]
-    set top [expr {$phases * [stateLevel 0] ** 2}]
-    set table {}
-    for {set a 0} {$a < $divisions} {incr a} {
-        for {set b 0} {$b < $divisions} {incr b} {
-            set sum 0.0
-            for {set n 0} {$n < $phases} {incr n} {
-                set la [stateLevel [expr {($a + 2 * $n) % $divisions}]]
-                set lb [stateLevel [expr {($b + $sign * 2 * $n + 2 * $divisions) % $divisions}]]
-                set sum [expr {$sum + $la * $lb}]
-            }
-            lappend table [expr {$sum / $top}]
-        }
-    }
-    return $table
+    spectrum::buildLevels $mode
+    return $spectrum::levelTable
 }
 
 # Fourier bins of a held waveform over the window

@@ -81,13 +81,9 @@ if {[lindex $times end] < $closes * (1.0 - 1e-9)} {
         before the high-range window closes at [format %.4g [expr {$closes * 1e6}]] us"
     exit 1
 }
-set previous [lindex $times 0]
-foreach t $times {
-    if {$t < $previous} {
-        puts stderr "range_post: the record time is not monotonic near $previous s"
-        exit 1
-    }
-    set previous $t
+if {[catch {spectrum::checkMonotonic $times} message]} {
+    puts stderr "range_post: $message"
+    exit 1
 }
 
 # Compare the two windows

@@ -351,7 +351,12 @@ proc spectrum::checkRecord {times} {
         error "raw file starts at [format %.4g [expr {$first * 1e6}]] us,\
             after [format %.6g [expr {$start * 1e6}]] us"
     }
-    set previous $first
+    checkMonotonic $times
+}
+
+# Reject a record whose time runs backwards
+proc spectrum::checkMonotonic {times} {
+    set previous [lindex $times 0]
     foreach t $times {
         if {$t < $previous} {
             error "raw file time is not monotonic near $previous s"
