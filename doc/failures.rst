@@ -67,10 +67,10 @@ Break before make on a rising bit
    The switch block drove the OUTN-side gate straight from the bit and the OUTP-side gate through one more inverter, so on a rising bit both switches of a pair were off for an inverter delay. In a transient of one bias block, one slice and one switch block with 1 pF loads (schematic, outside CI) the tail fell by 88 mV at tt and 121 mV at ss, -40 C, 1.08 V. The gate feedthrough of the 1.2 V swings then showed at the output as a dip that, summed over weights of unequal driver strength, looked like ringing. The OUTN-side driver now takes its input through an always-on pass gate matched to the OUTP-side inverter, so both gates start together and the dip falls to about 25 mV at every corner.
 
 Dummy gates heavier than real ones
-   The first identical driver chains tied the dummy gate load of the smaller pairs to VSS. In the drivers bench at tt (schematic), the 1-unit pairs then steered 18 ps after the 38-unit pairs on a rising bit, because a dummy with its channel at ground takes the whole inversion charge while a switch that turns on sits with its drain in saturation. The dummies now sit on their own pair's tail and are 0.75 um wide a unit, which brings the weights within 9 ps of each other at tt.
+   The first identical driver chains tied the dummy gate load of the smaller pairs to VSS. In the drivers bench at tt (signoff sim, extracted slice with the switch block as a schematic), the 1-unit pairs then steered 18 ps after the 38-unit pairs on a rising bit, because a dummy with its channel at ground takes the whole inversion charge while a switch that turns on sits with its drain in saturation. The dummies now sit on their own pair's tail and are 0.75 um wide a unit, which brings the weights within 9 ps of each other at tt.
 
 Rising bits steered late
-   With the GP inverter balanced for equal rise and fall, a rising bit steered 29 ps after a falling one in the drivers bench at tt (schematic), because the GP side of a rising bit waits for that inverter to pull down while the GN side of a falling bit only follows the kit buffer through the pass gate. The inverter's NMOS is now 1.2 um wide, which leaves 1 ps at tt and 12 ps at fast_hot. A bit that steers late on one edge only lengthens or shortens every pulse of that bit, which leaves a DC offset, about -90 dBc for each picosecond by an estimate from the bit pattern. The largest residual of the first cut's tran at tt sat at DC at -67 dBc, and with the new drivers the DC bin reads -99 dBc (tt tran of the sign-off run, extracted slice).
+   With the GP inverter balanced for equal rise and fall, a rising bit steered 29 ps after a falling one in the drivers bench at tt (signoff sim, extracted slice with the switch block as a schematic), because the GP side of a rising bit waits for that inverter to pull down while the GN side of a falling bit only follows the kit buffer through the pass gate. The inverter's NMOS is now 1.2 um wide, which leaves 1 ps at tt and 12 ps at fast_hot. A bit that steers late on one edge only lengthens or shortens every pulse of that bit, which leaves a DC offset, about -90 dBc for each picosecond by an estimate from the bit pattern. The largest residual of the first cut's tran at tt sat at DC at -67 dBc, and with the new drivers the DC bin reads -99 dBc (tt tran of the sign-off run, extracted slice).
 
 Wide-swing bias out of reach at ff, 105 C
    A cascode bias from a branch of its own, with the reference cascode's gate on it, needs the unit's Vgs to exceed the unit's saturation voltage plus the cascode's by 50 mV. At ff, 105 C and low range the unit (5 um by 10 um) has a Vgs of 0.155 V, only about 0.1 V (its threshold) above its own saturation voltage, while the cascode alone needs 0.14 V plus 50 mV. Such a bias also cannot start by itself, because its own cascode takes its gate from a branch that draws its current from VBN. The reference is now a stack of two diode-connected devices at slice density, so its cascode is saturated by its own gate voltage and its unit drain sits at VBN, where the slice cascodes put the slice unit drains.

@@ -93,7 +93,7 @@ The rows of the real-number model (even_order, model_agreement, model_spur), the
 
 ## Mismatch
 
-The unit budget is 1 % sigma of current. From the kit's mismatch coefficients and the simulated gm/Id of the 5 um by 10 um unit, sigma(I)/I is about 0.66 % at tt and high range, but 1.05 % at tt and 1.30 % at ss, -40 C at low range, so the unit does not meet 1 % at every corner of the low range. The larger unit that would was not taken, because the ideal-DAC calculation from the cells bench's own currents shows the spurs in reach.
+The unit budget is 1 % sigma of current. From the kit's mismatch coefficients and the gm/Id of the 5 um by 10 um unit in operating points of the schematic bias block and one slice, run outside CI, sigma(I)/I is about 0.66 % at tt and high range, but 1.05 % at tt and 1.30 % at ss, -40 C at low range, so the unit does not meet 1 % at every corner of the low range. The larger unit that would was not taken, because the ideal-DAC calculation from the cells bench's own currents shows the spurs in reach.
 
 The cells bench draws mismatch for each slice on its own (fixed seeds), steers each of the 40 weights alone to OUTP and prints all 80 weight currents. tools/mismatch_spur.tcl builds the output of an ideal DAC with those currents over the common period at 5 and 2.75 MHz and reports its largest residual against the ideal product, as in the spur rows. The runs below were made outside CI with `signoff sim -j 3 signoff/edemix.toml cells --corner C --at range_high=0 --samples 12` and `tclsh tools/mismatch_spur.tcl RUN/*/run.log`, on the extracted slice.
 
