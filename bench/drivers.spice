@@ -114,7 +114,12 @@ let half = vddd_level / 2
 * Time every steer from its bit
 * A bit's edge is timed where its buffer input crosses half of VDDD, and its steer
 * where GP and GN of its pair first cross after that. Set A has six edges, set B four.
+* The steer's width, for the model, is the time GP - GN takes from -0.2 V to
+* 0.2 V, the range over which the pair moves its current.
 echo drivers: timing the gate crossings
+foreach bit 0 1 2 3 4 5 6 7
+  let gate_difference$bit = v(xswitch.gp$bit) - v(xswitch.gn$bit)
+end
 let delay = vector(40)
 let rising = vector(40)
 let cross_level = vector(40)
@@ -126,9 +131,15 @@ foreach bit 0 3 5 6
     meas tran bit{$bit}gate{$edge} when v(xswitch.gp$bit)=v(xswitch.gn$bit) cross=1 from=$&start
     let steer = bit{$bit}gate{$edge}
     meas tran bit{$bit}level{$edge} find v(xswitch.gp$bit) at=$&steer
+    meas tran bit{$bit}low{$edge} when gate_difference$bit=-0.2 cross=1 from=$&start
+    meas tran bit{$bit}high{$edge} when gate_difference$bit=0.2 cross=1 from=$&start
     let delay[count] = steer - start
     let rising[count] = $edge - 2 * floor($edge / 2)
     let cross_level[count] = bit{$bit}level{$edge}
+    let width = abs(bit{$bit}high{$edge} - bit{$bit}low{$edge})
+    let this_delay = delay[count]
+    let this_rising = rising[count]
+    echo steer_timing $bit $&this_rising $&this_delay $&width
     let count = count + 1
   end
 end
@@ -139,9 +150,15 @@ foreach bit 1 2 4 7
     meas tran bit{$bit}gate{$edge} when v(xswitch.gp$bit)=v(xswitch.gn$bit) cross=1 from=$&start
     let steer = bit{$bit}gate{$edge}
     meas tran bit{$bit}level{$edge} find v(xswitch.gp$bit) at=$&steer
+    meas tran bit{$bit}low{$edge} when gate_difference$bit=-0.2 cross=1 from=$&start
+    meas tran bit{$bit}high{$edge} when gate_difference$bit=0.2 cross=1 from=$&start
     let delay[count] = steer - start
     let rising[count] = $edge - 2 * floor($edge / 2)
     let cross_level[count] = bit{$bit}level{$edge}
+    let width = abs(bit{$bit}high{$edge} - bit{$bit}low{$edge})
+    let this_delay = delay[count]
+    let this_rising = rising[count]
+    echo steer_timing $bit $&this_rising $&this_delay $&width
     let count = count + 1
   end
 end

@@ -52,11 +52,13 @@ proc mismatch::readCurrents {path} {
         lassign $line -> slice set weight toP toN
 
         # Take plain decimal numbers only
-        # Tcl reads nan and inf as doubles, so the check is on the text.
-        set number {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$}
+        # Tcl reads nan and inf as doubles, so the check is on the text. A
+        # weight whose drain is cut off reads a few attoamperes either way, so
+        # only a backward current above 1 nA is refused.
+        set number {^-?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$}
         if {$slice ni {0 1 2 3 4} || $set ni {V W} || $weight ni {0 1 2 3}
                 || ![regexp $number $toP] || ![regexp $number $toN]
-                || $toP <= 0 || $toN <= 0} {
+                || $toP < -1e-9 || $toN < -1e-9} {
             error "unparsed weight line in $path: '$line'"
         }
         dict set currents $slice $set $weight [list $toP $toN]

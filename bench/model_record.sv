@@ -1,0 +1,196 @@
+// edemix model record
+
+`timescale 1ns/1fs
+
+module model_record;
+
+    localparam int  BITS = 40;
+    localparam real RESET_START = 1.0;
+    localparam real RESET_END = 20.0;
+    localparam real FIRST_EDGE = 30.0;
+
+    logic ck1 = 1'b0;
+    logic ck2 = 1'b0;
+    logic rst_n = 1'b1;
+    logic mode = 1'b0;
+    wire  [39:0] d;
+    logic [39:0] d_late = '0;
+    logic [39:0] d_reference = '0;
+    real  idiff;
+    real  idiff_reference;
+
+    real f1, f2, start, stop;
+    int   intervals;
+    int   mode_value;
+    string out_path, arrivals_path, corner, parameter_path;
+    real  last_edge_a = -1.0;
+    real  last_edge_b = -1.0;
+    real  arrival_rise [2][BITS];
+    real  arrival_fall [2][BITS];
+    real  mean_arrival [2];
+
+    // Logic, arrivals and model
+    edemix_logic logic_core (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .D(d));
+    edemix_model model (.D(d_late), .IDIFF(idiff));
+    edemix_model #(.OVERRIDE("edemix_reference")) reference (.D(d_reference), .IDIFF(idiff_reference));
+
+    // Read a real plusarg or stop
+    function automatic real real_argument(input string name);
+        real value;
+        if (!$value$plusargs({name, "=%f"}, value))
+            $fatal(1, "model_record: +%s is missing", name);
+        return value;
+    endfunction
+
+    // Read the logic arrivals of one corner
+    // A line reads: corner clock bit min_rise max_rise min_fall max_fall, in ns.
+    // Each edge takes the middle of its earliest and latest arrival.
+    task automatic read_arrivals();
+        integer file, status, bit_index;
+        string line, name, clock_name;
+        real min_rise, max_rise, min_fall, max_fall;
+        int seen;
+        seen = 0;
+        file = $fopen(arrivals_path, "r");
+        if (file == 0) $fatal(1, "model_record: cannot open arrivals '%s'", arrivals_path);
+        while (!$feof(file)) begin
+            status = $fgets(line, file);
+            if (status == 0) continue;
+            if (line.len() < 2 || line.substr(0, 0) == "#") continue;
+            status = $sscanf(line, "%s %s %d %f %f %f %f", name, clock_name, bit_index,
+                             min_rise, max_rise, min_fall, max_fall);
+            if (status != 7 || bit_index < 0 || bit_index >= BITS || (clock_name != "CK1" && clock_name != "CK2"))
+                $fatal(1, "model_record: unparsed arrival line '%s'", line);
+            if (name != corner) continue;
+            arrival_rise[clock_name == "CK2"][bit_index] = 0.5 * (min_rise + max_rise);
+            arrival_fall[clock_name == "CK2"][bit_index] = 0.5 * (min_fall + max_fall);
+            seen++;
+        end
+        $fclose(file);
+        if (seen != 2 * BITS)
+            $fatal(1, "model_record: %s holds %0d arrivals of corner %s, not %0d",
+                   arrivals_path, seen, corner, 2 * BITS);
+    endtask
+
+    // Find the mean arrival of each clock for the reference
+    task automatic mean_arrivals();
+        real sum;
+        for (int c = 0; c < 2; c++) begin
+            sum = 0.0;
+            for (int j = 0; j < BITS; j++) sum += arrival_rise[c][j] + arrival_fall[c][j];
+            mean_arrival[c] = sum / (2 * BITS);
+        end
+    endtask
+
+    // Read the run settings
+    initial begin
+        f1 = real_argument("f1");
+        f2 = real_argument("f2");
+        start = real_argument("start");
+        stop = real_argument("end");
+        if (!$value$plusargs("intervals=%d", intervals)) $fatal(1, "model_record: +intervals is missing");
+        if (!$value$plusargs("out=%s", out_path)) $fatal(1, "model_record: +out is missing");
+        if (!$value$plusargs("mode=%d", mode_value)) mode_value = 0;
+        mode = mode_value != 0;
+        for (int j = 0; j < BITS; j++) begin
+            arrival_rise[0][j] = 0.0;
+            arrival_fall[0][j] = 0.0;
+            arrival_rise[1][j] = 0.0;
+            arrival_fall[1][j] = 0.0;
+        end
+        if ($value$plusargs("arrivals=%s", arrivals_path)) begin
+            if (!$value$plusargs("corner=%s", corner)) $fatal(1, "model_record: +corner is missing");
+            read_arrivals();
+        end
+        mean_arrivals();
+    end
+
+    // Pulse the reset
+    // The register reset acts on a falling edge, so the pin starts high.
+    initial begin
+        #(RESET_START) rst_n = 1'b0;
+        #(RESET_END - RESET_START) rst_n = 1'b1;
+    end
+
+    // Drive both clocks from absolute edge times
+    // Placing each edge from time zero keeps rounding from piling up over the
+    // 1 ms record.
+    initial begin
+        real period, next;
+        #0;
+        period = 1.0e9 / (10.0 * f1);
+        for (longint i = 0; ; i++) begin
+            next = FIRST_EDGE + i * period;
+            #(next - $realtime);
+            last_edge_a = $realtime;
+            ck1 = 1'b1;
+            #(next + 0.5 * period - $realtime);
+            ck1 = 1'b0;
+        end
+    end
+
+    initial begin
+        real period, next;
+        #0;
+        period = 1.0e9 / (10.0 * f2);
+        for (longint i = 0; ; i++) begin
+            next = FIRST_EDGE + i * period;
+            #(next - $realtime);
+            last_edge_b = $realtime;
+            ck2 = 1'b1;
+            #(next + 0.5 * period - $realtime);
+            ck2 = 1'b0;
+        end
+    end
+
+    // Delay each bit by the arrival of the clock that moved it
+    // The reference takes the mean arrival of that clock for every bit.
+    for (genvar j = 0; j < BITS; j++) begin : arrival
+        always @(d[j]) begin
+            int clock_index;
+            clock_index = ($realtime == last_edge_b && $realtime != last_edge_a) ? 1 : 0;
+            if (d[j] === 1'b1)
+                d_late[j] <= #(arrival_rise[clock_index][j]) 1'b1;
+            else
+                d_late[j] <= #(arrival_fall[clock_index][j]) 1'b0;
+            d_reference[j] <= #(mean_arrival[clock_index]) d[j] === 1'b1;
+        end
+    end
+
+    // Write the interval averages
+    // The model integrates its own output exactly, so each average is the charge
+    // between two boundaries over the time between them. A line holds the model
+    // and then its reference.
+    initial begin
+        integer file;
+        real boundary, previous_time, previous_charge, previous_reference;
+        #0;
+        file = $fopen(out_path, "w");
+        if (file == 0) $fatal(1, "model_record: cannot write '%s'", out_path);
+        $fdisplay(file, "# edemix model record");
+        if ($value$plusargs("edemix_parameters=%s", parameter_path))
+            $fdisplay(file, "# model %s", parameter_path);
+        if ($value$plusargs("edemix_reference=%s", parameter_path))
+            $fdisplay(file, "# reference %s", parameter_path);
+        $fdisplay(file, "start %.15e", start);
+        $fdisplay(file, "end %.15e", stop);
+        $fdisplay(file, "intervals %0d", intervals);
+        for (int i = 0; i <= intervals; i++) begin
+            boundary = 1.0e9 * (start + (stop - start) * i / intervals);
+            #(boundary - $realtime);
+            model.advance($realtime);
+            reference.advance($realtime);
+            if (i > 0)
+                $fdisplay(file, "%.15e %.15e",
+                          (model.charge - previous_charge) / (($realtime - previous_time) * 1.0e-9),
+                          (reference.charge - previous_reference) / (($realtime - previous_time) * 1.0e-9));
+            previous_time = $realtime;
+            previous_charge = model.charge;
+            previous_reference = reference.charge;
+        end
+        $fdisplay(file, "# end of record");
+        $fclose(file);
+        $finish;
+    end
+
+endmodule
