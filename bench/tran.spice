@@ -35,7 +35,7 @@ set num_threads=1
 * ngspice lowers the case of sim_args, so the simulation file must sit here under
 * a lowercase name. A missing file makes d_cosim wait for ever, hence the guard.
 shell rm -f edemix_cosim.vvp
-shell iverilog -g2012 -I $ROOT/rtl -o edemix_cosim.vvp $ROOT/rtl/edemix_logic.sv $ROOT/bench/edemix_cosim.sv
+shell EDEMIX_ROOT=$ROOT iverilog -g2012 -f $ROOT/rtl/edemix_logic.f -o edemix_cosim.vvp $ROOT/bench/edemix_cosim.sv
 set vvp_ready = `test -s edemix_cosim.vvp && echo 1 || echo 0`
 if $vvp_ready = 0
   echo tran: edemix_cosim.vvp was not built

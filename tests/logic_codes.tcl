@@ -9,90 +9,6 @@ set pi [expr {acos(-1.0)}]
 set testName logic_codes
 source [file join $root tests logic_common.tcl]
 
-# Read unit counts and codes from the table
-proc readTable {source} {
-    set channel [open $source]
-    set text [read $channel]
-    close $channel
-
-    set units {}
-    if {[regexp {EDEMIX_UNITS\s*\[4\]\s*=\s*'\{([^\}]*)\}} $text -> list]} {
-        foreach count [split $list ,] { lappend units [string trim $count] }
-    } else {
-        for {set n 0} {$n < 4} {incr n} {
-            if {![regexp "EDEMIX_UNITS_$n\\s*=\\s*(\\d+)" $text -> count]} { fail "no unit count $n in $source" }
-            lappend units $count
-        }
-    }
-    if {[llength $units] != 4} { fail "expected four unit counts in $source, read '$units'" }
-    foreach count $units {
-        if {![string is integer -strict $count] || $count <= 0} { fail "bad unit count '$count' in $source" }
-    }
-
-    set codes [dict create]
-    foreach class {HIGH MID LOW ZERO} {
-        foreach set {V W} {
-            if {![regexp "EDEMIX_${set}_$class\\s*=\\s*4'b(\[01\]{4})\\s*;" $text -> bits]} {
-                fail "no code EDEMIX_${set}_$class in $source"
-            }
-            dict set codes $set $class $bits
-        }
-    }
-    return [list $units $codes]
-}
-
-# Turn V and W nibbles into digits
-# A nibble is written with weight 3 first, the digit list starts at weight 0.
-proc digits {v w} {
-    set sigma {}
-    for {set n 0} {$n < 4} {incr n} {
-        set vn [string index $v [expr {3 - $n}]]
-        set wn [string index $w [expr {3 - $n}]]
-        if {$vn == 1 && $wn == 0} { return {} }
-        lappend sigma [expr {$vn + $wn - 1}]
-    }
-    return $sigma
-}
-
-# Turn digits into V and W nibbles
-proc nibbles {sigma} {
-    set v ""
-    set w ""
-    foreach s $sigma {
-        set v "[expr {$s == 1 ? 1 : 0}]$v"
-        set w "[expr {$s >= 0 ? 1 : 0}]$w"
-    }
-    return [list $v $w]
-}
-
-# Level of a counter state
-proc level {state} {
-    return [expr {cos(2.0 * $::pi * $state / 10.0 + $::pi / 10.0)}]
-}
-
-# Product class of two states
-proc productClass {i j} {
-    set a [level $i]
-    set b [level $j]
-    if {abs($a) < 1e-9 || abs($b) < 1e-9} { return [list ZERO 0] }
-    set sign [expr {$a * $b > 0 ? 1 : -1}]
-    set large [expr {cos($::pi / 10.0)}]
-    set highA [expr {abs(abs($a) - $large) < 1e-9}]
-    set highB [expr {abs(abs($b) - $large) < 1e-9}]
-    if {$highA && $highB} { return [list HIGH $sign] }
-    if {$highA || $highB} { return [list MID $sign] }
-    return [list LOW $sign]
-}
-
-# Johnson pattern of a state
-proc johnson {state} {
-    set bits ""
-    for {set k 0} {$k < 5} {incr k} {
-        set bits "[expr {($state - $k - 1 + 10) % 10 < 5 ? 1 : 0}]$bits"
-    }
-    return $bits
-}
-
 # Count one result
 proc tally {name ok {detail ""}} {
     if {$ok} {
@@ -124,9 +40,10 @@ set folder [runFolder $root codes]
 set log [file join $folder run.log]
 
 # Compile and simulate
-puts "logic_codes: compiling rtl/edemix_logic.sv with tests/logic_codes.sv"
-run $log iverilog -g2012 -Wall -I [file join $root rtl] \
-    -o [file join $folder logic_codes.vvp] [file join $root rtl edemix_logic.sv] [file join $root tests logic_codes.sv]
+puts "logic_codes: compiling rtl/edemix_logic.f with tests/logic_codes.sv"
+set env(EDEMIX_ROOT) $root
+run $log iverilog -g2012 -Wall -f [file join $root rtl edemix_logic.f] \
+    -o [file join $folder logic_codes.vvp] [file join $root tests logic_codes.sv]
 puts "logic_codes: simulating"
 set output [run $log vvp -n [file join $folder logic_codes.vvp]]
 
@@ -175,8 +92,23 @@ foreach mode {0 1} {
         set pairs [dict create]
         set firstCode ""
         set firstSum ""
+        set resetSteps 0
         foreach sample $modeSamples {
             lassign $sample - edgesA edgesB - - d
+
+            # Expect zero until both counters have moved
+            # The predicate registers reset to zero, and every product needs a
+            # register of each clock, so every bit stays low until each counter
+            # has seen an edge.
+            set low [expr {39 - 8 * $n}]
+            if {$edgesA == 0 || $edgesB == 0} {
+                incr resetSteps
+                if {[string range $d [expr {$low - 7}] $low] ne "00000000"} {
+                    incr codeMisses
+                    if {$firstCode eq ""} { set firstCode "edges $edgesA $edgesB: D slice [string range $d [expr {$low - 7}] $low], expected all zero before both counters moved" }
+                }
+                continue
+            }
 
             # Rotate the states of slice n
             set i [expr {($edgesA + 2 * $n) % 10}]
@@ -194,7 +126,6 @@ foreach mode {0 1} {
             lassign [nibbles $sigma] expectV expectW
 
             # Read the slice, D[8n+7:8n+4] = W and D[8n+3:8n] = V
-            set low [expr {39 - 8 * $n}]
             set gotV [string range $d [expr {$low - 3}] $low]
             set gotW [string range $d [expr {$low - 7}] [expr {$low - 4}]]
             if {$gotV ne $expectV || $gotW ne $expectW} {
@@ -217,7 +148,7 @@ foreach mode {0 1} {
                 if {$firstSum eq ""} { set firstSum "edges $edgesA $edgesB, states $i $j: sum $value/$total, expected $quantised/$total" }
             }
         }
-        puts "logic_codes: mode $mode slice $n, [llength $modeSamples] steps, [dict size $pairs] state pairs, $codeMisses code and $sumMisses sum misses"
+        puts "logic_codes: mode $mode slice $n, [llength $modeSamples] steps ($resetSteps before both counters moved), [dict size $pairs] state pairs, $codeMisses code and $sumMisses sum misses"
         tally "mode $mode slice $n code" [expr {$codeMisses == 0}] "$codeMisses steps, first at $firstCode"
         tally "mode $mode slice $n sum" [expr {$sumMisses == 0}] "$sumMisses steps, first at $firstSum"
     }

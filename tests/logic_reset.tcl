@@ -4,7 +4,6 @@
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set rtl [file join $root rtl edemix_logic.sv]
 
 set testName logic_reset
 source [file join $root tests logic_common.tcl]
@@ -14,9 +13,10 @@ set folder [runFolder $root reset]
 set log [file join $folder run.log]
 
 # Compile
-puts "logic_reset: compiling [file tail $rtl] with tests/logic_reset.sv"
-run $log iverilog -g2012 -Wall -I [file join $root rtl] \
-    -o [file join $folder logic_reset.vvp] $rtl [file join $root tests logic_reset.sv]
+puts "logic_reset: compiling rtl/edemix_logic.f with tests/logic_reset.sv"
+set env(EDEMIX_ROOT) $root
+run $log iverilog -g2012 -Wall -f [file join $root rtl edemix_logic.f] \
+    -o [file join $folder logic_reset.vvp] [file join $root tests logic_reset.sv]
 
 # Simulate
 puts "logic_reset: simulating"

@@ -1,0 +1,169 @@
+#!/usr/bin/env tclsh
+# Logic flow bench
+
+package require Tcl 8.6
+
+namespace eval flowBench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable clocks {CK1 CK2}
+    variable corners {slow fast}
+}
+
+# Finite number test
+proc flowBench::isNumber {value} {
+    if {![string is double -strict $value]} { return 0 }
+    return [expr {![catch {expr {$value * 0.0}}]}]
+}
+
+# Read a whole file
+proc flowBench::readText {path what} {
+    if {![file isfile $path] || ![file readable $path]} { error "cannot read the $what $path" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Read the timing report of flow/timing.tcl
+#
+# Several slack lines may stand for one corner, and the worst counts. The
+# spread of each clock and corner must come once without the derate, and the
+# report must close with its end line.
+proc flowBench::readTiming {path} {
+    variable clocks
+    variable corners
+    set text [readText $path "timing report"]
+    set setup {}
+    set hold {}
+    set spreads [dict create]
+    set closed 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {$closed} { error "line $number of $path follows the end line: '$line'" }
+        set fields [regexp -all -inline {\S+} $line]
+        if {$fields eq "end"} {
+            set closed 1
+        } elseif {[llength $fields] == 4 && [lindex $fields 0] eq "setup_slack"
+                && [lrange $fields 1 2] eq "slow derated" && [isNumber [lindex $fields 3]]} {
+            lappend setup [lindex $fields 3]
+        } elseif {[llength $fields] == 4 && [lindex $fields 0] eq "hold_slack"
+                && [lrange $fields 1 2] eq "fast derated" && [isNumber [lindex $fields 3]]} {
+            lappend hold [lindex $fields 3]
+        } elseif {[llength $fields] == 7 && [lindex $fields 0] eq "spread"} {
+            lassign $fields - clock corner derate value earliest latest
+            foreach figure [list $value $earliest $latest] {
+                if {![isNumber $figure]} { error "line $number of $path holds '$figure' where a number belongs" }
+            }
+            if {$derate ni {derated nominal}} { error "line $number of $path names derate '$derate'" }
+            if {abs($latest - $earliest - $value) > 1e-5} {
+                error "line $number of $path gives a spread of $value between $earliest and $latest"
+            }
+            if {$derate eq "nominal"} {
+                if {[dict exists $spreads "$clock $corner"]} { error "spread of $clock at $corner twice in $path" }
+                dict set spreads "$clock $corner" $value
+            }
+        } else {
+            error "line $number of $path is not understood: '$line'"
+        }
+    }
+    if {!$closed} { error "$path has no end line, the report is cut short" }
+    if {[llength $setup] == 0} { error "$path has no setup slack at the slow corner" }
+    if {[llength $hold] == 0} { error "$path has no hold slack at the fast corner" }
+    foreach clock $clocks {
+        foreach corner $corners {
+            if {![dict exists $spreads "$clock $corner"]} { error "$path has no spread of $clock at $corner" }
+        }
+    }
+    return [dict create setup [tcl::mathfunc::min {*}$setup] hold [tcl::mathfunc::min {*}$hold] spreads $spreads]
+}
+
+# Count the violations of the detailed router
+#
+# The router writes one entry a violation, a type line and indented detail
+# lines, and nothing at all when it leaves none. Its log closes each pass with
+# the count, and the last pass must agree with the entries.
+proc flowBench::readViolations {reportPath logPath} {
+    set text [readText $reportPath "router report"]
+    set count 0
+    set number 0
+    set inEntry 0
+    foreach line [split $text \n] {
+        incr number
+        if {$line eq ""} continue
+        if {[regexp {^violation type: \S} $line]} {
+            incr count
+            set inEntry 1
+        } elseif {$inEntry && [regexp {^\s+(srcs:|bbox = )} $line]} {
+            continue
+        } else {
+            error "line $number of $reportPath is not understood: '$line'"
+        }
+    }
+    set log [readText $logPath "router log"]
+    set passes [regexp -all -inline -line {Number of violations = (\d+)\.} $log]
+    if {[llength $passes] == 0} { error "$logPath holds no count of violations" }
+    set last [lindex $passes end]
+    if {$last != $count} { error "$logPath ends with $last violations but $reportPath lists $count" }
+    return $count
+}
+
+# Print the figures of one run
+proc flowBench::report {timingPath reportPath logPath} {
+    variable clocks
+    variable corners
+    set timing [readTiming $timingPath]
+    set violations [readViolations $reportPath $logPath]
+
+    # Show every spread, then the largest
+    # The spread leaves the 5 % derate out: it would add a tenth of each
+    # arrival, where the plan's 0.05 ns budget is for the skew between bits.
+    set worst {}
+    foreach clock $clocks {
+        foreach corner $corners {
+            set value [dict get $timing spreads "$clock $corner"]
+            puts "flow_bench: spread after $clock at the $corner corner [format %.4f $value] ns, without the derate"
+            if {$worst eq "" || $value > $worst} { set worst $value }
+        }
+    }
+    puts "setup_slack_ns = [format %.4f [dict get $timing setup]]"
+    puts "hold_slack_ns = [format %.4f [dict get $timing hold]]"
+    puts "route_violations = $violations"
+    puts "output_spread_ns = [format %.4f $worst]"
+}
+
+# Run the flow and read its reports
+proc flowBench::main {arguments} {
+    variable root
+    if {[lindex $arguments 0] eq "-parse"} {
+        if {[llength $arguments] != 4} { error "usage: tclsh flow_bench.tcl \[-parse TIMING_REPORT ROUTER_REPORT ROUTER_LOG\]" }
+        report {*}[lrange $arguments 1 end]
+        return
+    }
+    if {[llength $arguments] != 0} { error "usage: tclsh flow_bench.tcl \[-parse TIMING_REPORT ROUTER_REPORT ROUTER_LOG\]" }
+
+    # Run the flow from the sources
+    # Every run starts from an empty folder, so the figures belong to the
+    # sources as they stand. Under signoff the folder is the run's own.
+    global env
+    if {[info exists env(SIGNOFF_DIR)]} {
+        set work [file join $env(SIGNOFF_DIR) flow]
+    } else {
+        set work [file join $root build flow]
+    }
+    puts "flow_bench: running tclsh flow/flow.tcl $work"
+    set status [catch {exec [info nameofexecutable] [file join $root flow flow.tcl] $work >@stdout 2>@stderr} message]
+    if {$status} { error "the flow failed: $message" }
+
+    set base [file join ihp-sg13g2 edemix_logic base]
+    report [file join $work timing.rpt] [file join $work reports $base 5_route_drc.rpt] \
+        [file join $work logs $base 5_2_route.log]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {flowBench::main $argv} message]} {
+        puts stderr "flow_bench: FAIL $message"
+        exit 1
+    }
+}
