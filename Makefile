@@ -7,7 +7,7 @@ RANGE ?= 0
 CONFIG := signoff/edemix.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all weights stimulus dc tran range cells drivers floor logic test signoff clean
+.PHONY: all weights stimulus dc tran range cells drivers floor logic modelspec test signoff clean
 
 all: test
 
@@ -54,9 +54,25 @@ drivers:
 floor:
 	tclsh tools/floor.tcl
 
-# Run the reset test of the logic
+# Run the self-checking logic bench and its reset test
 logic:
-	tclsh tests/logic_reset.tcl
+	tclsh tests/logic_bench.tcl
+
+# Characterise the blocks and print the model's spectrum
+# The model bench runs the cell and driver decks at the corner on the extracted
+# slice, and the model then runs over one common period of F1 and F2 with the
+# logic arrivals of the matching Liberty corner.
+LIBERTY_tt := typical
+LIBERTY_slow_cold := slow
+LIBERTY_fast_hot := fast
+build/flow/edemix_arrivals.txt:
+	tclsh flow/flow.tcl
+
+modelspec: extract build/flow/edemix_arrivals.txt
+	$(SIM) model --corner $(CORNER) --out build/make/model
+	tclsh tools/model_spectrum.tcl -parameters $$(ls -d build/make/model/spec/model/$(CORNER)* | head -n 1)/model.parameters \
+	    -folder build/make/modelspec -f1 $(F1) -f2 $(F2) -intervals 262144 -bins \
+	    -arrivals build/flow/edemix_arrivals.txt -corner $(LIBERTY_$(CORNER))
 
 # Run every test
 test:
@@ -70,3 +86,5 @@ clean:
 	rm -rf build
 
 -include layout/make.inc
+-include flow/make.inc
+-include doc/make.inc

@@ -24,7 +24,7 @@ Plan review
      - A spread of 0.3 ns in the arrival of the 40 bits gave spurs near -53.5 dBc, and no figure bounded it.
      - major
      - One LUT module in five instances with rotated taps, a budget of 0.1 ns at the switches, output_spread_ns from the flow, routed arrivals in the benches and the model.
-     - The flow and the model are not built yet (pending). The RTL keeps one LUT module in five instances.
+     - The flow bench prints output_spread_ns as the project row output_spread, which misses its 0.05 ns and stands in signoff/pending with its attempts. The model bench and the agreement bench take the flow's arrivals at the corner's Liberty. The model test puts a 0.3 ns skew on one slice and reads it within 1 dB of the same skew on the ideal slices.
    * - O3
      - 1 mV of VSS or VBN difference between slices is a 1 % slice gain error and a -54 dBc sum image, which no capacitance-only view shows.
      - major
@@ -34,7 +34,7 @@ Plan review
      - The planted cascode fault patched a block that every bench replaces by its extraction, so it could move no figure.
      - blocker
      - Circuit faults live in blocks simulated as they stand, the switch block (W3 drain to OUTN) and the bias block (two range copies).
-     - The bias fault is a [[fault]] on range_ratio. The switch fault needs the model and is pending.
+     - The bias fault is a [[fault]] on range_ratio, and the switch fault (switch_w3) a [[fault]] on even_order, through the cells bench and the model.
    * - L2
      - The spectrum tool accepted a record cut at 8.2 us, F2 = 2.7 MHz (10 us common period) and F1 = F2.
      - major
@@ -44,7 +44,7 @@ Plan review
      - At 2^16 intervals over 1 ms the (49, 1) line folds onto an even-order bin of the model at -44.5 dBc.
      - major
      - 2^18 intervals in the model, the residual through the same averaging, and even-order labels only for orders up to 20.
-     - The model is not built yet (pending).
+     - The model runs 2^18 intervals over 1 ms in the model and evenorder benches and in make modelspec. The model test reads even-order products of matched cells at -100 dBc or lower over that record.
    * - L4
      - Settling after RANGE from 0 to 1 took 0.39 to 0.51 us against a 0.5 us budget and was never exercised.
      - minor
@@ -74,7 +74,7 @@ Plan review
      - Units matched to 2 % left odd-order spurs at -54 dBc over 12 seeds.
      - major
      - Units of 1 % (about 15 um2 at 0.2 V overdrive), and mismatch_spur_dbc from the evenorder bench.
-     - The evenorder bench is not built yet (pending).
+     - evenorder bench with mismatch at 12 seeds at every corner, which prints mismatch_spur_dbc beside even_order_dbc.
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - Unregistered LUT outputs have paths of unequal depth (the 6-unit bits need the product's magnitude, the 38-unit bits only its sign), so one extra gate at the slow corner uses the whole 0.1 ns budget.
      - major
      - Register each counter's decoded next state on its own clock and form every steering bit through one identical hazard-free network of instantiated cells, preserved in synthesis, with output_spread_ns gated at 0.1 ns.
-     - Not built yet. The flow and its output_spread_ns figure are pending, and the rule stands in the logic's description.
+     - Built in rtl/edemix_logic.sv. The flow bench prints output_spread_ns, whose row at 0.05 ns misses and stands in signoff/pending.
 
 Review of the first cut
 -----------------------
@@ -132,7 +132,7 @@ The first cut was reviewed against its netlists, benches, measurement and run ti
      - The unregistered logic spread the bit arrivals by 0.35 to 0.62 ns, while the whole-circuit bench switched all 40 bits at one instant.
      - major
      - Registered decoded levels and one identical network a bit, with the routed netlist in the whole-circuit bench.
-     - Not built yet (pending with the flow). Until then the spur figures in the README assume no logic skew.
+     - The registered logic goes through the flow bench (slack, violations, output_spread_ns), and the model and agreement benches take its arrivals. The whole-circuit tran still runs the RTL without delays, which stands in signoff/pending, so its spur figures assume no logic skew.
    * - R5
      - The logic saw each clock edge 100 to 191 ps late by an amount that depended on step placement, so runs at reltol 1e-3 and 1e-4 differed by about -68 dBc.
      - major
@@ -190,9 +190,9 @@ Review of the revised plan
      - Mismatch taken from one slice misstates the spurs by 5 to 9 dB.
      - major
      - The cells bench steers each weight of every slice, each slice with its own draws, and prints all 80 currents.
-     - cells bench with mismatch at 12 seeds. The model that takes the currents is not built yet (pending).
+     - cells bench with mismatch at 12 seeds, and the evenorder bench, which takes all 80 currents of each seed into the model. The model test checks one W3 weight 1 % low against the direct calculation within 0.5 dB.
    * - P5
      - A zero flag and a sign flag reach a bit through different cells, so one bit switches at two times after the same clock.
      - major
      - Every register-to-output arc through the same cell types.
-     - Not built yet (pending with the flow).
+     - Every bit is two sg13g2_a22oi_1, one sg13g2_nand2_1 and one sg13g2_buf_2 kept through synthesis. The flow bench's arrival table shows the arcs of one bit still differ by up to 0.18 ns at the slow corner, so output_spread stays pending.

@@ -18,6 +18,12 @@ Counters stayed unknown in the code test
 Slow self-correction
    A single correcting feedback term took up to 10 clocks to bring an illegal Johnson state into the cycle. Two terms, at stages 2 and 4, bring every illegal state into the cycle within 4 clocks.
 
+Logic outputs spread over 0.37 ns
+   The registered logic forms every bit through the same two AND-OR-invert gates, NAND and buffer, yet the flow's arrival table spreads the 40 outputs over 0.37 ns at the slow corner. Within one bit the two inputs of the AND-OR-invert gate differ by up to 0.18 ns and rising and falling edges by 0.11 ns, which no placement removes. A wider die, drivers fixed evenly in the lowest row beside their pins and a finer clock tree left the spread between 0.37 and 0.39 ns, so output_spread stays open.
+
+Kit cell delays in Icarus
+   Icarus reads the kit cells' specify blocks only with -gspecify, and the wire delays of the SDF only with -ginterconnect. It also reports the voltage and temperature lines of the SDF header, which hold no typical value, as errors. The flow's own check passes over those header lines and counts every other refusal.
+
 Whole-circuit bench
 -------------------
 
@@ -47,6 +53,24 @@ NaN full scale accepted
 
 Range windows short by a step
    tools/range_post.tcl integrated only over the simulator's own points inside each window, so each window could be up to one step short at either end. Both window ends are now interpolated.
+
+Model and its benches
+---------------------
+
+String parameters in Icarus
+   Icarus 13 would not take a string for a module parameter declared with the type string, so the model could not be given its parameter file and plusarg names. The model's file parameters are now untyped.
+
+Cells bench too slow for the model
+   The cells bench solved one operating point for each of the 40 bits in turn, which was too slow for 12 seeds at every corner inside the CI time. It now sweeps one source that selects the bit and runs with KLU and a relative tolerance of 1e-5, which takes about 26 s for all 80 currents.
+
+One AC point for the load
+   ``ac lin 2`` at one frequency gives a single point in ngspice, so the load's capacitance read nothing. The cells bench now sweeps one point a decade and reads the load at 1 MHz.
+
+Deck named like signoff's netlist
+   The command benches first wrote their decks into the run folder as cells.spice, the name that signoff gives its own netlist of the listed cells, and the deck overwrote it. The decks now carry the prefix deck\_.
+
+Faulty W3 refused by the current reader
+   With the OUTP-side drain of the W3 pair tied to OUTN, the cells bench reads a few attoamperes of negative current at OUTP, and the reader refused every current at or below zero, so the fault stopped the bench instead of moving even_order. The reader now refuses only a backward current above 1 nA.
 
 Analog blocks
 -------------

@@ -12,6 +12,8 @@ set suites {
     tests/mismatch_test.tcl
     tests/logic_codes.tcl
     tests/logic_reset.tcl
+    tests/model_test.tcl
+    tests/flow_test.tcl
 }
 
 # Read the listed misses

@@ -1,0 +1,371 @@
+edemix datasheet
+================
+
+edemix is a frequency mixer IP on IHP SG13G2 for the offset loop of a multiloop frequency synthesizer. You give it two PLL clocks, CK1 and CK2, each at ten times its tone frequency, and it returns the difference F1 - F2 or the sum F1 + F2 of the two tones as a differential current at OUTP and OUTN. It is built from 1.2 V sg13_lv devices.
+
+The mixer is a multiphase nonlinear current-steering DAC with ten divisions and five phases. Each clock drives a five-stage Johnson counter whose ten states stand for the ten levels of a sampled cosine. Five phase slices each form the product of one phase of each counter in a look-up table and steer a set of weighted current sources between OUTP and OUTN. The slices add at the outputs, where the intermodulation products that are out of phase between the slices cancel. The method follows "A Nearly All-Digital Frequency Mixer Based on Nonlinear Digital-to-Analog Conversion and Intermodulation Cancellation" (Ling and Sotiriadis, IEEE TCAS-I, 2011), sections III to V.
+
+Block diagram
+-------------
+
+::
+
+    CK1 ---> Johnson counter A --+
+                                 +--> product LUT x5 --> 40 steering bits
+    CK2 ---> Johnson counter B --+    (MODE reverses B's phase order)
+    RST_N -> both counters                     |
+                                               v
+    IREF, RANGE -> bias mirror -> VBN, VBC -> 5 phase slices -> 5 switch blocks
+                                                                    |
+                                           VDDA -> 250 ohm rppd loads -> OUTP, OUTN
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - CK1, CK2
+     - in
+     - PLL clocks at ten times each tone frequency, up to 50 MHz
+   * - RST_N
+     - in
+     - Asynchronous reset of both counters, active low
+   * - MODE
+     - in
+     - 0 gives the difference F1 - F2, 1 gives the sum F1 + F2
+   * - RANGE
+     - in
+     - 1 gives 1 mA full scale (high range), 0 gives 0.25 mA (low range)
+   * - IREF
+     - in
+     - 100 uA reference current, sunk by the IP
+   * - OUTP, OUTN
+     - out
+     - Differential output current, returned to VDDA through the IP's own 250 ohm rppd loads
+   * - VDDA
+     - supply
+     - Analog supply of the bias, the loads and the last driver stage
+   * - VDDD
+     - supply
+     - Logic supply of the counters, the LUT and the first driver stages
+   * - VSS
+     - supply
+     - Common ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Typical
+   * - VDDA and VDDD
+     - 1.08 to 1.32 V
+     - 1.2 V
+   * - Temperature
+     - -40 to 105 C
+     - 27 C
+   * - CK1 and CK2
+     - up to 50 MHz, ten times each tone
+     - 50 MHz and 27.5 MHz
+   * - IREF
+     - 100 uA
+     - 100 uA
+   * - Load on each output
+     - 1 pF to VSS, as simulated
+     - 1 pF
+
+The results below are given at three corners. tt is typical process at 1.2 V and 27 C. slow_cold is the ss process at 1.08 V and -40 C with the worst-case resistors and capacitors. fast_hot is the ff process at 1.32 V and 105 C with the best-case resistors and capacitors.
+
+Function
+--------
+
+At every CK1 and CK2 edge the counters step, and the output current takes the next level of the product of the two sampled cosines. The output is a staircase whose fundamental is the wanted tone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 35 35
+
+   * - MODE
+     - RANGE
+     - Tone
+     - Full scale, peak differential current
+   * - 0
+     - 1
+     - F1 - F2
+     - 1 mA
+   * - 0
+     - 0
+     - F1 - F2
+     - 0.25 mA
+   * - 1
+     - 1
+     - F1 + F2
+     - 1 mA
+   * - 1
+     - 0
+     - F1 + F2
+     - 0.25 mA
+
+The ideal tone is -5.44 dBFS in every mode and range, which is 0.535 mA peak at high range and 0.134 mA peak at low range. Full scale is ten times IREF at high range and 2.5 times IREF at low range, so the output amplitude follows your reference. The ideal output also holds the images of the sampling at ten times each tone, for example the line (1, -9) at -19 dBc in sum mode. A filter after the IP must remove them. The spur figures below count only what is absent from this ideal product.
+
+Using the IP
+------------
+
+Bias
+   Sink 100 uA from IREF with a source that stays in compliance at the pin voltage. In the dc bench of the sign-off run named under Results (extracted slice), the pin sits between 0.41 V (fast_hot, low range) and 0.94 V (slow_cold, high range). The benches feed IREF from VDDA through an ideal 100 uA source with 10 Mohm in parallel, so the noise of your reference adds to the noise figures below.
+
+Reset and clocks
+   Pull RST_N low to set both counters to their start state, and release it away from the clock edges. The whole-circuit bench releases it 10 ns before the first edge. A counter that starts in an illegal state is brought into its cycle within four clocks, so the IP also recovers without a reset. The benches drive each clock through 50 ohm with 0.2 ns edges. MODE and RANGE are static pins. After a RANGE change, the range bench measures the new amplitude from 1.5 us on.
+
+Next stage
+   The loads return OUTP and OUTN to VDDA, so each output sits between VDDA and about 0.25 V below it at high range. The next stage should sense the voltage between OUTP and OUTN without drawing current. Every figure below was simulated with 1 pF from each output to VSS. The loads and this capacitance form the output pole, whose phase lag in sum mode leaves a -54.3 dBc residual on the sampling image at 19.75 MHz (tt tran of the sign-off run, extracted slice).
+
+Supplies
+   VDDA carries the steered current, which does not change with the code, and the analog power is 1.39 mW at tt and high range. VDDD carries the switching current of the logic and the drivers. The benches feed each supply through 0.5 ohm with no decoupling capacitor. Keep the impedance of each supply at or below 0.5 ohm up to the clock frequency, or the figures below may not hold.
+
+Results
+-------
+
+The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit a1f775d, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches on the same circuit files, with every block as a schematic, made outside CI. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. Its logic is the RTL in Icarus, which switches all 40 bits at one instant, so the spur figures assume no logic skew until the routed netlist with its delays replaces it. The model figures come from `signoff sim` runs of the model and evenorder benches at each corner and of the agreement bench at tt, outside CI on the sources of this release, and the spur and tone of the model at 5 MHz and 2.75 MHz from tools/model_spectrum.tcl on the parameters of those model bench runs, over 0.5 to 8.5 us with 2^16 intervals and the flow's arrivals. The model has not been run at low range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 16 13 13 14
+
+   * - Figure
+     - Limit
+     - View
+     - tt
+     - slow_cold
+     - fast_hot
+   * - spur_dbc, high range (dBc)
+     - -55 or lower
+     - schematic
+     - not run
+     - not run
+     - not run
+   * -
+     -
+     - extracted slice
+     - -71.6
+     - -71.0
+     - -71.1
+   * -
+     -
+     - model, with the logic's arrivals
+     - -56.2
+     - -51.9
+     - -57.6
+   * - spur_dbc, low range (dBc)
+     - -50 or lower
+     - schematic
+     - not run
+     - not run
+     - not run
+   * -
+     -
+     - extracted slice
+     - -65.6
+     - -65.7
+     - -65.6
+   * -
+     -
+     - model
+     - not run
+     - not run
+     - not run
+   * - tone_dbfs, high range (dBFS)
+     - -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner
+     - schematic
+     - not run
+     - not run
+     - not run
+   * -
+     -
+     - extracted slice
+     - -5.468
+     - -5.507
+     - -5.434
+   * -
+     -
+     - model
+     - -5.450
+     - -5.491
+     - -5.412
+   * - tone_dbfs, low range (dBFS)
+     - none
+     - schematic
+     - not run
+     - not run
+     - not run
+   * -
+     -
+     - extracted slice
+     - -5.404
+     - -5.435
+     - -5.309
+   * - level_error_pct, high range (% of full scale)
+     - 0.1 or less
+     - schematic
+     - 0.0190
+     - 0.0188
+     - 0.0194
+   * -
+     -
+     - extracted slice
+     - 0.0191
+     - 0.0189
+     - 0.0194
+   * - level_error_pct, low range (% of full scale)
+     - 0.1 or less
+     - schematic
+     - 0.0156
+     - 0.0155
+     - 0.0184
+   * -
+     -
+     - extracted slice
+     - 0.0154
+     - 0.0154
+     - 0.0183
+   * - range_ratio
+     - 0.2375 to 0.2625
+     - extracted slice
+     - 0.2519
+     - 0.2521
+     - 0.2538
+   * - analog_power_mw, high range (mW)
+     - 3 or less at tt
+     - schematic
+     - not run
+     - not run
+     - not run
+   * -
+     -
+     - extracted slice
+     - 1.387
+     - 1.237
+     - 1.550
+   * - tone_dbfs in sum mode (dBFS)
+     - -5.94 to -4.94 at tt
+     - extracted slice
+     - -5.472
+     - not run
+     - not run
+   * - difference_dbc in sum mode (dBc)
+     - -50 or lower at tt (stretch)
+     - extracted slice
+     - -83.1
+     - not run
+     - not run
+   * - even_order_dbc, worst of 12 seeds (dBc)
+     - -50 or lower
+     - model
+     - -68.4
+     - -67.2
+     - -69.6
+   * - spur_dbc at 1 MHz and 551 kHz, model_spur (dBc)
+     - -70 or lower (stretch)
+     - model
+     - -67.8
+     - -63.5
+     - -69.2
+   * - fundamental_error_db, model against extracted transistors (dB)
+     - 0.5 or less at tt
+     - model
+     - 0.019
+     - not run
+     - not run
+   * - output_noise_na, 1 kHz to 20 MHz, high range (nA rms, estimate)
+     - none
+     - schematic
+     - 85.1
+     - not run
+     - not run
+   * -
+     -
+     - extracted slice
+     - 85.0
+     - 81.4
+     - 89.0
+
+The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz. The model's spur at high range sits at DC in every corner. The logic's falling outputs arrive up to 0.11 ns after its rising ones at the slow corner, which shortens every high bit, and at slow_cold this reads -51.9 dBc against the -55 dBc of spur_high. The whole-circuit transient runs the logic without cell delays and cannot show it, so you should expect the spur at high range to be set by the logic's edges until the routed netlist runs in the transient. Without the logic's arrivals the same model reads -80.0, -74.2 and -67.8 dBc at tt, slow_cold and fast_hot. The analog power at slow_cold and fast_hot is printed by the same transient runs, where no row judges it. The output noise is an estimate, explained in the next section.
+
+.. figure:: datasheet_tone_dbfs.png
+
+   Tone at F1 - F2 against corner, difference mode, high range. Sign-off run of .ci/run on a clean clone of commit a1f775d, extracted slice.
+
+.. figure:: datasheet_spur_dbc.png
+
+   Largest spur against corner at both ranges. Sign-off run of .ci/run on a clean clone of commit a1f775d, extracted slice.
+
+.. figure:: datasheet_level_error.png
+
+   Static error of each of the seven levels, from the dc bench, at every corner and both ranges. Gain and offset are fitted to the two end levels, so their error is zero by construction. Sign-off run of .ci/run on a clean clone of commit a1f775d, extracted slice.
+
+.. figure:: spectrum_tt.png
+
+   Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz. Tran run at tt of an earlier whole sign-off run on the extracted slice, whose table matches the clean-clone run to the last digit.
+
+Output noise
+------------
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient. The figures below are therefore an estimate from a .noise analysis at a static code, and the noise that the switching folds down, the clock jitter and the logic are not in them. The noise bench (`make noise`) holds the high product code in every slice, so every unit feeds OUTP and the noise that all slices share through the bias reaches the output in full, as at the tone's peak. It also runs the zero code, where each load carries half the current and that shared noise cancels. The bench takes the differential output voltage and divides it by the load resistance read from an operating point at the same corner, because no source may sit in series with the loads inside the IP. It checks in the same run that the kit's rppd model makes its thermal noise in .noise (the ratio to 4kTR reads 1.00 at every corner), so the loads' noise is simulated and not added by calculation. The signal-to-noise estimate is the ideal tone of -5.44 dBFS against the integrated noise from 1 kHz to 20 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 15 15 15 15
+
+   * - Corner, range
+     - Load (ohm)
+     - Density at 1 MHz (pA/sqrt(Hz))
+     - 1 kHz to 20 MHz (nA rms)
+     - Signal to noise (dB)
+     - Zero code, 1 kHz to 20 MHz (nA rms)
+   * - tt, high
+     - 249.5
+     - 29.8
+     - 85.0
+     - 73.0
+     - 76.0
+   * - slow_cold, high
+     - 270.9
+     - 30.8
+     - 81.4
+     - 73.3
+     - 69.4
+   * - fast_hot, high
+     - 228.5
+     - 28.2
+     - 89.0
+     - 72.6
+     - 83.2
+   * - tt, low
+     - 249.5
+     - 19.2
+     - 64.8
+     - 63.3
+     - 62.2
+   * - slow_cold, low
+     - 270.9
+     - 24.6
+     - 63.4
+     - 63.5
+     - 55.0
+   * - fast_hot, low
+     - 228.5
+     - 18.8
+     - 71.4
+     - 62.4
+     - 70.6
+
+These are `signoff sim` runs of the noise bench at each corner and range, made outside CI on the extracted slice with the other blocks as schematics. At tt and high range the density falls from 75.6 pA/sqrt(Hz) at 10 kHz to 45.6 at 100 kHz, 29.8 at 1 MHz and 16.2 at 10 MHz. The two loads alone give 11.5 pA/sqrt(Hz) of thermal noise at tt. The same bench with every block as a schematic reads 30.1 pA/sqrt(Hz) at 1 MHz, 85.1 nA rms and 73.0 dB at tt and high range. At the high code your reference's own current noise reaches the output multiplied by ten at high range and by 2.5 at low range, at frequencies low enough that the bias capacitors do not filter it.

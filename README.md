@@ -11,6 +11,45 @@ The mixer is a multiphase nonlinear current-steering DAC with N = 10 divisions a
  IREF, RANGE -> bias mirror -> VBN, VBC to every slice (star)
 ```
 
+## Results
+
+The table gives the main figure of each row of the specification at the three corners. doc/datasheet.rst holds the full results, with one column for each view and corner, the plots and the noise estimate. The view column says whether a figure comes from the whole circuit with the extracted slice (capacitance only) and the other blocks as schematics, from the real-number model with its parameters from those blocks at the same corner, or from the logic alone.
+
+The whole-circuit and block rows come from the sign-off run of .ci/run on a clean clone of commit a1f775d, whose logic was the unregistered RTL without delays. The model rows come from `signoff sim` runs of the evenorder and model benches at each corner and of the agreement bench at tt, and the logic and flow rows from `tclsh tests/logic_bench.tcl` and `tclsh tools/flow_bench.tcl`, all run outside CI on the sources of this commit. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The whole-circuit bench runs the logic in Icarus without cell delays, so its spur figures assume no logic skew, while the model takes the flow's arrivals.
+
+| Row | Figure | Limit | View | tt | slow_cold | fast_hot | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| spur_high | spur_dbc | -55 dBc or lower | whole circuit | -71.6 | -71.0 | -71.1 | met |
+| spur_low | spur_dbc at low range | -50 dBc or lower | whole circuit | -65.6 | -65.7 | -65.6 | met |
+| function_typical, function_corners | tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | whole circuit | -5.468 | -5.507 | -5.434 | met |
+| static_error | level_error_pct, high / low range | 0.1 % or less | whole circuit | 0.0191 / 0.0154 | 0.0189 / 0.0154 | 0.0194 / 0.0183 | met |
+| range_ratio | range_ratio | 0.2375 to 0.2625 | whole circuit | 0.2519 | 0.2521 | 0.2538 | met |
+| analog_power | analog_power_mw | 3 mW or less at tt | whole circuit | 1.387 | 1.237 | 1.550 | met |
+| sum_tone (project) | tone_dbfs in sum mode | -5.94 to -4.94 at tt | whole circuit | -5.472 | | | met |
+| sum_residual (stretch) | difference_dbc in sum mode | -50 dBc or lower at tt | whole circuit | -83.1 | | | met |
+| spur_crossing (project) | spur_dbc at VDDA 1.08 V, VDDD 1.32 V | -55 dBc or lower at fast_hot | whole circuit | | | -61.6 | met |
+| gate_spread (project) | gate_spread_ns | 0.05 ns or less | switch block | 0.0089 | 0.0152 | 0.0191 | met |
+| diode_cascode_margin (project) | diode_cascode_margin_mv | 50 mV or more | whole circuit | 235 | 374 | 79.2 | met |
+| pair_mismatch (project) | pair_mismatch_pct, 12 seeds | 6.4 % or less | cells | 2.28 | | | met |
+| even_order | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | -68.4 | -67.2 | -69.6 | met |
+| model_agreement | fundamental_error_db | 0.5 dB or less at tt | model and whole circuit | 0.0186 | | | met |
+| (no row) | spur_dbc with the flow's arrivals, 5 MHz and 2.75 MHz, at DC | -55 dBc or lower for spur_high | model | -56.2 | -51.9 | -57.6 | open, pending |
+| model_spur (stretch) | spur_dbc at 1 MHz and 551 kHz | -70 dBc or lower | model | -67.8 | -63.5 | -69.2 | missed |
+| logic_bench | mismatches, unknown_outputs | 0 | logic | 0, 0 | | | met |
+| flow_setup_slack, flow_hold_slack | setup_slack_ns, hold_slack_ns | 0 ns or more | logic, routed | 1.5745, 0.1476 | | | met |
+| flow_violations | route_violations | 0 | logic, routed | 0 | | | met |
+| output_spread (project) | output_spread_ns | 0.05 ns or less | logic, routed | 0.3693 | | | missed, pending |
+
+The flow times its own slow and fast Liberty corners and reports once, so its rows stand in the tt column. The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted.
+
+The model with the flow's arrivals reads its largest residual at DC, where the logic's falling outputs, up to 0.11 ns later than its rising ones at the slow corner, shorten every high bit. At slow_cold that reads -51.9 dBc against spur_high's -55 dBc, which the whole-circuit tran cannot show until the routed netlist runs in it, so both stand in signoff/pending. These model figures come from tools/model_spectrum.tcl over 0.5 to 8.5 us with 2^16 intervals, on the parameters of the model bench runs above. model_spur misses -70 dBc at every corner. The same model at tt without the logic's arrivals reads -91.7 dBc, so the output spread of the logic sets it (see Logic and flow). range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
+
+The planted faults are all caught. The bias-block fault (RANGE adds two copies instead of three) fails range_ratio, the switch-block fault (W3's OUTP drain tied to OUTN) fails even_order, the logic fault (MODE no longer reverses counter B) fails logic_bench, and the layout fault of signoff/edemix_slice.toml fails LVS.
+
+![Spectrum at tt](doc/spectrum_tt.png)
+
+The spectrum at tt comes from the tran run of the sign-off named above (whole circuit, extracted slice), plotted by gnuplot through tools/spectrum_plot.gp. In sum mode, where no row judges the spur, the largest residual is -54.3 dBc at 19.75 MHz, on the -19 dBc sampling image (1, -9). It is the phase lag of the output pole (the loads with the next stage's 1 pF), which the fitted gain takes up at the tone only.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -44,9 +83,35 @@ A digit of +1 steers both sets of a weight to OUTP, 0 steers set V to OUTN and s
 | Switches | circuit/edemix_switch.spice | Eight differential NMOS pairs, each behind the same driver chain sized for the 38-unit pair, with dummy gate load on the smaller pairs and the last stage on VDDA |
 | Loads | circuit/edemix_load.spice | Two 250 ohm rppd resistors to VDDA |
 | Core | circuit/edemix_core.spice | Bias, five slices, five switch blocks, loads, a MIM capacitor on VBN and on VBC at each slice, and the estimated resistance of the VSS, VBN and VBC star |
-| Logic | rtl/edemix_logic.sv | Two self-correcting Johnson counters and one LUT module in five instances |
+| Logic | rtl/edemix_logic.sv | Two self-correcting Johnson counters, the decoded level of every tap registered on its own clock, and one identical network of kit cells a bit (rtl/edemix_network.svh, generated) |
 
 The unit source is 5 um by 10 um (50 um2) and its cascode 0.5 um by 0.3 um a unit. The reference's own cascode is diode-connected, so it keeps its drain 50 mV or more above its saturation voltage at every corner and range by its size alone, and VBC needs no branch that could fail to start. The switch drivers give every weight the same load from the kit buffer on, so all pairs of a block steer together, and the last stage takes its high level from VDDA, so a pair stays saturated whatever VDDD is.
+
+## Logic and flow
+
+Each counter registers, on its own clock, the decoded level of every tap of its next state, in four predicate registers a bit (rtl/edemix_logic.sv). MODE chooses counter B's phase order before those registers, in every slice. Every steering bit is then formed from its eight registers through the same four kit cells, two sg13g2_a22oi_1, one sg13g2_nand2_1 and one sg13g2_buf_2, which synthesis and the flow keep as they are. tools/logic_network.tcl writes the predicates of each bit from the code table into rtl/edemix_network.svh (`make network`, which `make stimulus` also runs).
+
+`make flow` runs the kit's stock OpenROAD flow on the logic with sg13g2_stdcell into build/flow, with CORNERS = slow fast and a 5 % derate, and writes the routed netlist, one SDF a corner and the arrival table of the 40 outputs at the slow, typical and fast Liberty corners. The command bench flow runs the same script in its own run folder and prints setup_slack_ns, hold_slack_ns, route_violations and output_spread_ns. The model benches read the arrivals from build/flow, so .ci/run runs `make flow` before the sign-off.
+
+output_spread_ns misses its 0.05 ns. Within one bit the two inputs of an AND-OR-invert gate differ by up to 0.18 ns and its rising and falling edges by 0.11 ns at the slow corner, so the spread of the identical network stays near 0.37 ns, and the row stands in signoff/pending with three attempts. The whole-circuit tran still runs the RTL without cell delays, also in signoff/pending, so its spur figures assume no logic skew. The model takes the flow's arrivals, which is how the skew's cost shows in model_spur.
+
+The logic bench (`make logic`, and the command bench logic) runs the logic around the model in Icarus over a whole common period in both modes, with CK1 and CK2 edges as close together as the clocks allow, and checks every bit against the code table and every model current against its level. It also runs the reset test, which fails on any unknown output after reset.
+
+## Model
+
+model/edemix_model.sv is a real-number model of the DAC. Each of the 40 bits steers its weight current to OUTP or OUTN after its own delay, across its own edge, and the current flows into the two loads with the next stage's capacitance, less the share of the sources' output conductance. It reads its parameters from a file written by tools/model_parameters.tcl from the cells bench (the 80 weight currents, the load and the output conductance) and the drivers bench (the steering delay and edge of each bit) at the same corner, and it takes the logic's arrivals from the flow. tools/model_spectrum.tcl runs it once with its parameters and once ideal, with exact weights and every bit at the mean delay, and takes the residual of the two through the same interval averaging and FFT as the transistor figures, so no fit enters.
+
+    make modelspec F1=1e6 F2=551e3
+
+characterises the blocks at tt through the command bench model, runs the model over the 1 ms common period with 2^18 intervals, and prints the bin table with present and absent lines, tone_dbfs, spur_dbc and even_order_dbc.
+
+| Bench | Blocks characterised | Figures |
+| --- | --- | --- |
+| evenorder | cells bench with mismatch at 12 seeds, no timing | even_order_dbc (DC included as the (0, 0) product), mismatch_spur_dbc, at 1 MHz and 551 kHz |
+| model | cells and drivers benches, flow arrivals | model_tone_dbfs, spur_dbc for the stretch row model_spur, at 1 MHz and 551 kHz |
+| agreement | cells and drivers benches, flow arrivals, and a 4.5 us whole-circuit tran on the extracted slice | fundamental_error_db between the two tones at 5 MHz and 2.75 MHz |
+
+tests/model_test.tcl checks that matched cells give even-order products at -100 dBc or lower, that one W3 weight 1 % low gives the even-order products of a direct calculation within 0.5 dB, that a 0.3 ns skew on one slice reads within 1 dB of the same skew on the ideal slices, and that a record cut short, garbled or made for another window fails.
 
 ## Layout
 
@@ -57,39 +122,6 @@ The phase slice is drawn by a short Magic script from the kit's generators (`mak
 `make extract` extracts the slice with capacitance only and merges the parallel units into one device a weight (build/extracted/edemix_slice_merged.spice, 16 devices and 164 capacitors of 4,356 fF in all, against 4,672 fF that Magic reports before small capacitors are folded). signoff's own extraction keeps the 110 units and their 110 cascodes apart as 220 devices, which would double every transient, so signoff/edemix.toml names the merged netlist as the slice's extraction, and every bench of signoff/edemix.toml simulates the extracted slice in place of the schematic. The other blocks are simulated as schematics. `make layout-png` renders doc/edemix_slice_layout.png with KLayout.
 
 signoff/edemix_slice.toml judges the slice alone. In the sign-off run of that configuration, DRC reports no error, LVS matches the schematic, and the slice bench (each weight's current against its count, extracted slice fed by the bias block at high range) meets its row weight_ratio of 0.02 % at every corner. Its planted fault wires one W3 unit to the V3 cascode through a patch to the Magic script and must fail LVS, which it does.
-
-## Results
-
-The figures below come from one `signoff run -j 6 signoff/edemix.toml` on the extracted slice (capacitance only) with the other blocks as schematics, without mismatch unless the row says so. The sign-off run of .ci/run on a clean clone gave the same table to the last digit. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The spur figures assume no logic skew: the whole-circuit bench runs the RTL in Icarus, which switches all 40 bits at one instant, until the routed netlist with its delays replaces it.
-
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-| --- | --- | --- | --- | --- | --- |
-| spur_high, spur_dbc | -55 dBc or lower | -71.6 | -71.0 | -71.1 | met |
-| spur_low, spur_dbc at low range | -50 dBc or lower | -65.6 | -65.7 | -65.6 | met |
-| static_error, level_error_pct at high range | 0.1 % or less | 0.0191 | 0.0189 | 0.0194 | met |
-| static_error, level_error_pct at low range | 0.1 % or less | 0.0154 | 0.0154 | 0.0183 | met |
-| slice_gain_spread_pct at high range (plan budget, no row) | 0.3 % or less | 0.0034 | 0.0032 | 0.0035 | met |
-| range_ratio | 0.2375 to 0.2625 | 0.2519 | 0.2521 | 0.2538 | met |
-| analog_power, analog_power_mw | 3 mW or less at tt | 1.387 | 1.237 | 1.550 | met |
-| function_typical and function_corners, tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | -5.468 | -5.507 | -5.434 | met |
-| tone_dbfs at low range (no row) | | -5.404 | -5.435 | -5.309 | |
-| sum_tone, tone_dbfs in sum mode (project) | -5.94 to -4.94 at tt | -5.472 | | | met |
-| sum_residual, difference_dbc in sum mode (stretch) | -50 dBc or lower at tt | -83.1 | | | met |
-| spur_crossing, spur_dbc at VDDA 1.08 V and VDDD 1.32 V (project) | -55 dBc or lower at fast_hot | | | -61.6 | met |
-| gate_spread, gate_spread_ns (project) | 0.05 ns or less | 0.0089 | 0.0152 | 0.0191 | met |
-| diode_cascode_margin, diode_cascode_margin_mv at both ranges (project) | 50 mV or more | 235 | 374 | 79.2 | met |
-| pair_mismatch, pair_mismatch_pct at 12 seeds (project) | 6.4 % or less | 2.28 | | | met |
-| logic_reset, unknown_outputs | 0 | 0 | | | met |
-
-The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted. At tt the largest residual sits at 7.25 MHz, on the ideal line (2, -1), and the DC bin reads -99 dBc. In sum mode, where no row judges the spur, the largest residual is -54.3 dBc at 19.75 MHz, on the -19 dBc sampling image (1, -9). It is the phase lag of the output pole (the loads with the next stage's 1 pF), which the fitted gain takes up at the tone only, 0.63 degrees at 7.75 MHz and about 1.6 degrees at 19.75 MHz.
-
-range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains while the units sit close to saturation at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
-
-The spectrum at tt, from the tran run of the same sign-off, is in doc/spectrum_tt.png, plotted by gnuplot through tools/spectrum_plot.gp.
-
-![Spectrum at tt](doc/spectrum_tt.png)
-
-The rows of the real-number model (even_order, model_agreement, model_spur), the self-checking logic bench and the OpenROAD flow have no bench yet. They stand in signoff/pending with the datasheet and the faults of the switch block and the logic. The bias-block fault (RANGE adds two copies instead of three) is planted by the sign-off run and fails range_ratio at every corner.
 
 ## Mismatch
 
@@ -145,20 +177,20 @@ At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.2
 
 ## Using it
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus Verilog 13, Tcl 8.6 with tcllib, Magic, Netgen, KLayout, gnuplot and the project's sign-off tool `signoff`. Sign-off is a tool that this project needs: `signoff run signoff/edemix.toml` judges every row of the specification, `signoff run signoff/edemix_slice.toml` the drawn slice, and only a last line of SIGNOFF PASS is signed off. .ci/run installs the Debian packages and checks for the rest. Run `make layout extract` first, since every bench simulates the extracted slice.
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus Verilog 13, Tcl 8.6 with tcllib, Magic, Netgen, KLayout, gnuplot, OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME, and the project's sign-off tool `signoff`. Sign-off is a tool that this project needs: `signoff run signoff/edemix.toml` judges every row of the specification, `signoff run signoff/edemix_slice.toml` the drawn slice, and only a last line of SIGNOFF PASS is signed off. .ci/run installs the Debian packages and checks for the rest. Run `make layout extract` first, since every bench simulates the extracted slice.
 
 You run the whole circuit once, difference mode at high range, and take its spectrum with
 
     make tran F1=5e6 F2=2.75e6
 
-which prints every bin from DC to 20 MHz with its measured, ideal and residual level, whether the ideal holds a line there, and every (k, m) up to order 20 that falls in the bin. It then prints spur_dbc, tone_dbfs and analog_power_mw and plots the spectrum with gnuplot into doc/spectrum_tt.png. `CORNER=slow_cold` or `fast_hot` runs another corner. You run the tests of the weight search, the spectrum, range and mismatch tools and the logic with
+which prints every bin from DC to 20 MHz with its measured, ideal and residual level, whether the ideal holds a line there, and every (k, m) up to order 20 that falls in the bin. It then prints spur_dbc, tone_dbfs and analog_power_mw and plots the spectrum with gnuplot into doc/spectrum_tt.png. `CORNER=slow_cold` or `fast_hot` runs another corner. You run the tests of the weight search, the spectrum, range and mismatch tools, the logic, the model and the flow bench's report reader with
 
     make test
 
 | Target | What it does |
 | --- | --- |
 | make weights | Reruns the weight search and rewrites rtl/edemix_codes.svh and circuit/edemix_slice.spice |
-| make stimulus | Rewrites the dc bench's bit sources, bench/dc_bits.spice |
+| make stimulus | Rewrites the dc bench's bit sources, bench/dc_bits.spice, and the logic's steering network |
 | make dc | Prints every level of the DAC against its ideal value at both ranges |
 | make range | Runs the range step |
 | make cells | Runs the cells bench at 12 seeds (RANGE=0 or 1) and the ideal-DAC spur of each seed |
@@ -166,3 +198,10 @@ which prints every bin from DC to 20 MHz with its measured, ideal and residual l
 | make floor | Runs the numerical floor, four tt transients, outside CI |
 | make layout extract | Draws the slice and extracts it with one device a weight |
 | make layout-png | Renders the slice picture with KLayout |
+| make network | Rewrites the logic's steering network, rtl/edemix_network.svh, from the code table |
+| make logic | Runs the self-checking logic bench and the reset test in Icarus |
+| make flow | Runs the OpenROAD flow on the logic into build/flow and writes the arrival table |
+| make flow-bench | Runs the flow and prints its slack, violations and output spread |
+| make modelspec | Characterises the blocks at CORNER and prints the model's spectrum at F1 and F2 |
+| make noise | Runs the noise estimate at both ranges |
+| make datasheet-plots | Draws the datasheet's plots from a sign-off run (SIGNOFF_RUN, RUN_NAME) |
