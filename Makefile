@@ -7,7 +7,7 @@ RANGE ?= 0
 CONFIG := signoff/edemix.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all weights stimulus dc tran range cells drivers floor logic modelspec test signoff clean
+.PHONY: all weights stimulus dc tran tran-routed range cells drivers floor logic modelspec test signoff clean
 
 all: test
 
@@ -67,6 +67,11 @@ LIBERTY_slow_cold := slow
 LIBERTY_fast_hot := fast
 build/flow/edemix_arrivals.txt:
 	tclsh flow/flow.tcl
+
+# Simulate the whole circuit with the routed logic
+# One run at CORNER through bench/routed/routed.toml, outside CI.
+tran-routed: extract build/flow/edemix_arrivals.txt
+	signoff sim bench/routed/routed.toml routed --corner $(CORNER) --out build/make/routed
 
 modelspec: extract build/flow/edemix_arrivals.txt
 	$(SIM) model --corner $(CORNER) --out build/make/model

@@ -24,6 +24,13 @@ module edemix_cosim (
         .D(d)
     );
 
+    // Annotate the routed logic
+    // Only the routed bench defines SDF_FILE, and compiles the routed netlist
+    // with the kit's cell models in place of the RTL.
+`ifdef SDF_FILE
+    initial $sdf_annotate(`SDF_FILE, logic_core);
+`endif
+
     // Split the output into bytes
     // The Icarus shim of d_cosim reads only 32 bits of a port, so the 40 bits
     // leave as five slice ports. The output list still reads D39 down to D0.

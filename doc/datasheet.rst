@@ -298,7 +298,7 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
      - 81.4
      - 89.0
 
-The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz. The model's spur at high range sits at DC in every corner. The logic's falling outputs arrive up to 0.11 ns after its rising ones at the slow corner, which shortens every high bit, and at slow_cold this reads -51.9 dBc against the -55 dBc of spur_high. The whole-circuit transient runs the logic without cell delays and cannot show it, so you should expect the spur at high range to be set by the logic's edges until the routed netlist runs in the transient. Without the logic's arrivals the same model reads -80.0, -74.2 and -67.8 dBc at tt, slow_cold and fast_hot. The analog power at slow_cold and fast_hot is printed by the same transient runs, where no row judges it. The output noise is an estimate, explained in the next section.
+The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz. The model's spur at high range sits at DC in every corner. The logic's falling outputs arrive up to 0.11 ns after its rising ones at the slow corner, which shortens every high bit, and at slow_cold this reads -51.9 dBc against the -55 dBc of spur_high. The whole-circuit transient runs the logic without cell delays and cannot show it, so you should expect the spur at high range to be set by the logic's edges until the routed netlist runs in the transient. Without the logic's arrivals the same model reads -80.0, -74.2 and -67.8 dBc at tt, slow_cold and fast_hot. The kit's cell library has its slow view at 1.08 V and 125 C and its fast view at 1.32 V and -40 C only, so the model at slow_cold and fast_hot takes the logic's delays at the other end of the temperature range than the analog blocks. The analog power at slow_cold and fast_hot is printed by the same transient runs, where no row judges it. The output noise is an estimate, explained in the next section.
 
 .. figure:: datasheet_tone_dbfs.png
 
@@ -315,6 +315,60 @@ The spur figure is the largest residual against the ideal product over every bin
 .. figure:: spectrum_tt.png
 
    Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz. Tran run at tt of an earlier whole sign-off run on the extracted slice, whose table matches the clean-clone run to the last digit.
+
+.. figure:: edemix_slice_layout.png
+
+   Layout of one phase slice, 138.5 um by 95.7 um, drawn by layout/edemix_slice.tcl (`make layout`) and rendered by KLayout (`make layout-png`). Each matched V and W pair of a weight sits on a common centroid, with the cascodes in a row below the array and a ring of edge dummies.
+
+Logic timing
+------------
+
+The logic goes through the kit's stock OpenROAD flow with sg13g2_stdcell, timed at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The figures below come from `tclsh tools/flow_bench.tcl`, run outside CI on the sources of this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Limit
+     - Routed logic
+   * - setup_slack_ns, slow corner, derated
+     - 0 or more
+     - 1.5745
+   * - hold_slack_ns, fast corner, derated
+     - 0 or more
+     - 0.1476
+   * - route_violations
+     - 0
+     - 0
+   * - output_spread_ns after CK1, slow / fast corner
+     - 0.05 or less
+     - 0.369 / 0.174
+   * - output_spread_ns after CK2, slow / fast corner
+     - 0.05 or less
+     - 0.339 / 0.141
+
+Every output bit changes 0.99 to 1.36 ns after its clock's edge at the slow corner and 0.43 to 0.61 ns at the fast corner. The spread misses its limit, because the two inputs of each AND-OR-invert gate and its two edges differ by more than 0.05 ns at the slow corner. You should therefore count on the spur of the Results section that the model gives with the logic's arrivals, not on the whole-circuit figure.
+
+Model
+-----
+
+model/edemix_model.sv is a real-number model of the DAC for your system simulation. It takes the 40 steering bits on D and gives the differential output current IDIFF in amperes, the current through the loads with the next stage's capacitance. With no parameter file it is ideal, 1 mA full scale with no delay, edge or pole. With a file, named by its PARAMETERS parameter or by the plusarg that OVERRIDE names (+edemix_parameters=FILE by default), it takes each weight's current and output conductance, the load, and each bit's rising and falling delay and edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Parameter line
+     - Meaning
+   * - load OHM FARAD
+     - Load resistance of each output and the next stage's capacitance
+   * - weight BIT CURRENT_A CONDUCTANCE_S
+     - Current and output conductance of one weight, bit 8 n + k for weight k of set V in slice n and 8 n + 4 + k for set W
+   * - timing BIT DELAY_RISE_NS DELAY_FALL_NS EDGE_RISE_NS EDGE_FALL_NS
+     - Delay and edge of one bit after it changes
+
+The model bench writes the file of its corner into its run folder as model.parameters, from the cells and drivers benches at that corner. `make modelspec F1=1e6 F2=551e3` prints the model's spectrum at tt.
 
 Output noise
 ------------

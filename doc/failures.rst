@@ -70,7 +70,7 @@ Deck named like signoff's netlist
    The command benches first wrote their decks into the run folder as cells.spice, the name that signoff gives its own netlist of the listed cells, and the deck overwrote it. The decks now carry the prefix deck\_.
 
 Faulty W3 refused by the current reader
-   With the OUTP-side drain of the W3 pair tied to OUTN, the cells bench reads a few attoamperes of negative current at OUTP, and the reader refused every current at or below zero, so the fault stopped the bench instead of moving even_order. The reader now refuses only a backward current above 1 nA.
+   With the OUTP-side drain of the W3 pair tied to OUTN, the cells bench reads W3 at about zero on either side, and the reader refused every current at or below zero, so the fault stopped the evenorder bench instead of moving even_order. A first fix let through backward currents below 1 nA, but in the sign-off five of twelve seeds at tt read W3 between 1.2 and 3.3 nA backward at OUTN. The model's parameter writer now takes a current of either sign, while the mismatch spur tool still refuses one at or below zero.
 
 Analog blocks
 -------------

@@ -36,7 +36,7 @@ proc mismatch::readCodes {path} {
 
 # Read the 80 weight currents of one cells run
 # A line reads: weight_current SLICE SET WEIGHT OUTP_A OUTN_A
-proc mismatch::readCurrents {path} {
+proc mismatch::readCurrents {path {signed 0}} {
     if {![file readable $path]} {
         error "cannot read cells log '$path'"
     }
@@ -52,13 +52,13 @@ proc mismatch::readCurrents {path} {
         lassign $line -> slice set weight toP toN
 
         # Take plain decimal numbers only
-        # Tcl reads nan and inf as doubles, so the check is on the text. A
-        # weight whose drain is cut off reads a few attoamperes either way, so
-        # only a backward current above 1 nA is refused.
+        # Tcl reads nan and inf as doubles, so the check is on the text. The
+        # model takes a current of either sign, since a broken switch may
+        # read zero or less, and every other reader refuses it.
         set number {^-?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$}
         if {$slice ni {0 1 2 3 4} || $set ni {V W} || $weight ni {0 1 2 3}
                 || ![regexp $number $toP] || ![regexp $number $toN]
-                || $toP < -1e-9 || $toN < -1e-9} {
+                || (!$signed && ($toP <= 0 || $toN <= 0))} {
             error "unparsed weight line in $path: '$line'"
         }
         dict set currents $slice $set $weight [list $toP $toN]

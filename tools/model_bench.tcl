@@ -152,11 +152,73 @@ proc bench::agreementBench {folder} {
     puts [format "fundamental_error_db = %.4f" [expr {abs($tranTone - $modelTone)}]]
 }
 
+# Whole circuit with the routed logic
+# The tran deck runs the routed netlist with the SDF of the corner's Liberty in
+# place of the RTL. The SDF header's voltage and temperature lines hold no
+# typical value, which Icarus reports as errors, so the copy leaves them out.
+proc bench::routedBench {folder} {
+    variable root
+    variable libraries
+    set flow [file join $root build flow]
+    set process [environment SIGNOFF_PROCESS]
+    if {![dict exists $libraries $process]} { error "no Liberty corner for process '$process'" }
+    set library [dict get $libraries $process]
+    set netlist [file join $flow edemix_logic_routed.v]
+    set sdf [file join $flow edemix_logic_$library.sdf]
+    foreach path [list $netlist $sdf] {
+        if {![file readable $path]} { error "[file tail $path] is missing in build/flow (make flow writes it)" }
+    }
+
+    # Copy the SDF without its header triples
+    set channel [open $sdf]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $lines {^\s*\((VOLTAGE|TEMPERATURE|PROCESS) }]
+    set copy [file join $folder edemix_logic.sdf]
+    set channel [open $copy w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+    puts "routed: [file tail $sdf] copied without [expr {[llength $lines] - [llength $kept]}] header lines"
+
+    # Name the SDF in a file of its own
+    # A define on the command line would need quotes, which the deck's shell
+    # line does not pass on, and Icarus keeps a define for the later files.
+    set define [file join $folder sdf_file.sv]
+    set channel [open $define w]
+    puts $channel "// SDF of the routed bench, written by tools/model_bench.tcl"
+    puts $channel "`define SDF_FILE \"$copy\""
+    close $channel
+
+    # Build the deck with the routed logic
+    set models [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    set compile [list iverilog -g2012 -gspecify -ginterconnect -o edemix_cosim.vvp $define \
+        [file join $models sg13g2_udp.v] [file join $models sg13g2_stdcell.v] $netlist \$ROOT/bench/edemix_cosim.sv]
+    set deck [makeDeck tran.spice [file join $folder deck_tran.spice] \
+        [list "shell EDEMIX_ROOT=\$ROOT iverilog -g2012 -f \$ROOT/rtl/edemix_logic.f -o edemix_cosim.vvp \$ROOT/bench/edemix_cosim.sv" \
+            "shell [join $compile]"]]
+    set previous [pwd]
+    cd $folder
+    try {
+        simulate $deck [file join $folder tran.log]
+    } finally {
+        cd $previous
+    }
+
+    # Read the spectrum as the tran bench does
+    set spectrum::printer puts
+    set result [spectrum::analyse [list -raw [file join $folder tran.raw] -f1 5e6 -f2 2.75e6]]
+    set figures [dict get $result figures]
+    puts [format "routed: whole circuit with the routed logic and %s delays at %s, extracted slice" \
+        $library [environment SIGNOFF_CORNER]]
+    puts [format "spur_dbc = %.3f" [dict get $figures spur_dbc]]
+    puts [format "tone_dbfs = %.3f" [dict get $figures tone_dbfs]]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set name [lindex $argv 0]
-    set procedures {model modelBench evenorder evenOrderBench agreement agreementBench}
+    set procedures {model modelBench evenorder evenOrderBench agreement agreementBench routed routedBench}
     if {[llength $argv] != 1 || ![dict exists $procedures $name]} {
-        puts stderr "usage: tclsh model_bench.tcl model|evenorder|agreement"
+        puts stderr "usage: tclsh model_bench.tcl model|evenorder|agreement|routed"
         exit 1
     }
     if {[catch {

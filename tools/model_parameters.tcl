@@ -79,7 +79,7 @@ proc parameters::readTiming {path} {
 proc parameters::write {path cellsLog driversLog} {
     variable bits
     variable unitsTotal
-    set currents [mismatch::readCurrents $cellsLog]
+    set currents [mismatch::readCurrents $cellsLog 1]
     lassign [readLoad $cellsLog] ohm farad siemens
     if {$driversLog ne ""} {
         set timing [readTiming $driversLog]
