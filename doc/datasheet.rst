@@ -135,7 +135,7 @@ Supplies
 Results
 -------
 
-The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit a1f775d, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches on the same circuit files, with every block as a schematic, made outside CI. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. Its logic is the RTL in Icarus, which switches all 40 bits at one instant, so the spur figures assume no logic skew until the routed netlist with its delays replaces it. The model figures come from `signoff sim` runs of the model and evenorder benches at each corner and of the agreement bench at tt, outside CI on the sources of this release, and the spur and tone of the model at 5 MHz and 2.75 MHz from tools/model_spectrum.tcl on the parameters of those model bench runs, over 0.5 to 8.5 us with 2^16 intervals and the flow's arrivals. The model has not been run at low range.
+The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit 155fe4e, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches on the same circuit files, with every block as a schematic, made outside CI. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. Its logic is the RTL in Icarus, which switches all 40 bits at one instant, so the spur figures assume no logic skew. The model figures come from the model, evenorder and agreement benches of the same sign-off run, and the spur and tone of the model at 5 MHz and 2.75 MHz from tools/model_spectrum.tcl, run outside CI on the parameters of `signoff sim` runs of the model bench at each corner, over 0.5 to 8.5 us with 2^16 intervals and the flow's arrivals. The model has not been run at low range.
 
 .. list-table::
    :header-rows: 1
@@ -302,19 +302,19 @@ The spur figure is the largest residual against the ideal product over every bin
 
 .. figure:: datasheet_tone_dbfs.png
 
-   Tone at F1 - F2 against corner, difference mode, high range. Sign-off run of .ci/run on a clean clone of commit a1f775d, extracted slice.
+   Tone at F1 - F2 against corner, difference mode, high range. Sign-off run of .ci/run on a clean clone of commit 155fe4e, extracted slice.
 
 .. figure:: datasheet_spur_dbc.png
 
-   Largest spur against corner at both ranges. Sign-off run of .ci/run on a clean clone of commit a1f775d, extracted slice.
+   Largest spur against corner at both ranges. Sign-off run of .ci/run on a clean clone of commit 155fe4e, extracted slice.
 
 .. figure:: datasheet_level_error.png
 
-   Static error of each of the seven levels, from the dc bench, at every corner and both ranges. Gain and offset are fitted to the two end levels, so their error is zero by construction. Sign-off run of .ci/run on a clean clone of commit a1f775d, extracted slice.
+   Static error of each of the seven levels, from the dc bench, at every corner and both ranges. Gain and offset are fitted to the two end levels, so their error is zero by construction. Sign-off run of .ci/run on a clean clone of commit 155fe4e, extracted slice.
 
 .. figure:: spectrum_tt.png
 
-   Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz. Tran run at tt of an earlier whole sign-off run on the extracted slice, whose table matches the clean-clone run to the last digit.
+   Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz, with the bins where the ideal product holds a line and those where it holds none. Tran run at tt of the sign-off run of .ci/run on a clean clone of commit 155fe4e, extracted slice.
 
 .. figure:: edemix_slice_layout.png
 
@@ -323,7 +323,7 @@ The spur figure is the largest residual against the ideal product over every bin
 Logic timing
 ------------
 
-The logic goes through the kit's stock OpenROAD flow with sg13g2_stdcell, timed at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The figures below come from `tclsh tools/flow_bench.tcl`, run outside CI on the sources of this release.
+The logic goes through the kit's stock OpenROAD flow with sg13g2_stdcell, timed at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The figures below come from the flow bench of the sign-off run named under Results.
 
 .. list-table::
    :header-rows: 1

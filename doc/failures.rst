@@ -21,6 +21,9 @@ Slow self-correction
 Logic outputs spread over 0.37 ns
    The registered logic forms every bit through the same two AND-OR-invert gates, NAND and buffer, yet the flow's arrival table spreads the 40 outputs over 0.37 ns at the slow corner. Within one bit the two inputs of the AND-OR-invert gate differ by up to 0.18 ns and rising and falling edges by 0.11 ns, which no placement removes. A wider die, drivers fixed evenly in the lowest row beside their pins and a finer clock tree left the spread between 0.37 and 0.39 ns, so output_spread stays open.
 
+Logic edges offset the output
+   With the flow's arrivals the model reads its largest residual at DC, -51.9 dBc at slow_cold at 5 MHz and 2.75 MHz, against -74.2 dBc without them. The logic's falling outputs arrive up to 0.11 ns after its rising ones at the slow corner, so every high bit is short by that much at each of its pulses and the mean steered current drifts towards OUTN. It is not fixed yet and stands in signoff/pending.
+
 Kit cell delays in Icarus
    Icarus reads the kit cells' specify blocks only with -gspecify, and the wire delays of the SDF only with -ginterconnect. It also reports the voltage and temperature lines of the SDF header, which hold no typical value, as errors. The flow's own check passes over those header lines and counts every other refusal.
 
@@ -32,6 +35,9 @@ Wide output port stalled ngspice
 
 Simulation file not found
    ngspice lowers the case of the d_cosim simulation arguments, so a path with capitals was not found, and d_cosim then waited for ever at no load. The deck now builds the logic in its own run folder under a lowercase name, and quits when the file is missing.
+
+Time reversal with the routed logic
+   With the routed netlist and its SDF in d_cosim, ngspice sometimes rejects a step after Icarus has already run to a delayed output, and the Icarus shim cannot step back. At slow_cold it reported 1983 time reversals of up to 168 ps, and an input that changes in such a gap reaches the logic up to that much late. The routed bench refuses such a run, and the sign-off's tran keeps the RTL without delays.
 
 Redirection on a shell line
    ngspice takes ``>`` on a ``shell`` line as its own redirection, so a shell command that wrote a file by redirection wrote nothing. The decks use commands that write their files themselves.

@@ -22,8 +22,12 @@ set key outside top center horizontal
 floor = -140
 
 # Measured stems, residual marks and the spur limits
-plot table using 1:(floor):(0):($2 > floor ? $2 - floor : 0) \
-        with vectors nohead lw 2 lc rgb "#1f5ab4" title "measured", \
+# Column 5 tells the bins where the ideal product holds a line from those
+# where it holds none, so the two kinds of stem get their own colours.
+plot table using 1:(floor):(0):($5 == 1 && $2 > floor ? $2 - floor : 0) \
+        with vectors nohead lw 2 lc rgb "#1f5ab4" title "measured, line of the ideal", \
+    table using 1:(floor):(0):($5 == 0 && $2 > floor ? $2 - floor : 0) \
+        with vectors nohead lw 2 lc rgb "#8fb0e0" title "measured, no line in the ideal", \
     table using 1:4 with points pt 7 ps 0.6 lc rgb "#cc2828" title "residual", \
     -55 with lines dt 2 lw 1.5 lc rgb "#000000" title "spur limit, high range", \
     -50 with lines dt 3 lw 1.5 lc rgb "#666666" title "spur limit, low range"

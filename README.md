@@ -15,7 +15,7 @@ The mixer is a multiphase nonlinear current-steering DAC with N = 10 divisions a
 
 The table gives the main figure of each row of the specification at the three corners. doc/datasheet.rst holds the full results, with one column for each view and corner, the plots and the noise estimate. The view column says whether a figure comes from the whole circuit with the extracted slice (capacitance only) and the other blocks as schematics, from the real-number model with its parameters from those blocks at the same corner, or from the logic alone.
 
-The whole-circuit and block rows come from the sign-off run of .ci/run on a clean clone of commit a1f775d, whose logic was the unregistered RTL without delays. The model rows come from `signoff sim` runs of the evenorder and model benches at each corner and of the agreement bench at tt, and the logic and flow rows from `tclsh tests/logic_bench.tcl` and `tclsh tools/flow_bench.tcl`, all run outside CI on the sources of this commit. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The whole-circuit bench runs the logic in Icarus without cell delays, so its spur figures assume no logic skew, while the model takes the flow's arrivals.
+Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit 155fe4e, except the model's spur with the flow's arrivals at 5 MHz and 2.75 MHz, which comes from tools/model_spectrum.tcl run outside CI on the parameters of the model bench runs at each corner. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The whole-circuit bench of the sign-off runs the logic in Icarus without cell delays, so its spur figures assume no logic skew, while the model takes the flow's arrivals.
 
 | Row | Figure | Limit | View | tt | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -31,7 +31,7 @@ The whole-circuit and block rows come from the sign-off run of .ci/run on a clea
 | gate_spread (project) | gate_spread_ns | 0.05 ns or less | switch block | 0.0089 | 0.0152 | 0.0191 | met |
 | diode_cascode_margin (project) | diode_cascode_margin_mv | 50 mV or more | whole circuit | 235 | 374 | 79.2 | met |
 | pair_mismatch (project) | pair_mismatch_pct, 12 seeds | 6.4 % or less | cells | 2.28 | | | met |
-| even_order | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | -68.4 | -67.2 | -69.6 | met |
+| even_order, even_order_corners (project) | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | -68.4 | -67.2 | -69.6 | met |
 | model_agreement | fundamental_error_db | 0.5 dB or less at tt | model and whole circuit | 0.0186 | | | met |
 | (no row) | spur_dbc with the flow's arrivals, 5 MHz and 2.75 MHz, at DC | -55 dBc or lower for spur_high | model | -56.2 | -51.9 | -57.6 | open, pending |
 | model_spur (stretch) | spur_dbc at 1 MHz and 551 kHz | -70 dBc or lower | model | -67.8 | -63.5 | -69.2 | missed |
@@ -42,7 +42,7 @@ The whole-circuit and block rows come from the sign-off run of .ci/run on a clea
 
 The flow times its own slow and fast Liberty corners and reports once, so its rows stand in the tt column. The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted.
 
-The model with the flow's arrivals reads its largest residual at DC, where the logic's falling outputs, up to 0.11 ns later than its rising ones at the slow corner, shorten every high bit. At slow_cold that reads -51.9 dBc against spur_high's -55 dBc, which the whole-circuit tran cannot show until the routed netlist runs in it, so both stand in signoff/pending. These model figures come from tools/model_spectrum.tcl over 0.5 to 8.5 us with 2^16 intervals, on the parameters of the model bench runs above. model_spur misses -70 dBc at every corner. The same model at tt without the logic's arrivals reads -91.7 dBc, so the output spread of the logic sets it (see Logic and flow). range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
+The model with the flow's arrivals reads its largest residual at DC, where the logic's falling outputs, up to 0.11 ns later than its rising ones at the slow corner, shorten every high bit. At slow_cold that reads -51.9 dBc against spur_high's -55 dBc. These model figures come from tools/model_spectrum.tcl over 0.5 to 8.5 us with 2^16 intervals. `make tran-routed CORNER=slow_cold` runs the whole circuit with the routed netlist and its slow SDF in Icarus, and its record reads -49.5 dBc, also at DC. The bench refuses that run, because d_cosim's Icarus shim cannot step back when ngspice rejects a step after a delayed output and reported 1983 time reversals of up to 168 ps, so the figure is only a sign. Both stand in signoff/pending. model_spur misses -70 dBc at every corner. The same model at tt without the logic's arrivals reads -91.7 dBc, so the output spread of the logic sets it (see Logic and flow). range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
 
 The planted faults are all caught. The bias-block fault (RANGE adds two copies instead of three) fails range_ratio, the switch-block fault (W3's OUTP drain tied to OUTN) fails even_order, the logic fault (MODE no longer reverses counter B) fails logic_bench, and the layout fault of signoff/edemix_slice.toml fails LVS.
 
@@ -173,7 +173,7 @@ At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.2
 | --- | --- | --- | --- |
 | CPU time of one tt tran, extracted slice, 8.5 us, one thread | 15 min | 13.6 min (814 s user, 4 s system) | `signoff sim signoff/edemix.toml tran --corner tt --at range_high=1 --at sum_mode=0 --at vdd=1.2 --at vddd=1.2` under /usr/bin/time, the only simulation on the machine (a one-minute `make test` ran beside it) |
 | Devices in that run | | 728 kit devices (471 sg13_lv_nmos, 244 sg13_lv_pmos of which 160 MOS in the 40 kit buffers, 3 rppd, 10 MIM), 916 linear capacitors of which 820 from the extracted slices, and the logic in Icarus | counted from the deck as run |
-| Wall time of the whole CI | 60 min on 8 cores | 35.2 min (2,112 s), of which 27.1 min for the rows of signoff/edemix.toml and 6.3 min for its planted fault | .ci/run on a clean clone with an empty HOME, 8 cores, at most eight sign-off runs at once (an earlier clean-clone run, before the tran and range decks shared their netlist, took 37.0 min) |
+| Wall time of the whole CI | 60 min on 8 cores | 26.8 min (1,610 s), of which 16.9 min for the rows of signoff/edemix.toml and 7.7 min for its three planted faults | .ci/run on a clean clone of commit 155fe4e with an empty HOME, 8 cores, at most eight sign-off runs at once, after `make flow` and `make test` |
 
 ## Using it
 
