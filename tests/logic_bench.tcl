@@ -8,6 +8,7 @@ cd $root
 
 set testName logic_bench
 source [file join $root tests logic_common.tcl]
+source [file join $root tools model_spectrum.tcl]
 
 # Edges that the bench drives in each mode
 set risingCK1 2000
@@ -52,7 +53,7 @@ puts "logic_bench: checking the ideal model/edemix_model.sv on the same bits"
 set extra [list -DEDEMIX_MODEL $model]
 
 # Compile and simulate
-set sources [logicSources $root]
+set sources [model::logicSources]
 puts "logic_bench: compiling [lindex $sources end] with tests/logic_bench.sv"
 run $log iverilog -g2012 -Wall -I [file join $root rtl] -s logic_bench \
     -o [file join $folder logic_bench.vvp] {*}$sources {*}$extra [file join $root tests logic_bench.sv]
@@ -146,17 +147,15 @@ foreach sample $samples {
     incr checked
 
     # Compare the model current
-    if {$extra ne ""} {
-        if {$current eq ""} { fail "no model current in a sample, see $log" }
+    if {$current eq ""} { fail "no model current in a sample, see $log" }
 
-        # Count a current that is not a number as a miss
-        if {![string is double -strict $current] || [catch {expr {abs($current - $level)}} error]} {
-            set error inf
-        }
-        if {$error > 1e-9} {
-            incr modelMismatches
-            miss "mode $mode after $edgesA CK1 and $edgesB CK2 edges: IDIFF $current A, expected $level A"
-        }
+    # Count a current that is not a number as a miss
+    if {![string is double -strict $current] || [catch {expr {abs($current - $level)}} error]} {
+        set error inf
+    }
+    if {$error > 1e-9} {
+        incr modelMismatches
+        miss "mode $mode after $edgesA CK1 and $edgesB CK2 edges: IDIFF $current A, expected $level A"
     }
 }
 puts "logic_bench: $checked samples checked, [dict size $table] state pairs, $mismatches wrong bits"

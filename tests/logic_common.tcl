@@ -130,16 +130,3 @@ proc classDigits {codes} {
     }
     return $table
 }
-
-# Name the logic sources for Icarus
-# The command file also names the kit's cell models. It finds them and the
-# RTL through PDK_ROOT and EDEMIX_ROOT in the environment.
-proc logicSources {root} {
-    global env
-    set commands [file join $root rtl edemix_logic.f]
-    if {[file exists $commands]} {
-        set env(EDEMIX_ROOT) $root
-        return [list -c $commands]
-    }
-    return [list [file join $root rtl edemix_logic.sv]]
-}

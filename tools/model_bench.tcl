@@ -87,15 +87,33 @@ proc bench::characterise {folder withTiming} {
     return $path
 }
 
+# Run one deck from inside the run folder
+# The tran deck builds its logic in the folder it runs from.
+proc bench::simulateHere {folder deck log} {
+    set previous [pwd]
+    cd $folder
+    try {
+        simulate $deck $log
+    } finally {
+        cd $previous
+    }
+}
+
+# Liberty corner of the process
+proc bench::library {} {
+    variable libraries
+    set process [environment SIGNOFF_PROCESS]
+    if {![dict exists $libraries $process]} { error "no Liberty corner for process '$process'" }
+    return [dict get $libraries $process]
+}
+
 # Arrivals of the logic at the corner's Liberty
 proc bench::arrivals {} {
     variable root
-    variable libraries
     set path [file join $root build flow edemix_arrivals.txt]
-    set process [environment SIGNOFF_PROCESS]
-    if {![dict exists $libraries $process]} { error "no Liberty corner for process '$process'" }
+    set library [library]
     if {![file exists $path]} { error "build/flow/edemix_arrivals.txt is missing (make flow writes it)" }
-    return [list -arrivals $path -corner [dict get $libraries $process]]
+    return [list -arrivals $path -corner $library]
 }
 
 # Model spur at 1 MHz and 551 kHz
@@ -132,13 +150,7 @@ proc bench::agreementBench {folder} {
     # Simulate the whole circuit
     set deck [makeDeck tran.spice [file join $folder deck_tran.spice] \
         [list "tran 2n 8.5u 0 10n" "tran 2n 4.5u 0 10n" "to=8.5u" "to=4.5u"]]
-    set previous [pwd]
-    cd $folder
-    try {
-        simulate $deck [file join $folder tran.log]
-    } finally {
-        cd $previous
-    }
+    simulateHere $folder $deck [file join $folder tran.log]
 
     # Read both tones
     set spectrum::printer puts
@@ -158,11 +170,8 @@ proc bench::agreementBench {folder} {
 # typical value, which Icarus reports as errors, so the copy leaves them out.
 proc bench::routedBench {folder} {
     variable root
-    variable libraries
     set flow [file join $root build flow]
-    set process [environment SIGNOFF_PROCESS]
-    if {![dict exists $libraries $process]} { error "no Liberty corner for process '$process'" }
-    set library [dict get $libraries $process]
+    set library [library]
     set netlist [file join $flow edemix_logic_routed.v]
     set sdf [file join $flow edemix_logic_$library.sdf]
     foreach path [list $netlist $sdf] {
@@ -196,13 +205,7 @@ proc bench::routedBench {folder} {
     set deck [makeDeck tran.spice [file join $folder deck_tran.spice] \
         [list "shell EDEMIX_ROOT=\$ROOT iverilog -g2012 -f \$ROOT/rtl/edemix_logic.f -o edemix_cosim.vvp \$ROOT/bench/edemix_cosim.sv" \
             "shell [join $compile]"]]
-    set previous [pwd]
-    cd $folder
-    try {
-        simulate $deck [file join $folder tran.log]
-    } finally {
-        cd $previous
-    }
+    simulateHere $folder $deck [file join $folder tran.log]
 
     # Read the spectrum as the tran bench does
     set spectrum::printer puts

@@ -169,15 +169,14 @@ proc model::writeIdeal {parameters path} {
 }
 
 # Sources of the logic
-# The registered logic instantiates kit cells, whose models its command file names.
+# The registered logic instantiates kit cells, whose models its command file
+# names. The file finds them and the RTL through PDK_ROOT and EDEMIX_ROOT.
 proc model::logicSources {} {
     variable root
     set list [file join $root rtl edemix_logic.f]
-    if {[file exists $list]} {
-        set ::env(EDEMIX_ROOT) $root
-        return [list -c $list]
-    }
-    return [list [file join $root rtl edemix_logic.sv]]
+    if {![file exists $list]} { error "rtl/edemix_logic.f not found" }
+    set ::env(EDEMIX_ROOT) $root
+    return [list -c $list]
 }
 
 # Compile the record bench
