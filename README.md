@@ -173,7 +173,7 @@ At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.2
 | --- | --- | --- | --- |
 | CPU time of one tt tran, extracted slice, 8.5 us, one thread | 15 min | 13.6 min (814 s user, 4 s system) | `signoff sim signoff/edemix.toml tran --corner tt --at range_high=1 --at sum_mode=0 --at vdd=1.2 --at vddd=1.2` under /usr/bin/time, the only simulation on the machine (a one-minute `make test` ran beside it) |
 | Devices in that run | | 728 kit devices (471 sg13_lv_nmos, 244 sg13_lv_pmos of which 160 MOS in the 40 kit buffers, 3 rppd, 10 MIM), 916 linear capacitors of which 820 from the extracted slices, and the logic in Icarus | counted from the deck as run |
-| Wall time of the whole CI | 60 min on 8 cores | 30.0 min (1,802 s), of which 19.1 min for the rows of signoff/edemix.toml and 8.3 min for its three planted faults | .ci/run on a clean clone of commit bd39f17 with an empty HOME, 8 cores, at most eight sign-off runs at once, after `make flow` and `make test` (the run of commit 155fe4e, whose figures the tables quote, took 26.8 min and gave the same figures) |
+| Wall time of the whole CI | 60 min on 8 cores | 30.0 min (1,802 s), of which 19.1 min for the rows of signoff/edemix.toml and 8.3 min for its three planted faults | .ci/run on a clean clone of commit bd39f17 with an empty HOME, 8 cores, at most eight sign-off runs at once, after `make flow` and `make test` (the run of commit 155fe4e, whose figures the tables quote, took 26.8 min, and the two runs agree on every spur_high, model_agreement, flow_setup_slack and output_spread figure, the only ones compared) |
 
 ## Using it
 
