@@ -7,7 +7,7 @@ RANGE ?= 0
 CONFIG := signoff/edemix.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all weights stimulus dc tran tran-routed range cells drivers floor logic modelspec test signoff clean
+.PHONY: all weights stimulus dc tran range cells drivers floor logic modelspec test signoff clean
 
 all: test
 
@@ -19,8 +19,21 @@ weights:
 stimulus:
 	tclsh tools/dc_stimulus.tcl
 
+# Extracted slice and routed logic
+# Every bench of the slice reads its extraction, and the whole-circuit and
+# model benches the routed logic's netlist, SDF and arrival tables, so the
+# targets below build them first when they are missing or out of date.
+EXTRACTED := build/extracted/edemix_slice_merged.spice
+FLOW_OUTPUTS := build/flow/edemix_arrivals.txt build/flow/edemix_slews.txt build/flow/edemix_logic_routed.v \
+    build/flow/edemix_logic_slow.sdf build/flow/edemix_logic_typical.sdf build/flow/edemix_logic_fast.sdf
+$(EXTRACTED): layout/edemix_slice.tcl layout/extract.tcl layout/batch.tcl circuit/edemix_slice.spice
+	$(MAKE) extract
+
+$(FLOW_OUTPUTS) &: $(wildcard rtl/*) $(wildcard flow/*)
+	tclsh flow/flow.tcl
+
 # Print every level of the DAC
-dc:
+dc: $(EXTRACTED)
 	$(SIM) dc --corner $(CORNER) --out build/make/dc
 	@for run in build/make/dc/spec/dc/*/; do echo "dc: $$run"; sed -n '/^Index/,/^diode_cascode_margin_mv/p' $$run/run.log; done
 
@@ -30,28 +43,29 @@ dc:
 SUPPLY_tt := 1.2
 SUPPLY_slow_cold := 1.08
 SUPPLY_fast_hot := 1.32
-tran:
+tran: $(EXTRACTED) $(FLOW_OUTPUTS)
 	$(SIM) tran --corner $(CORNER) --at f1=$(F1) --at f2=$(F2) --at range_high=1 --at sum_mode=0 \
 	    --at vdd=$(SUPPLY_$(CORNER)) --at vddd=$(SUPPLY_$(CORNER)) --out build/make/tran
 	tclsh tools/tran_post.tcl $$(ls -d build/make/tran/spec/tran/$(CORNER)* | head -n 1) -bins -png doc/spectrum_$(CORNER).png
 
 # Step the range pin
-range:
+range: $(EXTRACTED) $(FLOW_OUTPUTS)
 	$(SIM) range --corner $(CORNER) --out build/make/range
 
 # Print the weight currents of every slice with mismatch
 # Twelve seeds, four at a time, then the ideal-DAC spur of each seed.
-cells:
+cells: $(EXTRACTED)
 	$(SIM) -j 4 cells --corner $(CORNER) --at range_high=$(RANGE) --samples 12 --out build/make/cells
 	tclsh tools/mismatch_spur.tcl build/make/cells/spec/cells/*/run.log
 
 # Print the gate spread of one switch block
-drivers:
+drivers: $(EXTRACTED)
 	$(SIM) drivers --corner $(CORNER) --out build/make/drivers
 
-# Compare the transient at two tolerances, the numerical floor
-# Four runs of the tt tran, about an hour of CPU at 1e-4; not part of CI.
-floor:
+# Compare the transient's settings with a fine reference, the numerical floor
+# Six runs of the tt tran, three at once, two of them at reltol 1e-4 with a
+# breakpoint at every rail corner; not part of CI.
+floor: $(EXTRACTED) $(FLOW_OUTPUTS)
 	tclsh tools/floor.tcl
 
 # Run the self-checking logic bench and its reset test
@@ -61,23 +75,15 @@ logic:
 # Characterise the blocks and print the model's spectrum
 # The model bench runs the cell and driver decks at the corner on the extracted
 # slice, and the model then runs over one common period of F1 and F2 with the
-# logic arrivals of the matching Liberty corner.
+# routed logic's record at the corner's logic supply.
 LIBERTY_tt := typical
 LIBERTY_slow_cold := slow
 LIBERTY_fast_hot := fast
-build/flow/edemix_arrivals.txt:
-	tclsh flow/flow.tcl
-
-# Simulate the whole circuit with the routed logic
-# One run at CORNER through bench/routed/routed.toml, outside CI.
-tran-routed: extract build/flow/edemix_arrivals.txt
-	signoff sim bench/routed/routed.toml routed --corner $(CORNER) --out build/make/routed
-
-modelspec: extract build/flow/edemix_arrivals.txt
+modelspec: $(EXTRACTED) $(FLOW_OUTPUTS)
 	$(SIM) model --corner $(CORNER) --out build/make/model
 	tclsh tools/model_spectrum.tcl -parameters $$(ls -d build/make/model/spec/model/$(CORNER)* | head -n 1)/model.parameters \
 	    -folder build/make/modelspec -f1 $(F1) -f2 $(F2) -intervals 262144 -bins \
-	    -arrivals build/flow/edemix_arrivals.txt -corner $(LIBERTY_$(CORNER))
+	    -arrivals build/flow/edemix_arrivals.txt -corner $(LIBERTY_$(CORNER)) -record $(SUPPLY_$(CORNER))
 
 # Run every test
 test:

@@ -12,7 +12,6 @@ edemix cell currents with mismatch
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuit/edemix_bias.spice
 .include $ROOT/circuit/edemix_slice.spice
 .include $ROOT/circuit/edemix_switch.spice
@@ -36,130 +35,172 @@ RRANGE RANGESRC RANGE 1k
 * SEL at -1 holds every bit low, at k raises bit k alone, so one weight at a
 * time steers to OUTP, and at 40 raises every bit. A DC sweep of SEL starts
 * each point from the last, where a fresh operating point would take seconds.
+* Each bit drives its T rail and the complement on its C rail, both through
+* 1 kohm, which stands for the logic outputs that drive the rails on the chip.
 VSEL SEL 0 -1
-BB0 BS0 0 V = {vddd} * ((abs(v(SEL) - 0) < 0.5) || (v(SEL) > 39.5))
-RB0 BS0 BI0 100
-XBUF0 D0 BI0 VDDD 0 sg13g2_buf_1
-BB1 BS1 0 V = {vddd} * ((abs(v(SEL) - 1) < 0.5) || (v(SEL) > 39.5))
-RB1 BS1 BI1 100
-XBUF1 D1 BI1 VDDD 0 sg13g2_buf_1
-BB2 BS2 0 V = {vddd} * ((abs(v(SEL) - 2) < 0.5) || (v(SEL) > 39.5))
-RB2 BS2 BI2 100
-XBUF2 D2 BI2 VDDD 0 sg13g2_buf_1
-BB3 BS3 0 V = {vddd} * ((abs(v(SEL) - 3) < 0.5) || (v(SEL) > 39.5))
-RB3 BS3 BI3 100
-XBUF3 D3 BI3 VDDD 0 sg13g2_buf_1
-BB4 BS4 0 V = {vddd} * ((abs(v(SEL) - 4) < 0.5) || (v(SEL) > 39.5))
-RB4 BS4 BI4 100
-XBUF4 D4 BI4 VDDD 0 sg13g2_buf_1
-BB5 BS5 0 V = {vddd} * ((abs(v(SEL) - 5) < 0.5) || (v(SEL) > 39.5))
-RB5 BS5 BI5 100
-XBUF5 D5 BI5 VDDD 0 sg13g2_buf_1
-BB6 BS6 0 V = {vddd} * ((abs(v(SEL) - 6) < 0.5) || (v(SEL) > 39.5))
-RB6 BS6 BI6 100
-XBUF6 D6 BI6 VDDD 0 sg13g2_buf_1
-BB7 BS7 0 V = {vddd} * ((abs(v(SEL) - 7) < 0.5) || (v(SEL) > 39.5))
-RB7 BS7 BI7 100
-XBUF7 D7 BI7 VDDD 0 sg13g2_buf_1
-BB8 BS8 0 V = {vddd} * ((abs(v(SEL) - 8) < 0.5) || (v(SEL) > 39.5))
-RB8 BS8 BI8 100
-XBUF8 D8 BI8 VDDD 0 sg13g2_buf_1
-BB9 BS9 0 V = {vddd} * ((abs(v(SEL) - 9) < 0.5) || (v(SEL) > 39.5))
-RB9 BS9 BI9 100
-XBUF9 D9 BI9 VDDD 0 sg13g2_buf_1
-BB10 BS10 0 V = {vddd} * ((abs(v(SEL) - 10) < 0.5) || (v(SEL) > 39.5))
-RB10 BS10 BI10 100
-XBUF10 D10 BI10 VDDD 0 sg13g2_buf_1
-BB11 BS11 0 V = {vddd} * ((abs(v(SEL) - 11) < 0.5) || (v(SEL) > 39.5))
-RB11 BS11 BI11 100
-XBUF11 D11 BI11 VDDD 0 sg13g2_buf_1
-BB12 BS12 0 V = {vddd} * ((abs(v(SEL) - 12) < 0.5) || (v(SEL) > 39.5))
-RB12 BS12 BI12 100
-XBUF12 D12 BI12 VDDD 0 sg13g2_buf_1
-BB13 BS13 0 V = {vddd} * ((abs(v(SEL) - 13) < 0.5) || (v(SEL) > 39.5))
-RB13 BS13 BI13 100
-XBUF13 D13 BI13 VDDD 0 sg13g2_buf_1
-BB14 BS14 0 V = {vddd} * ((abs(v(SEL) - 14) < 0.5) || (v(SEL) > 39.5))
-RB14 BS14 BI14 100
-XBUF14 D14 BI14 VDDD 0 sg13g2_buf_1
-BB15 BS15 0 V = {vddd} * ((abs(v(SEL) - 15) < 0.5) || (v(SEL) > 39.5))
-RB15 BS15 BI15 100
-XBUF15 D15 BI15 VDDD 0 sg13g2_buf_1
-BB16 BS16 0 V = {vddd} * ((abs(v(SEL) - 16) < 0.5) || (v(SEL) > 39.5))
-RB16 BS16 BI16 100
-XBUF16 D16 BI16 VDDD 0 sg13g2_buf_1
-BB17 BS17 0 V = {vddd} * ((abs(v(SEL) - 17) < 0.5) || (v(SEL) > 39.5))
-RB17 BS17 BI17 100
-XBUF17 D17 BI17 VDDD 0 sg13g2_buf_1
-BB18 BS18 0 V = {vddd} * ((abs(v(SEL) - 18) < 0.5) || (v(SEL) > 39.5))
-RB18 BS18 BI18 100
-XBUF18 D18 BI18 VDDD 0 sg13g2_buf_1
-BB19 BS19 0 V = {vddd} * ((abs(v(SEL) - 19) < 0.5) || (v(SEL) > 39.5))
-RB19 BS19 BI19 100
-XBUF19 D19 BI19 VDDD 0 sg13g2_buf_1
-BB20 BS20 0 V = {vddd} * ((abs(v(SEL) - 20) < 0.5) || (v(SEL) > 39.5))
-RB20 BS20 BI20 100
-XBUF20 D20 BI20 VDDD 0 sg13g2_buf_1
-BB21 BS21 0 V = {vddd} * ((abs(v(SEL) - 21) < 0.5) || (v(SEL) > 39.5))
-RB21 BS21 BI21 100
-XBUF21 D21 BI21 VDDD 0 sg13g2_buf_1
-BB22 BS22 0 V = {vddd} * ((abs(v(SEL) - 22) < 0.5) || (v(SEL) > 39.5))
-RB22 BS22 BI22 100
-XBUF22 D22 BI22 VDDD 0 sg13g2_buf_1
-BB23 BS23 0 V = {vddd} * ((abs(v(SEL) - 23) < 0.5) || (v(SEL) > 39.5))
-RB23 BS23 BI23 100
-XBUF23 D23 BI23 VDDD 0 sg13g2_buf_1
-BB24 BS24 0 V = {vddd} * ((abs(v(SEL) - 24) < 0.5) || (v(SEL) > 39.5))
-RB24 BS24 BI24 100
-XBUF24 D24 BI24 VDDD 0 sg13g2_buf_1
-BB25 BS25 0 V = {vddd} * ((abs(v(SEL) - 25) < 0.5) || (v(SEL) > 39.5))
-RB25 BS25 BI25 100
-XBUF25 D25 BI25 VDDD 0 sg13g2_buf_1
-BB26 BS26 0 V = {vddd} * ((abs(v(SEL) - 26) < 0.5) || (v(SEL) > 39.5))
-RB26 BS26 BI26 100
-XBUF26 D26 BI26 VDDD 0 sg13g2_buf_1
-BB27 BS27 0 V = {vddd} * ((abs(v(SEL) - 27) < 0.5) || (v(SEL) > 39.5))
-RB27 BS27 BI27 100
-XBUF27 D27 BI27 VDDD 0 sg13g2_buf_1
-BB28 BS28 0 V = {vddd} * ((abs(v(SEL) - 28) < 0.5) || (v(SEL) > 39.5))
-RB28 BS28 BI28 100
-XBUF28 D28 BI28 VDDD 0 sg13g2_buf_1
-BB29 BS29 0 V = {vddd} * ((abs(v(SEL) - 29) < 0.5) || (v(SEL) > 39.5))
-RB29 BS29 BI29 100
-XBUF29 D29 BI29 VDDD 0 sg13g2_buf_1
-BB30 BS30 0 V = {vddd} * ((abs(v(SEL) - 30) < 0.5) || (v(SEL) > 39.5))
-RB30 BS30 BI30 100
-XBUF30 D30 BI30 VDDD 0 sg13g2_buf_1
-BB31 BS31 0 V = {vddd} * ((abs(v(SEL) - 31) < 0.5) || (v(SEL) > 39.5))
-RB31 BS31 BI31 100
-XBUF31 D31 BI31 VDDD 0 sg13g2_buf_1
-BB32 BS32 0 V = {vddd} * ((abs(v(SEL) - 32) < 0.5) || (v(SEL) > 39.5))
-RB32 BS32 BI32 100
-XBUF32 D32 BI32 VDDD 0 sg13g2_buf_1
-BB33 BS33 0 V = {vddd} * ((abs(v(SEL) - 33) < 0.5) || (v(SEL) > 39.5))
-RB33 BS33 BI33 100
-XBUF33 D33 BI33 VDDD 0 sg13g2_buf_1
-BB34 BS34 0 V = {vddd} * ((abs(v(SEL) - 34) < 0.5) || (v(SEL) > 39.5))
-RB34 BS34 BI34 100
-XBUF34 D34 BI34 VDDD 0 sg13g2_buf_1
-BB35 BS35 0 V = {vddd} * ((abs(v(SEL) - 35) < 0.5) || (v(SEL) > 39.5))
-RB35 BS35 BI35 100
-XBUF35 D35 BI35 VDDD 0 sg13g2_buf_1
-BB36 BS36 0 V = {vddd} * ((abs(v(SEL) - 36) < 0.5) || (v(SEL) > 39.5))
-RB36 BS36 BI36 100
-XBUF36 D36 BI36 VDDD 0 sg13g2_buf_1
-BB37 BS37 0 V = {vddd} * ((abs(v(SEL) - 37) < 0.5) || (v(SEL) > 39.5))
-RB37 BS37 BI37 100
-XBUF37 D37 BI37 VDDD 0 sg13g2_buf_1
-BB38 BS38 0 V = {vddd} * ((abs(v(SEL) - 38) < 0.5) || (v(SEL) > 39.5))
-RB38 BS38 BI38 100
-XBUF38 D38 BI38 VDDD 0 sg13g2_buf_1
-BB39 BS39 0 V = {vddd} * ((abs(v(SEL) - 39) < 0.5) || (v(SEL) > 39.5))
-RB39 BS39 BI39 100
-XBUF39 D39 BI39 VDDD 0 sg13g2_buf_1
+BT0 ST0 0 V = {vddd} * ((abs(v(SEL) - 0) < 0.5) || (v(SEL) > 39.5))
+RT0 ST0 T0 1k
+BC0 SC0 0 V = {vddd} * (1 - ((abs(v(SEL) - 0) < 0.5) || (v(SEL) > 39.5)))
+RC0 SC0 C0 1k
+BT1 ST1 0 V = {vddd} * ((abs(v(SEL) - 1) < 0.5) || (v(SEL) > 39.5))
+RT1 ST1 T1 1k
+BC1 SC1 0 V = {vddd} * (1 - ((abs(v(SEL) - 1) < 0.5) || (v(SEL) > 39.5)))
+RC1 SC1 C1 1k
+BT2 ST2 0 V = {vddd} * ((abs(v(SEL) - 2) < 0.5) || (v(SEL) > 39.5))
+RT2 ST2 T2 1k
+BC2 SC2 0 V = {vddd} * (1 - ((abs(v(SEL) - 2) < 0.5) || (v(SEL) > 39.5)))
+RC2 SC2 C2 1k
+BT3 ST3 0 V = {vddd} * ((abs(v(SEL) - 3) < 0.5) || (v(SEL) > 39.5))
+RT3 ST3 T3 1k
+BC3 SC3 0 V = {vddd} * (1 - ((abs(v(SEL) - 3) < 0.5) || (v(SEL) > 39.5)))
+RC3 SC3 C3 1k
+BT4 ST4 0 V = {vddd} * ((abs(v(SEL) - 4) < 0.5) || (v(SEL) > 39.5))
+RT4 ST4 T4 1k
+BC4 SC4 0 V = {vddd} * (1 - ((abs(v(SEL) - 4) < 0.5) || (v(SEL) > 39.5)))
+RC4 SC4 C4 1k
+BT5 ST5 0 V = {vddd} * ((abs(v(SEL) - 5) < 0.5) || (v(SEL) > 39.5))
+RT5 ST5 T5 1k
+BC5 SC5 0 V = {vddd} * (1 - ((abs(v(SEL) - 5) < 0.5) || (v(SEL) > 39.5)))
+RC5 SC5 C5 1k
+BT6 ST6 0 V = {vddd} * ((abs(v(SEL) - 6) < 0.5) || (v(SEL) > 39.5))
+RT6 ST6 T6 1k
+BC6 SC6 0 V = {vddd} * (1 - ((abs(v(SEL) - 6) < 0.5) || (v(SEL) > 39.5)))
+RC6 SC6 C6 1k
+BT7 ST7 0 V = {vddd} * ((abs(v(SEL) - 7) < 0.5) || (v(SEL) > 39.5))
+RT7 ST7 T7 1k
+BC7 SC7 0 V = {vddd} * (1 - ((abs(v(SEL) - 7) < 0.5) || (v(SEL) > 39.5)))
+RC7 SC7 C7 1k
+BT8 ST8 0 V = {vddd} * ((abs(v(SEL) - 8) < 0.5) || (v(SEL) > 39.5))
+RT8 ST8 T8 1k
+BC8 SC8 0 V = {vddd} * (1 - ((abs(v(SEL) - 8) < 0.5) || (v(SEL) > 39.5)))
+RC8 SC8 C8 1k
+BT9 ST9 0 V = {vddd} * ((abs(v(SEL) - 9) < 0.5) || (v(SEL) > 39.5))
+RT9 ST9 T9 1k
+BC9 SC9 0 V = {vddd} * (1 - ((abs(v(SEL) - 9) < 0.5) || (v(SEL) > 39.5)))
+RC9 SC9 C9 1k
+BT10 ST10 0 V = {vddd} * ((abs(v(SEL) - 10) < 0.5) || (v(SEL) > 39.5))
+RT10 ST10 T10 1k
+BC10 SC10 0 V = {vddd} * (1 - ((abs(v(SEL) - 10) < 0.5) || (v(SEL) > 39.5)))
+RC10 SC10 C10 1k
+BT11 ST11 0 V = {vddd} * ((abs(v(SEL) - 11) < 0.5) || (v(SEL) > 39.5))
+RT11 ST11 T11 1k
+BC11 SC11 0 V = {vddd} * (1 - ((abs(v(SEL) - 11) < 0.5) || (v(SEL) > 39.5)))
+RC11 SC11 C11 1k
+BT12 ST12 0 V = {vddd} * ((abs(v(SEL) - 12) < 0.5) || (v(SEL) > 39.5))
+RT12 ST12 T12 1k
+BC12 SC12 0 V = {vddd} * (1 - ((abs(v(SEL) - 12) < 0.5) || (v(SEL) > 39.5)))
+RC12 SC12 C12 1k
+BT13 ST13 0 V = {vddd} * ((abs(v(SEL) - 13) < 0.5) || (v(SEL) > 39.5))
+RT13 ST13 T13 1k
+BC13 SC13 0 V = {vddd} * (1 - ((abs(v(SEL) - 13) < 0.5) || (v(SEL) > 39.5)))
+RC13 SC13 C13 1k
+BT14 ST14 0 V = {vddd} * ((abs(v(SEL) - 14) < 0.5) || (v(SEL) > 39.5))
+RT14 ST14 T14 1k
+BC14 SC14 0 V = {vddd} * (1 - ((abs(v(SEL) - 14) < 0.5) || (v(SEL) > 39.5)))
+RC14 SC14 C14 1k
+BT15 ST15 0 V = {vddd} * ((abs(v(SEL) - 15) < 0.5) || (v(SEL) > 39.5))
+RT15 ST15 T15 1k
+BC15 SC15 0 V = {vddd} * (1 - ((abs(v(SEL) - 15) < 0.5) || (v(SEL) > 39.5)))
+RC15 SC15 C15 1k
+BT16 ST16 0 V = {vddd} * ((abs(v(SEL) - 16) < 0.5) || (v(SEL) > 39.5))
+RT16 ST16 T16 1k
+BC16 SC16 0 V = {vddd} * (1 - ((abs(v(SEL) - 16) < 0.5) || (v(SEL) > 39.5)))
+RC16 SC16 C16 1k
+BT17 ST17 0 V = {vddd} * ((abs(v(SEL) - 17) < 0.5) || (v(SEL) > 39.5))
+RT17 ST17 T17 1k
+BC17 SC17 0 V = {vddd} * (1 - ((abs(v(SEL) - 17) < 0.5) || (v(SEL) > 39.5)))
+RC17 SC17 C17 1k
+BT18 ST18 0 V = {vddd} * ((abs(v(SEL) - 18) < 0.5) || (v(SEL) > 39.5))
+RT18 ST18 T18 1k
+BC18 SC18 0 V = {vddd} * (1 - ((abs(v(SEL) - 18) < 0.5) || (v(SEL) > 39.5)))
+RC18 SC18 C18 1k
+BT19 ST19 0 V = {vddd} * ((abs(v(SEL) - 19) < 0.5) || (v(SEL) > 39.5))
+RT19 ST19 T19 1k
+BC19 SC19 0 V = {vddd} * (1 - ((abs(v(SEL) - 19) < 0.5) || (v(SEL) > 39.5)))
+RC19 SC19 C19 1k
+BT20 ST20 0 V = {vddd} * ((abs(v(SEL) - 20) < 0.5) || (v(SEL) > 39.5))
+RT20 ST20 T20 1k
+BC20 SC20 0 V = {vddd} * (1 - ((abs(v(SEL) - 20) < 0.5) || (v(SEL) > 39.5)))
+RC20 SC20 C20 1k
+BT21 ST21 0 V = {vddd} * ((abs(v(SEL) - 21) < 0.5) || (v(SEL) > 39.5))
+RT21 ST21 T21 1k
+BC21 SC21 0 V = {vddd} * (1 - ((abs(v(SEL) - 21) < 0.5) || (v(SEL) > 39.5)))
+RC21 SC21 C21 1k
+BT22 ST22 0 V = {vddd} * ((abs(v(SEL) - 22) < 0.5) || (v(SEL) > 39.5))
+RT22 ST22 T22 1k
+BC22 SC22 0 V = {vddd} * (1 - ((abs(v(SEL) - 22) < 0.5) || (v(SEL) > 39.5)))
+RC22 SC22 C22 1k
+BT23 ST23 0 V = {vddd} * ((abs(v(SEL) - 23) < 0.5) || (v(SEL) > 39.5))
+RT23 ST23 T23 1k
+BC23 SC23 0 V = {vddd} * (1 - ((abs(v(SEL) - 23) < 0.5) || (v(SEL) > 39.5)))
+RC23 SC23 C23 1k
+BT24 ST24 0 V = {vddd} * ((abs(v(SEL) - 24) < 0.5) || (v(SEL) > 39.5))
+RT24 ST24 T24 1k
+BC24 SC24 0 V = {vddd} * (1 - ((abs(v(SEL) - 24) < 0.5) || (v(SEL) > 39.5)))
+RC24 SC24 C24 1k
+BT25 ST25 0 V = {vddd} * ((abs(v(SEL) - 25) < 0.5) || (v(SEL) > 39.5))
+RT25 ST25 T25 1k
+BC25 SC25 0 V = {vddd} * (1 - ((abs(v(SEL) - 25) < 0.5) || (v(SEL) > 39.5)))
+RC25 SC25 C25 1k
+BT26 ST26 0 V = {vddd} * ((abs(v(SEL) - 26) < 0.5) || (v(SEL) > 39.5))
+RT26 ST26 T26 1k
+BC26 SC26 0 V = {vddd} * (1 - ((abs(v(SEL) - 26) < 0.5) || (v(SEL) > 39.5)))
+RC26 SC26 C26 1k
+BT27 ST27 0 V = {vddd} * ((abs(v(SEL) - 27) < 0.5) || (v(SEL) > 39.5))
+RT27 ST27 T27 1k
+BC27 SC27 0 V = {vddd} * (1 - ((abs(v(SEL) - 27) < 0.5) || (v(SEL) > 39.5)))
+RC27 SC27 C27 1k
+BT28 ST28 0 V = {vddd} * ((abs(v(SEL) - 28) < 0.5) || (v(SEL) > 39.5))
+RT28 ST28 T28 1k
+BC28 SC28 0 V = {vddd} * (1 - ((abs(v(SEL) - 28) < 0.5) || (v(SEL) > 39.5)))
+RC28 SC28 C28 1k
+BT29 ST29 0 V = {vddd} * ((abs(v(SEL) - 29) < 0.5) || (v(SEL) > 39.5))
+RT29 ST29 T29 1k
+BC29 SC29 0 V = {vddd} * (1 - ((abs(v(SEL) - 29) < 0.5) || (v(SEL) > 39.5)))
+RC29 SC29 C29 1k
+BT30 ST30 0 V = {vddd} * ((abs(v(SEL) - 30) < 0.5) || (v(SEL) > 39.5))
+RT30 ST30 T30 1k
+BC30 SC30 0 V = {vddd} * (1 - ((abs(v(SEL) - 30) < 0.5) || (v(SEL) > 39.5)))
+RC30 SC30 C30 1k
+BT31 ST31 0 V = {vddd} * ((abs(v(SEL) - 31) < 0.5) || (v(SEL) > 39.5))
+RT31 ST31 T31 1k
+BC31 SC31 0 V = {vddd} * (1 - ((abs(v(SEL) - 31) < 0.5) || (v(SEL) > 39.5)))
+RC31 SC31 C31 1k
+BT32 ST32 0 V = {vddd} * ((abs(v(SEL) - 32) < 0.5) || (v(SEL) > 39.5))
+RT32 ST32 T32 1k
+BC32 SC32 0 V = {vddd} * (1 - ((abs(v(SEL) - 32) < 0.5) || (v(SEL) > 39.5)))
+RC32 SC32 C32 1k
+BT33 ST33 0 V = {vddd} * ((abs(v(SEL) - 33) < 0.5) || (v(SEL) > 39.5))
+RT33 ST33 T33 1k
+BC33 SC33 0 V = {vddd} * (1 - ((abs(v(SEL) - 33) < 0.5) || (v(SEL) > 39.5)))
+RC33 SC33 C33 1k
+BT34 ST34 0 V = {vddd} * ((abs(v(SEL) - 34) < 0.5) || (v(SEL) > 39.5))
+RT34 ST34 T34 1k
+BC34 SC34 0 V = {vddd} * (1 - ((abs(v(SEL) - 34) < 0.5) || (v(SEL) > 39.5)))
+RC34 SC34 C34 1k
+BT35 ST35 0 V = {vddd} * ((abs(v(SEL) - 35) < 0.5) || (v(SEL) > 39.5))
+RT35 ST35 T35 1k
+BC35 SC35 0 V = {vddd} * (1 - ((abs(v(SEL) - 35) < 0.5) || (v(SEL) > 39.5)))
+RC35 SC35 C35 1k
+BT36 ST36 0 V = {vddd} * ((abs(v(SEL) - 36) < 0.5) || (v(SEL) > 39.5))
+RT36 ST36 T36 1k
+BC36 SC36 0 V = {vddd} * (1 - ((abs(v(SEL) - 36) < 0.5) || (v(SEL) > 39.5)))
+RC36 SC36 C36 1k
+BT37 ST37 0 V = {vddd} * ((abs(v(SEL) - 37) < 0.5) || (v(SEL) > 39.5))
+RT37 ST37 T37 1k
+BC37 SC37 0 V = {vddd} * (1 - ((abs(v(SEL) - 37) < 0.5) || (v(SEL) > 39.5)))
+RC37 SC37 C37 1k
+BT38 ST38 0 V = {vddd} * ((abs(v(SEL) - 38) < 0.5) || (v(SEL) > 39.5))
+RT38 ST38 T38 1k
+BC38 SC38 0 V = {vddd} * (1 - ((abs(v(SEL) - 38) < 0.5) || (v(SEL) > 39.5)))
+RC38 SC38 C38 1k
+BT39 ST39 0 V = {vddd} * ((abs(v(SEL) - 39) < 0.5) || (v(SEL) > 39.5))
+RT39 ST39 T39 1k
+BC39 SC39 0 V = {vddd} * (1 - ((abs(v(SEL) - 39) < 0.5) || (v(SEL) > 39.5)))
+RC39 SC39 C39 1k
 
 * Mixer core and next-stage load
-XCORE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 D32 D33 D34 D35 D36 D37 D38 D39 IREF RANGE OUTP OUTN VDDA VDDD 0 edemix_core
+XCORE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25 C26 C27 C28 C29 C30 C31 C32 C33 C34 C35 C36 C37 C38 C39 IREF RANGE OUTP OUTN VDDA VDDD 0 edemix_core
 CLP OUTP 0 1p
 CLN OUTN 0 1p
 

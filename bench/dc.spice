@@ -10,7 +10,6 @@ edemix dc levels
 * Models and cells, replaced by the signoff ones under signoff
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuit/edemix_bias.spice
 .include $ROOT/circuit/edemix_slice.spice
 .include $ROOT/circuit/edemix_switch.spice
@@ -30,94 +29,95 @@ RREF SUPR IREF 10meg
 VRANGE RANGESRC 0 {range_high*vddd}
 RRANGE RANGESRC RANGE 1k
 
-* Hold the bits, one 200 ns step a code
+* Hold the rails, one 200 ns step a code
 * The steps are listed at the top of the stimulus file.
 .include $ROOT/bench/dc_bits.spice
 
-* Drive the bits through kit buffers
-RB0 BS0 BI0 100
-XBUF0 D0 BI0 VDDD 0 sg13g2_buf_1
-RB1 BS1 BI1 100
-XBUF1 D1 BI1 VDDD 0 sg13g2_buf_1
-RB2 BS2 BI2 100
-XBUF2 D2 BI2 VDDD 0 sg13g2_buf_1
-RB3 BS3 BI3 100
-XBUF3 D3 BI3 VDDD 0 sg13g2_buf_1
-RB4 BS4 BI4 100
-XBUF4 D4 BI4 VDDD 0 sg13g2_buf_1
-RB5 BS5 BI5 100
-XBUF5 D5 BI5 VDDD 0 sg13g2_buf_1
-RB6 BS6 BI6 100
-XBUF6 D6 BI6 VDDD 0 sg13g2_buf_1
-RB7 BS7 BI7 100
-XBUF7 D7 BI7 VDDD 0 sg13g2_buf_1
-RB8 BS8 BI8 100
-XBUF8 D8 BI8 VDDD 0 sg13g2_buf_1
-RB9 BS9 BI9 100
-XBUF9 D9 BI9 VDDD 0 sg13g2_buf_1
-RB10 BS10 BI10 100
-XBUF10 D10 BI10 VDDD 0 sg13g2_buf_1
-RB11 BS11 BI11 100
-XBUF11 D11 BI11 VDDD 0 sg13g2_buf_1
-RB12 BS12 BI12 100
-XBUF12 D12 BI12 VDDD 0 sg13g2_buf_1
-RB13 BS13 BI13 100
-XBUF13 D13 BI13 VDDD 0 sg13g2_buf_1
-RB14 BS14 BI14 100
-XBUF14 D14 BI14 VDDD 0 sg13g2_buf_1
-RB15 BS15 BI15 100
-XBUF15 D15 BI15 VDDD 0 sg13g2_buf_1
-RB16 BS16 BI16 100
-XBUF16 D16 BI16 VDDD 0 sg13g2_buf_1
-RB17 BS17 BI17 100
-XBUF17 D17 BI17 VDDD 0 sg13g2_buf_1
-RB18 BS18 BI18 100
-XBUF18 D18 BI18 VDDD 0 sg13g2_buf_1
-RB19 BS19 BI19 100
-XBUF19 D19 BI19 VDDD 0 sg13g2_buf_1
-RB20 BS20 BI20 100
-XBUF20 D20 BI20 VDDD 0 sg13g2_buf_1
-RB21 BS21 BI21 100
-XBUF21 D21 BI21 VDDD 0 sg13g2_buf_1
-RB22 BS22 BI22 100
-XBUF22 D22 BI22 VDDD 0 sg13g2_buf_1
-RB23 BS23 BI23 100
-XBUF23 D23 BI23 VDDD 0 sg13g2_buf_1
-RB24 BS24 BI24 100
-XBUF24 D24 BI24 VDDD 0 sg13g2_buf_1
-RB25 BS25 BI25 100
-XBUF25 D25 BI25 VDDD 0 sg13g2_buf_1
-RB26 BS26 BI26 100
-XBUF26 D26 BI26 VDDD 0 sg13g2_buf_1
-RB27 BS27 BI27 100
-XBUF27 D27 BI27 VDDD 0 sg13g2_buf_1
-RB28 BS28 BI28 100
-XBUF28 D28 BI28 VDDD 0 sg13g2_buf_1
-RB29 BS29 BI29 100
-XBUF29 D29 BI29 VDDD 0 sg13g2_buf_1
-RB30 BS30 BI30 100
-XBUF30 D30 BI30 VDDD 0 sg13g2_buf_1
-RB31 BS31 BI31 100
-XBUF31 D31 BI31 VDDD 0 sg13g2_buf_1
-RB32 BS32 BI32 100
-XBUF32 D32 BI32 VDDD 0 sg13g2_buf_1
-RB33 BS33 BI33 100
-XBUF33 D33 BI33 VDDD 0 sg13g2_buf_1
-RB34 BS34 BI34 100
-XBUF34 D34 BI34 VDDD 0 sg13g2_buf_1
-RB35 BS35 BI35 100
-XBUF35 D35 BI35 VDDD 0 sg13g2_buf_1
-RB36 BS36 BI36 100
-XBUF36 D36 BI36 VDDD 0 sg13g2_buf_1
-RB37 BS37 BI37 100
-XBUF37 D37 BI37 VDDD 0 sg13g2_buf_1
-RB38 BS38 BI38 100
-XBUF38 D38 BI38 VDDD 0 sg13g2_buf_1
-RB39 BS39 BI39 100
-XBUF39 D39 BI39 VDDD 0 sg13g2_buf_1
+* Drive the rails through a source resistance
+* The 1 kohm stands for the logic outputs that drive the rails on the chip.
+RT0 ST0 T0 1k
+RC0 SC0 C0 1k
+RT1 ST1 T1 1k
+RC1 SC1 C1 1k
+RT2 ST2 T2 1k
+RC2 SC2 C2 1k
+RT3 ST3 T3 1k
+RC3 SC3 C3 1k
+RT4 ST4 T4 1k
+RC4 SC4 C4 1k
+RT5 ST5 T5 1k
+RC5 SC5 C5 1k
+RT6 ST6 T6 1k
+RC6 SC6 C6 1k
+RT7 ST7 T7 1k
+RC7 SC7 C7 1k
+RT8 ST8 T8 1k
+RC8 SC8 C8 1k
+RT9 ST9 T9 1k
+RC9 SC9 C9 1k
+RT10 ST10 T10 1k
+RC10 SC10 C10 1k
+RT11 ST11 T11 1k
+RC11 SC11 C11 1k
+RT12 ST12 T12 1k
+RC12 SC12 C12 1k
+RT13 ST13 T13 1k
+RC13 SC13 C13 1k
+RT14 ST14 T14 1k
+RC14 SC14 C14 1k
+RT15 ST15 T15 1k
+RC15 SC15 C15 1k
+RT16 ST16 T16 1k
+RC16 SC16 C16 1k
+RT17 ST17 T17 1k
+RC17 SC17 C17 1k
+RT18 ST18 T18 1k
+RC18 SC18 C18 1k
+RT19 ST19 T19 1k
+RC19 SC19 C19 1k
+RT20 ST20 T20 1k
+RC20 SC20 C20 1k
+RT21 ST21 T21 1k
+RC21 SC21 C21 1k
+RT22 ST22 T22 1k
+RC22 SC22 C22 1k
+RT23 ST23 T23 1k
+RC23 SC23 C23 1k
+RT24 ST24 T24 1k
+RC24 SC24 C24 1k
+RT25 ST25 T25 1k
+RC25 SC25 C25 1k
+RT26 ST26 T26 1k
+RC26 SC26 C26 1k
+RT27 ST27 T27 1k
+RC27 SC27 C27 1k
+RT28 ST28 T28 1k
+RC28 SC28 C28 1k
+RT29 ST29 T29 1k
+RC29 SC29 C29 1k
+RT30 ST30 T30 1k
+RC30 SC30 C30 1k
+RT31 ST31 T31 1k
+RC31 SC31 C31 1k
+RT32 ST32 T32 1k
+RC32 SC32 C32 1k
+RT33 ST33 T33 1k
+RC33 SC33 C33 1k
+RT34 ST34 T34 1k
+RC34 SC34 C34 1k
+RT35 ST35 T35 1k
+RC35 SC35 C35 1k
+RT36 ST36 T36 1k
+RC36 SC36 C36 1k
+RT37 ST37 T37 1k
+RC37 SC37 C37 1k
+RT38 ST38 T38 1k
+RC38 SC38 C38 1k
+RT39 ST39 T39 1k
+RC39 SC39 C39 1k
 
 * Mixer core and next-stage load
-XCORE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 D32 D33 D34 D35 D36 D37 D38 D39 IREF RANGE OUTP OUTN VDDA VDDD 0 edemix_core
+XCORE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25 C26 C27 C28 C29 C30 C31 C32 C33 C34 C35 C36 C37 C38 C39 IREF RANGE OUTP OUTN VDDA VDDD 0 edemix_core
 CLP OUTP 0 1p
 CLN OUTN 0 1p
 

@@ -2,7 +2,25 @@ edemix switch drivers
 
 * Defaults, overridden per corner and row
 .param vdd=1.2 vddd=1.2 range_high=1
-.param tedge=100p
+
+* Rail edges of the logic
+* The ramps are the slowest output slews of the logic into the driver load at
+* the slow, typical and fast Liberty corners (build/flow/edemix_slews.txt,
+* 0.0847, 0.0547 and 0.0359 ns), each a full 0 to VDDD ramp of the 20 to 80 %
+* slew over 0.6. The corner's VDDD picks one, since signoff appends the
+* corner's parameters after the deck.
+.param ramp_slow=0.141n ramp_typical=0.091n ramp_fast=0.060n
+.param rail_ramp={vddd < 1.14 ? ramp_slow : (vddd < 1.26 ? ramp_typical : ramp_fast)}
+.param rail_skew=0.2n
+.param rail_wire=5f
+.csparam rail_wire={rail_wire}
+
+* Offsets of a rail's ramp from its event
+* A late rail crosses half of VDDD half a skew after the event, an early one
+* half a skew before it, so the event sits at the mean of the two crossings.
+.param ramp_begin={-rail_ramp/2} ramp_end={rail_ramp/2}
+.param late_begin={(rail_skew-rail_ramp)/2} late_end={(rail_skew+rail_ramp)/2}
+.param early_begin={(-rail_skew-rail_ramp)/2} early_end={(rail_ramp-rail_skew)/2}
 
 * Simulator settings
 * Hold the relative tolerance at 1e-4 and the step under 5 ps, so a crossing
@@ -12,7 +30,7 @@ edemix switch drivers
 * Models and cells, replaced by the signoff ones under signoff
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $ROOT/circuit/edemix_bias.spice
 .include $ROOT/circuit/edemix_slice.spice
 .include $ROOT/circuit/edemix_switch.spice
@@ -34,44 +52,167 @@ RREF VDDA IREF 10meg
 VRANGE RANGESRC 0 {range_high*vddd}
 RRANGE RANGESRC RANGE 1k
 
-* Bits through the kit buffers
-* Set A (V0, V3, W1, W2) toggles at every event from 10 ns to 60 ns. Set B (V1, V2,
-* W0, W3) rises and falls with it at 10 ns and 20 ns, then moves against it at 40 ns
-* and 50 ns, so each weight sees its own edge beside the opposite one.
-VB0 BS0 0 PWL(0 0 10n 0 {10n+tedge} {vddd} 20n {vddd} {20n+tedge} 0 30n 0 {30n+tedge} {vddd} 40n {vddd} {40n+tedge} 0 50n 0 {50n+tedge} {vddd} 60n {vddd} {60n+tedge} 0)
-RB0 BS0 BI0 1k
-XBUF0 D0 BI0 VDDD 0 sg13g2_buf_1
-VB1 BS1 0 PWL(0 0 10n 0 {10n+tedge} {vddd} 20n {vddd} {20n+tedge} 0 40n 0 {40n+tedge} {vddd} 50n {vddd} {50n+tedge} 0)
-RB1 BS1 BI1 1k
-XBUF1 D1 BI1 VDDD 0 sg13g2_buf_1
-VB2 BS2 0 PWL(0 0 10n 0 {10n+tedge} {vddd} 20n {vddd} {20n+tedge} 0 40n 0 {40n+tedge} {vddd} 50n {vddd} {50n+tedge} 0)
-RB2 BS2 BI2 1k
-XBUF2 D2 BI2 VDDD 0 sg13g2_buf_1
-VB3 BS3 0 PWL(0 0 10n 0 {10n+tedge} {vddd} 20n {vddd} {20n+tedge} 0 30n 0 {30n+tedge} {vddd} 40n {vddd} {40n+tedge} 0 50n 0 {50n+tedge} {vddd} 60n {vddd} {60n+tedge} 0)
-RB3 BS3 BI3 1k
-XBUF3 D3 BI3 VDDD 0 sg13g2_buf_1
-VB4 BS4 0 PWL(0 0 10n 0 {10n+tedge} {vddd} 20n {vddd} {20n+tedge} 0 40n 0 {40n+tedge} {vddd} 50n {vddd} {50n+tedge} 0)
-RB4 BS4 BI4 1k
-XBUF4 D4 BI4 VDDD 0 sg13g2_buf_1
-VB5 BS5 0 PWL(0 0 10n 0 {10n+tedge} {vddd} 20n {vddd} {20n+tedge} 0 30n 0 {30n+tedge} {vddd} 40n {vddd} {40n+tedge} 0 50n 0 {50n+tedge} {vddd} 60n {vddd} {60n+tedge} 0)
-RB5 BS5 BI5 1k
-XBUF5 D5 BI5 VDDD 0 sg13g2_buf_1
-VB6 BS6 0 PWL(0 0 10n 0 {10n+tedge} {vddd} 20n {vddd} {20n+tedge} 0 30n 0 {30n+tedge} {vddd} 40n {vddd} {40n+tedge} 0 50n 0 {50n+tedge} {vddd} 60n {vddd} {60n+tedge} 0)
-RB6 BS6 BI6 1k
-XBUF6 D6 BI6 VDDD 0 sg13g2_buf_1
-VB7 BS7 0 PWL(0 0 10n 0 {10n+tedge} {vddd} 20n {vddd} {20n+tedge} 0 40n 0 {40n+tedge} {vddd} 50n {vddd} {50n+tedge} 0)
-RB7 BS7 BI7 1k
-XBUF7 D7 BI7 VDDD 0 sg13g2_buf_1
+* Drive the rails as the logic does
+* Three rounds of six events, every 10 ns from 10 ns: T and C cross together
+* in the first round, T 0.2 ns after C in the second and 0.2 ns before it in
+* the third. In each round set A (V0, V3, W1, W2) toggles at every event. Set B
+* (V1, V2, W0, W3) rises and falls with it at the first two events, then moves
+* against it at the fourth and fifth, so each weight sees its own edge beside
+* the opposite one.
+VT0 T0 0 PWL(0 0 {10n+ramp_begin} 0 {10n+ramp_end} {vddd} {20n+ramp_begin} {vddd}
++ {20n+ramp_end} 0 {30n+ramp_begin} 0 {30n+ramp_end} {vddd} {40n+ramp_begin} {vddd}
++ {40n+ramp_end} 0 {50n+ramp_begin} 0 {50n+ramp_end} {vddd} {60n+ramp_begin} {vddd}
++ {60n+ramp_end} 0 {70n+late_begin} 0 {70n+late_end} {vddd} {80n+late_begin} {vddd}
++ {80n+late_end} 0 {90n+late_begin} 0 {90n+late_end} {vddd} {100n+late_begin} {vddd}
++ {100n+late_end} 0 {110n+late_begin} 0 {110n+late_end} {vddd} {120n+late_begin} {vddd}
++ {120n+late_end} 0 {130n+early_begin} 0 {130n+early_end} {vddd} {140n+early_begin} {vddd}
++ {140n+early_end} 0 {150n+early_begin} 0 {150n+early_end} {vddd} {160n+early_begin} {vddd}
++ {160n+early_end} 0 {170n+early_begin} 0 {170n+early_end} {vddd} {180n+early_begin} {vddd}
++ {180n+early_end} 0)
+VC0 C0 0 PWL(0 {vddd} {10n+ramp_begin} {vddd} {10n+ramp_end} 0 {20n+ramp_begin} 0
++ {20n+ramp_end} {vddd} {30n+ramp_begin} {vddd} {30n+ramp_end} 0 {40n+ramp_begin} 0
++ {40n+ramp_end} {vddd} {50n+ramp_begin} {vddd} {50n+ramp_end} 0 {60n+ramp_begin} 0
++ {60n+ramp_end} {vddd} {70n+early_begin} {vddd} {70n+early_end} 0 {80n+early_begin} 0
++ {80n+early_end} {vddd} {90n+early_begin} {vddd} {90n+early_end} 0 {100n+early_begin} 0
++ {100n+early_end} {vddd} {110n+early_begin} {vddd} {110n+early_end} 0 {120n+early_begin} 0
++ {120n+early_end} {vddd} {130n+late_begin} {vddd} {130n+late_end} 0 {140n+late_begin} 0
++ {140n+late_end} {vddd} {150n+late_begin} {vddd} {150n+late_end} 0 {160n+late_begin} 0
++ {160n+late_end} {vddd} {170n+late_begin} {vddd} {170n+late_end} 0 {180n+late_begin} 0
++ {180n+late_end} {vddd})
+VT1 T1 0 PWL(0 0 {10n+ramp_begin} 0 {10n+ramp_end} {vddd} {20n+ramp_begin} {vddd}
++ {20n+ramp_end} 0 {40n+ramp_begin} 0 {40n+ramp_end} {vddd} {50n+ramp_begin} {vddd}
++ {50n+ramp_end} 0 {70n+late_begin} 0 {70n+late_end} {vddd} {80n+late_begin} {vddd}
++ {80n+late_end} 0 {100n+late_begin} 0 {100n+late_end} {vddd} {110n+late_begin} {vddd}
++ {110n+late_end} 0 {130n+early_begin} 0 {130n+early_end} {vddd} {140n+early_begin} {vddd}
++ {140n+early_end} 0 {160n+early_begin} 0 {160n+early_end} {vddd} {170n+early_begin} {vddd}
++ {170n+early_end} 0)
+VC1 C1 0 PWL(0 {vddd} {10n+ramp_begin} {vddd} {10n+ramp_end} 0 {20n+ramp_begin} 0
++ {20n+ramp_end} {vddd} {40n+ramp_begin} {vddd} {40n+ramp_end} 0 {50n+ramp_begin} 0
++ {50n+ramp_end} {vddd} {70n+early_begin} {vddd} {70n+early_end} 0 {80n+early_begin} 0
++ {80n+early_end} {vddd} {100n+early_begin} {vddd} {100n+early_end} 0 {110n+early_begin} 0
++ {110n+early_end} {vddd} {130n+late_begin} {vddd} {130n+late_end} 0 {140n+late_begin} 0
++ {140n+late_end} {vddd} {160n+late_begin} {vddd} {160n+late_end} 0 {170n+late_begin} 0
++ {170n+late_end} {vddd})
+VT2 T2 0 PWL(0 0 {10n+ramp_begin} 0 {10n+ramp_end} {vddd} {20n+ramp_begin} {vddd}
++ {20n+ramp_end} 0 {40n+ramp_begin} 0 {40n+ramp_end} {vddd} {50n+ramp_begin} {vddd}
++ {50n+ramp_end} 0 {70n+late_begin} 0 {70n+late_end} {vddd} {80n+late_begin} {vddd}
++ {80n+late_end} 0 {100n+late_begin} 0 {100n+late_end} {vddd} {110n+late_begin} {vddd}
++ {110n+late_end} 0 {130n+early_begin} 0 {130n+early_end} {vddd} {140n+early_begin} {vddd}
++ {140n+early_end} 0 {160n+early_begin} 0 {160n+early_end} {vddd} {170n+early_begin} {vddd}
++ {170n+early_end} 0)
+VC2 C2 0 PWL(0 {vddd} {10n+ramp_begin} {vddd} {10n+ramp_end} 0 {20n+ramp_begin} 0
++ {20n+ramp_end} {vddd} {40n+ramp_begin} {vddd} {40n+ramp_end} 0 {50n+ramp_begin} 0
++ {50n+ramp_end} {vddd} {70n+early_begin} {vddd} {70n+early_end} 0 {80n+early_begin} 0
++ {80n+early_end} {vddd} {100n+early_begin} {vddd} {100n+early_end} 0 {110n+early_begin} 0
++ {110n+early_end} {vddd} {130n+late_begin} {vddd} {130n+late_end} 0 {140n+late_begin} 0
++ {140n+late_end} {vddd} {160n+late_begin} {vddd} {160n+late_end} 0 {170n+late_begin} 0
++ {170n+late_end} {vddd})
+VT3 T3 0 PWL(0 0 {10n+ramp_begin} 0 {10n+ramp_end} {vddd} {20n+ramp_begin} {vddd}
++ {20n+ramp_end} 0 {30n+ramp_begin} 0 {30n+ramp_end} {vddd} {40n+ramp_begin} {vddd}
++ {40n+ramp_end} 0 {50n+ramp_begin} 0 {50n+ramp_end} {vddd} {60n+ramp_begin} {vddd}
++ {60n+ramp_end} 0 {70n+late_begin} 0 {70n+late_end} {vddd} {80n+late_begin} {vddd}
++ {80n+late_end} 0 {90n+late_begin} 0 {90n+late_end} {vddd} {100n+late_begin} {vddd}
++ {100n+late_end} 0 {110n+late_begin} 0 {110n+late_end} {vddd} {120n+late_begin} {vddd}
++ {120n+late_end} 0 {130n+early_begin} 0 {130n+early_end} {vddd} {140n+early_begin} {vddd}
++ {140n+early_end} 0 {150n+early_begin} 0 {150n+early_end} {vddd} {160n+early_begin} {vddd}
++ {160n+early_end} 0 {170n+early_begin} 0 {170n+early_end} {vddd} {180n+early_begin} {vddd}
++ {180n+early_end} 0)
+VC3 C3 0 PWL(0 {vddd} {10n+ramp_begin} {vddd} {10n+ramp_end} 0 {20n+ramp_begin} 0
++ {20n+ramp_end} {vddd} {30n+ramp_begin} {vddd} {30n+ramp_end} 0 {40n+ramp_begin} 0
++ {40n+ramp_end} {vddd} {50n+ramp_begin} {vddd} {50n+ramp_end} 0 {60n+ramp_begin} 0
++ {60n+ramp_end} {vddd} {70n+early_begin} {vddd} {70n+early_end} 0 {80n+early_begin} 0
++ {80n+early_end} {vddd} {90n+early_begin} {vddd} {90n+early_end} 0 {100n+early_begin} 0
++ {100n+early_end} {vddd} {110n+early_begin} {vddd} {110n+early_end} 0 {120n+early_begin} 0
++ {120n+early_end} {vddd} {130n+late_begin} {vddd} {130n+late_end} 0 {140n+late_begin} 0
++ {140n+late_end} {vddd} {150n+late_begin} {vddd} {150n+late_end} 0 {160n+late_begin} 0
++ {160n+late_end} {vddd} {170n+late_begin} {vddd} {170n+late_end} 0 {180n+late_begin} 0
++ {180n+late_end} {vddd})
+VT4 T4 0 PWL(0 0 {10n+ramp_begin} 0 {10n+ramp_end} {vddd} {20n+ramp_begin} {vddd}
++ {20n+ramp_end} 0 {40n+ramp_begin} 0 {40n+ramp_end} {vddd} {50n+ramp_begin} {vddd}
++ {50n+ramp_end} 0 {70n+late_begin} 0 {70n+late_end} {vddd} {80n+late_begin} {vddd}
++ {80n+late_end} 0 {100n+late_begin} 0 {100n+late_end} {vddd} {110n+late_begin} {vddd}
++ {110n+late_end} 0 {130n+early_begin} 0 {130n+early_end} {vddd} {140n+early_begin} {vddd}
++ {140n+early_end} 0 {160n+early_begin} 0 {160n+early_end} {vddd} {170n+early_begin} {vddd}
++ {170n+early_end} 0)
+VC4 C4 0 PWL(0 {vddd} {10n+ramp_begin} {vddd} {10n+ramp_end} 0 {20n+ramp_begin} 0
++ {20n+ramp_end} {vddd} {40n+ramp_begin} {vddd} {40n+ramp_end} 0 {50n+ramp_begin} 0
++ {50n+ramp_end} {vddd} {70n+early_begin} {vddd} {70n+early_end} 0 {80n+early_begin} 0
++ {80n+early_end} {vddd} {100n+early_begin} {vddd} {100n+early_end} 0 {110n+early_begin} 0
++ {110n+early_end} {vddd} {130n+late_begin} {vddd} {130n+late_end} 0 {140n+late_begin} 0
++ {140n+late_end} {vddd} {160n+late_begin} {vddd} {160n+late_end} 0 {170n+late_begin} 0
++ {170n+late_end} {vddd})
+VT5 T5 0 PWL(0 0 {10n+ramp_begin} 0 {10n+ramp_end} {vddd} {20n+ramp_begin} {vddd}
++ {20n+ramp_end} 0 {30n+ramp_begin} 0 {30n+ramp_end} {vddd} {40n+ramp_begin} {vddd}
++ {40n+ramp_end} 0 {50n+ramp_begin} 0 {50n+ramp_end} {vddd} {60n+ramp_begin} {vddd}
++ {60n+ramp_end} 0 {70n+late_begin} 0 {70n+late_end} {vddd} {80n+late_begin} {vddd}
++ {80n+late_end} 0 {90n+late_begin} 0 {90n+late_end} {vddd} {100n+late_begin} {vddd}
++ {100n+late_end} 0 {110n+late_begin} 0 {110n+late_end} {vddd} {120n+late_begin} {vddd}
++ {120n+late_end} 0 {130n+early_begin} 0 {130n+early_end} {vddd} {140n+early_begin} {vddd}
++ {140n+early_end} 0 {150n+early_begin} 0 {150n+early_end} {vddd} {160n+early_begin} {vddd}
++ {160n+early_end} 0 {170n+early_begin} 0 {170n+early_end} {vddd} {180n+early_begin} {vddd}
++ {180n+early_end} 0)
+VC5 C5 0 PWL(0 {vddd} {10n+ramp_begin} {vddd} {10n+ramp_end} 0 {20n+ramp_begin} 0
++ {20n+ramp_end} {vddd} {30n+ramp_begin} {vddd} {30n+ramp_end} 0 {40n+ramp_begin} 0
++ {40n+ramp_end} {vddd} {50n+ramp_begin} {vddd} {50n+ramp_end} 0 {60n+ramp_begin} 0
++ {60n+ramp_end} {vddd} {70n+early_begin} {vddd} {70n+early_end} 0 {80n+early_begin} 0
++ {80n+early_end} {vddd} {90n+early_begin} {vddd} {90n+early_end} 0 {100n+early_begin} 0
++ {100n+early_end} {vddd} {110n+early_begin} {vddd} {110n+early_end} 0 {120n+early_begin} 0
++ {120n+early_end} {vddd} {130n+late_begin} {vddd} {130n+late_end} 0 {140n+late_begin} 0
++ {140n+late_end} {vddd} {150n+late_begin} {vddd} {150n+late_end} 0 {160n+late_begin} 0
++ {160n+late_end} {vddd} {170n+late_begin} {vddd} {170n+late_end} 0 {180n+late_begin} 0
++ {180n+late_end} {vddd})
+VT6 T6 0 PWL(0 0 {10n+ramp_begin} 0 {10n+ramp_end} {vddd} {20n+ramp_begin} {vddd}
++ {20n+ramp_end} 0 {30n+ramp_begin} 0 {30n+ramp_end} {vddd} {40n+ramp_begin} {vddd}
++ {40n+ramp_end} 0 {50n+ramp_begin} 0 {50n+ramp_end} {vddd} {60n+ramp_begin} {vddd}
++ {60n+ramp_end} 0 {70n+late_begin} 0 {70n+late_end} {vddd} {80n+late_begin} {vddd}
++ {80n+late_end} 0 {90n+late_begin} 0 {90n+late_end} {vddd} {100n+late_begin} {vddd}
++ {100n+late_end} 0 {110n+late_begin} 0 {110n+late_end} {vddd} {120n+late_begin} {vddd}
++ {120n+late_end} 0 {130n+early_begin} 0 {130n+early_end} {vddd} {140n+early_begin} {vddd}
++ {140n+early_end} 0 {150n+early_begin} 0 {150n+early_end} {vddd} {160n+early_begin} {vddd}
++ {160n+early_end} 0 {170n+early_begin} 0 {170n+early_end} {vddd} {180n+early_begin} {vddd}
++ {180n+early_end} 0)
+VC6 C6 0 PWL(0 {vddd} {10n+ramp_begin} {vddd} {10n+ramp_end} 0 {20n+ramp_begin} 0
++ {20n+ramp_end} {vddd} {30n+ramp_begin} {vddd} {30n+ramp_end} 0 {40n+ramp_begin} 0
++ {40n+ramp_end} {vddd} {50n+ramp_begin} {vddd} {50n+ramp_end} 0 {60n+ramp_begin} 0
++ {60n+ramp_end} {vddd} {70n+early_begin} {vddd} {70n+early_end} 0 {80n+early_begin} 0
++ {80n+early_end} {vddd} {90n+early_begin} {vddd} {90n+early_end} 0 {100n+early_begin} 0
++ {100n+early_end} {vddd} {110n+early_begin} {vddd} {110n+early_end} 0 {120n+early_begin} 0
++ {120n+early_end} {vddd} {130n+late_begin} {vddd} {130n+late_end} 0 {140n+late_begin} 0
++ {140n+late_end} {vddd} {150n+late_begin} {vddd} {150n+late_end} 0 {160n+late_begin} 0
++ {160n+late_end} {vddd} {170n+late_begin} {vddd} {170n+late_end} 0 {180n+late_begin} 0
++ {180n+late_end} {vddd})
+VT7 T7 0 PWL(0 0 {10n+ramp_begin} 0 {10n+ramp_end} {vddd} {20n+ramp_begin} {vddd}
++ {20n+ramp_end} 0 {40n+ramp_begin} 0 {40n+ramp_end} {vddd} {50n+ramp_begin} {vddd}
++ {50n+ramp_end} 0 {70n+late_begin} 0 {70n+late_end} {vddd} {80n+late_begin} {vddd}
++ {80n+late_end} 0 {100n+late_begin} 0 {100n+late_end} {vddd} {110n+late_begin} {vddd}
++ {110n+late_end} 0 {130n+early_begin} 0 {130n+early_end} {vddd} {140n+early_begin} {vddd}
++ {140n+early_end} 0 {160n+early_begin} 0 {160n+early_end} {vddd} {170n+early_begin} {vddd}
++ {170n+early_end} 0)
+VC7 C7 0 PWL(0 {vddd} {10n+ramp_begin} {vddd} {10n+ramp_end} 0 {20n+ramp_begin} 0
++ {20n+ramp_end} {vddd} {40n+ramp_begin} {vddd} {40n+ramp_end} 0 {50n+ramp_begin} 0
++ {50n+ramp_end} {vddd} {70n+early_begin} {vddd} {70n+early_end} 0 {80n+early_begin} 0
++ {80n+early_end} {vddd} {100n+early_begin} {vddd} {100n+early_end} 0 {110n+early_begin} 0
++ {110n+early_end} {vddd} {130n+late_begin} {vddd} {130n+late_end} 0 {140n+late_begin} 0
++ {140n+late_end} {vddd} {160n+late_begin} {vddd} {160n+late_end} 0 {170n+late_begin} 0
++ {170n+late_end} {vddd})
 
-* Estimate the bit wires
-CD0 D0 0 5f ; 50 um at 0.1 fF/um, as in the core
-CD1 D1 0 5f ; 50 um at 0.1 fF/um, as in the core
-CD2 D2 0 5f ; 50 um at 0.1 fF/um, as in the core
-CD3 D3 0 5f ; 50 um at 0.1 fF/um, as in the core
-CD4 D4 0 5f ; 50 um at 0.1 fF/um, as in the core
-CD5 D5 0 5f ; 50 um at 0.1 fF/um, as in the core
-CD6 D6 0 5f ; 50 um at 0.1 fF/um, as in the core
-CD7 D7 0 5f ; 50 um at 0.1 fF/um, as in the core
+* Estimate the rail wires
+CT0 T0 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CC0 C0 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CT1 T1 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CC1 C1 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CT2 T2 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CC2 C2 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CT3 T3 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CC3 C3 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CT4 T4 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CC4 C4 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CT5 T5 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CC5 C5 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CT6 T6 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CC6 C6 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CT7 T7 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
+CC7 C7 0 {rail_wire} ; 50 um at 0.1 fF/um, as in the core
 
 * Bias mirror, one slice and its switches
 XBIAS IREF RANGE VBN VBC VDDA 0 edemix_bias
@@ -86,7 +227,7 @@ CIW0 IW0 0 6f ; 60 um of Metal2 to the switch block, as in the core
 CIW1 IW1 0 6f ; 60 um of Metal2 to the switch block, as in the core
 CIW2 IW2 0 6f ; 60 um of Metal2 to the switch block, as in the core
 CIW3 IW3 0 6f ; 60 um of Metal2 to the switch block, as in the core
-XSWITCH D0 D1 D2 D3 D4 D5 D6 D7 IV0 IV1 IV2 IV3 IW0 IW1 IW2 IW3 OUTP OUTN VDDASW VDDDSW 0 edemix_switch
+XSWITCH T0 T1 T2 T3 T4 T5 T6 T7 C0 C1 C2 C3 C4 C5 C6 C7 IV0 IV1 IV2 IV3 IW0 IW1 IW2 IW3 OUTP OUTN VDDASW VDDDSW 0 edemix_switch
 
 * Loads and next stage
 XLOAD OUTP OUTN VDDA edemix_load
@@ -95,8 +236,9 @@ COUTN OUTN 0 40f ; output wire, 350 um at 0.11 fF/um
 CNEXTP OUTP 0 1p
 CNEXTN OUTN 0 1p
 
-* Keep the bits, gates, largest tails and block supplies
-.save v(SUPD) v(BI0) v(BI1) v(BI2) v(BI3) v(BI4) v(BI5) v(BI6) v(BI7)
+* Keep the rails, gates, largest tails and block supplies
+.save v(SUPD) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7)
+.save v(C0) v(C1) v(C2) v(C3) v(C4) v(C5) v(C6) v(C7) i(VT3)
 .save v(xswitch.gp0) v(xswitch.gp1) v(xswitch.gp2) v(xswitch.gp3) v(xswitch.gp4) v(xswitch.gp5) v(xswitch.gp6) v(xswitch.gp7)
 .save v(xswitch.gn0) v(xswitch.gn1) v(xswitch.gn2) v(xswitch.gn3) v(xswitch.gn4) v(xswitch.gn5) v(xswitch.gn6) v(xswitch.gn7)
 .save v(IV3) v(IW3) i(VSENSEA) i(VSENSED)
@@ -104,62 +246,88 @@ CNEXTN OUTN 0 1p
 .control
 set num_threads=1
 
-echo drivers: transient of 70 ns
-tran 1p 70n 0 5p
+echo drivers: transient of 185 ns
+tran 1p 185n 0 5p
 
-* Take the bit threshold from the logic supply
+* Take the rail threshold from the logic supply
 meas tran vddd_level avg v(SUPD) from=1n to=9n
 let half = vddd_level / 2
 
-* Time every steer from its bit
-* A bit's edge is timed where its buffer input crosses half of VDDD, and its steer
-* where GP and GN of its pair first cross after that. Set A has six edges, set B four.
-* The steer's width, for the model, is the time GP - GN takes from -0.2 V to
-* 0.2 V, the range over which the pair moves its current.
+* Read the rail ramp in use
+let twenty = 0.2 * vddd_level
+let eighty = 0.8 * vddd_level
+meas tran rail_twenty when v(T3)=$&twenty rise=1
+meas tran rail_eighty when v(T3)=$&eighty rise=1
+let rail_ramp_ns = (rail_eighty - rail_twenty) / 0.6 * 1e9
+
+* Read the charge of one rail input
+* The first two events of T3 move it up and down with no skew. The rail's
+* wire is taken off, which leaves what one switch block input loads the logic with.
+meas tran rail_charge_rise integ i(VT3) from=9n to=13n
+meas tran rail_charge_fall integ i(VT3) from=19n to=23n
+let rail_input_ff = ((abs(rail_charge_rise) + abs(rail_charge_fall)) / (2 * vddd_level) - rail_wire) * 1e15
+
+* Time every steer from its event
+* An event's reference instant is the mean of the T and C crossings of half of
+* VDDD, and its steer is where GP and GN of its pair first cross after it. The
+* steer's width, for the model, is the time GP - GN takes from -0.2 V to
+* 0.2 V, the range over which the pair moves its current. An event is where
+* T changes level, so set B's idle slots are skipped.
 echo drivers: timing the gate crossings
 foreach bit 0 1 2 3 4 5 6 7
   let gate_difference$bit = v(xswitch.gp$bit) - v(xswitch.gn$bit)
 end
-let delay = vector(40)
-let rising = vector(40)
-let cross_level = vector(40)
+let delay = vector(120)
+let rising = vector(120)
+let skew = vector(120)
+let cross_level = vector(120)
+let slopes = vector(40)
+let rising_slopes = vector(40)
 let count = 0
-foreach bit 0 3 5 6
-  foreach edge 1 2 3 4 5 6
-    meas tran bit{$bit}in{$edge} when v(BI$bit)=$&half cross=$edge
-    let start = bit{$bit}in{$edge}
-    meas tran bit{$bit}gate{$edge} when v(xswitch.gp$bit)=v(xswitch.gn$bit) cross=1 from=$&start
-    let steer = bit{$bit}gate{$edge}
-    meas tran bit{$bit}level{$edge} find v(xswitch.gp$bit) at=$&steer
-    meas tran bit{$bit}low{$edge} when gate_difference$bit=-0.2 cross=1 from=$&start
-    meas tran bit{$bit}high{$edge} when gate_difference$bit=0.2 cross=1 from=$&start
-    let delay[count] = steer - start
-    let rising[count] = $edge - 2 * floor($edge / 2)
-    let cross_level[count] = bit{$bit}level{$edge}
-    let width = abs(bit{$bit}high{$edge} - bit{$bit}low{$edge})
-    let this_delay = delay[count]
-    let this_rising = rising[count]
-    echo steer_timing $bit $&this_rising $&this_delay $&width
-    let count = count + 1
-  end
-end
-foreach bit 1 2 4 7
-  foreach edge 1 2 3 4
-    meas tran bit{$bit}in{$edge} when v(BI$bit)=$&half cross=$edge
-    let start = bit{$bit}in{$edge}
-    meas tran bit{$bit}gate{$edge} when v(xswitch.gp$bit)=v(xswitch.gn$bit) cross=1 from=$&start
-    let steer = bit{$bit}gate{$edge}
-    meas tran bit{$bit}level{$edge} find v(xswitch.gp$bit) at=$&steer
-    meas tran bit{$bit}low{$edge} when gate_difference$bit=-0.2 cross=1 from=$&start
-    meas tran bit{$bit}high{$edge} when gate_difference$bit=0.2 cross=1 from=$&start
-    let delay[count] = steer - start
-    let rising[count] = $edge - 2 * floor($edge / 2)
-    let cross_level[count] = bit{$bit}level{$edge}
-    let width = abs(bit{$bit}high{$edge} - bit{$bit}low{$edge})
-    let this_delay = delay[count]
-    let this_rising = rising[count]
-    echo steer_timing $bit $&this_rising $&this_delay $&width
-    let count = count + 1
+let slope_count = 0
+foreach bit 0 1 2 3 4 5 6 7
+  foreach slot 0 1 2 3 4 5
+    let round_delay = vector(3)
+    let round_skew = vector(3)
+    let moved = 0
+    foreach round 0 1 2
+      let event = (10 + 60 * $round + 10 * $slot) * 1n
+      let before = event - 1n
+      let after = event + 1n
+      meas tran restb{$bit}r{$round}s{$slot} find v(T$bit) at=$&before
+      meas tran nextb{$bit}r{$round}s{$slot} find v(T$bit) at=$&after
+      let change = nextb{$bit}r{$round}s{$slot} - restb{$bit}r{$round}s{$slot}
+      if abs(change) gt half
+        meas tran trueb{$bit}r{$round}s{$slot} when v(T$bit)=$&half cross=1 from=$&before
+        meas tran compb{$bit}r{$round}s{$slot} when v(C$bit)=$&half cross=1 from=$&before
+        let reference = (trueb{$bit}r{$round}s{$slot} + compb{$bit}r{$round}s{$slot}) / 2
+        meas tran steerb{$bit}r{$round}s{$slot} when v(xswitch.gp$bit)=v(xswitch.gn$bit) cross=1 from=$&reference
+        let steer = steerb{$bit}r{$round}s{$slot}
+        meas tran levelb{$bit}r{$round}s{$slot} find v(xswitch.gp$bit) at=$&steer
+        meas tran lowb{$bit}r{$round}s{$slot} when gate_difference$bit=-0.2 cross=1 from=$&before
+        meas tran highb{$bit}r{$round}s{$slot} when gate_difference$bit=0.2 cross=1 from=$&before
+        let delay[count] = steer - reference
+        let rising[count] = change gt 0
+        let skew[count] = trueb{$bit}r{$round}s{$slot} - compb{$bit}r{$round}s{$slot}
+        let cross_level[count] = levelb{$bit}r{$round}s{$slot}
+        let round_delay[$round] = delay[count]
+        let round_skew[$round] = skew[count]
+        let width = abs(highb{$bit}r{$round}s{$slot} - lowb{$bit}r{$round}s{$slot})
+        let this_delay = delay[count]
+        let this_rising = rising[count]
+        let this_skew_ns = floor(skew[count] * 1e12 + 0.5) / 1000
+        echo steer_timing $bit $&this_rising $&this_skew_ns $&this_delay $&width
+        let count = count + 1
+        let moved = 1 - 2 * (change lt 0)
+      end
+    end
+
+    * Take the skew slopes of the event
+    if moved ne 0
+      let slopes[slope_count] = (round_delay[1] - round_delay[2]) / (round_skew[1] - round_skew[2])
+      let rising_slopes[slope_count] = moved * slopes[slope_count]
+      let slope_count = slope_count + 1
+    end
   end
 end
 
@@ -182,9 +350,9 @@ meas tran vddd_low avg i(VSENSED) from=28n to=29.9n
 * Find the dip of the largest tails
 * Each tail is compared with its own level in the nanosecond before each event.
 echo drivers: reading the tail dips
-let dips = vector(12)
+let dips = vector(36)
 let count = 0
-foreach event 10 20 30 40 50 60
+foreach event 10 20 30 40 50 60 70 80 90 100 110 120 130 140 150 160 170 180
   let before = ($event - 1) * 1n
   let at = $event * 1n
   let after = ($event + 3) * 1n
@@ -203,11 +371,16 @@ let rise_count = mean(rising) * length(rising)
 let fall_count = length(delay) - rise_count
 
 * Report
-* Gate times and the spread are printed in ns, levels in V, the dip in mV and
-* currents in uA. Static currents are the worse of the two held states.
+* Gate times and the spread are printed in ns, levels in V, the dip in mV,
+* currents in uA and the rail input in fF. Static currents are the worse of
+* the two held states. A skew moves rising and falling bits in opposite
+* directions, so the skew gain is the mean slope of the steer delay against
+* the lateness of the rising rail (T for a rising bit, C for a falling one),
+* the rising rail's weight in the crossing less 0.5.
 let gate_spread_ns = (maximum(delay) - minimum(delay)) * 1e9
 let gate_delay_ns = mean(delay) * 1e9
 let rise_minus_fall_ns = (rise_sum / rise_count - fall_sum / fall_count) * 1e9
+let rising_skew_gain = mean(rising_slopes)
 let gate_cross_min_v = minimum(cross_level)
 let tail_dip_mv = maximum(dips) * 1000
 let vdda_static = vector(2)
@@ -221,10 +394,13 @@ let block_vddd_static_ua = maximum(vddd_static) * 1e6
 echo gate_spread_ns = $&gate_spread_ns
 echo gate_delay_ns = $&gate_delay_ns
 echo rise_minus_fall_ns = $&rise_minus_fall_ns
+echo rising_skew_gain = $&rising_skew_gain
 echo gate_cross_min_v = $&gate_cross_min_v
 echo tail_dip_mv = $&tail_dip_mv
 echo block_vdda_static_ua = $&block_vdda_static_ua
 echo block_vddd_static_ua = $&block_vddd_static_ua
+echo rail_ramp_ns = $&rail_ramp_ns
+echo rail_input_ff = $&rail_input_ff
 foreach bit 0 1 2 3 4 5 6 7
   let value = gp{$bit}_low_v
   echo gp{$bit}_low_v = $&value
@@ -240,7 +416,8 @@ end
 setplot new
 let delay_ns = tran1.delay * 1e9
 let rising = tran1.rising
-print delay_ns rising
+let skew_ns = tran1.skew * 1e9
+print delay_ns rising skew_ns
 .endc
 
 .end

@@ -14,6 +14,7 @@ module model_record;
     logic rst_n = 1'b1;
     logic mode = 1'b0;
     wire  [39:0] d;
+    wire  [39:0] d_complement;
     logic [39:0] d_late = '0;
     logic [39:0] d_reference = '0;
     real  idiff;
@@ -22,15 +23,14 @@ module model_record;
     real f1, f2, start, stop;
     int   intervals;
     int   mode_value;
-    string out_path, arrivals_path, corner, parameter_path;
+    string out_path, arrivals_path, corner, parameter_path, switching_path;
     real  last_edge_a = -1.0;
     real  last_edge_b = -1.0;
-    real  arrival_rise [2][BITS];
-    real  arrival_fall [2][BITS];
     real  mean_arrival [2];
+    bit   recorded = 1'b0;
 
     // Logic, arrivals and model
-    edemix_logic logic_core (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .D(d));
+    edemix_logic logic_core (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .T(d), .C(d_complement));
     edemix_model model (.D(d_late), .IDIFF(idiff));
     edemix_model #(.OVERRIDE("edemix_reference")) reference (.D(d_reference), .IDIFF(idiff_reference));
 
@@ -42,44 +42,64 @@ module model_record;
         return value;
     endfunction
 
-    // Read the logic arrivals of one corner
-    // A line reads: corner clock bit min_rise max_rise min_fall max_fall, in ns.
-    // Each edge takes the middle of its earliest and latest arrival.
+    // Read the mean logic arrival of each clock at one corner
+    // A line reads: corner clock rail bit min_rise max_rise min_fall max_fall,
+    // in ns. The reference moves every bit at the mean of all of them.
     task automatic read_arrivals();
         integer file, status, bit_index;
-        string line, name, clock_name;
+        string line, name, clock_name, rail;
         real min_rise, max_rise, min_fall, max_fall;
-        int seen;
-        seen = 0;
+        real sum [2];
+        int seen [2];
+        sum = '{0.0, 0.0};
+        seen = '{0, 0};
         file = $fopen(arrivals_path, "r");
         if (file == 0) $fatal(1, "model_record: cannot open arrivals '%s'", arrivals_path);
         while (!$feof(file)) begin
             status = $fgets(line, file);
             if (status == 0) continue;
             if (line.len() < 2 || line.substr(0, 0) == "#") continue;
-            status = $sscanf(line, "%s %s %d %f %f %f %f", name, clock_name, bit_index,
+            status = $sscanf(line, "%s %s %s %d %f %f %f %f", name, clock_name, rail, bit_index,
                              min_rise, max_rise, min_fall, max_fall);
-            if (status != 7 || bit_index < 0 || bit_index >= BITS || (clock_name != "CK1" && clock_name != "CK2"))
+            if (status != 8 || bit_index < 0 || bit_index >= BITS || (clock_name != "CK1" && clock_name != "CK2")
+                    || (rail != "T" && rail != "C"))
                 $fatal(1, "model_record: unparsed arrival line '%s'", line);
             if (name != corner) continue;
-            arrival_rise[clock_name == "CK2"][bit_index] = 0.5 * (min_rise + max_rise);
-            arrival_fall[clock_name == "CK2"][bit_index] = 0.5 * (min_fall + max_fall);
-            seen++;
+            sum[clock_name == "CK2"] += 0.25 * (min_rise + max_rise + min_fall + max_fall);
+            seen[clock_name == "CK2"]++;
         end
         $fclose(file);
-        if (seen != 2 * BITS)
-            $fatal(1, "model_record: %s holds %0d arrivals of corner %s, not %0d",
-                   arrivals_path, seen, corner, 2 * BITS);
+        for (int c = 0; c < 2; c++) begin
+            if (seen[c] != 2 * BITS)
+                $fatal(1, "model_record: %s holds %0d arrivals of corner %s after CK%0d, not %0d",
+                       arrivals_path, seen[c], corner, c + 1, 2 * BITS);
+            mean_arrival[c] = sum[c] / seen[c];
+        end
     endtask
 
-    // Find the mean arrival of each clock for the reference
-    task automatic mean_arrivals();
-        real sum;
-        for (int c = 0; c < 2; c++) begin
-            sum = 0.0;
-            for (int j = 0; j < BITS; j++) sum += arrival_rise[c][j] + arrival_fall[c][j];
-            mean_arrival[c] = sum / (2 * BITS);
+    // Play the recorded switching instants
+    // A line reads: time_ns bit level, in time order, from tools/logic_record.tcl.
+    task automatic play_switching();
+        integer file, status, bit_index, level;
+        string line;
+        real time_ns;
+        int count;
+        count = 0;
+        file = $fopen(switching_path, "r");
+        if (file == 0) $fatal(1, "model_record: cannot open switching instants '%s'", switching_path);
+        while (!$feof(file)) begin
+            status = $fgets(line, file);
+            if (status == 0) continue;
+            if (line.len() < 2 || line.substr(0, 0) == "#") continue;
+            status = $sscanf(line, "%f %d %d", time_ns, bit_index, level);
+            if (status != 3 || bit_index < 0 || bit_index >= BITS || time_ns < $realtime)
+                $fatal(1, "model_record: unparsed or unordered switching line '%s'", line);
+            #(time_ns - $realtime);
+            d_late[bit_index] = level != 0;
+            count++;
         end
+        $fclose(file);
+        $display("model_record: played %0d switching instants", count);
     endtask
 
     // Read the run settings
@@ -92,17 +112,15 @@ module model_record;
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "model_record: +out is missing");
         if (!$value$plusargs("mode=%d", mode_value)) mode_value = 0;
         mode = mode_value != 0;
-        for (int j = 0; j < BITS; j++) begin
-            arrival_rise[0][j] = 0.0;
-            arrival_fall[0][j] = 0.0;
-            arrival_rise[1][j] = 0.0;
-            arrival_fall[1][j] = 0.0;
-        end
+        mean_arrival = '{0.0, 0.0};
         if ($value$plusargs("arrivals=%s", arrivals_path)) begin
             if (!$value$plusargs("corner=%s", corner)) $fatal(1, "model_record: +corner is missing");
             read_arrivals();
         end
-        mean_arrivals();
+        if ($value$plusargs("switching=%s", switching_path)) begin
+            recorded = 1'b1;
+            play_switching();
+        end
     end
 
     // Pulse the reset
@@ -143,16 +161,13 @@ module model_record;
         end
     end
 
-    // Delay each bit by the arrival of the clock that moved it
-    // The reference takes the mean arrival of that clock for every bit.
+    // Move the reference by the mean arrival of the clock that moved each bit
+    // Without a record, the model takes the RTL's bits with no logic delay.
     for (genvar j = 0; j < BITS; j++) begin : arrival
         always @(d[j]) begin
             int clock_index;
             clock_index = ($realtime == last_edge_b && $realtime != last_edge_a) ? 1 : 0;
-            if (d[j] === 1'b1)
-                d_late[j] <= #(arrival_rise[clock_index][j]) 1'b1;
-            else
-                d_late[j] <= #(arrival_fall[clock_index][j]) 1'b0;
+            if (!recorded) d_late[j] <= d[j] === 1'b1;
             d_reference[j] <= #(mean_arrival[clock_index]) d[j] === 1'b1;
         end
     end

@@ -11,7 +11,6 @@ edemix output noise estimate
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuit/edemix_bias.spice
 .include $ROOT/circuit/edemix_slice.spice
 .include $ROOT/circuit/edemix_switch.spice
@@ -34,130 +33,171 @@ RRANGE RANGESRC RANGE 1k
 
 * Hold the high code in every slice
 * Every bit high steers both sets of every weight to OUTP. The control
-* section lowers the set V bits for the zero code.
-VB0 BS0 0 {vddd}
-RB0 BS0 BI0 100
-XBUF0 D0 BI0 VDDD 0 sg13g2_buf_1
-VB1 BS1 0 {vddd}
-RB1 BS1 BI1 100
-XBUF1 D1 BI1 VDDD 0 sg13g2_buf_1
-VB2 BS2 0 {vddd}
-RB2 BS2 BI2 100
-XBUF2 D2 BI2 VDDD 0 sg13g2_buf_1
-VB3 BS3 0 {vddd}
-RB3 BS3 BI3 100
-XBUF3 D3 BI3 VDDD 0 sg13g2_buf_1
-VB4 BS4 0 {vddd}
-RB4 BS4 BI4 100
-XBUF4 D4 BI4 VDDD 0 sg13g2_buf_1
-VB5 BS5 0 {vddd}
-RB5 BS5 BI5 100
-XBUF5 D5 BI5 VDDD 0 sg13g2_buf_1
-VB6 BS6 0 {vddd}
-RB6 BS6 BI6 100
-XBUF6 D6 BI6 VDDD 0 sg13g2_buf_1
-VB7 BS7 0 {vddd}
-RB7 BS7 BI7 100
-XBUF7 D7 BI7 VDDD 0 sg13g2_buf_1
-VB8 BS8 0 {vddd}
-RB8 BS8 BI8 100
-XBUF8 D8 BI8 VDDD 0 sg13g2_buf_1
-VB9 BS9 0 {vddd}
-RB9 BS9 BI9 100
-XBUF9 D9 BI9 VDDD 0 sg13g2_buf_1
-VB10 BS10 0 {vddd}
-RB10 BS10 BI10 100
-XBUF10 D10 BI10 VDDD 0 sg13g2_buf_1
-VB11 BS11 0 {vddd}
-RB11 BS11 BI11 100
-XBUF11 D11 BI11 VDDD 0 sg13g2_buf_1
-VB12 BS12 0 {vddd}
-RB12 BS12 BI12 100
-XBUF12 D12 BI12 VDDD 0 sg13g2_buf_1
-VB13 BS13 0 {vddd}
-RB13 BS13 BI13 100
-XBUF13 D13 BI13 VDDD 0 sg13g2_buf_1
-VB14 BS14 0 {vddd}
-RB14 BS14 BI14 100
-XBUF14 D14 BI14 VDDD 0 sg13g2_buf_1
-VB15 BS15 0 {vddd}
-RB15 BS15 BI15 100
-XBUF15 D15 BI15 VDDD 0 sg13g2_buf_1
-VB16 BS16 0 {vddd}
-RB16 BS16 BI16 100
-XBUF16 D16 BI16 VDDD 0 sg13g2_buf_1
-VB17 BS17 0 {vddd}
-RB17 BS17 BI17 100
-XBUF17 D17 BI17 VDDD 0 sg13g2_buf_1
-VB18 BS18 0 {vddd}
-RB18 BS18 BI18 100
-XBUF18 D18 BI18 VDDD 0 sg13g2_buf_1
-VB19 BS19 0 {vddd}
-RB19 BS19 BI19 100
-XBUF19 D19 BI19 VDDD 0 sg13g2_buf_1
-VB20 BS20 0 {vddd}
-RB20 BS20 BI20 100
-XBUF20 D20 BI20 VDDD 0 sg13g2_buf_1
-VB21 BS21 0 {vddd}
-RB21 BS21 BI21 100
-XBUF21 D21 BI21 VDDD 0 sg13g2_buf_1
-VB22 BS22 0 {vddd}
-RB22 BS22 BI22 100
-XBUF22 D22 BI22 VDDD 0 sg13g2_buf_1
-VB23 BS23 0 {vddd}
-RB23 BS23 BI23 100
-XBUF23 D23 BI23 VDDD 0 sg13g2_buf_1
-VB24 BS24 0 {vddd}
-RB24 BS24 BI24 100
-XBUF24 D24 BI24 VDDD 0 sg13g2_buf_1
-VB25 BS25 0 {vddd}
-RB25 BS25 BI25 100
-XBUF25 D25 BI25 VDDD 0 sg13g2_buf_1
-VB26 BS26 0 {vddd}
-RB26 BS26 BI26 100
-XBUF26 D26 BI26 VDDD 0 sg13g2_buf_1
-VB27 BS27 0 {vddd}
-RB27 BS27 BI27 100
-XBUF27 D27 BI27 VDDD 0 sg13g2_buf_1
-VB28 BS28 0 {vddd}
-RB28 BS28 BI28 100
-XBUF28 D28 BI28 VDDD 0 sg13g2_buf_1
-VB29 BS29 0 {vddd}
-RB29 BS29 BI29 100
-XBUF29 D29 BI29 VDDD 0 sg13g2_buf_1
-VB30 BS30 0 {vddd}
-RB30 BS30 BI30 100
-XBUF30 D30 BI30 VDDD 0 sg13g2_buf_1
-VB31 BS31 0 {vddd}
-RB31 BS31 BI31 100
-XBUF31 D31 BI31 VDDD 0 sg13g2_buf_1
-VB32 BS32 0 {vddd}
-RB32 BS32 BI32 100
-XBUF32 D32 BI32 VDDD 0 sg13g2_buf_1
-VB33 BS33 0 {vddd}
-RB33 BS33 BI33 100
-XBUF33 D33 BI33 VDDD 0 sg13g2_buf_1
-VB34 BS34 0 {vddd}
-RB34 BS34 BI34 100
-XBUF34 D34 BI34 VDDD 0 sg13g2_buf_1
-VB35 BS35 0 {vddd}
-RB35 BS35 BI35 100
-XBUF35 D35 BI35 VDDD 0 sg13g2_buf_1
-VB36 BS36 0 {vddd}
-RB36 BS36 BI36 100
-XBUF36 D36 BI36 VDDD 0 sg13g2_buf_1
-VB37 BS37 0 {vddd}
-RB37 BS37 BI37 100
-XBUF37 D37 BI37 VDDD 0 sg13g2_buf_1
-VB38 BS38 0 {vddd}
-RB38 BS38 BI38 100
-XBUF38 D38 BI38 VDDD 0 sg13g2_buf_1
-VB39 BS39 0 {vddd}
-RB39 BS39 BI39 100
-XBUF39 D39 BI39 VDDD 0 sg13g2_buf_1
+* section lowers the set V bits for the zero code. Each rail is driven through
+* 1 kohm, which stands for the logic outputs that drive the rails on the chip.
+VT0 ST0 0 {vddd}
+RT0 ST0 T0 1k
+VC0 SC0 0 0
+RC0 SC0 C0 1k
+VT1 ST1 0 {vddd}
+RT1 ST1 T1 1k
+VC1 SC1 0 0
+RC1 SC1 C1 1k
+VT2 ST2 0 {vddd}
+RT2 ST2 T2 1k
+VC2 SC2 0 0
+RC2 SC2 C2 1k
+VT3 ST3 0 {vddd}
+RT3 ST3 T3 1k
+VC3 SC3 0 0
+RC3 SC3 C3 1k
+VT4 ST4 0 {vddd}
+RT4 ST4 T4 1k
+VC4 SC4 0 0
+RC4 SC4 C4 1k
+VT5 ST5 0 {vddd}
+RT5 ST5 T5 1k
+VC5 SC5 0 0
+RC5 SC5 C5 1k
+VT6 ST6 0 {vddd}
+RT6 ST6 T6 1k
+VC6 SC6 0 0
+RC6 SC6 C6 1k
+VT7 ST7 0 {vddd}
+RT7 ST7 T7 1k
+VC7 SC7 0 0
+RC7 SC7 C7 1k
+VT8 ST8 0 {vddd}
+RT8 ST8 T8 1k
+VC8 SC8 0 0
+RC8 SC8 C8 1k
+VT9 ST9 0 {vddd}
+RT9 ST9 T9 1k
+VC9 SC9 0 0
+RC9 SC9 C9 1k
+VT10 ST10 0 {vddd}
+RT10 ST10 T10 1k
+VC10 SC10 0 0
+RC10 SC10 C10 1k
+VT11 ST11 0 {vddd}
+RT11 ST11 T11 1k
+VC11 SC11 0 0
+RC11 SC11 C11 1k
+VT12 ST12 0 {vddd}
+RT12 ST12 T12 1k
+VC12 SC12 0 0
+RC12 SC12 C12 1k
+VT13 ST13 0 {vddd}
+RT13 ST13 T13 1k
+VC13 SC13 0 0
+RC13 SC13 C13 1k
+VT14 ST14 0 {vddd}
+RT14 ST14 T14 1k
+VC14 SC14 0 0
+RC14 SC14 C14 1k
+VT15 ST15 0 {vddd}
+RT15 ST15 T15 1k
+VC15 SC15 0 0
+RC15 SC15 C15 1k
+VT16 ST16 0 {vddd}
+RT16 ST16 T16 1k
+VC16 SC16 0 0
+RC16 SC16 C16 1k
+VT17 ST17 0 {vddd}
+RT17 ST17 T17 1k
+VC17 SC17 0 0
+RC17 SC17 C17 1k
+VT18 ST18 0 {vddd}
+RT18 ST18 T18 1k
+VC18 SC18 0 0
+RC18 SC18 C18 1k
+VT19 ST19 0 {vddd}
+RT19 ST19 T19 1k
+VC19 SC19 0 0
+RC19 SC19 C19 1k
+VT20 ST20 0 {vddd}
+RT20 ST20 T20 1k
+VC20 SC20 0 0
+RC20 SC20 C20 1k
+VT21 ST21 0 {vddd}
+RT21 ST21 T21 1k
+VC21 SC21 0 0
+RC21 SC21 C21 1k
+VT22 ST22 0 {vddd}
+RT22 ST22 T22 1k
+VC22 SC22 0 0
+RC22 SC22 C22 1k
+VT23 ST23 0 {vddd}
+RT23 ST23 T23 1k
+VC23 SC23 0 0
+RC23 SC23 C23 1k
+VT24 ST24 0 {vddd}
+RT24 ST24 T24 1k
+VC24 SC24 0 0
+RC24 SC24 C24 1k
+VT25 ST25 0 {vddd}
+RT25 ST25 T25 1k
+VC25 SC25 0 0
+RC25 SC25 C25 1k
+VT26 ST26 0 {vddd}
+RT26 ST26 T26 1k
+VC26 SC26 0 0
+RC26 SC26 C26 1k
+VT27 ST27 0 {vddd}
+RT27 ST27 T27 1k
+VC27 SC27 0 0
+RC27 SC27 C27 1k
+VT28 ST28 0 {vddd}
+RT28 ST28 T28 1k
+VC28 SC28 0 0
+RC28 SC28 C28 1k
+VT29 ST29 0 {vddd}
+RT29 ST29 T29 1k
+VC29 SC29 0 0
+RC29 SC29 C29 1k
+VT30 ST30 0 {vddd}
+RT30 ST30 T30 1k
+VC30 SC30 0 0
+RC30 SC30 C30 1k
+VT31 ST31 0 {vddd}
+RT31 ST31 T31 1k
+VC31 SC31 0 0
+RC31 SC31 C31 1k
+VT32 ST32 0 {vddd}
+RT32 ST32 T32 1k
+VC32 SC32 0 0
+RC32 SC32 C32 1k
+VT33 ST33 0 {vddd}
+RT33 ST33 T33 1k
+VC33 SC33 0 0
+RC33 SC33 C33 1k
+VT34 ST34 0 {vddd}
+RT34 ST34 T34 1k
+VC34 SC34 0 0
+RC34 SC34 C34 1k
+VT35 ST35 0 {vddd}
+RT35 ST35 T35 1k
+VC35 SC35 0 0
+RC35 SC35 C35 1k
+VT36 ST36 0 {vddd}
+RT36 ST36 T36 1k
+VC36 SC36 0 0
+RC36 SC36 C36 1k
+VT37 ST37 0 {vddd}
+RT37 ST37 T37 1k
+VC37 SC37 0 0
+RC37 SC37 C37 1k
+VT38 ST38 0 {vddd}
+RT38 ST38 T38 1k
+VC38 SC38 0 0
+RC38 SC38 C38 1k
+VT39 ST39 0 {vddd}
+RT39 ST39 T39 1k
+VC39 SC39 0 0
+RC39 SC39 C39 1k
 
 * Mixer core and next-stage load
-XCORE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 D32 D33 D34 D35 D36 D37 D38 D39 IREF RANGE OUTP OUTN VDDA VDDD 0 edemix_core
+XCORE T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25 C26 C27 C28 C29 C30 C31 C32 C33 C34 C35 C36 C37 C38 C39 IREF RANGE OUTP OUTN VDDA VDDD 0 edemix_core
 CLP OUTP 0 1p
 CLN OUTN 0 1p
 
@@ -203,7 +243,8 @@ end
 * Every weight then steers its V set to OUTN and its W set to OUTP, so each
 * load carries half the current.
 foreach bit 0 1 2 3 8 9 10 11 16 17 18 19 24 25 26 27 32 33 34 35
-  alter vb$bit dc = 0
+  alter vt$bit dc = 0
+  alter vc$bit dc = $high
 end
 
 * Read the load resistance at the corner
@@ -233,7 +274,8 @@ set zero_density = "$&zero_density"
 
 * Set the high code in every slice
 foreach bit 0 1 2 3 8 9 10 11 16 17 18 19 24 25 26 27 32 33 34 35
-  alter vb$bit dc = $high
+  alter vt$bit dc = $high
+  alter vc$bit dc = 0
 end
 op
 let high_current_ma = abs(@n.xcore.xload.xrp.nr1[ibody]) * 1000

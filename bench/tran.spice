@@ -2,20 +2,19 @@ edemix whole circuit transient
 
 * Defaults, overridden per corner and row
 .param vdd=1.2 vddd=1.2 range_high=1 sum_mode=0
-.param f1=5e6 f2=2.75e6 tck=30n treset=20n
+.param f1=5e6 f2=2.75e6 tck=30n
 
 * Simulator settings
 * A relative tolerance of 1e-3 keeps the numerical floor over 10 dB under the
 * spur limits (make floor compares it with 1e-4). KLU, the looser absolute
 * tolerances and the 10 ns step limit cut CPU time without moving a figure.
 * KLU stays out of the shared options, because it breaks .noise.
-.param reltol=1e-3
-.option reltol={reltol} klu abstol=1e-10 vntol=1e-5
+.param reltol=1e-3 trtol=7
+.option reltol={reltol} trtol={trtol} klu abstol=1e-10 vntol=1e-5
 
 * Models and cells for a standalone run
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuit/edemix_bias.spice
 .include $ROOT/circuit/edemix_slice.spice
 .include $ROOT/circuit/edemix_switch.spice
@@ -25,25 +24,22 @@ edemix whole circuit transient
 * Range pin
 VRANGE RANGESRC 0 {range_high*vddd}
 
-* Supplies, clocks, logic, buffers, core and next stage
+* Supplies, clocks, core and next stage
 .include $ROOT/bench/whole_circuit.spice
+
+* Logic rails
+* tools/command_bench.tcl writes them into the run folder from the routed
+* logic's record at the corner, before ngspice starts. They are behavioural
+* sources with no breakpoints unless rail_breakpoints is 1.
+.param rail_breakpoints=0
+.include rails.spice
 
 .control
 set num_threads=1
 
-* Build the logic in the run folder
-* ngspice lowers the case of sim_args, so the simulation file must sit here under
-* a lowercase name. A missing file makes d_cosim wait for ever, hence the guard.
-shell rm -f edemix_cosim.vvp
-shell EDEMIX_ROOT=$ROOT iverilog -g2012 -f $ROOT/rtl/edemix_logic.f -o edemix_cosim.vvp $ROOT/bench/edemix_cosim.sv
-set vvp_ready = `test -s edemix_cosim.vvp && echo 1 || echo 0`
-if $vvp_ready = 0
-  echo tran: edemix_cosim.vvp was not built
-  quit 1
-end
-
 save @n.xcore.xload.xrp.nr1[ibody] @n.xcore.xload.xrn.nr1[ibody] i(VDDA) v(SUPA) v(CK1) v(CK2)
 tran 2n 8.5u 0 10n
+rusage trantime tranpoints
 
 * Average the analog supply power
 meas tran supply_current avg i(VDDA) from=0.5u to=8.5u

@@ -1,5 +1,5 @@
 * Mixer core
-.subckt edemix_core D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 D32 D33 D34 D35 D36 D37 D38 D39 IREF RANGE OUTP OUTN VDDA VDDD VSS
+.subckt edemix_core T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25 C26 C27 C28 C29 C30 C31 C32 C33 C34 C35 C36 C37 C38 C39 IREF RANGE OUTP OUTN VDDA VDDD VSS
 
 * Bias mirror at the star centre
 XBIAS IREF RANGE VBN VBC VDDA VSS edemix_bias
@@ -47,7 +47,7 @@ CIW0_0 IW0_0 VSS 6f ; 60 um of Metal2 to the switch block
 CIW1_0 IW1_0 VSS 6f ; 60 um of Metal2 to the switch block
 CIW2_0 IW2_0 VSS 6f ; 60 um of Metal2 to the switch block
 CIW3_0 IW3_0 VSS 6f ; 60 um of Metal2 to the switch block
-XSWITCH0 D0 D1 D2 D3 D4 D5 D6 D7 IV0_0 IV1_0 IV2_0 IV3_0 IW0_0 IW1_0 IW2_0 IW3_0 OUTP OUTN VDDA VDDD VSS edemix_switch
+XSWITCH0 T0 T1 T2 T3 T4 T5 T6 T7 C0 C1 C2 C3 C4 C5 C6 C7 IV0_0 IV1_0 IV2_0 IV3_0 IW0_0 IW1_0 IW2_0 IW3_0 OUTP OUTN VDDA VDDD VSS edemix_switch
 
 * Phase slice 1
 XSLICE1 VBN1 VBC1 IV0_1 IV1_1 IV2_1 IV3_1 IW0_1 IW1_1 IW2_1 IW3_1 VSS1 edemix_slice
@@ -61,7 +61,7 @@ CIW0_1 IW0_1 VSS 6f ; 60 um of Metal2 to the switch block
 CIW1_1 IW1_1 VSS 6f ; 60 um of Metal2 to the switch block
 CIW2_1 IW2_1 VSS 6f ; 60 um of Metal2 to the switch block
 CIW3_1 IW3_1 VSS 6f ; 60 um of Metal2 to the switch block
-XSWITCH1 D8 D9 D10 D11 D12 D13 D14 D15 IV0_1 IV1_1 IV2_1 IV3_1 IW0_1 IW1_1 IW2_1 IW3_1 OUTP OUTN VDDA VDDD VSS edemix_switch
+XSWITCH1 T8 T9 T10 T11 T12 T13 T14 T15 C8 C9 C10 C11 C12 C13 C14 C15 IV0_1 IV1_1 IV2_1 IV3_1 IW0_1 IW1_1 IW2_1 IW3_1 OUTP OUTN VDDA VDDD VSS edemix_switch
 
 * Phase slice 2
 XSLICE2 VBN2 VBC2 IV0_2 IV1_2 IV2_2 IV3_2 IW0_2 IW1_2 IW2_2 IW3_2 VSS2 edemix_slice
@@ -75,7 +75,7 @@ CIW0_2 IW0_2 VSS 6f ; 60 um of Metal2 to the switch block
 CIW1_2 IW1_2 VSS 6f ; 60 um of Metal2 to the switch block
 CIW2_2 IW2_2 VSS 6f ; 60 um of Metal2 to the switch block
 CIW3_2 IW3_2 VSS 6f ; 60 um of Metal2 to the switch block
-XSWITCH2 D16 D17 D18 D19 D20 D21 D22 D23 IV0_2 IV1_2 IV2_2 IV3_2 IW0_2 IW1_2 IW2_2 IW3_2 OUTP OUTN VDDA VDDD VSS edemix_switch
+XSWITCH2 T16 T17 T18 T19 T20 T21 T22 T23 C16 C17 C18 C19 C20 C21 C22 C23 IV0_2 IV1_2 IV2_2 IV3_2 IW0_2 IW1_2 IW2_2 IW3_2 OUTP OUTN VDDA VDDD VSS edemix_switch
 
 * Phase slice 3
 XSLICE3 VBN3 VBC3 IV0_3 IV1_3 IV2_3 IV3_3 IW0_3 IW1_3 IW2_3 IW3_3 VSS3 edemix_slice
@@ -89,7 +89,7 @@ CIW0_3 IW0_3 VSS 6f ; 60 um of Metal2 to the switch block
 CIW1_3 IW1_3 VSS 6f ; 60 um of Metal2 to the switch block
 CIW2_3 IW2_3 VSS 6f ; 60 um of Metal2 to the switch block
 CIW3_3 IW3_3 VSS 6f ; 60 um of Metal2 to the switch block
-XSWITCH3 D24 D25 D26 D27 D28 D29 D30 D31 IV0_3 IV1_3 IV2_3 IV3_3 IW0_3 IW1_3 IW2_3 IW3_3 OUTP OUTN VDDA VDDD VSS edemix_switch
+XSWITCH3 T24 T25 T26 T27 T28 T29 T30 T31 C24 C25 C26 C27 C28 C29 C30 C31 IV0_3 IV1_3 IV2_3 IV3_3 IW0_3 IW1_3 IW2_3 IW3_3 OUTP OUTN VDDA VDDD VSS edemix_switch
 
 * Phase slice 4
 XSLICE4 VBN4 VBC4 IV0_4 IV1_4 IV2_4 IV3_4 IW0_4 IW1_4 IW2_4 IW3_4 VSS4 edemix_slice
@@ -103,53 +103,93 @@ CIW0_4 IW0_4 VSS 6f ; 60 um of Metal2 to the switch block
 CIW1_4 IW1_4 VSS 6f ; 60 um of Metal2 to the switch block
 CIW2_4 IW2_4 VSS 6f ; 60 um of Metal2 to the switch block
 CIW3_4 IW3_4 VSS 6f ; 60 um of Metal2 to the switch block
-XSWITCH4 D32 D33 D34 D35 D36 D37 D38 D39 IV0_4 IV1_4 IV2_4 IV3_4 IW0_4 IW1_4 IW2_4 IW3_4 OUTP OUTN VDDA VDDD VSS edemix_switch
+XSWITCH4 T32 T33 T34 T35 T36 T37 T38 T39 C32 C33 C34 C35 C36 C37 C38 C39 IV0_4 IV1_4 IV2_4 IV3_4 IW0_4 IW1_4 IW2_4 IW3_4 OUTP OUTN VDDA VDDD VSS edemix_switch
 
 * Output loads
 XLOAD OUTP OUTN VDDA edemix_load
 
 * Estimate the long wires
-* Outputs run 725 um on 2 um Metal4 along the switch row, bits 50 um from the cell row.
+* Outputs run 725 um on 2 um Metal4 along the switch row, rails 50 um from the cell row.
 COUTP OUTP VSS 80f ; 725 um at 0.11 fF/um
 COUTN OUTN VSS 80f ; 725 um at 0.11 fF/um
-CD0 D0 VSS 5f ; 50 um at 0.1 fF/um
-CD1 D1 VSS 5f ; 50 um at 0.1 fF/um
-CD2 D2 VSS 5f ; 50 um at 0.1 fF/um
-CD3 D3 VSS 5f ; 50 um at 0.1 fF/um
-CD4 D4 VSS 5f ; 50 um at 0.1 fF/um
-CD5 D5 VSS 5f ; 50 um at 0.1 fF/um
-CD6 D6 VSS 5f ; 50 um at 0.1 fF/um
-CD7 D7 VSS 5f ; 50 um at 0.1 fF/um
-CD8 D8 VSS 5f ; 50 um at 0.1 fF/um
-CD9 D9 VSS 5f ; 50 um at 0.1 fF/um
-CD10 D10 VSS 5f ; 50 um at 0.1 fF/um
-CD11 D11 VSS 5f ; 50 um at 0.1 fF/um
-CD12 D12 VSS 5f ; 50 um at 0.1 fF/um
-CD13 D13 VSS 5f ; 50 um at 0.1 fF/um
-CD14 D14 VSS 5f ; 50 um at 0.1 fF/um
-CD15 D15 VSS 5f ; 50 um at 0.1 fF/um
-CD16 D16 VSS 5f ; 50 um at 0.1 fF/um
-CD17 D17 VSS 5f ; 50 um at 0.1 fF/um
-CD18 D18 VSS 5f ; 50 um at 0.1 fF/um
-CD19 D19 VSS 5f ; 50 um at 0.1 fF/um
-CD20 D20 VSS 5f ; 50 um at 0.1 fF/um
-CD21 D21 VSS 5f ; 50 um at 0.1 fF/um
-CD22 D22 VSS 5f ; 50 um at 0.1 fF/um
-CD23 D23 VSS 5f ; 50 um at 0.1 fF/um
-CD24 D24 VSS 5f ; 50 um at 0.1 fF/um
-CD25 D25 VSS 5f ; 50 um at 0.1 fF/um
-CD26 D26 VSS 5f ; 50 um at 0.1 fF/um
-CD27 D27 VSS 5f ; 50 um at 0.1 fF/um
-CD28 D28 VSS 5f ; 50 um at 0.1 fF/um
-CD29 D29 VSS 5f ; 50 um at 0.1 fF/um
-CD30 D30 VSS 5f ; 50 um at 0.1 fF/um
-CD31 D31 VSS 5f ; 50 um at 0.1 fF/um
-CD32 D32 VSS 5f ; 50 um at 0.1 fF/um
-CD33 D33 VSS 5f ; 50 um at 0.1 fF/um
-CD34 D34 VSS 5f ; 50 um at 0.1 fF/um
-CD35 D35 VSS 5f ; 50 um at 0.1 fF/um
-CD36 D36 VSS 5f ; 50 um at 0.1 fF/um
-CD37 D37 VSS 5f ; 50 um at 0.1 fF/um
-CD38 D38 VSS 5f ; 50 um at 0.1 fF/um
-CD39 D39 VSS 5f ; 50 um at 0.1 fF/um
+CT0 T0 VSS 5f ; 50 um at 0.1 fF/um
+CT1 T1 VSS 5f ; 50 um at 0.1 fF/um
+CT2 T2 VSS 5f ; 50 um at 0.1 fF/um
+CT3 T3 VSS 5f ; 50 um at 0.1 fF/um
+CT4 T4 VSS 5f ; 50 um at 0.1 fF/um
+CT5 T5 VSS 5f ; 50 um at 0.1 fF/um
+CT6 T6 VSS 5f ; 50 um at 0.1 fF/um
+CT7 T7 VSS 5f ; 50 um at 0.1 fF/um
+CT8 T8 VSS 5f ; 50 um at 0.1 fF/um
+CT9 T9 VSS 5f ; 50 um at 0.1 fF/um
+CT10 T10 VSS 5f ; 50 um at 0.1 fF/um
+CT11 T11 VSS 5f ; 50 um at 0.1 fF/um
+CT12 T12 VSS 5f ; 50 um at 0.1 fF/um
+CT13 T13 VSS 5f ; 50 um at 0.1 fF/um
+CT14 T14 VSS 5f ; 50 um at 0.1 fF/um
+CT15 T15 VSS 5f ; 50 um at 0.1 fF/um
+CT16 T16 VSS 5f ; 50 um at 0.1 fF/um
+CT17 T17 VSS 5f ; 50 um at 0.1 fF/um
+CT18 T18 VSS 5f ; 50 um at 0.1 fF/um
+CT19 T19 VSS 5f ; 50 um at 0.1 fF/um
+CT20 T20 VSS 5f ; 50 um at 0.1 fF/um
+CT21 T21 VSS 5f ; 50 um at 0.1 fF/um
+CT22 T22 VSS 5f ; 50 um at 0.1 fF/um
+CT23 T23 VSS 5f ; 50 um at 0.1 fF/um
+CT24 T24 VSS 5f ; 50 um at 0.1 fF/um
+CT25 T25 VSS 5f ; 50 um at 0.1 fF/um
+CT26 T26 VSS 5f ; 50 um at 0.1 fF/um
+CT27 T27 VSS 5f ; 50 um at 0.1 fF/um
+CT28 T28 VSS 5f ; 50 um at 0.1 fF/um
+CT29 T29 VSS 5f ; 50 um at 0.1 fF/um
+CT30 T30 VSS 5f ; 50 um at 0.1 fF/um
+CT31 T31 VSS 5f ; 50 um at 0.1 fF/um
+CT32 T32 VSS 5f ; 50 um at 0.1 fF/um
+CT33 T33 VSS 5f ; 50 um at 0.1 fF/um
+CT34 T34 VSS 5f ; 50 um at 0.1 fF/um
+CT35 T35 VSS 5f ; 50 um at 0.1 fF/um
+CT36 T36 VSS 5f ; 50 um at 0.1 fF/um
+CT37 T37 VSS 5f ; 50 um at 0.1 fF/um
+CT38 T38 VSS 5f ; 50 um at 0.1 fF/um
+CT39 T39 VSS 5f ; 50 um at 0.1 fF/um
+CC0 C0 VSS 5f ; 50 um at 0.1 fF/um
+CC1 C1 VSS 5f ; 50 um at 0.1 fF/um
+CC2 C2 VSS 5f ; 50 um at 0.1 fF/um
+CC3 C3 VSS 5f ; 50 um at 0.1 fF/um
+CC4 C4 VSS 5f ; 50 um at 0.1 fF/um
+CC5 C5 VSS 5f ; 50 um at 0.1 fF/um
+CC6 C6 VSS 5f ; 50 um at 0.1 fF/um
+CC7 C7 VSS 5f ; 50 um at 0.1 fF/um
+CC8 C8 VSS 5f ; 50 um at 0.1 fF/um
+CC9 C9 VSS 5f ; 50 um at 0.1 fF/um
+CC10 C10 VSS 5f ; 50 um at 0.1 fF/um
+CC11 C11 VSS 5f ; 50 um at 0.1 fF/um
+CC12 C12 VSS 5f ; 50 um at 0.1 fF/um
+CC13 C13 VSS 5f ; 50 um at 0.1 fF/um
+CC14 C14 VSS 5f ; 50 um at 0.1 fF/um
+CC15 C15 VSS 5f ; 50 um at 0.1 fF/um
+CC16 C16 VSS 5f ; 50 um at 0.1 fF/um
+CC17 C17 VSS 5f ; 50 um at 0.1 fF/um
+CC18 C18 VSS 5f ; 50 um at 0.1 fF/um
+CC19 C19 VSS 5f ; 50 um at 0.1 fF/um
+CC20 C20 VSS 5f ; 50 um at 0.1 fF/um
+CC21 C21 VSS 5f ; 50 um at 0.1 fF/um
+CC22 C22 VSS 5f ; 50 um at 0.1 fF/um
+CC23 C23 VSS 5f ; 50 um at 0.1 fF/um
+CC24 C24 VSS 5f ; 50 um at 0.1 fF/um
+CC25 C25 VSS 5f ; 50 um at 0.1 fF/um
+CC26 C26 VSS 5f ; 50 um at 0.1 fF/um
+CC27 C27 VSS 5f ; 50 um at 0.1 fF/um
+CC28 C28 VSS 5f ; 50 um at 0.1 fF/um
+CC29 C29 VSS 5f ; 50 um at 0.1 fF/um
+CC30 C30 VSS 5f ; 50 um at 0.1 fF/um
+CC31 C31 VSS 5f ; 50 um at 0.1 fF/um
+CC32 C32 VSS 5f ; 50 um at 0.1 fF/um
+CC33 C33 VSS 5f ; 50 um at 0.1 fF/um
+CC34 C34 VSS 5f ; 50 um at 0.1 fF/um
+CC35 C35 VSS 5f ; 50 um at 0.1 fF/um
+CC36 C36 VSS 5f ; 50 um at 0.1 fF/um
+CC37 C37 VSS 5f ; 50 um at 0.1 fF/um
+CC38 C38 VSS 5f ; 50 um at 0.1 fF/um
+CC39 C39 VSS 5f ; 50 um at 0.1 fF/um
 .ends edemix_core

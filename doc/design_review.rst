@@ -196,3 +196,51 @@ Review of the revised plan
      - major
      - Every register-to-output arc through the same cell types.
      - Every bit is two sg13g2_a22oi_1, one sg13g2_nand2_1 and one sg13g2_buf_2 kept through synthesis. The flow bench's arrival table shows the arcs of one bit still differ by up to 0.18 ns at the slow corner, so output_spread stays pending.
+
+Logic timing review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The signed-off spur figures came from a transient whose logic had no delay. The model fed from the routed netlist with the slow SDF read -49.3 dBc at DC at slow_cold against spur_high's -55 dBc.
+     - blocker
+     - Every whole-circuit bench first runs the routed netlist in Icarus with the SDF of its corner's logic supply over the whole record, with the bench's own clocks, and drives the switch blocks from the recorded edges as PWL rails with the flow's slews. The decks hold no XSPICE element.
+     - The tran and range benches of signoff/edemix.toml (tools/command_bench.tcl tran and range), so spur_high, spur_low, spur_crossing, the function rows, analog_power, sum_tone, sum_residual and range_ratio at every corner of their rows. The record test (tests/record_test.tcl) checks the record's reader, its STA check, its pairing of the rails and its PWL writer.
+   * - T2
+     - The logic's falling outputs arrived after its rising ones, 0.079 ns on average at the slow corner, which lengthened every high bit and left the DC residual.
+     - blocker
+     - Each bit leaves the logic as a true and a complement rail from two networks of the same cells, the complement's covers mirrored from the other set so that a register change reaches the same pin in both where the covers allow it (120 of 208 arcs). Each gate of a pair is driven from its own rail through identical chains.
+     - The logic bench checks both rails against the code table. The drivers bench prints gate_spread_ns after rising and falling bits with 0, +0.2 and -0.2 ns of skew between the rails, held by the project row gate_spread at every corner. The spur rows above measure the whole effect.
+   * - T3
+     - The same bit arrives up to 0.167 ns apart in different slices, which breaks the five-phase cancellation at F1 + F2.
+     - blocker
+     - The slice block of the logic, hardened once and placed five times, with slice_skew_ns held to 0.04 ns.
+     - Not built yet. The row slice_skew and the slice block stand in signoff/pending.
+   * - T4
+     - The model placed every edge of a bit at the midpoint of its STA window, which read 2.2 to 2.6 dB better than the routed record.
+     - major
+     - The model, evenorder and agreement benches take a record of the routed logic made in the same way as the transient's, at the model's own clocks, and play its switching instants into the model. Each recorded edge is held to the STA minimum and maximum of its rail, clock and direction within 0.01 ns, or the record fails. Icarus's dropped ifnone paths are restored in a run-folder copy of the kit's cell models.
+     - The model, evenorder and agreement benches at every corner of their rows. The flow's own Icarus check holds the first edge of every rail to its STA window at all three Liberty corners. The record test plants an edge 0.03 ns early and sees the record fail.
+   * - T5
+     - A kit buffer stood in front of each driver in the benches only, and the flow loaded each output with 5 fF against some 25 fF of driver and wire.
+     - major
+     - The logic drives the switch drivers directly. The flow loads each rail with the drivers bench's measured rail input, 15.2 fF at tt, and 5 fF of wire. No bench adds a buffer.
+     - The drivers bench (rail_input_ff) and the flow's constraints, read against each other. The dc, cells, noise and drivers benches drive the rails from sources.
+   * - T6
+     - A clean clone took 83.8 min and 434 CPU minutes, against 60 min and 200 CPU minutes.
+     - major
+     - No XSPICE in the transients, the rails as behavioural sources without breakpoints where the floor run allows it, the bias fault held by a static bench of seconds, and the evenorder bench without the drivers deck.
+     - The CI run timed with /usr/bin/time on a clean clone, reported in the README.
+   * - T7
+     - The README and datasheet said that a later falling edge shortens every high bit.
+     - minor
+     - The sentence now says that it lengthens them.
+     - The README and the datasheet.

@@ -22,12 +22,27 @@ Logic outputs spread over 0.37 ns
    The registered logic forms every bit through the same two AND-OR-invert gates, NAND and buffer, yet the flow's arrival table spreads the 40 outputs over 0.37 ns at the slow corner. Within one bit the two inputs of the AND-OR-invert gate differ by up to 0.18 ns and rising and falling edges by 0.11 ns, which no placement removes. A wider die, drivers fixed evenly in the lowest row beside their pins and a finer clock tree left the spread between 0.37 and 0.39 ns, so output_spread stays open.
 
 Logic edges offset the output
-   With the flow's arrivals the model reads its largest residual at DC, -51.9 dBc at slow_cold at 5 MHz and 2.75 MHz, against -74.2 dBc without them. The logic's falling outputs arrive up to 0.11 ns after its rising ones at the slow corner, so every high bit is short by that much at each of its pulses and the mean steered current drifts towards OUTN. It is not fixed yet and stands in signoff/pending.
+   With the flow's arrivals the model read its largest residual at DC, -51.9 dBc at slow_cold at 5 MHz and 2.75 MHz, against -74.2 dBc without them. The logic's falling outputs arrived up to 0.11 ns after its rising ones at the slow corner, so every high bit was long by that much at each of its pulses and the mean steered current drifted towards OUTP. Each bit now leaves the logic as a true and a complement rail from two mirrored networks of the same cells, and each gate of a pair is driven from its own rail, so every transition is one rising and one falling rail.
+
+Icarus dropped the kit's ifnone paths
+   Icarus 13 reports "sorry: ifnone with an edge-sensitive path is not supported" for 68 paths of the kit's cell models and leaves those arcs without delay, so the SDF's unconditional IOPATH has nothing to annotate. The flow's own check read a first edge at 0.974 ns against an earliest STA arrival of 1.035 ns. tools/cell_models.tcl writes a copy of the models with the keyword removed into each run folder, and every recorded edge is held to its STA window.
+
+Kit time precision rounded the delays
+   The kit's cell models run at 10 ps precision, and Icarus rounds every annotated delay to it, which is a fifth of the gate spread budget. The run-folder copy of the models runs at 1 ps.
+
+Rails far from their drivers
+   The placer put some rails' NAND gate far from the output driver fixed beside its pin. C17 carried 25.8 fF of wire against 5.2 fF on T17, and the T and C rails of one bit arrived up to 0.333 ns apart at the slow corner. The flow now fixes each rail's NAND gate and its two AND-OR-invert gates in a column above its driver, which brings the rail skew to 0.113 ns and output_spread_ns from 0.454 to 0.216 ns.
 
 Kit cell delays in Icarus
    Icarus reads the kit cells' specify blocks only with -gspecify, and the wire delays of the SDF only with -ginterconnect. It also reports the voltage and temperature lines of the SDF header, which hold no typical value, as errors. The flow's own check passes over those header lines and counts every other refusal.
 
 Whole-circuit bench
+
+Behavioural rails ran away after their last edge
+   A behavioural source's pwl() continues the slope of its last segment past its last point, where a voltage source's PWL holds its last value. Rails whose last edge fell before the end of the transient ramped on to tens of volts, and the output diverged after 8.3 us. Every rail now ends with a point at 1 s at its last level.
+
+Glitches on one rail
+   The mirrored networks cover some level pairs with two products where the true network's neighbours are covered by one, and the routed logic's record at tt shows 15 pulses of about 0.1 ns on one rail in 8.5 us, where the other rail stays. The whole-circuit transient takes them as recorded. The model sees only transitions of both rails, and the record counts and prints the glitches.
 -------------------
 
 Wide output port stalled ngspice
@@ -101,6 +116,9 @@ Dummy gates heavier than real ones
 
 Rising bits steered late
    With the GP inverter balanced for equal rise and fall, a rising bit steered 29 ps after a falling one in the drivers bench at tt (signoff sim, extracted slice with the switch block as a schematic), because the GP side of a rising bit waits for that inverter to pull down while the GN side of a falling bit only follows the kit buffer through the pass gate. The inverter's NMOS is now 1.2 um wide, which leaves 1 ps at tt and 12 ps at fast_hot. A bit that steers late on one edge only lengthens or shortens every pulse of that bit, which leaves a DC offset, about -90 dBc for each picosecond by an estimate from the bit pattern. The largest residual of the first cut's tran at tt sat at DC at -67 dBc, and with the new drivers the DC bin reads -99 dBc (tt tran of the sign-off run, extracted slice).
+
+Dummy gates on the tail kicked the small pairs
+   Driving each gate from its own rail through identical chains needs slow, weakly driven gate edges, so that 0.2 ns of skew between the rails moves the crossing little. With its dummy gates on the tail, a rising GP0 pushed the 1-unit pair's floating tail up, which kicked GN0 to 1.48 V. With dummies to VSS filling each gate to 38 units, the dummy-filled pairs and the real 38-unit pairs steered 50 ps apart at fast_hot and 40 ps the other way at slow_cold. Each gate now carries 114 units, its pair's units and dummies to VSS, with three times the drive, which leaves about 15 ps. The pairs cross lower than before, and the tail dip of the 38-unit pairs grew from about 30 mV to 112 to 184 mV, the same after rising and falling bits.
 
 Wide-swing bias out of reach at ff, 105 C
    A cascode bias from a branch of its own, with the reference cascode's gate on it, needs the unit's Vgs to exceed the unit's saturation voltage plus the cascode's by 50 mV. At ff, 105 C and low range the unit (5 um by 10 um) has a Vgs of 0.155 V, only about 0.1 V (its threshold) above its own saturation voltage, while the cascode alone needs 0.14 V plus 50 mV. Such a bias also cannot start by itself, because its own cascode takes its gate from a branch that draws its current from VBN. The reference is now a stack of two diode-connected devices at slice density, so its cascode is saturated by its own gate voltage and its unit drain sits at VBN, where the slice cascodes put the slice unit drains.

@@ -1,16 +1,17 @@
 # edemix logic flow settings
 
 # Design
-# The flow script copies this folder and the RTL into build/flow/source and
-# points DESIGN_CONFIG at the copy, so every path here is taken from the copy.
+# The flow script copies this folder into build/flow/source and the logic
+# named in rtl/edemix_logic.f into its rtl folder, and points DESIGN_CONFIG at
+# the copy, so every path here is taken from the copy. rtl.mk, written with
+# the copy, lists the logic's sources in the order of edemix_logic.f.
 # The platform is a copy of links to the stock one with derate.tcl added.
 export FLOW_SOURCE = $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 export DESIGN_NAME = edemix_logic
 export DESIGN_NICKNAME = edemix_logic
 export PLATFORM = ihp-sg13g2
 export PLATFORM_DIR = $(FLOW_SOURCE)/platform/ihp-sg13g2
-export VERILOG_FILES = $(FLOW_SOURCE)/edemix_logic.sv
-export VERILOG_INCLUDE_DIRS = $(FLOW_SOURCE)
+include $(FLOW_SOURCE)/rtl.mk
 export SDC_FILE = $(FLOW_SOURCE)/constraint.sdc
 
 # Kit views at both corners

@@ -14,15 +14,23 @@ set_clock_groups -asynchronous -group [get_clocks CK1] -group [get_clocks CK2]
 set_false_path -from [get_ports {MODE RST_N}]
 
 # Outputs
-# The plan gives 3 ns from each clock to the steering bits at the slow corner,
-# so each clock captures them 17 ns before its next edge. Each bit drives one
-# kit buffer of the switch block.
+# The plan gives 3 ns from each clock to the steering rails at the slow
+# corner, so each clock captures them 17 ns before its next edge.
 set clock_to_output 3.0
 foreach clock {CK1 CK2} {
     set_output_delay -max [expr {$clk_period - $clock_to_output}] -clock $clock -add_delay [all_outputs]
     set_output_delay -min 0.0 -clock $clock -add_delay [all_outputs]
 }
-set_load 0.005 [all_outputs]
+
+# Load each rail with its switch driver
+# Every T and C rail drives the input inverter of its switch block directly,
+# with no kit buffer between. The drivers bench reads 15.2 fF of inverter
+# input at tt (rail_input_ff, Miller charge included), and the core puts 5 fF
+# of wire on every rail. Liberty units, pF.
+set rail_load 0.020
+set_load $rail_load [all_outputs]
+
+# Input edges
 set_input_transition 0.1 [all_inputs]
 
 # On-chip variation

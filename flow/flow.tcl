@@ -9,12 +9,15 @@ namespace eval flow {
     variable cores 3
 
     # Files that the flow reads at run time
+    # The logic's own sources come from rtl/edemix_logic.f.
     variable sources {
-        rtl/edemix_logic.sv rtl/edemix_network.svh
         flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl
         flow/network.tcl flow/network_keep.tcl flow/network_release.tcl flow/output_row.tcl
         flow/derate.tcl flow/timing.tcl flow/sdf_check.sv
     }
+    variable sourceList rtl/edemix_logic.f
+    variable corners {slow typical fast}
+    variable tolerance 0.01
 }
 
 # Stop with a reason
@@ -37,6 +40,76 @@ proc flow::checkSetup {} {
     }
 }
 
+# Read the logic's compile list
+# The list is the one that Icarus reads. Library files (-l) are the kit's cell
+# models, which the flow takes from the Liberty instead. Returns the source
+# files and the include folders, in the list's order.
+proc flow::readList {path} {
+    global env
+    variable root
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set files {}
+    set includes {}
+    set library 0
+    foreach line [split $text \n] {
+        regsub {//.*$} $line {} line
+        foreach word [regexp -all -inline {\S+} $line] {
+
+            # Substitute the environment
+            # EDEMIX_ROOT is always the root of this project.
+            while {[regexp {\$\((\w+)\)} $word -> name]} {
+                if {$name eq "EDEMIX_ROOT"} {
+                    set value $root
+                } elseif {[info exists env($name)]} {
+                    set value $env($name)
+                } else {
+                    fail "[file tail $path] names \$($name), which is not set"
+                }
+                set word [string map [list "\$($name)" $value] $word]
+            }
+
+            if {$library} {
+                set library 0
+            } elseif {$word eq "-l"} {
+                set library 1
+            } elseif {[regexp {^\+incdir\+(.+)$} $word -> folder]} {
+                lappend includes $folder
+            } elseif {[string match {[-+]*} $word]} {
+                fail "[file tail $path] holds the option $word, which the flow does not know"
+            } else {
+                lappend files $word
+            }
+        }
+    }
+    if {[llength $files] == 0} { fail "[file tail $path] names no source file" }
+    return [list $files $includes]
+}
+
+# Copy the logic's sources and headers
+# Synthesis reads the copies through rtl.mk, which config.mk includes.
+proc flow::copyLogic {folder} {
+    variable root
+    variable sourceList
+    lassign [readList [file join $root $sourceList]] files includes
+    file mkdir $folder
+    set copies {}
+    foreach path [concat $files {*}[lmap include $includes { lsort [glob -nocomplain -directory $include *.svh *.vh] }]] {
+        if {![file readable $path]} { fail "$path from $sourceList missing" }
+        set copy [file join $folder [file tail $path]]
+        if {[file exists $copy]} { fail "two files named [file tail $path] in $sourceList" }
+        file copy $path $copy
+        lappend copies $copy
+    }
+    set channel [open [file join [file dirname $folder] rtl.mk] w]
+    puts $channel "# Logic sources from $sourceList"
+    puts $channel "export VERILOG_FILES = [join [lmap path $files { file join $folder [file tail $path] }]]"
+    puts $channel "export VERILOG_INCLUDE_DIRS = $folder"
+    close $channel
+    puts "flow: copied [llength $copies] logic files from $sourceList into $folder"
+}
+
 # Copy the sources into a fresh run folder
 proc flow::prepare {} {
     global env
@@ -51,7 +124,8 @@ proc flow::prepare {} {
         if {![file readable $from]} { fail "$path missing" }
         file copy $from $folder
     }
-    puts "flow: copied [llength $sources] sources into $work/source"
+    puts "flow: copied [llength $sources] flow files into $work/source"
+    copyLogic [file join $folder rtl]
 
     # Link the stock platform and add the derate
     set stock [file join $env(FLOW_HOME) platforms ihp-sg13g2]
@@ -97,61 +171,139 @@ proc flow::runFlow {} {
     puts "flow: ORFS took $seconds s"
 }
 
-# Time the routed design and write the arrivals
+# Time the routed design and write the arrivals and slews
 proc flow::runTiming {} {
     global env
-    variable root
     variable work
     set env(EDEMIX_FLOW_WORK) $work
     set env(EDEMIX_ARRIVALS) [file join $work edemix_arrivals.txt]
+    set env(EDEMIX_SLEWS) [file join $work edemix_slews.txt]
     puts "flow: timing the routed design at the slow, typical and fast corners"
     set seconds [runLogged [file join $work timing.log] {^(timing|network):} \
         [list openroad -no_init -no_splash -exit [file join $work source timing.tcl]]]
     puts "flow: timing took $seconds s"
 }
 
-# Run the routed netlist in Icarus with the slow delays
-# Icarus needs -gspecify for the cells' delays and -ginterconnect for the wires.
+# Read the arrival table into a dictionary
+# Each key is corner, clock, rail and bit, and each value the four arrivals.
+proc flow::readArrivals {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set arrivals [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 8} { fail "[file tail $path] holds the line '$line'" }
+        dict set arrivals [lrange $fields 0 3] [lrange $fields 4 7]
+    }
+    return $arrivals
+}
+
+# Copy an SDF file without its operating conditions
+# Icarus finds no typical value in the header's VOLTAGE and TEMPERATURE
+# triples and reports each as an SDF error. The copy leaves them out with the
+# PROCESS line, since the delays do not depend on them.
+proc flow::stripHeader {from to} {
+    set channel [open $from]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $lines {^\s*\((VOLTAGE|TEMPERATURE|PROCESS)\s}]
+    set channel [open $to w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+    return [expr {[llength $lines] - [llength $kept]}]
+}
+
+# Run the routed netlist in Icarus with each corner's delays
+# Icarus needs -gspecify for the cells' delays and -ginterconnect for the
+# wires. It drops the kit's ifnone edge paths, so the cell models are a copy
+# with those paths made plain. Every output edge that the check sees must lie
+# within the STA's minimum and maximum arrival of its rail, clock and
+# direction at that corner.
 proc flow::checkSdf {} {
-    global env
     variable work
+    variable corners
+    variable tolerance
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
     }
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
     set folder [file join $work icarus]
     file mkdir $folder
-    set log [file join $folder run.log]
-    set sdf [file join $work edemix_logic_slow.sdf]
-    set compile [list iverilog -g2012 -gspecify -ginterconnect -DSDF_FILE="$sdf" \
-        -o [file join $folder sdf_check.vvp] [file join $models sg13g2_udp.v] [file join $models sg13g2_stdcell.v] \
-        [file join $work edemix_logic_routed.v] [file join $work source sdf_check.sv]]
-    if {[catch {exec {*}$compile >& $log} message]} { fail "iverilog failed on the routed netlist, see $log" }
-    if {[catch {exec vvp -n [file join $folder sdf_check.vvp] >>& $log} message]} { fail "vvp failed, see $log" }
 
-    # Read the annotation messages and the result
+    # Compile once for every corner
+    if {[catch {cellModels::write [file join $folder models]} models]} { fail "cell models: $models" }
+    set log [file join $folder compile.log]
+    set program [file join $folder sdf_check.vvp]
+    set compile [list iverilog -g2012 -gspecify -ginterconnect -o $program {*}$models \
+        [file join $work edemix_logic_routed.v] [file join $work source sdf_check.sv]]
+    if {[catch {exec {*}$compile >& $log}]} { fail "iverilog failed on the routed netlist, see $log" }
     set channel [open $log]
     set text [read $channel]
     close $channel
-    set channel [open $sdf]
-    set sdfLines [split [read $channel] \n]
-    close $channel
-    set errors 0
-    foreach line [split $text \n] {
-        if {![string match "SDF ERROR*" $line]} continue
+    if {[regexp -line {^.*sorry:.*$} $text line]} { fail "iverilog dropped a timing path, see $log: $line" }
 
-        # Pass over the header triples
-        # The voltage and temperature lines have no typical value to choose.
-        if {[regexp {\.sdf:(\d+): Chosen value not defined} $line -> number]
-                && [regexp {^\s*\((VOLTAGE|TEMPERATURE|PROCESS) } [lindex $sdfLines [expr {$number - 1}]]]} continue
-        incr errors
+    set arrivals [readArrivals [file join $work edemix_arrivals.txt]]
+    foreach corner $corners {
+        set sdf [file join $folder edemix_logic_$corner.sdf]
+        set stripped [stripHeader [file join $work edemix_logic_$corner.sdf] $sdf]
+        set log [file join $folder run_$corner.log]
+        if {[catch {exec vvp -n $program +sdf=$sdf >& $log}]} { fail "vvp failed at the $corner corner, see $log" }
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+
+        # Refuse any annotation message but the timing checks
+        # Icarus has no timing checks, so it passes over the TIMINGCHECK
+        # entries of the registers with a warning each.
+        if {[regexp -line {^.*SDF (ERROR|WARNING)(?!.*: TIMINGCHECK not supported\.$).*$} $text line]} {
+            fail "Icarus did not take edemix_logic_$corner.sdf, see $log: $line"
+        }
+        if {![regexp -line {^RESULT edges (\d+) outputs (\d+) unknown (\d+)$} $text -> edges outputs unknown]} {
+            fail "no result from the Icarus delay check at the $corner corner, see $log"
+        }
+        if {$unknown != 0 || [regexp -line {^EDGE .* unknown } $text]} {
+            fail "Icarus shows unknown outputs at the $corner corner, see $log"
+        }
+        if {$outputs != 80} { fail "only $outputs of 80 outputs moved in the Icarus delay check at the $corner corner" }
+
+        # Compare each first edge with the STA
+        set outside {}
+        set worst {}
+        set earliest {}
+        set latest {}
+        set checked 0
+        foreach {- clock rail bit direction time} [regexp -all -inline -line \
+                {^EDGE (CK1|CK2) (T|C) (\d+) (rise|fall) (\S+)$} $text] {
+            set key [list $corner $clock $rail $bit]
+            if {![dict exists $arrivals $key]} { fail "the arrival table has no row for $key" }
+            lassign [dict get $arrivals $key] minRise maxRise minFall maxFall
+            if {$direction eq "rise"} {
+                set low $minRise
+                set high $maxRise
+            } else {
+                set low $minFall
+                set high $maxFall
+            }
+            set excess [expr {max($low - $time, $time - $high)}]
+            if {$worst eq "" || $excess > $worst} { set worst $excess }
+            if {$excess > $tolerance} {
+                lappend outside [format "%s\[%d\] %s %.4f ns after %s, STA %.4f to %.4f ns" \
+                    $rail $bit $direction $time $clock $low $high]
+            }
+            if {$earliest eq "" || $time < $earliest} { set earliest $time }
+            if {$latest eq "" || $time > $latest} { set latest $time }
+            incr checked
+        }
+        if {$checked != $edges} { fail "read $checked of $edges edges from $log" }
+        if {[llength $outside] > 0} {
+            fail "[llength $outside] of $edges output edges in Icarus at the $corner corner lie more than\
+                $tolerance ns outside the STA window, first [lindex $outside 0]"
+        }
+        puts [format "flow: Icarus with edemix_logic_%s.sdf (%d header lines left out) moves the rails %.3f to %.3f ns after the clock,\
+            all %d edges within %.2f ns of the STA window, the closest %.4f ns inside it" \
+            $corner $stripped $earliest $latest $edges $tolerance [expr {-$worst}]]
     }
-    if {$errors > 0} { fail "Icarus refused $errors lines of edemix_logic_slow.sdf, see $log" }
-    if {![regexp -line {^RESULT first (\S+) last (\S+) unknown (\d+)$} $text -> first last unknown]} {
-        fail "no result from the Icarus delay check, see $log"
-    }
-    if {$unknown != 0 || $first <= 0.0} { fail "Icarus shows $unknown unknown bits and a first change $first ns after CK1" }
-    puts "flow: Icarus with edemix_logic_slow.sdf moves D from [format %.3f $first] ns to [format %.3f $last] ns after a CK1 edge"
 }
 
 # Run the flow into one folder
@@ -169,6 +321,8 @@ proc flow::main {arguments} {
     checkSdf
     puts "flow: done in [expr {[clock seconds] - $started}] s"
 }
+
+source [file join $flow::root tools cell_models.tcl]
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     flow::main $argv

@@ -11,7 +11,8 @@ network:
 stimulus: network
 
 # Run the stock flow on the logic into build/flow
-# Writes edemix_arrivals.txt, the routed netlist and one SDF a corner there.
+# Writes edemix_arrivals.txt, edemix_slews.txt, the routed netlist and one
+# SDF a corner there.
 flow:
 	tclsh flow/flow.tcl
 

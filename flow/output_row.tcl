@@ -2,12 +2,10 @@
 
 source [file join [file dirname [info script]] network.tcl]
 
-# Find the lowest row
+# Find the lowest rows
 set block [ord::get_db_block]
-set lowest {}
-foreach row [$block getRows] {
-    if {$lowest eq "" || [lindex [$row getOrigin] 1] < [lindex [$lowest getOrigin] 1]} { set lowest $row }
-}
+set rows [lsort -command {apply {{a b} { expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]} }}} [$block getRows]]
+set lowest [lindex $rows 0]
 if {$lowest eq ""} { error "output_row: no rows" }
 lassign [$lowest getOrigin] rowX rowY
 set site [$lowest getSite]
@@ -15,26 +13,25 @@ set siteWidth [$site getWidth]
 set sites [$lowest getSiteCount]
 
 # Spread the drivers evenly over the row
-# D[0] sits on the left. Each driver is fixed before placement, so the
-# placer builds every bit's network towards its own driver.
-set drivers [lsort -dictionary -command {apply {{x y} {
-    regexp {slice\\?\[(\d+)\\?\]\.steering\\?\[(\d+)\\?\]} [$x getName] -> sx kx
-    regexp {slice\\?\[(\d+)\\?\]\.steering\\?\[(\d+)\\?\]} [$y getName] -> sy ky
-    expr {(8 * $sx + $kx) - (8 * $sy + $ky)}
-}}} [network::instances drive]]
+# T[0] sits on the left with C[0] beside it, then T[1] and C[1], and so on.
+# Each driver is fixed before placement, so the placer builds every rail's
+# network towards its own driver.
+set ports [network::ports]
+set count [llength $ports]
+set drivers [lmap port $ports { network::driver $port }]
 set width [expr {[[[lindex $drivers 0] getMaster] getWidth] / $siteWidth}]
-set pitch [expr {$sites / 40}]
-if {$pitch < $width} { error "output_row: $sites sites hold no 40 drivers of $width sites" }
-set start [expr {($sites - 40 * $pitch) / 2 + ($pitch - $width) / 2}]
+set pitch [expr {$sites / $count}]
+if {$pitch < $width} { error "output_row: $sites sites hold no $count drivers of $width sites" }
+set start [expr {($sites - $count * $pitch) / 2 + ($pitch - $width) / 2}]
 
 set tech [ord::get_db_tech]
 set grid [$block findTrackGrid [$tech findLayer Metal2]]
 set tracks [$grid getGridX]
 set units [$block getDbUnitsPerMicron]
 
-set bit 0
-foreach inst $drivers {
-    set x [expr {$rowX + ($start + $bit * $pitch) * $siteWidth}]
+set position 0
+foreach inst $drivers port $ports {
+    set x [expr {$rowX + ($start + $position * $pitch) * $siteWidth}]
     $inst setOrient [$lowest getOrient]
     $inst setLocation $x $rowY
     $inst setPlacementStatus FIRM
@@ -45,8 +42,29 @@ foreach inst $drivers {
     foreach track $tracks {
         if {abs($track - $centre) < abs($best - $centre)} { set best $track }
     }
-    place_pin -pin_name "D\[$bit\]" -layer Metal2 -location [list [expr {double($best) / $units}] 0.0] \
+    # Fix the join and product gates in a column above the driver
+    set gates [network::gates $port]
+    set join [lindex $gates 1]
+    set rowJoin [lindex $rows 1]
+    set rowProducts [lindex $rows 2]
+    set driverSites [expr {[[$inst getMaster] getWidth] / $siteWidth}]
+    set joinSites [expr {[[$join getMaster] getWidth] / $siteWidth}]
+    set productSites [expr {[[[lindex $gates 2] getMaster] getWidth] / $siteWidth}]
+    set first [expr {$start + $position * $pitch}]
+    set joinX [expr {$rowX + ($first + ($driverSites - $joinSites) / 2) * $siteWidth}]
+    $join setOrient [$rowJoin getOrient]
+    $join setLocation $joinX [lindex [$rowJoin getOrigin] 1]
+    $join setPlacementStatus FIRM
+    set productX [expr {$rowX + ($first + $driverSites / 2 - $productSites) * $siteWidth}]
+    foreach product [lrange $gates 2 3] {
+        $product setOrient [$rowProducts getOrient]
+        $product setLocation $productX [lindex [$rowProducts getOrigin] 1]
+        $product setPlacementStatus FIRM
+        set productX [expr {$productX + $productSites * $siteWidth}]
+    }
+
+    place_pin -pin_name $port -layer Metal2 -location [list [expr {double($best) / $units}] 0.0] \
         -pin_size {0.2 1.0} -force_to_die_boundary
-    incr bit
+    incr position
 }
-puts "output_row: 40 drivers fixed in the lowest row, pitch $pitch sites, first at site $start"
+puts "output_row: $count drivers fixed in the lowest row, pitch $pitch sites, first at site $start"

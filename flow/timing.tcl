@@ -2,7 +2,8 @@
 
 # Runs in OpenROAD after the flow. Reads the routed database and the flow's
 # own extraction, checks the steering network, and writes the slack report,
-# the arrival table, the routed netlist and one SDF file for each corner.
+# the arrival table, the slew table, the routed netlist and one SDF file for
+# each corner.
 
 namespace eval timing {
     variable work $::env(EDEMIX_FLOW_WORK)
@@ -10,6 +11,7 @@ namespace eval timing {
     variable reports [file join $work reports ihp-sg13g2 edemix_logic base]
     variable report [file join $work timing.rpt]
     variable arrivals $::env(EDEMIX_ARRIVALS)
+    variable slews $::env(EDEMIX_SLEWS)
     variable library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
     variable corners {
         slow sg13g2_stdcell_slow_1p08V_125C.lib
@@ -17,8 +19,9 @@ namespace eval timing {
         fast sg13g2_stdcell_fast_1p32V_m40C.lib
     }
     variable clocks {CK1 CK2}
-    variable bits 40
 }
+
+source [file join $::env(EDEMIX_FLOW_WORK) source network.tcl]
 
 # Load the routed design at three corners
 proc timing::load {} {
@@ -62,11 +65,10 @@ proc timing::soleDriver {inst pin expectedMaster} {
     return $source
 }
 
-# Check the steering network of every bit
+# Check the steering network of every rail
 # Each output must be a buf_2 after a nand2_1 after two a22oi_1, with one
 # dfrbpq_1 of CK1 on every A1 and B1 pin and one of CK2 on every A2 and B2 pin.
 proc timing::checkNetwork {} {
-    variable bits
     set block [ord::get_db_block]
     set domain [dict create]
     foreach clock {CK1 CK2} {
@@ -75,13 +77,14 @@ proc timing::checkNetwork {} {
         }
     }
     set registers 0
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set bterm [$block findBTerm "D\[$bit\]"]
-        if {$bterm eq "NULL"} { error "no port D\[$bit\]" }
+    set ports [network::ports]
+    foreach port $ports {
+        set bterm [$block findBTerm $port]
+        if {$bterm eq "NULL"} { error "no port $port" }
         lassign [netEnds [$bterm getNet]] driver sinks
-        if {[llength $driver] != 1 || [llength $sinks] != 0} { error "D\[$bit\] has [llength $driver] drivers and [llength $sinks] cell loads" }
+        if {[llength $driver] != 1 || [llength $sinks] != 0} { error "$port has [llength $driver] drivers and [llength $sinks] cell loads" }
         set drive [[lindex $driver 0] getInst]
-        if {[[$drive getMaster] getName] ne "sg13g2_buf_2"} { error "D\[$bit\] is driven by [[$drive getMaster] getName]" }
+        if {[[$drive getMaster] getName] ne "sg13g2_buf_2"} { error "$port is driven by [[$drive getMaster] getName]" }
         set join [soleDriver $drive A sg13g2_nand2_1]
         foreach gatePin {A B} {
             set gate [soleDriver $join $gatePin sg13g2_a22oi_1]
@@ -95,7 +98,7 @@ proc timing::checkNetwork {} {
             }
         }
     }
-    puts "timing: network checked, every bit is buf_2, nand2_1, two a22oi_1 and $registers registers in all, each with one load"
+    puts "timing: network checked, each of the [llength $ports] rails is buf_2, nand2_1, two a22oi_1 and 8 registers, $registers registers in all, each with one load"
 }
 
 # Worst slack over all path groups
@@ -120,13 +123,13 @@ proc timing::arrival {clock port edge delay corner} {
 # Arrival table of one corner
 proc timing::table {corner} {
     variable clocks
-    variable bits
     set rows {}
     foreach clock $clocks {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set row [list $corner $clock $bit]
+        foreach port [network::ports] {
+            regexp {^(\w+)\[(\d+)\]$} $port -> rail bit
+            set row [list $corner $clock $rail $bit]
             foreach edge {rise fall} {
-                lappend row [arrival $clock "D\[$bit\]" $edge min $corner] [arrival $clock "D\[$bit\]" $edge max $corner]
+                lappend row [arrival $clock $port $edge min $corner] [arrival $clock $port $edge max $corner]
             }
             lappend rows $row
         }
@@ -139,7 +142,7 @@ proc timing::spread {rows clock} {
     set earliest {}
     set latest {}
     foreach row $rows {
-        lassign $row - rowClock - minRise maxRise minFall maxFall
+        lassign $row - rowClock - - minRise maxRise minFall maxFall
         if {$rowClock ne $clock} continue
         foreach value [list $minRise $minFall] {
             if {$earliest eq "" || $value < $earliest} { set earliest $value }
@@ -149,6 +152,82 @@ proc timing::spread {rows clock} {
         }
     }
     return [list [expr {$latest - $earliest}] $earliest $latest]
+}
+
+# Slew thresholds of one Liberty file
+# Returns the lower and upper threshold in percent and the derate, which must
+# be the same for rise and fall.
+proc timing::thresholds {path} {
+    set channel [open $path]
+    set text [read $channel 20000]
+    close $channel
+    set values {}
+    foreach name {slew_lower_threshold_pct slew_upper_threshold_pct} {
+        foreach edge {rise fall} {
+            if {![regexp "\\m${name}_$edge\\s*:\\s*(\[0-9.\]+)" $text -> value($edge)]} {
+                error "[file tail $path] gives no ${name}_$edge"
+            }
+        }
+        if {$value(rise) != $value(fall)} { error "[file tail $path] gives $name $value(rise) rising and $value(fall) falling" }
+        lappend values $value(rise)
+    }
+    set derate 1.0
+    regexp {\mslew_derate_from_library\s*:\s*([0-9.]+)} $text -> derate
+    return [list {*}$values $derate]
+}
+
+# Output slew of one port at one corner
+# OpenSTA keeps the largest slew over the arcs into a pin for the max
+# analysis, and reports it per scene only through the vertex.
+proc timing::slew {port edge corner} {
+    set vertex [lindex [[sta::get_port_pin [get_ports $port]] vertices] 0]
+    set value [string trim [$vertex slew_scenes_string $edge [list [sta::find_scene $corner]] max 0 6]]
+    if {![string is double -strict $value]} { error "slew of $port at $corner reads '$value'" }
+    return $value
+}
+
+# Write the slew table of every corner
+proc timing::writeSlews {} {
+    variable slews
+    variable library
+    variable corners
+
+    # Take the thresholds from the Liberty
+    set measure {}
+    dict for {corner file} $corners {
+        set values [thresholds [file join $library $file]]
+        if {$measure ne "" && $values ne $measure} { error "the Liberty files measure slews differently, $values against $measure" }
+        set measure $values
+    }
+    lassign $measure lower upper derate
+    set ramp [expr {($upper - $lower) / 100.0 / $derate}]
+
+    set channel [open $slews w]
+    puts $channel "# edemix logic output slews"
+    puts $channel "# Generated by flow/flow.tcl (make flow) with OpenSTA on the routed design and its own extraction. Do not edit by hand."
+    puts $channel "# Columns: corner rail bit rise_slew fall_slew"
+    puts $channel "# Transition times in ns at the port, the largest over arcs, with rail_load of flow/constraint.sdc on each port."
+    puts $channel "# The kit's Liberty measures a slew from [format %g $lower] % to [format %g $upper] % of the supply with slew_derate_from_library [format %g $derate],"
+    puts $channel "# so a linear ramp from 0 to 100 % takes slew / [format %.4g $ramp]."
+    set summary {}
+    foreach corner [dict keys $corners] {
+        set fastest {}
+        set slowest {}
+        foreach port [network::ports] {
+            regexp {^(\w+)\[(\d+)\]$} $port -> rail bit
+            set rise [slew $port rise $corner]
+            set fall [slew $port fall $corner]
+            puts $channel [format "%s %s %d %.4f %.4f" $corner $rail $bit $rise $fall]
+            foreach value [list $rise $fall] edge {rise fall} {
+                if {$fastest eq "" || $value < [lindex $fastest 0]} { set fastest [list $value $port $edge] }
+                if {$slowest eq "" || $value > [lindex $slowest 0]} { set slowest [list $value $port $edge] }
+            }
+        }
+        puts [format "timing: %s slews from %.4f ns (%s %s) to %.4f ns (%s %s), %g to %g %% thresholds" \
+            $corner {*}$fastest {*}$slowest $lower $upper]
+    }
+    close $channel
+    puts "timing: wrote [file tail $slews], full ramp = slew / [format %.4g $ramp]"
 }
 
 # Give every instance a plain name
@@ -214,7 +293,7 @@ proc timing::main {} {
     # Arrivals and spread without the derate
     # The derate widens every spread by a tenth of the arrival, far more than
     # the 0.05 ns that the plan gives the logic for the skew between bits, so
-    # the spread figure and the table leave it out.
+    # the spread figure, the table and the slews leave it out.
     unset_timing_derate
     set table {}
     foreach corner [dict keys $corners] {
@@ -231,15 +310,16 @@ proc timing::main {} {
     set channel [open $arrivals w]
     puts $channel "# edemix logic output arrivals"
     puts $channel "# Generated by flow/flow.tcl (make flow) with OpenSTA on the routed design and its own extraction. Do not edit by hand."
-    puts $channel "# Columns: corner clock bit min_rise max_rise min_fall max_fall"
-    puts $channel "# Times in ns from the clock's edge at its port to D\[bit\], without the derate. Corners are the kit's"
-    puts $channel "# slow (1.08 V, 125 C), typical (1.2 V, 25 C) and fast (1.32 V, -40 C) Liberty."
+    puts $channel "# Columns: corner clock rail bit min_rise max_rise min_fall max_fall"
+    puts $channel "# Times in ns from the clock's edge at its port to the rail's port, T\[bit\] or C\[bit\], without the derate."
+    puts $channel "# Corners are the kit's slow (1.08 V, 125 C), typical (1.2 V, 25 C) and fast (1.32 V, -40 C) Liberty."
     foreach row $table {
-        lassign $row corner clock bit minRise maxRise minFall maxFall
-        puts $channel [format "%s %s %d %.4f %.4f %.4f %.4f" $corner $clock $bit $minRise $maxRise $minFall $maxFall]
+        lassign $row corner clock rail bit minRise maxRise minFall maxFall
+        puts $channel [format "%s %s %s %d %.4f %.4f %.4f %.4f" $corner $clock $rail $bit $minRise $maxRise $minFall $maxFall]
     }
     close $channel
     puts "timing: wrote [llength $table] rows to [file tail $arrivals]"
+    writeSlews
 
     # Write the routed netlist and the delays
     # Icarus's SDF reader splits escaped names at their dots and slashes, so

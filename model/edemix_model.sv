@@ -95,6 +95,10 @@ module edemix_model #(
                 edge_rise[bit_index] = c;
                 edge_fall[bit_index] = d;
                 seen_timing++;
+            end else if (keyword == "skew_gain") begin
+                // The record applies the rails' skew before the model sees a bit
+                status = $sscanf(line, "%s %f", keyword, a);
+                if (status != 2) $fatal(1, "edemix_model: unparsed line '%s'", line);
             end else begin
                 $fatal(1, "edemix_model: unknown line '%s'", line);
             end

@@ -54,9 +54,9 @@ module edemix_level (
 
 endmodule
 
-// Registered steering bit
+// Registered steering rail
 // The eight registers and four gates are kit cells, kept as they are through
-// synthesis and the flow, so that every register-to-output arc of every bit
+// synthesis and the flow, so that every register-to-output arc of every rail
 // passes the same cell types and every register drives one pin.
 (* keep_hierarchy *)
 module edemix_bit (
@@ -103,7 +103,8 @@ module edemix_logic (
     input  logic        CK2,
     input  logic        RST_N,
     input  logic        MODE,
-    output logic [39:0] D
+    output logic [39:0] T,
+    output logic [39:0] C
 );
 
     `include "edemix_network.svh"
@@ -145,23 +146,39 @@ module edemix_logic (
 
         // Form the eight bits of the slice
         for (genvar k = 0; k < 8; k++) begin : steering
-            logic [3:0] predicate_a, predicate_b;
+            logic [3:0] true_a, true_b, complement_a, complement_b;
 
+            // Decode the predicates of both rails
             for (genvar p = 0; p < 4; p++) begin : product
-                assign predicate_a[p] = |(level_a & EDEMIX_NETWORK_A[5 * (4 * k + p) +: 5]);
-                assign predicate_b[p] = |(level_b & EDEMIX_NETWORK_B[5 * (4 * k + p) +: 5]);
+                assign true_a[p]       = |(level_a & EDEMIX_TRUE_A[5 * (4 * k + p) +: 5]);
+                assign true_b[p]       = |(level_b & EDEMIX_TRUE_B[5 * (4 * k + p) +: 5]);
+                assign complement_a[p] = |(level_a & EDEMIX_COMPLEMENT_A[5 * (4 * k + p) +: 5]);
+                assign complement_b[p] = |(level_b & EDEMIX_COMPLEMENT_B[5 * (4 * k + p) +: 5]);
             end
 
-            // Register and join the products
-            // The registers reset to zero, so every bit stays low, all digits
-            // at -1, until each counter has seen its first edge.
-            edemix_bit network (
+            // Register and join the products of each rail
+            // The complement network forms the partner bit with the A levels
+            // mirrored, which is the complement, from products placed so that
+            // most counter steps switch both rails through the same register
+            // position and gate pins. The registers reset to zero, so both rails
+            // of every bit stay low until each counter has seen its first edge.
+            // C is the complement of T only from then on, and nothing forces it
+            // earlier.
+            edemix_bit true_network (
                 .clock_a(CK1),
                 .clock_b(CK2),
                 .reset_n(RST_N),
-                .predicate_a(predicate_a),
-                .predicate_b(predicate_b),
-                .steer(D[8 * n + k])
+                .predicate_a(true_a),
+                .predicate_b(true_b),
+                .steer(T[8 * n + k])
+            );
+            edemix_bit complement_network (
+                .clock_a(CK1),
+                .clock_b(CK2),
+                .reset_n(RST_N),
+                .predicate_a(complement_a),
+                .predicate_b(complement_b),
+                .steer(C[8 * n + k])
             );
         end
     end

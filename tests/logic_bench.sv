@@ -46,7 +46,8 @@ module logic_bench;
     logic ck2 = 1'b0;
     logic rst_n = 1'b1;
     logic mode = 1'b0;
-    wire  [39:0] d;
+    wire  [39:0] t;
+    wire  [39:0] c;
 
     int edges_a;
     int edges_b;
@@ -56,12 +57,12 @@ module logic_bench;
     int total_events = 0;
     int total_merged = 0;
 
-    edemix_logic dut (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .D(d));
+    edemix_logic dut (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .T(t), .C(c));
 
 `ifdef EDEMIX_MODEL
-    // Ideal model on the same bits
+    // Ideal model on the true rails
     real idiff;
-    edemix_model #(.PARAMETERS("")) model (.D(d), .IDIFF(idiff));
+    edemix_model #(.PARAMETERS("")) model (.D(t), .IDIFF(idiff));
 `endif
 
     // Time in picoseconds
@@ -93,9 +94,9 @@ module logic_bench;
     task automatic sample();
         samples++;
 `ifdef EDEMIX_MODEL
-        $display("S %0d %0d %0d %b %.9e", mode, edges_a, edges_b, d, idiff);
+        $display("S %0d %0d %0d %b %b %.9e", mode, edges_a, edges_b, t, c, idiff);
 `else
-        $display("S %0d %0d %0d %b", mode, edges_a, edges_b, d);
+        $display("S %0d %0d %0d %b %b", mode, edges_a, edges_b, t, c);
 `endif
     endtask
 

@@ -67,8 +67,8 @@ set done ""
 foreach line [split $output \n] {
     if {[string match "bench:*" $line]} {
         puts "logic_bench: [string range $line 7 end]"
-    } elseif {[regexp {^S ([01]) (\d+) (\d+) (\S{40})(?: (\S+))?$} $line -> mode edgesA edgesB d current]} {
-        lappend samples [list $mode $edgesA $edgesB $d $current]
+    } elseif {[regexp {^S ([01]) (\d+) (\d+) (\S{40}) (\S{40})(?: (\S+))?$} $line -> mode edgesA edgesB t c current]} {
+        lappend samples [list $mode $edgesA $edgesB $t $c $current]
     } elseif {[regexp {^M ([01]) (\d+) (\d+) (\d+) (\d+) (\d+)$} $line -> mode edgesA edgesB edges count merged]} {
         dict set modes $mode [list $edgesA $edgesB $edges $count $merged]
     } elseif {[regexp {^DONE (\d+) (\d+) (\d+)$} $line -> count]} {
@@ -117,32 +117,38 @@ proc expected {mode a b} {
         # count, and the five slices at the high code make 1 mA.
         foreach s $sigma count $units { set level [expr {$level + 2.0 * $s * $count / (10.0 * $total) * 1e-3}] }
 
-        # Write W above V, D[39] first
+        # Write W above V, bit 39 first
         append bits $w $v
     }
     return [list $bits $level]
 }
 
 set mismatches 0
+set railMismatches [dict create T 0 C 0]
 set modelMismatches 0
 set checked 0
 set table [dict create]
 
-# Check every bit of every sample
+# Check both rails of every bit of every sample
+# T must read the expected bit and C its complement.
 foreach sample $samples {
-    lassign $sample mode edgesA edgesB d current
+    lassign $sample mode edgesA edgesB t c current
     set key "$mode [expr {$edgesA % 10}] [expr {$edgesB % 10}]"
     if {![dict exists $table $key]} { dict set table $key [expected {*}$key] }
     lassign [dict get $table $key] bits level
+    set complement [string map {0 1 1 0} $bits]
 
-    # Count wrong bits
-    set wrong 0
-    for {set k 0} {$k < 40} {incr k} {
-        if {[string index $d $k] ne [string index $bits $k]} { incr wrong }
-    }
-    if {$wrong > 0} {
-        incr mismatches $wrong
-        miss "mode $mode after $edgesA CK1 and $edgesB CK2 edges: D = $d, expected $bits"
+    # Count wrong bits on each rail
+    foreach rail {T C} got [list $t $c] want [list $bits $complement] {
+        set wrong 0
+        for {set k 0} {$k < 40} {incr k} {
+            if {[string index $got $k] ne [string index $want $k]} { incr wrong }
+        }
+        if {$wrong > 0} {
+            incr mismatches $wrong
+            dict incr railMismatches $rail $wrong
+            miss "mode $mode after $edgesA CK1 and $edgesB CK2 edges: $rail = $got, expected $want"
+        }
     }
     incr checked
 
@@ -158,7 +164,8 @@ foreach sample $samples {
         miss "mode $mode after $edgesA CK1 and $edgesB CK2 edges: IDIFF $current A, expected $level A"
     }
 }
-puts "logic_bench: $checked samples checked, [dict size $table] state pairs, $mismatches wrong bits"
+puts "logic_bench: $checked samples checked, [dict size $table] state pairs,\
+    [dict get $railMismatches T] wrong bits on T and [dict get $railMismatches C] on C"
 puts "logic_bench: $modelMismatches model currents off by more than 1 nA"
 
 puts "mismatches = [expr {$mismatches + $modelMismatches}]"

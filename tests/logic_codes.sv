@@ -13,14 +13,15 @@ module logic_codes;
     logic ck2 = 1'b0;
     logic rst_n = 1'b1;
     logic mode = 1'b0;
-    wire  [39:0] d;
+    wire  [39:0] t;
+    wire  [39:0] c;
 
     logic counting = 1'b0;
     int   edges_a = 0;
     int   edges_b = 0;
     int   samples = 0;
 
-    edemix_logic dut (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .D(d));
+    edemix_logic dut (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .T(t), .C(c));
 
     // Count rising edges after reset
     always @(posedge ck1) if (counting) edges_a++;
@@ -29,8 +30,8 @@ module logic_codes;
     // Print one time step
     task automatic sample();
         samples++;
-        $display("S %0d %0d %0d %b %b %b", mode, edges_a, edges_b,
-                 dut.counter_a.q, dut.counter_b.q, d);
+        $display("S %0d %0d %0d %b %b %b %b", mode, edges_a, edges_b,
+                 dut.counter_a.q, dut.counter_b.q, t, c);
     endtask
 
     // Sample after every rising edge

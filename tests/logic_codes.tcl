@@ -54,8 +54,8 @@ set done 0
 foreach line [split $output \n] {
     if {[string match "codes:*" $line]} {
         puts "logic_codes: [string range $line 7 end]"
-    } elseif {[regexp {^S ([01]) (\d+) (\d+) (\S{5}) (\S{5}) (\S{40})$} $line -> mode edgesA edgesB qA qB d]} {
-        lappend samples [list $mode $edgesA $edgesB $qA $qB $d]
+    } elseif {[regexp {^S ([01]) (\d+) (\d+) (\S{5}) (\S{5}) (\S{40}) (\S{40})$} $line -> mode edgesA edgesB qA qB t c]} {
+        lappend samples [list $mode $edgesA $edgesB $qA $qB $t $c]
     } elseif {[regexp {^C ([AB]) (\d+) ((?:\S{5} ?){13})$} $line -> counter start trace]} {
         lappend traces [list $counter $start $trace]
     } elseif {[regexp {^DONE (\d+)$} $line -> count]} {
@@ -89,25 +89,35 @@ foreach mode {0 1} {
     for {set n 0} {$n < 5} {incr n} {
         set codeMisses 0
         set sumMisses 0
+        set complementMisses 0
+        set firstComplement ""
         set pairs [dict create]
         set firstCode ""
         set firstSum ""
         set resetSteps 0
         foreach sample $modeSamples {
-            lassign $sample - edgesA edgesB - - d
+            lassign $sample - edgesA edgesB - - t c
 
-            # Expect zero until both counters have moved
+            # Expect both rails low until both counters have moved
             # The predicate registers reset to zero, and every product needs a
-            # register of each clock, so every bit stays low until each counter
+            # register of each clock, so every rail stays low until each counter
             # has seen an edge.
             set low [expr {39 - 8 * $n}]
+            set trueSlice [string range $t [expr {$low - 7}] $low]
+            set complementSlice [string range $c [expr {$low - 7}] $low]
             if {$edgesA == 0 || $edgesB == 0} {
                 incr resetSteps
-                if {[string range $d [expr {$low - 7}] $low] ne "00000000"} {
+                if {$trueSlice ne "00000000" || $complementSlice ne "00000000"} {
                     incr codeMisses
-                    if {$firstCode eq ""} { set firstCode "edges $edgesA $edgesB: D slice [string range $d [expr {$low - 7}] $low], expected all zero before both counters moved" }
+                    if {$firstCode eq ""} { set firstCode "edges $edgesA $edgesB: T slice $trueSlice, C slice $complementSlice, expected all zero before both counters moved" }
                 }
                 continue
+            }
+
+            # Expect C to be the complement of T
+            if {$complementSlice ne [string map {0 1 1 0} $trueSlice]} {
+                incr complementMisses
+                if {$firstComplement eq ""} { set firstComplement "edges $edgesA $edgesB: T slice $trueSlice, C slice $complementSlice" }
             }
 
             # Rotate the states of slice n
@@ -125,9 +135,9 @@ foreach mode {0 1} {
             foreach s [dict get $digitTable $class] { lappend sigma [expr {$sign * $s}] }
             lassign [nibbles $sigma] expectV expectW
 
-            # Read the slice, D[8n+7:8n+4] = W and D[8n+3:8n] = V
-            set gotV [string range $d [expr {$low - 3}] $low]
-            set gotW [string range $d [expr {$low - 7}] [expr {$low - 4}]]
+            # Read the slice, T[8n+7:8n+4] = W and T[8n+3:8n] = V
+            set gotV [string range $t [expr {$low - 3}] $low]
+            set gotW [string range $t [expr {$low - 7}] [expr {$low - 4}]]
             if {$gotV ne $expectV || $gotW ne $expectW} {
                 incr codeMisses
                 if {$firstCode eq ""} { set firstCode "edges $edgesA $edgesB, states $i $j: V $gotV W $gotW, expected V $expectV W $expectW" }
@@ -148,9 +158,10 @@ foreach mode {0 1} {
                 if {$firstSum eq ""} { set firstSum "edges $edgesA $edgesB, states $i $j: sum $value/$total, expected $quantised/$total" }
             }
         }
-        puts "logic_codes: mode $mode slice $n, [llength $modeSamples] steps ($resetSteps before both counters moved), [dict size $pairs] state pairs, $codeMisses code and $sumMisses sum misses"
+        puts "logic_codes: mode $mode slice $n, [llength $modeSamples] steps ($resetSteps before both counters moved), [dict size $pairs] state pairs, $codeMisses code, $sumMisses sum and $complementMisses complement misses"
         tally "mode $mode slice $n code" [expr {$codeMisses == 0}] "$codeMisses steps, first at $firstCode"
         tally "mode $mode slice $n sum" [expr {$sumMisses == 0}] "$sumMisses steps, first at $firstSum"
+        tally "mode $mode slice $n complement" [expr {$complementMisses == 0}] "$complementMisses steps, first at $firstComplement"
     }
 }
 

@@ -8,28 +8,30 @@ module logic_reset;
     logic ck2 = 1'b0;
     logic rst_n = 1'b1;
     logic mode = 1'b0;
-    wire  [39:0] d;
+    wire  [39:0] t;
+    wire  [39:0] c;
+    wire  [79:0] rails = {c, t};
 
     int samples = 0;
     int unknown_bits = 0;
     int pre_reset_unknown = 0;
     int reported = 0;
-    logic [39:0] ever_unknown = '0;
+    logic [79:0] ever_unknown = '0;
     logic sampling = 1'b0;
 
-    edemix_logic dut (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .D(d));
+    edemix_logic dut (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .T(t), .C(c));
 
     // Run CK1 at 50 MHz and CK2 at 27.5 MHz
     always #10 ck1 = ~ck1;
     always #18.182 ck2 = ~ck2;
 
-    // Count unknown output bits
+    // Count unknown outputs on both rails
     task automatic check(input string where);
         int count;
 
         count = 0;
-        for (int k = 0; k < 40; k++) begin
-            if ($isunknown(d[k])) begin
+        for (int k = 0; k < 80; k++) begin
+            if ($isunknown(rails[k])) begin
                 count++;
                 ever_unknown[k] = 1'b1;
             end
@@ -38,7 +40,7 @@ module logic_reset;
         unknown_bits += count;
         if (count > 0 && reported < 10) begin
             reported++;
-            $display("reset: %0d unknown bits at %0t (%s), D = %b", count, $realtime, where, d);
+            $display("reset: %0d unknown outputs at %0t (%s), T = %b, C = %b", count, $realtime, where, t, c);
         end
     endtask
 
@@ -51,9 +53,9 @@ module logic_reset;
 
         // Show that the registers start unknown
         #25;
-        for (int k = 0; k < 40; k++)
-            if ($isunknown(d[k])) pre_reset_unknown++;
-        $display("reset: %0d unknown bits before reset", pre_reset_unknown);
+        for (int k = 0; k < 80; k++)
+            if ($isunknown(rails[k])) pre_reset_unknown++;
+        $display("reset: %0d unknown outputs before reset", pre_reset_unknown);
 
         // Assert and release reset between clock edges
         #5 rst_n = 1'b0;
@@ -75,7 +77,7 @@ module logic_reset;
         #2003 sampling = 1'b0;
         #1;
 
-        $display("reset: %0d samples, %0d distinct bits ever unknown", samples, $countones(ever_unknown));
+        $display("reset: %0d samples, %0d distinct outputs ever unknown", samples, $countones(ever_unknown));
         $display("RESULT samples %0d unknown %0d pre_reset %0d", samples, unknown_bits, pre_reset_unknown);
         $finish;
     end

@@ -28,6 +28,7 @@ proc modelTest::writeParameters {name ohm farad siemens {scaled {}} {skewSlice -
     set channel [open $path w]
     puts $channel "# edemix model test parameters, $name"
     puts $channel [format "load %.9e %.9e" $ohm $farad]
+    puts $channel "skew_gain 0.0"
     for {set bit 0} {$bit < 40} {incr bit} {
         set current [expr {[model::units $bit] * $unit}]
         if {[dict exists $scaled $bit]} { set current [expr {$current * [dict get $scaled $bit]}] }

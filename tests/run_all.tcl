@@ -14,6 +14,7 @@ set suites {
     tests/logic_reset.tcl
     tests/model_test.tcl
     tests/flow_test.tcl
+    tests/record_test.tcl
 }
 
 # Read the listed misses

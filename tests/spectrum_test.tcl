@@ -335,10 +335,10 @@ proc spectrumTest::main {} {
     puts "case: plot of a run folder through tools/tran_post.tcl"
     set folder [file join $scratch run]
     file mkdir $folder
-    set channel [open [file join $folder run.sp] w]
+    set channel [open [file join $folder deck_tran.spice] w]
     puts $channel "* run folder for tests/spectrum_test.tcl"
     puts $channel ".param vdd=1.2 vddd=1.2 range_high=1 sum_mode=0"
-    puts $channel ".param f1=5e6 f2=2.75e6 treset=20n"
+    puts $channel ".param f1=5e6 f2=2.75e6 tck=30n"
     puts $channel ".param range_high=0"
     close $channel
     file copy -force $exact [file join $folder tran.raw]

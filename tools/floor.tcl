@@ -8,21 +8,49 @@ cd $root
 source [file join $root tools spectrum.tcl]
 
 set out [file join $root build floor]
-set tolerances {1e-3 1e-4}
 set ranges {1 0}
 set limits {1 -55.0 0 -50.0}
 set f1 5e6
 set f2 2.75e6
 
-# Run one tt transient at one tolerance and range
-# Two runs go at once, one thread each.
-proc startRun {tolerance range} {
+# Settings under test, the reference first
+# The reference runs at reltol 1e-4 and trtol 1 with a breakpoint at every
+# rail corner. Each candidate is reltol, trtol and rail_breakpoints.
+set reference {1e-4 1 1}
+set candidates {
+    {1e-3 7 0}
+    {2e-3 7 0}
+}
+
+# Runs at once, one thread each
+set jobs 3
+foreach {flag value} $argv {
+    switch -- $flag {
+        -jobs { set jobs $value }
+        -reuse { }
+        default {
+            puts stderr "usage: tclsh tools/floor.tcl \[-jobs N\] \[-reuse 1\]"
+            exit 1
+        }
+    }
+}
+
+# Folder of one run
+proc folderOf {setting range} {
     global out
-    set folder [file join $out reltol_${tolerance}_range_$range]
+    lassign $setting reltol trtol breakpoints
+    return [file join $out reltol_${reltol}_trtol_${trtol}_breakpoints_${breakpoints}_range_$range]
+}
+
+# Start one tt tran
+proc startRun {setting range} {
+    lassign $setting reltol trtol breakpoints
+    set folder [folderOf $setting $range]
     file delete -force $folder
-    puts "floor: starting tt tran, reltol $tolerance, range_high $range"
-    return [open "|signoff sim signoff/edemix.toml tran --corner tt --at reltol=$tolerance\
-        --at range_high=$range --at sum_mode=0 --at vdd=1.2 --at vddd=1.2 --out $folder 2>@1" r]
+    puts "floor: starting tt tran, reltol $reltol, trtol $trtol, rail_breakpoints $breakpoints, range_high $range"
+    return [open "|signoff sim signoff/edemix.toml tran --corner tt --at reltol=$reltol --at trtol=$trtol\
+        --at rail_breakpoints=$breakpoints --at range_high=$range --at sum_mode=0 --at vdd=1.2 --at vddd=1.2\
+        --out $folder 2>@1" r]
 }
 
 proc finishRun {channel} {
@@ -33,76 +61,105 @@ proc finishRun {channel} {
     }
 }
 
-# Find the record of one run
-proc record {tolerance range} {
-    global out
-    set folders [glob -nocomplain -type d [file join $out reltol_${tolerance}_range_$range spec tran *]]
+# Run folder of one setting
+proc runFolder {setting range} {
+    set folders [glob -nocomplain -type d [file join [folderOf $setting $range] spec tran *]]
     if {[llength $folders] != 1} {
-        error "expected one run folder for reltol $tolerance, range_high $range, found [llength $folders]"
+        error "expected one run folder for [join $setting], range_high $range, found [llength $folders]"
     }
-    set raw [file join [lindex $folders 0] tran.raw]
-    if {![file exists $raw]} {
-        error "$raw is missing"
+    return [lindex $folders 0]
+}
+
+# Transient time of one run, from ngspice's own count
+proc runTime {setting range} {
+    set log [file join [runFolder $setting $range] tran.log]
+    if {![file readable $log]} { error "$log is missing" }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^Transient analysis time = (\S+)} $text -> seconds]
+            || ![regexp -line {^Transient timepoints = (\d+)} $text -> points]} {
+        error "$log has no transient time or point count"
     }
-    return $raw
+    return [list $seconds $points]
 }
 
 # Averaged bins of one record
-proc bins {raw count} {
+proc bins {setting range count} {
+    set raw [file join [runFolder $setting $range] tran.raw]
     lassign [spectrum::readRaw $raw idiff] times samples
     spectrum::checkFinite idiff $samples
     spectrum::checkRecord $times
     return [spectrum::transform [spectrum::averageRecord $times $samples] $count]
 }
 
-# Run the four transients, two at a time
+# Run every setting at both ranges, a count of runs at a time
 file mkdir $out
 if {[lsearch $argv -reuse] < 0} {
+    set queue {}
     foreach range $ranges {
-        set channels {}
-        foreach tolerance $tolerances {
-            lappend channels [startRun $tolerance $range]
+        foreach setting [concat [list $reference] $candidates] { lappend queue [list $setting $range] }
+    }
+    set running {}
+    while {[llength $queue] > 0 || [llength $running] > 0} {
+        while {[llength $running] < $jobs && [llength $queue] > 0} {
+            set queue [lassign $queue next]
+            lappend running [startRun {*}$next]
         }
-        foreach channel $channels { finishRun $channel }
+        set running [lassign $running oldest]
+        finishRun $oldest
     }
 }
 
-# Compare the records bin by bin
+# Compare each candidate with the reference bin by bin
 set spectrum::settings [dict merge $spectrum::defaults [dict create f1 $f1 f2 $f2]]
 set window [expr {[dict get $spectrum::settings end] - [dict get $spectrum::settings start]}]
 set count [expr {int(round($spectrum::bandTop * $window)) + 1}]
 set toneBin [expr {int(round(abs($f1 - $f2) * $window))}]
-set failed 0
+set fastest {}
 foreach range $ranges {
-    set fullscale [expr {$range ? 1e-3 : 0.25e-3}]
-    set coarse [bins [record 1e-3 $range] $count]
-    set fine [bins [record 1e-4 $range] $count]
-    set tone [spectrum::amplitude [lindex $fine $toneBin] $toneBin]
-    set worst 0.0
-    set worstBin -1
-    for {set k 0} {$k < $count} {incr k} {
-        if {$k == $toneBin} continue
-        lassign [lindex $coarse $k] ar ai
-        lassign [lindex $fine $k] br bi
-        set difference [spectrum::amplitude [list [expr {$ar - $br}] [expr {$ai - $bi}]] $k]
-        if {$difference > $worst} {
-            set worst $difference
-            set worstBin $k
-        }
-    }
-    lassign [lindex $coarse $toneBin] ar ai
-    lassign [lindex $fine $toneBin] br bi
-    set toneShift [expr {20.0 * log10(hypot($ar, $ai) / hypot($br, $bi))}]
-    set floor [expr {20.0 * log10($worst / $tone)}]
-    set bar [expr {[dict get $limits $range] - 10.0}]
-    puts [format "floor: range_high %d, largest difference %.2f dBc (%.2f dBFS) at %.3f MHz,\
-        tone moved %.4f dB" $range $floor [expr {20.0 * log10($worst / $fullscale)}] \
-        [expr {$worstBin / $window / 1e6}] $toneShift]
-    if {$floor > $bar} {
-        puts [format "floor: range_high %d is above its bar of %.1f dBc" $range $bar]
-        set failed 1
-    } else {
-        puts [format "floor: range_high %d is under its bar of %.1f dBc" $range $bar]
-    }
+    lassign [runTime $reference $range] seconds points
+    puts [format "floor: range_high %d reference [join $reference], %.0f s and %d points" $range $seconds $points]
 }
-exit $failed
+foreach setting $candidates {
+    set passed 1
+    set total 0.0
+    foreach range $ranges {
+        set fullscale [expr {$range ? 1e-3 : 0.25e-3}]
+        set fine [bins $reference $range $count]
+        set coarse [bins $setting $range $count]
+        set tone [spectrum::amplitude [lindex $fine $toneBin] $toneBin]
+        set worst 0.0
+        set worstBin -1
+        for {set k 0} {$k < $count} {incr k} {
+            if {$k == $toneBin} continue
+            lassign [lindex $coarse $k] ar ai
+            lassign [lindex $fine $k] br bi
+            set difference [spectrum::amplitude [list [expr {$ar - $br}] [expr {$ai - $bi}]] $k]
+            if {$difference > $worst} {
+                set worst $difference
+                set worstBin $k
+            }
+        }
+        lassign [lindex $coarse $toneBin] ar ai
+        lassign [lindex $fine $toneBin] br bi
+        set toneShift [expr {20.0 * log10(hypot($ar, $ai) / hypot($br, $bi))}]
+        set floor [expr {20.0 * log10($worst / $tone)}]
+        set bar [expr {[dict get $limits $range] - 10.0}]
+        lassign [runTime $setting $range] seconds points
+        set total [expr {$total + $seconds}]
+        set verdict [expr {$floor > $bar ? "above" : "under"}]
+        if {$floor > $bar} { set passed 0 }
+        puts [format "floor: reltol %s trtol %s rail_breakpoints %s range_high %d, largest difference %.2f dBc\
+            (%.2f dBFS) at %.3f MHz, tone moved %.4f dB, %s its bar of %.1f dBc, %.0f s and %d points" \
+            {*}$setting $range $floor [expr {20.0 * log10($worst / $fullscale)}] \
+            [expr {$worstBin / $window / 1e6}] $toneShift $verdict $bar $seconds $points]
+    }
+    if {$passed && ($fastest eq "" || $total < [lindex $fastest 1])} { set fastest [list $setting $total] }
+}
+if {$fastest eq ""} {
+    puts "floor: no candidate keeps the floor 10 dB under both spur limits"
+    exit 1
+}
+puts [format "floor: fastest setting under both bars: reltol %s trtol %s rail_breakpoints %s, %.0f s for both ranges" \
+    {*}[lindex $fastest 0] [lindex $fastest 1]]

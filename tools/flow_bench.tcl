@@ -7,6 +7,8 @@ namespace eval flowBench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable clocks {CK1 CK2}
     variable corners {slow fast}
+    variable rails {T C}
+    variable bits 40
 }
 
 # Finite number test
@@ -109,12 +111,79 @@ proc flowBench::readViolations {reportPath logPath} {
     return $count
 }
 
+# Read the arrival table of flow/timing.tcl
+#
+# Each row holds corner, clock, rail, bit and the four arrivals. Every rail
+# and bit must come once for each clock at the slow and fast corner. Returns
+# a dictionary from corner, clock, rail and bit to the arrivals.
+proc flowBench::readArrivals {path} {
+    variable clocks
+    variable corners
+    variable rails
+    variable bits
+    set text [readText $path "arrival table"]
+    set arrivals [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 8} { error "line $number of $path is not understood: '$line'" }
+        lassign $fields corner clock rail bit
+        if {$corner ni {slow typical fast} || $clock ni $clocks || $rail ni $rails
+                || ![string is digit -strict $bit] || $bit >= $bits} {
+            error "line $number of $path names no known corner, clock, rail and bit: '$line'"
+        }
+        foreach value [lrange $fields 4 end] {
+            if {![isNumber $value]} { error "line $number of $path holds '$value' where a number belongs" }
+        }
+        set key [list $corner $clock $rail [scan $bit %d]]
+        if {[dict exists $arrivals $key]} { error "line $number of $path repeats $key" }
+        dict set arrivals $key [lrange $fields 4 end]
+    }
+    foreach corner $corners {
+        foreach clock $clocks {
+            foreach rail $rails {
+                for {set bit 0} {$bit < $bits} {incr bit} {
+                    if {![dict exists $arrivals [list $corner $clock $rail $bit]]} {
+                        error "$path has no arrivals of $rail\[$bit\] after $clock at $corner"
+                    }
+                }
+            }
+        }
+    }
+    return $arrivals
+}
+
+# Largest skew between the rails of one bit at one corner
+#
+# A bit switches when T rises and C falls, or T falls and C rises, so the
+# latest arrivals of those opposite edges are compared. Returns the skew and
+# the clock, bit and T edge where it occurs.
+proc flowBench::railSkew {arrivals corner} {
+    variable clocks
+    variable bits
+    set worst {}
+    foreach clock $clocks {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lassign [dict get $arrivals [list $corner $clock T $bit]] - trueRise - trueFall
+            lassign [dict get $arrivals [list $corner $clock C $bit]] - complementRise - complementFall
+            foreach skew [list [expr {abs($trueRise - $complementFall)}] [expr {abs($trueFall - $complementRise)}]] \
+                    edge {rising falling} {
+                if {$worst eq "" || $skew > [lindex $worst 0]} { set worst [list $skew $clock $bit $edge] }
+            }
+        }
+    }
+    return $worst
+}
+
 # Print the figures of one run
-proc flowBench::report {timingPath reportPath logPath} {
+proc flowBench::report {timingPath reportPath logPath arrivalsPath} {
     variable clocks
     variable corners
     set timing [readTiming $timingPath]
     set violations [readViolations $reportPath $logPath]
+    set arrivals [readArrivals $arrivalsPath]
 
     # Show every spread, then the largest
     # The spread leaves the 5 % derate out: it would add a tenth of each
@@ -127,21 +196,31 @@ proc flowBench::report {timingPath reportPath logPath} {
             if {$worst eq "" || $value > $worst} { set worst $value }
         }
     }
+
+    # Show the rail skew of each corner, then the largest
+    set skew {}
+    foreach corner $corners {
+        lassign [railSkew $arrivals $corner] value clock bit edge
+        puts "flow_bench: rail skew at the $corner corner [format %.4f $value] ns, bit $bit after $clock with T $edge, without the derate"
+        if {$skew eq "" || $value > $skew} { set skew $value }
+    }
+
     puts "setup_slack_ns = [format %.4f [dict get $timing setup]]"
     puts "hold_slack_ns = [format %.4f [dict get $timing hold]]"
     puts "route_violations = $violations"
     puts "output_spread_ns = [format %.4f $worst]"
+    puts "rail_skew_ns = [format %.4f $skew]"
 }
 
 # Run the flow and read its reports
 proc flowBench::main {arguments} {
     variable root
     if {[lindex $arguments 0] eq "-parse"} {
-        if {[llength $arguments] != 4} { error "usage: tclsh flow_bench.tcl \[-parse TIMING_REPORT ROUTER_REPORT ROUTER_LOG\]" }
+        if {[llength $arguments] != 5} { error "usage: tclsh flow_bench.tcl \[-parse TIMING_REPORT ROUTER_REPORT ROUTER_LOG ARRIVALS\]" }
         report {*}[lrange $arguments 1 end]
         return
     }
-    if {[llength $arguments] != 0} { error "usage: tclsh flow_bench.tcl \[-parse TIMING_REPORT ROUTER_REPORT ROUTER_LOG\]" }
+    if {[llength $arguments] != 0} { error "usage: tclsh flow_bench.tcl \[-parse TIMING_REPORT ROUTER_REPORT ROUTER_LOG ARRIVALS\]" }
 
     # Run the flow from the sources
     # Every run starts from an empty folder, so the figures belong to the
@@ -158,7 +237,7 @@ proc flowBench::main {arguments} {
 
     set base [file join ihp-sg13g2 edemix_logic base]
     report [file join $work timing.rpt] [file join $work reports $base 5_route_drc.rpt] \
-        [file join $work logs $base 5_2_route.log]
+        [file join $work logs $base 5_2_route.log] [file join $work edemix_arrivals.txt]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

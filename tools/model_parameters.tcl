@@ -39,8 +39,11 @@ proc parameters::readLoad {path} {
 }
 
 # Steer timing of the eight bits of one switch block
-# A line reads: steer_timing BIT RISING DELAY WIDTH, in seconds. Returns for
-# each bit its mean rising delay, falling delay, rising and falling width in ns.
+# A line reads: steer_timing BIT RISING SKEW_NS DELAY WIDTH, DELAY and WIDTH in
+# seconds from the mean of the two rails' crossings. Only the steers with no
+# skew between the rails count here, since the record carries each edge's
+# own skew. Returns for each bit its mean rising delay, falling delay, rising
+# and falling width in ns.
 proc parameters::readTiming {path} {
     variable number
     set text [readLog $path]
@@ -48,12 +51,13 @@ proc parameters::readTiming {path} {
     foreach line [split $text \n] {
         if {![string match "steer_timing *" $line]} continue
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 5} { error "unparsed steer line '$line' in $path" }
-        lassign $fields -> bit rising delay width
-        if {$bit ni {0 1 2 3 4 5 6 7} || $rising ni {0 1}
+        if {[llength $fields] != 6} { error "unparsed steer line '$line' in $path" }
+        lassign $fields -> bit rising skew delay width
+        if {$bit ni {0 1 2 3 4 5 6 7} || $rising ni {0 1} || ![regexp $number $skew]
                 || ![regexp $number $delay] || ![regexp $number $width] || $delay <= 0} {
             error "unparsed steer line '$line' in $path"
         }
+        if {$skew != 0} continue
         dict lappend sums "$bit $rising delay" $delay
         dict lappend sums "$bit $rising width" $width
     }
@@ -73,6 +77,18 @@ proc parameters::readTiming {path} {
     return $timing
 }
 
+# Steer shift for each unit of rail skew
+# The drivers bench prints it as rising_skew_gain, the mean slope of the steer
+# instant against the rising rail's time less the falling rail's.
+proc parameters::readSkewGain {path} {
+    variable number
+    set text [readLog $path]
+    if {![regexp -line {^rising_skew_gain = (\S+)\s*$} $text -> gain] || ![regexp $number $gain]} {
+        error "$path has no rising_skew_gain line"
+    }
+    return $gain
+}
+
 # Write the parameter file
 # Each weight's current is referred to an output at VDDA, and its share of the
 # output conductance follows its unit count.
@@ -83,8 +99,10 @@ proc parameters::write {path cellsLog driversLog} {
     lassign [readLoad $cellsLog] ohm farad siemens
     if {$driversLog ne ""} {
         set timing [readTiming $driversLog]
+        set skewGain [readSkewGain $driversLog]
     } else {
         set timing [lrepeat 8 {0 0 0 0}]
+        set skewGain 0.0
     }
 
     set channel [open $path w]
@@ -96,6 +114,7 @@ proc parameters::write {path cellsLog driversLog} {
         puts $channel "# with no switch timing, so every bit steers at once."
     }
     puts $channel [format "load %.9e %.9e" $ohm $farad]
+    puts $channel [format "skew_gain %.6f" $skewGain]
     for {set slice 0} {$slice < 5} {incr slice} {
         foreach set {V W} offset {0 4} {
             foreach weight {0 1 2 3} {

@@ -3,14 +3,19 @@
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
+source [file join [file dirname [file normalize [info script]]] logic_record.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable bits 40
     variable unitsTotal 550
     variable largestIndex 20
+
+    # Register release and first clock edge of bench/model_record.sv, in ns
+    variable recordReset 20.0
+    variable recordFirst 30.0
     variable defaults [dict create parameters {} folder {} f1 1e6 f2 551e3 mode difference \
-        start 0.5e-6 end {} intervals 262144 fullscale 1e-3 arrivals {} corner {} \
+        start 0.5e-6 end {} intervals 262144 fullscale 1e-3 arrivals {} corner {} switching {} record {} \
         order 20 present 90.0 bins 0]
 }
 
@@ -18,7 +23,7 @@ namespace eval model {
 proc model::usage {} {
     return "usage: tclsh model_spectrum.tcl -parameters FILE \[-folder DIR\] \[-f1 HZ\] \[-f2 HZ\]\
         \[-mode difference|sum\] \[-start S\] \[-end S\] \[-intervals N\] \[-fullscale A\]\
-        \[-arrivals FILE -corner NAME\] \[-bins\]"
+        \[-arrivals FILE -corner NAME\] \[-switching FILE | -record VDDD\] \[-bins\]"
 }
 
 proc model::parseArguments {arguments} {
@@ -46,6 +51,9 @@ proc model::parseArguments {arguments} {
     }
     if {([dict get $options arrivals] eq "") != ([dict get $options corner] eq "")} {
         error "options -arrivals and -corner go together"
+    }
+    if {[dict get $options switching] ne "" && [dict get $options record] ne ""} {
+        error "options -switching and -record exclude each other"
     }
 
     # Default to one common period
@@ -103,10 +111,15 @@ proc model::readParameters {path} {
                 if {[llength $fields] != 6} { error "unparsed parameter line '$line' in $path" }
                 dict set result timing [lindex $fields 1] [lrange $fields 2 5]
             }
+            skew_gain {
+                if {[llength $fields] != 2} { error "unparsed parameter line '$line' in $path" }
+                dict set result skew_gain [lindex $fields 1]
+            }
             default { error "unknown parameter line '$line' in $path" }
         }
     }
     if {![dict exists $result load]} { error "$path has no load line" }
+    if {![dict exists $result skew_gain]} { error "$path has no skew_gain line" }
     for {set j 0} {$j < $bits} {incr j} {
         foreach key {weight timing} {
             if {![dict exists $result $key $j]} { error "$path has no $key line for bit $j" }
@@ -205,6 +218,9 @@ proc model::record {options program parameters reference path} {
         lappend arguments +arrivals=[file normalize [dict get $options arrivals]] \
             +corner=[dict get $options corner]
     }
+    if {[dict get $options switching] ne ""} {
+        lappend arguments +switching=[file normalize [dict get $options switching]]
+    }
     file delete $path
     if {[catch {exec vvp -n $program {*}$arguments 2>@1} output]} {
         error "the model record failed:\n$output"
@@ -299,6 +315,8 @@ proc model::evenBins {count} {
 # Returns the figures: tone_dbfs, spur_dbc over every bin but the tone's,
 # even_order_dbc over the even-order bins, and the worst bins.
 proc model::analyse {arguments} {
+    variable recordReset
+    variable recordFirst
     set started [clock milliseconds]
     set options [parseArguments $arguments]
     set folder [dict get $options folder]
@@ -318,8 +336,20 @@ proc model::analyse {arguments} {
     set toneFrequency [expr {[dict get $options mode] eq "sum" ? $f1 + $f2 : abs($f1 - $f2)}]
     set toneBin [expr {int(round($toneFrequency * $window))}]
 
-    # Run the model and its ideal reference
+    # Record the routed logic
+    # The record takes the model record's reset and first clock edge, and runs
+    # 5 ns past the window.
     set parameters [readParameters [dict get $options parameters]]
+    if {[dict get $options record] ne ""} {
+        set switching [file join $folder switching.txt]
+        record::make [list -folder [file join $folder record] -vddd [dict get $options record] \
+            -f1 $f1 -f2 $f2 -mode [expr {[dict get $options mode] eq "sum"}] -first $recordFirst \
+            -reset $recordReset -end [expr {[dict get $options end] * 1e9 + 5.0}] \
+            -switching $switching -skew_gain [dict get $parameters skew_gain]]
+        dict set options switching $switching
+    }
+
+    # Run the model and its ideal reference
     set idealFile [file join $folder ideal.parameters]
     writeIdeal $parameters $idealFile
     puts "model: compiling the record bench in $folder"

@@ -52,7 +52,7 @@ proc spiceNumber {text} {
     return [expr {$number * [dict get $scales [string tolower $suffix]]}]
 }
 
-set deck [file join $dir run.sp]
+set deck [file join $dir deck_tran.spice]
 set raw [file join $dir tran.raw]
 foreach path [list $deck $raw] {
     if {![file exists $path]} {

@@ -80,36 +80,56 @@ A digit of +1 steers both sets of a weight to OUTP, 0 steers set V to OUTN and s
 | Bias mirror | circuit/edemix_bias.spice | 100 uA into a stack of two diode-connected devices of 55 units, the cascode above the unit, so VBC is the top of the stack. Three copies are switched in at low range, at their gates and through a transmission gate in their drain |
 | Phase slice | circuit/edemix_slice.spice | Two sets of four cascoded weights of 1, 6, 10 and 38 units, one kit device a weight with m equal to its count (generated) |
 | Phase slice layout | layout/edemix_slice.tcl | The drawn slice, see below |
-| Switches | circuit/edemix_switch.spice | Eight differential NMOS pairs, each behind the same driver chain sized for the 38-unit pair, with dummy gate load on the smaller pairs and the last stage on VDDA |
+| Switches | circuit/edemix_switch.spice | Eight differential NMOS pairs. Each gate of a pair is driven from its own rail, T or C, through the same two stages, an inverter on VDDD and a last stage on VDDA, and every gate carries 114 units of gate, its pair's own and dummies to VSS |
 | Loads | circuit/edemix_load.spice | Two 250 ohm rppd resistors to VDDA |
 | Core | circuit/edemix_core.spice | Bias, five slices, five switch blocks, loads, a MIM capacitor on VBN and on VBC at each slice, and the estimated resistance of the VSS, VBN and VBC star |
-| Logic | rtl/edemix_logic.sv | Two self-correcting Johnson counters, the decoded level of every tap registered on its own clock, and one identical network of kit cells a bit (rtl/edemix_network.svh, generated) |
+| Logic | rtl/edemix_logic.sv | Two self-correcting Johnson counters, the decoded level of every tap registered on its own clock, and two identical networks of kit cells a bit, one for the true rail T and one for the complement rail C (rtl/edemix_network.svh, generated) |
 
-The unit source is 5 um by 10 um (50 um2) and its cascode 0.5 um by 0.3 um a unit. The reference's own cascode is diode-connected, so it keeps its drain 50 mV or more above its saturation voltage at every corner and range by its size alone, and VBC needs no branch that could fail to start. The switch drivers give every weight the same load from the kit buffer on, so all pairs of a block steer together, and the last stage takes its high level from VDDA, so a pair stays saturated whatever VDDD is.
+The unit source is 5 um by 10 um (50 um2) and its cascode 0.5 um by 0.3 um a unit. The reference's own cascode is diode-connected, so it keeps its drain 50 mV or more above its saturation voltage at every corner and range by its size alone, and VBC needs no branch that could fail to start. The logic drives the switch blocks directly, with no buffer between, so whatever drives the switch drivers is part of the IP and the flow loads each rail with the driver's measured input. Every weight sees the same chain and the same gate load from the rail on, so all pairs of a block steer together. The first stage pulls down fast and up slowly, and the last stage pulls up faster than down, so the rising gate of a pair starts first and the falling one follows with a matched slope. The pair then crosses above mid-swing, and a skew between T and C moves the crossing little. The last stage takes its high level from VDDA, so a pair stays saturated whatever VDDD is.
 
 ## Logic and flow
 
-Each counter registers, on its own clock, the decoded level of every tap of its next state, in four predicate registers a bit (rtl/edemix_logic.sv). MODE chooses counter B's phase order before those registers, in every slice. Every steering bit is then formed from its eight registers through the same four kit cells, two sg13g2_a22oi_1, one sg13g2_nand2_1 and one sg13g2_buf_2, which synthesis and the flow keep as they are. tools/logic_network.tcl writes the predicates of each bit from the code table into rtl/edemix_network.svh (`make network`, which `make stimulus` also runs).
+Each counter registers, on its own clock, the decoded level of every tap of its next state, in four predicate registers a rail (rtl/edemix_logic.sv). MODE chooses counter B's phase order before those registers, in every slice. Each steering bit leaves the logic as two rails, T and its complement C, and each rail is formed from its own eight registers through the same four kit cells, two sg13g2_a22oi_1, one sg13g2_nand2_1 and one sg13g2_buf_2, which synthesis and the flow keep as they are. Since NOT V(a, b) = W(-a, b) for the codes, the complement of a V bit is the W network with counter A's levels mirrored, and the other way round. tools/logic_network.tcl writes the predicates of both rails from the code table into rtl/edemix_network.svh (`make network`, which `make stimulus` also runs). It searches the covers, the product order and the gate grouping of the complement so that a register change reaches the same gate pin in both rails, and it reaches that for 120 of the 208 register changes that toggle a bit. The registers reset to zero, so both rails of every bit stay low, and every pair is off, until each counter has seen its first edge.
 
-`make flow` runs the kit's stock OpenROAD flow on the logic with sg13g2_stdcell into build/flow, with CORNERS = slow fast and a 5 % derate, and writes the routed netlist, one SDF a corner and the arrival table of the 40 outputs at the slow, typical and fast Liberty corners. The command bench flow runs the same script in its own run folder and prints setup_slack_ns, hold_slack_ns, route_violations and output_spread_ns. The model benches read the arrivals from build/flow, so .ci/run runs `make flow` before the sign-off.
+`make flow` runs the kit's stock OpenROAD flow on the logic with sg13g2_stdcell into build/flow, with CORNERS = slow fast and a 5 % derate. It loads every rail with 20 fF, the switch block's rail input of 15.2 fF measured by the drivers bench at tt and 5 fF of wire, fixes each rail's output buffer in the lowest row beside its pin and its NAND and AND-OR-invert gates in a column above it, and writes the routed netlist, one SDF a Liberty corner, the arrival table of the 80 rails and their output slews. The command bench flow runs the same script in its own run folder and prints setup_slack_ns, hold_slack_ns, route_violations, output_spread_ns and rail_skew_ns, the largest difference between the T and C arrivals of one transition.
 
-output_spread_ns misses its 0.05 ns. Within one bit the two inputs of an AND-OR-invert gate differ by up to 0.18 ns and its rising and falling edges by 0.11 ns at the slow corner, so the spread of the identical network stays near 0.37 ns, and the row stands in signoff/pending with three attempts. The whole-circuit tran still runs the RTL without cell delays, also in signoff/pending, so its spur figures assume no logic skew. The model takes the flow's arrivals, which is how the skew's cost shows in model_spur.
+output_spread_ns misses its 0.05 ns, at 0.216 ns after CK1 at the slow corner. Within one bit the two inputs of an AND-OR-invert gate differ by up to 0.18 ns at the slow corner, which no placement removes, so the row stands in signoff/pending with its attempts. The plan's next step, one slice block of the logic hardened once and placed five times, is not built yet and stands there too.
 
-The logic bench (`make logic`, and the command bench logic) runs the logic around the model in Icarus over a whole common period in both modes, with CK1 and CK2 edges as close together as the clocks allow, and checks every bit against the code table and every model current against its level. It also runs the reset test, which fails on any unknown output after reset.
+The logic bench (`make logic`, and the command bench logic) runs the RTL around the model in Icarus over a whole common period in both modes, with CK1 and CK2 edges as close together as the clocks allow, and checks both rails of every bit against the code table and every model current against its level. It also runs the reset test, which fails on any unknown output after reset.
+
+## Logic record
+
+The logic's inputs do not depend on the analog, so no bench co-simulates it. Every whole-circuit and model bench first runs the routed netlist from build/flow in Icarus with the SDF of its corner's logic supply, over its whole record and with its own clocks, and writes every rail's edges (tools/logic_record.tcl and bench/logic_record.sv).
+
+| VDDD of the corner | Liberty corner and SDF | Its temperature |
+| --- | --- | --- |
+| 1.08 V (slow_cold, spur_crossing's VDDA) | slow | 125 C |
+| 1.2 V (tt) | typical | 25 C |
+| 1.32 V (fast_hot, spur_crossing) | fast | -40 C |
+
+The kit's cell library has no other views, so at slow_cold (-40 C) and fast_hot (105 C) the logic's delays come from the other end of the temperature range than the analog blocks', and the spur_crossing run at fast_hot with VDDD at 1.32 V takes the fast view.
+
+Icarus 13 drops the kit's ifnone edge paths, and rounds every annotated delay to the kit's 10 ps precision. The record therefore compiles a copy of the kit's cell models, written into its run folder by tools/cell_models.tcl, with those paths made plain and 1 ps precision. Each recorded edge must then lie within the STA minimum and maximum of its rail, clock and direction at that corner, widened by 0.01 ns, after some clock edge in the 5 ns before it, or the record fails with the edges that do not. At tt the least margin of an 8.5 us record is about 0.01 ns.
+
+The transient drives each rail as a behavioural source with a PWL table, each edge a linear ramp centred on its recorded time over the flow's 20 % to 80 % slew of that rail divided by 0.6. A voltage source would put a breakpoint at every one of some 27,000 corners, where ngspice restarts its step, and the floor run shows that the behavioural source keeps the floor well under the limits at half the time (see Numerical floor). Before the first clock edges the record's rails are both low, the reset state. The bench starts each rail at the level of its first edge instead, since a transient that starts with every pair off drops every unit drain and takes over a microsecond to settle VBN, inside the spectrum's window.
+
+The model benches play the same record into the model as switching instants, each at the mean of its T and C edges plus the drivers bench's rising_skew_gain times the rising rail's time less the falling rail's. A rail that moves and returns while the other stays is a glitch of the logic. The 8.5 us record at tt holds 15 of about 0.1 ns, which the transient takes as they are and the model leaves out, and the record prints their count.
 
 ## Model
 
-model/edemix_model.sv is a real-number model of the DAC. Each of the 40 bits steers its weight current to OUTP or OUTN after its own delay, across its own edge, and the current flows into the two loads with the next stage's capacitance, less the share of the sources' output conductance. It reads its parameters from a file written by tools/model_parameters.tcl from the cells bench (the 80 weight currents, the load and the output conductance) and the drivers bench (the steering delay and edge of each bit) at the same corner, and it takes the logic's arrivals from the flow. tools/model_spectrum.tcl runs it once with its parameters and once ideal, with exact weights and every bit at the mean delay, and takes the residual of the two through the same interval averaging and FFT as the transistor figures, so no fit enters.
+model/edemix_model.sv is a real-number model of the DAC. Each of the 40 bits steers its weight current to OUTP or OUTN after its own delay, across its own edge, and the current flows into the two loads with the next stage's capacitance, less the share of the sources' output conductance. It reads its parameters from a file written by tools/model_parameters.tcl from the cells bench (the 80 weight currents, the load and the output conductance) and the drivers bench (the steering delay and edge of each bit after rails with no skew, and the skew gain) at the same corner. The bits come from the routed logic's record at the corner (see Logic record). tools/model_spectrum.tcl runs it once with its parameters and once ideal, with exact weights, every bit at the mean delay and moved by the RTL at the mean STA arrival of its clock, and takes the residual of the two through the same interval averaging and FFT as the transistor figures, so no fit enters.
 
     make modelspec F1=1e6 F2=551e3
 
-characterises the blocks at tt through the command bench model, runs the model over the 1 ms common period with 2^18 intervals, and prints the bin table with present and absent lines, tone_dbfs, spur_dbc and even_order_dbc.
+characterises the blocks at tt through the command bench model, records the routed logic at F1 and F2, runs the model over the common period with 2^18 intervals, and prints the bin table with present and absent lines, tone_dbfs, spur_dbc and even_order_dbc.
 
 | Bench | Blocks characterised | Figures |
 | --- | --- | --- |
-| evenorder | cells bench with mismatch at 12 seeds, no timing | even_order_dbc (DC included as the (0, 0) product), mismatch_spur_dbc, at 1 MHz and 551 kHz |
-| model | cells and drivers benches, flow arrivals | model_tone_dbfs, spur_dbc for the stretch row model_spur, at 1 MHz and 551 kHz |
-| agreement | cells and drivers benches, flow arrivals, and a 4.5 us whole-circuit tran on the extracted slice | fundamental_error_db between the two tones at 5 MHz and 2.75 MHz |
+| evenorder | cells bench with mismatch at 12 seeds and the routed logic's record, without the drivers bench | even_order_dbc (DC included as the (0, 0) product), mismatch_spur_dbc, at 1 MHz and 551 kHz |
+| model | cells and drivers benches and the routed logic's record | model_tone_dbfs, spur_dbc for the stretch row model_spur, at 1 MHz and 551 kHz |
+| agreement | cells and drivers benches, the routed logic's record, and a 4.5 us whole-circuit tran on the extracted slice with its own record | fundamental_error_db between the two tones at 5 MHz and 2.75 MHz |
+
+The evenorder bench leaves out the drivers bench, whose steer delays are the same for every seed, because it would run 36 times in every sign-off.
 
 tests/model_test.tcl checks that matched cells give even-order products at -100 dBc or lower, that one W3 weight 1 % low gives the even-order products of a direct calculation within 0.5 dB, that a 0.3 ns skew on one slice reads within 1 dB of the same skew on the ideal slices, and that a record cut short, garbled or made for another window fails.
 
@@ -127,7 +147,7 @@ signoff/edemix_slice.toml judges the slice alone. In the sign-off run of that co
 
 The unit budget is 1 % sigma of current. From the kit's mismatch coefficients and the gm/Id of the 5 um by 10 um unit in operating points of the schematic bias block and one slice, run outside CI, sigma(I)/I is about 0.66 % at tt and high range, but 1.05 % at tt and 1.30 % at ss, -40 C at low range, so the unit does not meet 1 % at every corner of the low range. The larger unit that would was not taken, because the ideal-DAC calculation from the cells bench's own currents shows the spurs in reach.
 
-The cells bench draws mismatch for each slice on its own (fixed seeds), steers each of the 40 weights alone to OUTP and prints all 80 weight currents. tools/mismatch_spur.tcl builds the output of an ideal DAC with those currents over the common period at 5 and 2.75 MHz and reports its largest residual against the ideal product, as in the spur rows. The runs below were made outside CI with `signoff sim -j 3 signoff/edemix.toml cells --corner C --at range_high=0 --samples 12` and `tclsh tools/mismatch_spur.tcl RUN/*/run.log`, on the extracted slice.
+The cells bench draws mismatch for each slice on its own (fixed seeds), steers each of the 40 weights alone to OUTP and prints all 80 weight currents. tools/mismatch_spur.tcl builds the output of an ideal DAC with those currents over the common period at 5 and 2.75 MHz and reports its largest residual against the ideal product, as in the spur rows. The runs below were made outside CI with `signoff sim -j 3 signoff/edemix.toml cells --corner C --at range_high=0 --samples 12` and `tclsh tools/mismatch_spur.tcl RUN/*/run.log`, on the extracted slice, before the switch block took its two rails. The switch block adds devices to the netlist, so the same seeds now draw other values, and these runs have not been repeated. The sign-off's own pair_mismatch and even_order figures in Results come from the present design.
 
 | Corner, low range | Worst seed | Median seed | pair_mismatch_pct, largest |
 | --- | --- | --- | --- |
@@ -150,7 +170,7 @@ The floor sits 23.7 dB under the spur_high limit and 18.4 dB under the spur_low 
 
 ## Supply and passive crossings
 
-Each crossing was run once outside CI with `signoff sim`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -61.6 dBc. All figures are on the extracted slice.
+The crossings below were run once outside CI, before the switch block took its two rails, so the gate spread and delay columns describe the earlier switch block with a kit buffer in front of it, and have not been repeated. Each crossing was run with `signoff sim`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -61.6 dBc. All figures are on the extracted slice.
 
 | Crossing | VDDA | VDDD | level_error_pct, high / low | slice_gain_spread_pct, high | diode_cascode_margin_mv, high / low | Full-scale ratio | gate_spread_ns | Rising minus falling delay |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -177,13 +197,13 @@ At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.2
 
 ## Using it
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus Verilog 13, Tcl 8.6 with tcllib, Magic, Netgen, KLayout, gnuplot, OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME, and the project's sign-off tool `signoff`. Sign-off is a tool that this project needs: `signoff run signoff/edemix.toml` judges every row of the specification, `signoff run signoff/edemix_slice.toml` the drawn slice, and only a last line of SIGNOFF PASS is signed off. .ci/run installs the Debian packages and checks for the rest. Run `make layout extract` first, since every bench simulates the extracted slice.
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Icarus Verilog 13, Tcl 8.6 with tcllib, Magic, Netgen, KLayout, gnuplot, OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME, and the project's sign-off tool `signoff`. Sign-off is a tool that this project needs: `signoff run signoff/edemix.toml` judges every row of the specification, `signoff run signoff/edemix_slice.toml` the drawn slice, and only a last line of SIGNOFF PASS is signed off. .ci/run installs the Debian packages and checks for the rest.
 
 You run the whole circuit once, difference mode at high range, and take its spectrum with
 
     make tran F1=5e6 F2=2.75e6
 
-which prints every bin from DC to 20 MHz with its measured, ideal and residual level, whether the ideal holds a line there, and every (k, m) up to order 20 that falls in the bin. It then prints spur_dbc, tone_dbfs and analog_power_mw and plots the spectrum with gnuplot into doc/spectrum_tt.png. `CORNER=slow_cold` or `fast_hot` runs another corner. You run the tests of the weight search, the spectrum, range and mismatch tools, the logic, the model and the flow bench's report reader with
+which first draws and extracts the slice and runs the logic flow where their results are missing or older than their sources, then records the routed logic at the corner and runs the transient on its edges. It prints every bin from DC to 20 MHz with its measured, ideal and residual level, whether the ideal holds a line there, and every (k, m) up to order 20 that falls in the bin. It then prints spur_dbc, tone_dbfs and analog_power_mw and plots the spectrum with gnuplot into doc/spectrum_tt.png. `CORNER=slow_cold` or `fast_hot` runs another corner. You run the tests of the weight search, the spectrum, range and mismatch tools, the logic, the model, the flow bench's report reader and the logic record with
 
     make test
 
@@ -195,13 +215,13 @@ which prints every bin from DC to 20 MHz with its measured, ideal and residual l
 | make range | Runs the range step |
 | make cells | Runs the cells bench at 12 seeds (RANGE=0 or 1) and the ideal-DAC spur of each seed |
 | make drivers | Prints the gate spread of one switch block |
-| make floor | Runs the numerical floor, four tt transients, outside CI |
+| make floor | Runs the numerical floor, six tt transients, outside CI |
 | make layout extract | Draws the slice and extracts it with one device a weight |
 | make layout-png | Renders the slice picture with KLayout |
 | make network | Rewrites the logic's steering network, rtl/edemix_network.svh, from the code table |
 | make logic | Runs the self-checking logic bench and the reset test in Icarus |
-| make flow | Runs the OpenROAD flow on the logic into build/flow and writes the arrival table |
-| make flow-bench | Runs the flow and prints its slack, violations and output spread |
+| make flow | Runs the OpenROAD flow on the logic into build/flow and writes the routed netlist, the SDF files, the arrival table and the rails' slews |
+| make flow-bench | Runs the flow and prints its slack, violations, output spread and rail skew |
 | make modelspec | Characterises the blocks at CORNER and prints the model's spectrum at F1 and F2 |
 | make noise | Runs the noise estimate at both ranges |
 | make datasheet-plots | Draws the datasheet's plots from a sign-off run (SIGNOFF_RUN, RUN_NAME) |
