@@ -7,19 +7,20 @@ module logic_record;
     localparam int  BITS = 40;
     localparam real RESET_START = 1.0;
 
-    logic ck1 = 1'b0;
-    logic ck2 = 1'b0;
+    wire  ck1, ck2;
     logic rst_n = 1'b1;
     logic mode = 1'b0;
     wire  [BITS-1:0] t;
     wire  [BITS-1:0] c;
 
-    real    f1, f2, first_edge, reset_end, stop;
+    real    first_edge, reset_end, stop;
     int     mode_value;
     integer file;
     string  out_path, sdf_path;
 
-    // Routed logic
+    // Clocks and the routed logic
+    edemix_record_clock #(.FREQUENCY("f1")) clock_a (.clock(ck1));
+    edemix_record_clock #(.FREQUENCY("f2")) clock_b (.clock(ck2));
     edemix_logic logic_core (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .T(t), .C(c));
 
     // Read a real plusarg or stop
@@ -32,10 +33,9 @@ module logic_record;
 
     // Read the run settings and annotate
     // Every time is in ns. The first edge is the 50 % crossing of each clock's
-    // first rising edge, as the bench's clock sources place it.
+    // first rising edge, as the bench's clock sources place it, and the clocks
+    // read it and their frequencies themselves.
     initial begin
-        f1 = real_argument("f1");
-        f2 = real_argument("f2");
         first_edge = real_argument("first");
         reset_end = real_argument("reset");
         stop = real_argument("end");
@@ -56,35 +56,6 @@ module logic_record;
     initial begin
         #(RESET_START) rst_n = 1'b0;
         #(reset_end - RESET_START) rst_n = 1'b1;
-    end
-
-    // Drive both clocks from absolute edge times
-    // Placing each edge from time zero keeps rounding from piling up over a
-    // long record.
-    initial begin
-        real period, next;
-        #0;
-        period = 1.0e9 / (10.0 * f1);
-        for (longint i = 0; ; i++) begin
-            next = first_edge + i * period;
-            #(next - $realtime);
-            ck1 = 1'b1;
-            #(next + 0.5 * period - $realtime);
-            ck1 = 1'b0;
-        end
-    end
-
-    initial begin
-        real period, next;
-        #0;
-        period = 1.0e9 / (10.0 * f2);
-        for (longint i = 0; ; i++) begin
-            next = first_edge + i * period;
-            #(next - $realtime);
-            ck2 = 1'b1;
-            #(next + 0.5 * period - $realtime);
-            ck2 = 1'b0;
-        end
     end
 
     // Write every rail change

@@ -7,10 +7,8 @@ module model_record;
     localparam int  BITS = 40;
     localparam real RESET_START = 1.0;
     localparam real RESET_END = 20.0;
-    localparam real FIRST_EDGE = 30.0;
 
-    logic ck1 = 1'b0;
-    logic ck2 = 1'b0;
+    wire  ck1, ck2;
     logic rst_n = 1'b1;
     logic mode = 1'b0;
     wire  [39:0] d;
@@ -24,12 +22,12 @@ module model_record;
     int   intervals;
     int   mode_value;
     string out_path, arrivals_path, corner, parameter_path, switching_path;
-    real  last_edge_a = -1.0;
-    real  last_edge_b = -1.0;
     real  mean_arrival [2];
     bit   recorded = 1'b0;
 
     // Logic, arrivals and model
+    edemix_record_clock #(.FREQUENCY("f1")) clock_a (.clock(ck1));
+    edemix_record_clock #(.FREQUENCY("f2")) clock_b (.clock(ck2));
     edemix_logic logic_core (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .T(d), .C(d_complement));
     edemix_model model (.D(d_late), .IDIFF(idiff));
     edemix_model #(.OVERRIDE("edemix_reference")) reference (.D(d_reference), .IDIFF(idiff_reference));
@@ -130,43 +128,12 @@ module model_record;
         #(RESET_END - RESET_START) rst_n = 1'b1;
     end
 
-    // Drive both clocks from absolute edge times
-    // Placing each edge from time zero keeps rounding from piling up over the
-    // 1 ms record.
-    initial begin
-        real period, next;
-        #0;
-        period = 1.0e9 / (10.0 * f1);
-        for (longint i = 0; ; i++) begin
-            next = FIRST_EDGE + i * period;
-            #(next - $realtime);
-            last_edge_a = $realtime;
-            ck1 = 1'b1;
-            #(next + 0.5 * period - $realtime);
-            ck1 = 1'b0;
-        end
-    end
-
-    initial begin
-        real period, next;
-        #0;
-        period = 1.0e9 / (10.0 * f2);
-        for (longint i = 0; ; i++) begin
-            next = FIRST_EDGE + i * period;
-            #(next - $realtime);
-            last_edge_b = $realtime;
-            ck2 = 1'b1;
-            #(next + 0.5 * period - $realtime);
-            ck2 = 1'b0;
-        end
-    end
-
     // Move the reference by the mean arrival of the clock that moved each bit
     // Without a record, the model takes the RTL's bits with no logic delay.
     for (genvar j = 0; j < BITS; j++) begin : arrival
         always @(d[j]) begin
             int clock_index;
-            clock_index = ($realtime == last_edge_b && $realtime != last_edge_a) ? 1 : 0;
+            clock_index = ($realtime == clock_b.last_edge && $realtime != clock_a.last_edge) ? 1 : 0;
             if (!recorded) d_late[j] <= d[j] === 1'b1;
             d_reference[j] <= #(mean_arrival[clock_index]) d[j] === 1'b1;
         end

@@ -124,18 +124,18 @@ Bias
    Sink 100 uA from IREF with a source that stays in compliance at the pin voltage. In the dc bench of the sign-off run named under Results (extracted slice), the pin sits between 0.41 V (fast_hot, low range) and 0.94 V (slow_cold, high range). The benches feed IREF from VDDA through an ideal 100 uA source with 10 Mohm in parallel, so the noise of your reference adds to the noise figures below.
 
 Reset and clocks
-   Pull RST_N low to set both counters to their start state, and release it away from the clock edges. The whole-circuit bench releases it 10 ns before the first edge. A counter that starts in an illegal state is brought into its cycle within four clocks, so the IP also recovers without a reset. The benches drive each clock through 50 ohm with 0.2 ns edges. MODE and RANGE are static pins. After a RANGE change, the range bench measures the new amplitude from 1.5 us on.
+   Pull RST_N low to set both counters to their start state, and release it away from the clock edges. The whole-circuit bench's logic record releases it 10 ns before the first edge. A counter that starts in an illegal state is brought into its cycle within four clocks, so the IP also recovers without a reset. The logic's registers reset to zero, so both rails of every bit stay low and every switch pair is off until each counter has seen its first edge. The unit drains then fall, and the bias lines take their time to recover. In a tt transient that started from this state (run outside CI with the extracted slice), the output from 0.5 to 0.75 us still differed from the same stretch one common period later by 11 uA rms, against a tone of 0.535 mA peak, and by 3.9 uA from 0.75 to 1 us, so allow at least 1 us after the first edges of both clocks before you rely on the output. The whole-circuit benches start their rails at the levels of the first edges, so their figures do not include this start. The benches place each clock edge as a 0.2 ns ramp. MODE and RANGE are static pins. After a RANGE change, the range bench measures the new amplitude from 1.5 us on.
 
 Next stage
-   The loads return OUTP and OUTN to VDDA, so each output sits between VDDA and about 0.25 V below it at high range. The next stage should sense the voltage between OUTP and OUTN without drawing current. Every figure below was simulated with 1 pF from each output to VSS. The loads and this capacitance form the output pole, whose phase lag in sum mode leaves a -54.3 dBc residual on the sampling image at 19.75 MHz (tt tran of the sign-off run, extracted slice).
+   The loads return OUTP and OUTN to VDDA, so each output sits between VDDA and about 0.25 V below it at high range. The next stage should sense the voltage between OUTP and OUTN without drawing current. Every figure below was simulated with 1 pF from each output to VSS. The loads and this capacitance form the output pole. In sum mode the residual on the -19 dBc sampling image (1, -9) at 19.75 MHz reads -67.3 dBc (tt tran of the sign-off run, extracted slice, routed logic record).
 
 Supplies
-   VDDA carries the steered current, which does not change with the code, and the analog power is 1.39 mW at tt and high range. VDDD carries the switching current of the logic and the drivers. The benches feed each supply through 0.5 ohm with no decoupling capacitor. Keep the impedance of each supply at or below 0.5 ohm up to the clock frequency, or the figures below may not hold.
+   VDDA carries the steered current, which does not change with the code, and the analog power is 1.52 mW at tt and high range. VDDD carries the switching current of the logic and the drivers. The benches feed each supply through 0.5 ohm with no decoupling capacitor. Keep the impedance of each supply at or below 0.5 ohm up to the clock frequency, or the figures below may not hold.
 
 Results
 -------
 
-The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit 155fe4e, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches on the same circuit files, with every block as a schematic, made outside CI. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. Its logic is the RTL in Icarus, which switches all 40 bits at one instant, so the spur figures assume no logic skew. The model figures come from the model, evenorder and agreement benches of the same sign-off run, and the spur and tone of the model at 5 MHz and 2.75 MHz from tools/model_spectrum.tcl, run outside CI on the parameters of `signoff sim` runs of the model bench at each corner, over 0.5 to 8.5 us with 2^16 intervals and the flow's arrivals. The model has not been run at low range.
+The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit 04b530a, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. Every whole-circuit figure and every model figure of that run includes the logic's own timing: each bench first runs the routed netlist in Icarus with the SDF of its corner's logic supply (slow at 1.08 V, typical at 1.2 V, fast at 1.32 V) and drives the switch blocks from the recorded edges of both rails of every bit. The kit's slow view is at 125 C and its fast view at -40 C, so at slow_cold and fast_hot the logic's delays come from the other end of the temperature range than the analog blocks'. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches made outside CI before the switch block took its two rails, and have not been repeated since. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The model figures come from the model, evenorder and agreement benches of the same sign-off run. The model's tone at 5 MHz and 2.75 MHz comes from the agreement bench at tt, and the model has not been run at low range.
 
 .. list-table::
    :header-rows: 1
@@ -156,15 +156,9 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - -71.6
-     - -71.0
-     - -71.1
-   * -
-     -
-     - model, with the logic's arrivals
-     - -56.2
-     - -51.9
-     - -57.6
+     - -65.3
+     - -62.9
+     - -69.1
    * - spur_dbc, low range (dBc)
      - -50 or lower
      - schematic
@@ -174,15 +168,9 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - -65.6
-     - -65.7
-     - -65.6
-   * -
-     -
-     - model
-     - not run
-     - not run
-     - not run
+     - -62.0
+     - -60.1
+     - -63.5
    * - tone_dbfs, high range (dBFS)
      - -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner
      - schematic
@@ -192,15 +180,15 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - -5.468
-     - -5.507
-     - -5.434
+     - -5.458
+     - -5.499
+     - -5.423
    * -
      -
      - model
      - -5.450
-     - -5.491
-     - -5.412
+     - not run
+     - not run
    * - tone_dbfs, low range (dBFS)
      - none
      - schematic
@@ -210,9 +198,9 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - -5.404
-     - -5.435
-     - -5.309
+     - -5.398
+     - -5.428
+     - -5.301
    * - level_error_pct, high range (% of full scale)
      - 0.1 or less
      - schematic
@@ -222,9 +210,9 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - 0.0191
-     - 0.0189
-     - 0.0194
+     - 0.0190
+     - 0.0188
+     - 0.0197
    * - level_error_pct, low range (% of full scale)
      - 0.1 or less
      - schematic
@@ -234,15 +222,21 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - 0.0154
-     - 0.0154
-     - 0.0183
+     - 0.0155
+     - 0.0152
+     - 0.0158
    * - range_ratio
      - 0.2375 to 0.2625
      - extracted slice
-     - 0.2519
-     - 0.2521
-     - 0.2538
+     - 0.2518
+     - 0.2520
+     - 0.2537
+   * - bias_ratio
+     - 0.2375 to 0.2625
+     - extracted slice
+     - 0.2514
+     - 0.2517
+     - 0.2531
    * - analog_power_mw, high range (mW)
      - 3 or less at tt
      - schematic
@@ -252,37 +246,37 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - 1.387
-     - 1.237
-     - 1.550
+     - 1.516
+     - 1.324
+     - 1.721
    * - tone_dbfs in sum mode (dBFS)
      - -5.94 to -4.94 at tt
      - extracted slice
-     - -5.472
+     - -5.461
      - not run
      - not run
    * - difference_dbc in sum mode (dBc)
      - -50 or lower at tt (stretch)
      - extracted slice
-     - -83.1
+     - -73.2
      - not run
      - not run
    * - even_order_dbc, worst of 12 seeds (dBc)
      - -50 or lower
      - model
-     - -68.4
+     - -66.0
+     - -64.8
      - -67.2
-     - -69.6
    * - spur_dbc at 1 MHz and 551 kHz, model_spur (dBc)
      - -70 or lower (stretch)
      - model
-     - -67.8
-     - -63.5
-     - -69.2
+     - -89.4
+     - -83.6
+     - -82.9
    * - fundamental_error_db, model against extracted transistors (dB)
      - 0.5 or less at tt
      - model
-     - 0.019
+     - 0.0081
      - not run
      - not run
    * - output_noise_na, 1 kHz to 20 MHz, high range (nA rms, estimate)
@@ -298,23 +292,23 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
      - 81.4
      - 89.0
 
-The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz. The model's spur at high range sits at DC in every corner. The logic's falling outputs arrive up to 0.11 ns after its rising ones at the slow corner, which shortens every high bit, and at slow_cold this reads -51.9 dBc against the -55 dBc of spur_high. The whole-circuit transient runs the logic without cell delays and cannot show it, so you should expect the spur at high range to be set by the logic's edges until the routed netlist runs in the transient. Without the logic's arrivals the same model reads -80.0, -74.2 and -67.8 dBc at tt, slow_cold and fast_hot. The kit's cell library has its slow view at 1.08 V and 125 C and its fast view at 1.32 V and -40 C only, so the model at slow_cold and fast_hot takes the logic's delays at the other end of the temperature range than the analog blocks. The analog power at slow_cold and fast_hot is printed by the same transient runs, where no row judges it. The output noise is an estimate, explained in the next section.
+The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz. With the logic's own edges it sits on the F2 line at 2.75 MHz at tt and slow_cold and on the (2, 1) line at 12.75 MHz at fast_hot, at both ranges. An earlier logic with one rail a bit delivered its falling outputs up to 0.11 ns after its rising ones at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold. With a true and a complement rail each transition is one rising and one falling rail, and that residual is gone. The analog power at slow_cold and fast_hot is printed by the same transient runs, where no row judges it. The output noise is an estimate, explained in the next section.
 
 .. figure:: datasheet_tone_dbfs.png
 
-   Tone at F1 - F2 against corner, difference mode, high range. Sign-off run of .ci/run on a clean clone of commit 155fe4e, extracted slice.
+   Tone at F1 - F2 against corner, difference mode, high range. Sign-off run of .ci/run on a clean clone of commit 04b530a, extracted slice, routed logic record.
 
 .. figure:: datasheet_spur_dbc.png
 
-   Largest spur against corner at both ranges. Sign-off run of .ci/run on a clean clone of commit 155fe4e, extracted slice.
+   Largest spur against corner at both ranges. Sign-off run of .ci/run on a clean clone of commit 04b530a, extracted slice, routed logic record.
 
 .. figure:: datasheet_level_error.png
 
-   Static error of each of the seven levels, from the dc bench, at every corner and both ranges. Gain and offset are fitted to the two end levels, so their error is zero by construction. Sign-off run of .ci/run on a clean clone of commit 155fe4e, extracted slice.
+   Static error of each of the seven levels, from the dc bench, at every corner and both ranges. Gain and offset are fitted to the two end levels, so their error is zero by construction. Sign-off run of .ci/run on a clean clone of commit 04b530a, extracted slice, routed logic record.
 
 .. figure:: spectrum_tt.png
 
-   Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz, with the bins where the ideal product holds a line and those where it holds none. Tran run at tt of the sign-off run of .ci/run on a clean clone of commit 155fe4e, extracted slice.
+   Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz, with the bins where the ideal product holds a line and those where it holds none. Tran run at tt of the sign-off run of .ci/run on a clean clone of commit 04b530a, extracted slice, routed logic record.
 
 .. figure:: edemix_slice_layout.png
 
@@ -334,21 +328,24 @@ The logic goes through the kit's stock OpenROAD flow with sg13g2_stdcell, timed 
      - Routed logic
    * - setup_slack_ns, slow corner, derated
      - 0 or more
-     - 1.5745
+     - 1.5424
    * - hold_slack_ns, fast corner, derated
      - 0 or more
-     - 0.1476
+     - 0.1819
    * - route_violations
      - 0
      - 0
    * - output_spread_ns after CK1, slow / fast corner
      - 0.05 or less
-     - 0.369 / 0.174
+     - 0.216 / 0.082
    * - output_spread_ns after CK2, slow / fast corner
      - 0.05 or less
-     - 0.339 / 0.141
+     - 0.211 / 0.084
+   * - rail_skew_ns, slow / fast corner
+     - none
+     - 0.113 / 0.044
 
-Every output bit changes 0.99 to 1.36 ns after its clock's edge at the slow corner and 0.43 to 0.61 ns at the fast corner. The spread misses its limit, because the two inputs of each AND-OR-invert gate and its two edges differ by more than 0.05 ns at the slow corner. You should therefore count on the spur of the Results section that the model gives with the logic's arrivals, not on the whole-circuit figure.
+The logic has 80 outputs, a true rail T and a complement rail C for each of the 40 steering bits, and each drives the input of its switch driver directly. The flow loads every rail with 20 fF, the driver's input of 15.2 fF at tt and 5 fF of wire. Every rail changes 1.09 to 1.39 ns after its clock's edge at the slow corner and 0.48 to 0.60 ns at the fast corner. The spread misses its limit, because the two inputs of each AND-OR-invert gate differ by more than 0.05 ns at the slow corner. The rail skew is the largest difference between the T and C arrivals of one transition. The drivers bench shows that 0.2 ns of it moves a steer by 7 ps at most, and the whole-circuit figures of the Results section include the routed logic's own edges, so you can count on them.
 
 Model
 -----
@@ -367,8 +364,10 @@ model/edemix_model.sv is a real-number model of the DAC for your system simulati
      - Current and output conductance of one weight, bit 8 n + k for weight k of set V in slice n and 8 n + 4 + k for set W
    * - timing BIT DELAY_RISE_NS DELAY_FALL_NS EDGE_RISE_NS EDGE_FALL_NS
      - Delay and edge of one bit after it changes
+   * - skew_gain GAIN
+     - Shift of a steer for each nanosecond by which the rising rail trails the falling one. The model does not use it, and the record of the routed logic applies it to the switching instants that it plays into D
 
-The model bench writes the file of its corner into its run folder as model.parameters, from the cells and drivers benches at that corner. `make modelspec F1=1e6 F2=551e3` prints the model's spectrum at tt.
+The model bench writes the file of its corner into its run folder as model.parameters, from the cells and drivers benches at that corner. Its D input then takes the switching instants of the routed logic's record, each the mean of the T and C edges of a transition. `make modelspec F1=1e6 F2=551e3` prints the model's spectrum at tt.
 
 Output noise
 ------------
@@ -422,4 +421,4 @@ ngspice has no periodic noise analysis, and its devices make no noise in a trans
      - 62.4
      - 70.6
 
-These are `signoff sim` runs of the noise bench at each corner and range, made outside CI on the extracted slice with the other blocks as schematics. At tt and high range the density falls from 75.6 pA/sqrt(Hz) at 10 kHz to 45.6 at 100 kHz, 29.8 at 1 MHz and 16.2 at 10 MHz. The two loads alone give 11.5 pA/sqrt(Hz) of thermal noise at tt. The same bench with every block as a schematic reads 30.1 pA/sqrt(Hz) at 1 MHz, 85.1 nA rms and 73.0 dB at tt and high range. At the high code your reference's own current noise reaches the output multiplied by ten at high range and by 2.5 at low range, at frequencies low enough that the bias capacitors do not filter it.
+These are `signoff sim` runs of the noise bench at each corner and range, made outside CI on the extracted slice with the other blocks as schematics, before the switch block took its two rails. One run of the present design at tt and high range read the same 29.8 pA/sqrt(Hz) at 1 MHz and 85.0 nA rms, and the other corners and the low range have not been repeated. At tt and high range the density falls from 75.6 pA/sqrt(Hz) at 10 kHz to 45.6 at 100 kHz, 29.8 at 1 MHz and 16.2 at 10 MHz. The two loads alone give 11.5 pA/sqrt(Hz) of thermal noise at tt. The same bench with every block as a schematic reads 30.1 pA/sqrt(Hz) at 1 MHz, 85.1 nA rms and 73.0 dB at tt and high range. At the high code your reference's own current noise reaches the output multiplied by ten at high range and by 2.5 at low range, at frequencies low enough that the bias capacitors do not filter it.

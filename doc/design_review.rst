@@ -24,7 +24,7 @@ Plan review
      - A spread of 0.3 ns in the arrival of the 40 bits gave spurs near -53.5 dBc, and no figure bounded it.
      - major
      - One LUT module in five instances with rotated taps, a budget of 0.1 ns at the switches, output_spread_ns from the flow, routed arrivals in the benches and the model.
-     - The flow bench prints output_spread_ns as the project row output_spread, which misses its 0.05 ns and stands in signoff/pending with its attempts. The model bench and the agreement bench take the flow's arrivals at the corner's Liberty. The model test puts a 0.3 ns skew on one slice and reads it within 1 dB of the same skew on the ideal slices.
+     - The flow bench prints output_spread_ns as the project row output_spread, which misses its 0.05 ns and stands in signoff/pending with its attempts. Every whole-circuit and model bench takes the routed logic's recorded edges at the corner's Liberty (see T1 and T4). The model test puts a 0.3 ns skew on one slice and reads it within 1 dB of the same skew on the ideal slices.
    * - O3
      - 1 mV of VSS or VBN difference between slices is a 1 % slice gain error and a -54 dBc sum image, which no capacitance-only view shows.
      - major
@@ -132,7 +132,7 @@ The first cut was reviewed against its netlists, benches, measurement and run ti
      - The unregistered logic spread the bit arrivals by 0.35 to 0.62 ns, while the whole-circuit bench switched all 40 bits at one instant.
      - major
      - Registered decoded levels and one identical network a bit, with the routed netlist in the whole-circuit bench.
-     - The registered logic goes through the flow bench (slack, violations, output_spread_ns), and the model and agreement benches take its arrivals. The whole-circuit tran still runs the RTL without delays, which stands in signoff/pending, so its spur figures assume no logic skew.
+     - The registered logic goes through the flow bench (slack, violations, output_spread_ns), and every whole-circuit and model bench takes the routed logic's recorded edges (see T1 and T4).
    * - R5
      - The logic saw each clock edge 100 to 191 ps late by an amount that depended on step placement, so runs at reltol 1e-3 and 1e-4 differed by about -68 dBc.
      - major
@@ -180,7 +180,7 @@ Review of the revised plan
      - Equal fan-out at the last stage alone moves the weight skew onto the kit buffer.
      - major
      - Every stage from the kit buffer's input is the same for every weight, with dummy gate load on the smaller pairs.
-     - drivers bench, gate_spread_ns measured from the buffers' inputs at every corner.
+     - drivers bench, gate_spread_ns at every corner. Since T5 there is no kit buffer, and each steer is measured from the mean crossing of its two rails.
    * - P3
      - Runs sharing all cores take twice as long as alone, so the CI budget did not hold.
      - major

@@ -43,22 +43,34 @@ proc folderOf {setting range} {
 }
 
 # Start one tt tran
+# The run's output is read as it comes, and a run that ends frees its slot.
 proc startRun {setting range} {
+    global output
     lassign $setting reltol trtol breakpoints
     set folder [folderOf $setting $range]
     file delete -force $folder
     puts "floor: starting tt tran, reltol $reltol, trtol $trtol, rail_breakpoints $breakpoints, range_high $range"
-    return [open "|signoff sim signoff/edemix.toml tran --corner tt --at reltol=$reltol --at trtol=$trtol\
+    set channel [open "|signoff sim signoff/edemix.toml tran --corner tt --at reltol=$reltol --at trtol=$trtol\
         --at rail_breakpoints=$breakpoints --at range_high=$range --at sum_mode=0 --at vdd=1.2 --at vddd=1.2\
         --out $folder 2>@1" r]
+    fconfigure $channel -blocking 0
+    set output($channel) ""
+    fileevent $channel readable [list readRun $channel]
+    return $channel
 }
 
-proc finishRun {channel} {
-    set text [read $channel]
+# Read a run's output, and close it at its end
+proc readRun {channel} {
+    global output running failures
+    append output($channel) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
-        puts $text
-        error "a floor run failed: $message"
+        puts $output($channel)
+        lappend failures $message
     }
+    set index [lsearch -exact $running $channel]
+    set running [lreplace $running $index $index]
 }
 
 # Run folder of one setting
@@ -84,6 +96,20 @@ proc runTime {setting range} {
     return [list $seconds $points]
 }
 
+# Spur figure and clock-path delays that the run's own spectrum printed
+proc runFigures {setting range} {
+    set log [file join [runFolder $setting $range] command.log]
+    if {![file readable $log]} { error "$log is missing" }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^spur_dbc = (\S+)} $text -> spur]
+            || ![regexp -line {measured delays (\S+) ns \(CK1.*and (\S+) ns \(CK2} $text -> delay1 delay2]} {
+        error "$log has no spur figure or measured delays"
+    }
+    return [list $spur $delay1 $delay2]
+}
+
 # Averaged bins of one record
 proc bins {setting range count} {
     set raw [file join [runFolder $setting $range] tran.raw]
@@ -101,13 +127,17 @@ if {[lsearch $argv -reuse] < 0} {
         foreach setting [concat [list $reference] $candidates] { lappend queue [list $setting $range] }
     }
     set running {}
+    set failures {}
     while {[llength $queue] > 0 || [llength $running] > 0} {
         while {[llength $running] < $jobs && [llength $queue] > 0} {
             set queue [lassign $queue next]
             lappend running [startRun {*}$next]
         }
-        set running [lassign $running oldest]
-        finishRun $oldest
+        vwait running
+    }
+    if {[llength $failures] > 0} {
+        puts "floor: [llength $failures] runs failed: [join $failures {; }]"
+        exit 1
     }
 }
 
@@ -119,7 +149,9 @@ set toneBin [expr {int(round(abs($f1 - $f2) * $window))}]
 set fastest {}
 foreach range $ranges {
     lassign [runTime $reference $range] seconds points
-    puts [format "floor: range_high %d reference [join $reference], %.0f s and %d points" $range $seconds $points]
+    lassign [runFigures $reference $range] spur delay1 delay2
+    puts [format "floor: range_high %d reference [join $reference], %.0f s and %d points, spur_dbc %s,\
+        clock-path delays %s and %s ns" $range $seconds $points $spur $delay1 $delay2]
 }
 foreach setting $candidates {
     set passed 1
@@ -147,13 +179,15 @@ foreach setting $candidates {
         set floor [expr {20.0 * log10($worst / $tone)}]
         set bar [expr {[dict get $limits $range] - 10.0}]
         lassign [runTime $setting $range] seconds points
+        lassign [runFigures $setting $range] spur delay1 delay2
         set total [expr {$total + $seconds}]
         set verdict [expr {$floor > $bar ? "above" : "under"}]
         if {$floor > $bar} { set passed 0 }
         puts [format "floor: reltol %s trtol %s rail_breakpoints %s range_high %d, largest difference %.2f dBc\
-            (%.2f dBFS) at %.3f MHz, tone moved %.4f dB, %s its bar of %.1f dBc, %.0f s and %d points" \
+            (%.2f dBFS) at %.3f MHz, tone moved %.4f dB, %s its bar of %.1f dBc, %.0f s and %d points,\
+            spur_dbc %s, clock-path delays %s and %s ns" \
             {*}$setting $range $floor [expr {20.0 * log10($worst / $fullscale)}] \
-            [expr {$worstBin / $window / 1e6}] $toneShift $verdict $bar $seconds $points]
+            [expr {$worstBin / $window / 1e6}] $toneShift $verdict $bar $seconds $points $spur $delay1 $delay2]
     }
     if {$passed && ($fastest eq "" || $total < [lindex $fastest 1])} { set fastest [list $setting $total] }
 }

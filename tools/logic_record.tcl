@@ -156,7 +156,7 @@ proc record::simulate {options corner} {
     set models [cellModels::write [file join $folder models]]
     set program [file join $folder logic_record.vvp]
     set compile [list iverilog -g2012 -gspecify -ginterconnect -o $program {*}$models $netlist \
-        [file join $root bench logic_record.sv]]
+        [file join $root bench record_clock.sv] [file join $root bench logic_record.sv]]
     if {[catch {exec {*}$compile 2>@1} output] || ![file exists $program]} {
         error "iverilog failed on the routed logic:\n$output"
     }

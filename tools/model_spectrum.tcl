@@ -199,7 +199,7 @@ proc model::build {folder} {
     file delete $program
     set command [list iverilog -g2012 -I [file join $root rtl] -o $program \
         {*}[logicSources] [file join $root model edemix_model.sv] \
-        [file join $root bench model_record.sv]]
+        [file join $root bench record_clock.sv] [file join $root bench model_record.sv]]
     if {[catch {exec {*}$command 2>@1} output]} {
         error "iverilog failed on the model record bench:\n$output"
     }
@@ -210,7 +210,7 @@ proc model::build {folder} {
 proc model::record {options program parameters reference path} {
     set arguments [list +edemix_parameters=[file normalize $parameters] \
         +edemix_reference=[file normalize $reference] \
-        +f1=[dict get $options f1] +f2=[dict get $options f2] \
+        +f1=[dict get $options f1] +f2=[dict get $options f2] +first=$model::recordFirst \
         +start=[dict get $options start] +end=[dict get $options end] \
         +intervals=[dict get $options intervals] +out=$path \
         +mode=[expr {[dict get $options mode] eq "sum"}]]

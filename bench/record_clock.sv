@@ -1,0 +1,34 @@
+// edemix record clock
+
+`timescale 1ns/1fs
+
+// Clock from absolute edge times
+// Each rising edge sits at +first plus a whole number of periods of ten times
+// the tone frequency named by FREQUENCY, from time zero, which keeps rounding
+// from piling up over a long record. last_edge holds the latest rising edge,
+// set before the clock rises, for a bench that asks which clock moved a bit.
+module edemix_record_clock #(parameter string FREQUENCY = "f1") (
+    output logic clock
+);
+
+    real frequency, first_edge, period, next;
+    real last_edge = -1.0;
+
+    initial begin
+        clock = 1'b0;
+        if (!$value$plusargs({FREQUENCY, "=%f"}, frequency))
+            $fatal(1, "edemix_record_clock: +%s is missing", FREQUENCY);
+        if (!$value$plusargs("first=%f", first_edge))
+            $fatal(1, "edemix_record_clock: +first is missing");
+        period = 1.0e9 / (10.0 * frequency);
+        for (longint i = 0; ; i++) begin
+            next = first_edge + i * period;
+            #(next - $realtime);
+            last_edge = $realtime;
+            clock = 1'b1;
+            #(next + 0.5 * period - $realtime);
+            clock = 1'b0;
+        end
+    end
+
+endmodule

@@ -13,42 +13,42 @@ The mixer is a multiphase nonlinear current-steering DAC with N = 10 divisions a
 
 ## Results
 
-The table gives the main figure of each row of the specification at the three corners. doc/datasheet.rst holds the full results, with one column for each view and corner, the plots and the noise estimate. The view column says whether a figure comes from the whole circuit with the extracted slice (capacitance only) and the other blocks as schematics, from the real-number model with its parameters from those blocks at the same corner, or from the logic alone.
+The table gives the main figure of each row of the specification at the three corners. doc/datasheet.rst holds the full results, with one column for each view and corner, the plots and the noise estimate. The view column says whether a figure comes from the whole circuit with the extracted slice (capacitance only) and the other blocks as schematics, from the real-number model with its parameters from those blocks at the same corner, or from the logic alone. The logic column says which timing of the logic the figure includes. A routed record is the routed netlist run in Icarus with the SDF of the corner's logic supply (see Logic record), so every spur, tone, power and range figure of the whole circuit and every model figure includes the logic's own edges, both rails of every bit.
 
-Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit 155fe4e, except the model's spur with the flow's arrivals at 5 MHz and 2.75 MHz, which comes from tools/model_spectrum.tcl run outside CI on the parameters of the model bench runs at each corner. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The whole-circuit bench of the sign-off runs the logic in Icarus without cell delays, so its spur figures assume no logic skew, while the model takes the flow's arrivals.
+Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit 04b530a. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise.
 
-| Row | Figure | Limit | View | tt | slow_cold | fast_hot | Status |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| spur_high | spur_dbc | -55 dBc or lower | whole circuit | -71.6 | -71.0 | -71.1 | met |
-| spur_low | spur_dbc at low range | -50 dBc or lower | whole circuit | -65.6 | -65.7 | -65.6 | met |
-| function_typical, function_corners | tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | whole circuit | -5.468 | -5.507 | -5.434 | met |
-| static_error | level_error_pct, high / low range | 0.1 % or less | whole circuit | 0.0191 / 0.0154 | 0.0189 / 0.0154 | 0.0194 / 0.0183 | met |
-| range_ratio | range_ratio | 0.2375 to 0.2625 | whole circuit | 0.2519 | 0.2521 | 0.2538 | met |
-| analog_power | analog_power_mw | 3 mW or less at tt | whole circuit | 1.387 | 1.237 | 1.550 | met |
-| sum_tone (project) | tone_dbfs in sum mode | -5.94 to -4.94 at tt | whole circuit | -5.472 | | | met |
-| sum_residual (stretch) | difference_dbc in sum mode | -50 dBc or lower at tt | whole circuit | -83.1 | | | met |
-| spur_crossing (project) | spur_dbc at VDDA 1.08 V, VDDD 1.32 V | -55 dBc or lower at fast_hot | whole circuit | | | -61.6 | met |
-| gate_spread (project) | gate_spread_ns | 0.05 ns or less | switch block | 0.0089 | 0.0152 | 0.0191 | met |
-| diode_cascode_margin (project) | diode_cascode_margin_mv | 50 mV or more | whole circuit | 235 | 374 | 79.2 | met |
-| pair_mismatch (project) | pair_mismatch_pct, 12 seeds | 6.4 % or less | cells | 2.28 | | | met |
-| even_order, even_order_corners (project) | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | -68.4 | -67.2 | -69.6 | met |
-| model_agreement | fundamental_error_db | 0.5 dB or less at tt | model and whole circuit | 0.0186 | | | met |
-| (no row) | spur_dbc with the flow's arrivals, 5 MHz and 2.75 MHz, at DC | -55 dBc or lower for spur_high | model | -56.2 | -51.9 | -57.6 | open, pending |
-| model_spur (stretch) | spur_dbc at 1 MHz and 551 kHz | -70 dBc or lower | model | -67.8 | -63.5 | -69.2 | missed |
-| logic_bench | mismatches, unknown_outputs | 0 | logic | 0, 0 | | | met |
-| flow_setup_slack, flow_hold_slack | setup_slack_ns, hold_slack_ns | 0 ns or more | logic, routed | 1.5745, 0.1476 | | | met |
-| flow_violations | route_violations | 0 | logic, routed | 0 | | | met |
-| output_spread (project) | output_spread_ns | 0.05 ns or less | logic, routed | 0.3693 | | | missed, pending |
+| Row | Figure | Limit | View | Logic | tt | slow_cold | fast_hot | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| spur_high | spur_dbc | -55 dBc or lower | whole circuit | routed record | -65.3 | -62.9 | -69.1 | met |
+| spur_low | spur_dbc at low range | -50 dBc or lower | whole circuit | routed record | -62.0 | -60.1 | -63.5 | met |
+| function_typical, function_corners | tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | whole circuit | routed record | -5.458 | -5.499 | -5.423 | met |
+| static_error | level_error_pct, high / low range | 0.1 % or less | whole circuit | none, static rails | 0.0190 / 0.0155 | 0.0188 / 0.0152 | 0.0197 / 0.0158 | met |
+| range_ratio | range_ratio | 0.2375 to 0.2625 | whole circuit | routed record | 0.2518 | 0.2520 | 0.2537 | met |
+| analog_power | analog_power_mw | 3 mW or less at tt | whole circuit | routed record | 1.516 | 1.324 | 1.721 | met |
+| sum_tone (project) | tone_dbfs in sum mode | -5.94 to -4.94 at tt | whole circuit | routed record | -5.461 | | | met |
+| sum_residual (stretch) | difference_dbc in sum mode | -50 dBc or lower at tt | whole circuit | routed record | -73.2 | | | met |
+| spur_crossing (project) | spur_dbc at VDDA 1.08 V, VDDD 1.32 V | -55 dBc or lower at fast_hot | whole circuit | routed record, fast SDF | | | -70.3 | met |
+| bias_ratio (project) | bias_ratio | 0.2375 to 0.2625 | bias and one slice | none, static | 0.2514 | 0.2517 | 0.2531 | met |
+| gate_spread (project) | gate_spread_ns | 0.05 ns or less | switch block | rails with the flow's slews, 0 and 0.2 ns of skew | 0.0209 | 0.0211 | 0.0284 | met |
+| diode_cascode_margin (project) | diode_cascode_margin_mv | 50 mV or more | whole circuit | none, static rails | 235 | 374 | 79.2 | met |
+| pair_mismatch (project) | pair_mismatch_pct, 12 seeds | 6.4 % or less | cells | none, static rails | 2.08 | | | met |
+| even_order, even_order_corners (project) | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | routed record, no switch timing | -66.0 | -64.8 | -67.2 | met |
+| model_agreement | fundamental_error_db | 0.5 dB or less at tt | model and whole circuit | routed record in both | 0.0081 | | | met |
+| model_spur (stretch) | spur_dbc at 1 MHz and 551 kHz | -70 dBc or lower | model | routed record | -89.4 | -83.6 | -82.9 | met |
+| logic_bench | mismatches, unknown_outputs | 0 | logic | RTL, no delay | 0, 0 | | | met |
+| flow_setup_slack, flow_hold_slack | setup_slack_ns, hold_slack_ns | 0 ns or more | logic, routed | STA, 5 % derate | 1.5424, 0.1819 | | | met |
+| flow_violations | route_violations | 0 | logic, routed | | 0 | | | met |
+| output_spread (project) | output_spread_ns | 0.05 ns or less | logic, routed | STA | 0.2157 | | | missed, pending |
 
 The flow times its own slow and fast Liberty corners and reports once, so its rows stand in the tt column. The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted.
 
-The model with the flow's arrivals reads its largest residual at DC, where the logic's falling outputs, up to 0.11 ns later than its rising ones at the slow corner, shorten every high bit. At slow_cold that reads -51.9 dBc against spur_high's -55 dBc. These model figures come from tools/model_spectrum.tcl over 0.5 to 8.5 us with 2^16 intervals. `make tran-routed CORNER=slow_cold` runs the whole circuit with the routed netlist and its slow SDF in Icarus, and its record reads -49.5 dBc, also at DC. The bench refuses that run, because d_cosim's Icarus shim cannot step back when ngspice rejects a step after a delayed output and reported 1983 time reversals of up to 168 ps, so the figure is only a sign. Both stand in signoff/pending. model_spur misses -70 dBc at every corner. The same model at tt without the logic's arrivals reads -91.7 dBc, so the output spread of the logic sets it (see Logic and flow). range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
+With the logic's own edges in the transient, the largest residual no longer sits at DC. At tt and slow_cold it is the F2 line (0, 1) at 2.75 MHz, at fast_hot the (2, 1) line at 12.75 MHz, and spur_high keeps 7.9 dB of margin at slow_cold, its worst corner. Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist. Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves a steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011). output_spread still misses 0.05 ns, and the plan's slice block of the logic, which holds the spread that costs, the one between slices, is not built yet. Both stand in signoff/pending. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
 
-The planted faults are all caught. The bias-block fault (RANGE adds two copies instead of three) fails range_ratio, the switch-block fault (W3's OUTP drain tied to OUTN) fails even_order, the logic fault (MODE no longer reverses counter B) fails logic_bench, and the layout fault of signoff/edemix_slice.toml fails LVS.
+The planted faults are all caught. The bias-block fault (RANGE adds two copies instead of three) fails bias_ratio, a static bench of two operating points, since range_ratio would rerun the whole circuit at every corner. The switch-block fault (W3's OUTP drain tied to OUTN) fails pair_mismatch in the cells bench, without the evenorder bench's record and model. The logic fault (MODE no longer reverses counter B) fails logic_bench, and the layout fault of signoff/edemix_slice.toml fails LVS.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
-The spectrum at tt comes from the tran run of the sign-off named above (whole circuit, extracted slice), plotted by gnuplot through tools/spectrum_plot.gp. In sum mode, where no row judges the spur, the largest residual is -54.3 dBc at 19.75 MHz, on the -19 dBc sampling image (1, -9). It is the phase lag of the output pole (the loads with the next stage's 1 pF), which the fitted gain takes up at the tone only.
+The spectrum at tt comes from the tran run of the sign-off named above (whole circuit, extracted slice, routed record), plotted by gnuplot through tools/spectrum_plot.gp. In sum mode, where no row judges the spur, the largest residual is -66.5 dBc, on the (2, 1) line at 12.75 MHz.
 
 ## Ports
 
@@ -170,7 +170,7 @@ The floor sits 23.7 dB under the spur_high limit and 18.4 dB under the spur_low 
 
 ## Supply and passive crossings
 
-The crossings below were run once outside CI, before the switch block took its two rails, so the gate spread and delay columns describe the earlier switch block with a kit buffer in front of it, and have not been repeated. Each crossing was run with `signoff sim`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -61.6 dBc. All figures are on the extracted slice.
+The crossings below were run once outside CI, before the switch block took its two rails, so the gate spread and delay columns describe the earlier switch block with a kit buffer in front of it, and have not been repeated. Each crossing was run with `signoff sim`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -70.3 dBc with the fast SDF. All figures are on the extracted slice.
 
 | Crossing | VDDA | VDDD | level_error_pct, high / low | slice_gain_spread_pct, high | diode_cascode_margin_mv, high / low | Full-scale ratio | gate_spread_ns | Rising minus falling delay |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
