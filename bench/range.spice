@@ -7,7 +7,8 @@ edemix range step
 * Simulator settings
 * KLU, the looser absolute tolerances and the 10 ns step limit cut CPU time
 * as in the tran bench. KLU stays out of the shared options, because it
-* breaks .noise.
+* breaks .noise. The floor run covers the tran bench only, so the range step
+* keeps a relative tolerance of 1e-3.
 .param reltol=1e-3 trtol=7
 .option reltol={reltol} trtol={trtol} klu abstol=1e-10 vntol=1e-5
 

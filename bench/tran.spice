@@ -5,11 +5,14 @@ edemix whole circuit transient
 .param f1=5e6 f2=2.75e6 tck=30n
 
 * Simulator settings
-* A relative tolerance of 1e-3 keeps the numerical floor over 10 dB under the
-* spur limits (make floor compares it with 1e-4). KLU, the looser absolute
-* tolerances and the 10 ns step limit cut CPU time without moving a figure.
-* KLU stays out of the shared options, because it breaks .noise.
-.param reltol=1e-3 trtol=7
+* make floor compares this setting with reltol 1e-4, trtol 1 and a breakpoint
+* at every rail corner. A relative tolerance of 2e-3 with trtol 7 and rails
+* without breakpoints keeps the difference of the two records 13.6 dB under
+* spur_high's limit and 16.1 dB under spur_low's, where 10 dB is needed, and
+* was the fastest setting tried. KLU, the looser absolute tolerances and the
+* 10 ns step limit cut CPU time without moving a figure. KLU stays out of the
+* shared options, because it breaks .noise.
+.param reltol=2e-3 trtol=7
 .option reltol={reltol} trtol={trtol} klu abstol=1e-10 vntol=1e-5
 
 * Models and cells for a standalone run

@@ -111,7 +111,7 @@ The kit's cell library has no other views, so at slow_cold (-40 C) and fast_hot 
 
 Icarus 13 drops the kit's ifnone edge paths, and rounds every annotated delay to the kit's 10 ps precision. The record therefore compiles a copy of the kit's cell models, written into its run folder by tools/cell_models.tcl, with those paths made plain and 1 ps precision. Each recorded edge must then lie within the STA minimum and maximum of its rail, clock and direction at that corner, widened by 0.01 ns, after some clock edge in the 5 ns before it, or the record fails with the edges that do not. At tt the least margin of an 8.5 us record is about 0.01 ns.
 
-The transient drives each rail as a behavioural source with a PWL table, each edge a linear ramp centred on its recorded time over the flow's 20 % to 80 % slew of that rail divided by 0.6. A voltage source would put a breakpoint at every one of some 27,000 corners, where ngspice restarts its step, and the floor run shows that the behavioural source keeps the floor well under the limits at half the time (see Numerical floor). Before the first clock edges the record's rails are both low, the reset state. The bench starts each rail at the level of its first edge instead, since a transient that starts with every pair off drops every unit drain and takes over a microsecond to settle VBN, inside the spectrum's window.
+The transient drives each rail as a behavioural source with a PWL table, each edge a linear ramp centred on its recorded time over the flow's 20 % to 80 % slew of that rail divided by 0.6. A voltage source would put a breakpoint at every one of some 27,000 corners, where ngspice restarts its step. In a trial on the earlier switch block, run outside CI, the tt transient at reltol 1e-3 took 785 s of transient time with voltage sources and 415 s with behavioural ones, and the floor run compares the behavioural rails with a reference that has every breakpoint (see Numerical floor). Before the first clock edges the record's rails are both low, the reset state. The bench starts each rail at the level of its first edge instead, since a transient that starts with every pair off drops every unit drain and takes over a microsecond to settle VBN, inside the spectrum's window.
 
 The model benches play the same record into the model as switching instants, each at the mean of its T and C edges plus the drivers bench's rising_skew_gain times the rising rail's time less the falling rail's. A rail that moves and returns while the other stays is a glitch of the logic. The 8.5 us record at tt holds 15 of about 0.1 ns, which the transient takes as they are and the model leaves out, and the record prints their count.
 
