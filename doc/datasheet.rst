@@ -127,15 +127,15 @@ Reset and clocks
    Pull RST_N low to set both counters to their start state, and release it away from the clock edges. The whole-circuit bench's logic record releases it 10 ns before the first edge. A counter that starts in an illegal state is brought into its cycle within four clocks, so the IP also recovers without a reset. The logic's registers reset to zero, so both rails of every bit stay low and every switch pair is off until each counter has seen its first edge. The unit drains then fall, and the bias lines take their time to recover. In a tt transient that started from this state (run outside CI with the extracted slice), the output from 0.5 to 0.75 us still differed from the same stretch one common period later by 11 uA rms, against a tone of 0.535 mA peak, and by 3.9 uA from 0.75 to 1 us, so allow at least 1 us after the first edges of both clocks before you rely on the output. The whole-circuit benches start their rails at the levels of the first edges, so their figures do not include this start. The benches place each clock edge as a 0.2 ns ramp. MODE and RANGE are static pins. After a RANGE change, the range bench measures the new amplitude from 1.5 us on.
 
 Next stage
-   The loads return OUTP and OUTN to VDDA, so each output sits between VDDA and about 0.25 V below it at high range. The next stage should sense the voltage between OUTP and OUTN without drawing current. Every figure below was simulated with 1 pF from each output to VSS. The loads and this capacitance form the output pole. In sum mode the residual on the -19 dBc sampling image (1, -9) at 19.75 MHz reads -67.3 dBc (tt tran of the sign-off run, extracted slice, routed logic record).
+   The loads return OUTP and OUTN to VDDA, so each output sits between VDDA and about 0.25 V below it at high range. The next stage should sense the voltage between OUTP and OUTN without drawing current. Every figure below was simulated with 1 pF from each output to VSS. The loads and this capacitance form the output pole. In sum mode the residual on the -19 dBc sampling image (1, -9) at 19.75 MHz reads -66.9 dBc (tt tran of the sign-off run, extracted slice, routed logic record).
 
 Supplies
-   VDDA carries the steered current, which does not change with the code, and the analog power is 1.52 mW at tt and high range. VDDD carries the switching current of the logic and the drivers. The benches feed each supply through 0.5 ohm with no decoupling capacitor. Keep the impedance of each supply at or below 0.5 ohm up to the clock frequency, or the figures below may not hold.
+   VDDA carries the steered current, which does not change with the code, and the analog power is 1.51 mW at tt and high range. VDDD carries the switching current of the logic and the drivers. The benches feed each supply through 0.5 ohm with no decoupling capacitor. Keep the impedance of each supply at or below 0.5 ohm up to the clock frequency, or the figures below may not hold.
 
 Results
 -------
 
-The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit 04b530a, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. Every whole-circuit figure and every model figure of that run includes the logic's own timing: each bench first runs the routed netlist in Icarus with the SDF of its corner's logic supply (slow at 1.08 V, typical at 1.2 V, fast at 1.32 V) and drives the switch blocks from the recorded edges of both rails of every bit. The kit's slow view is at 125 C and its fast view at -40 C, so at slow_cold and fast_hot the logic's delays come from the other end of the temperature range than the analog blocks'. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches made outside CI before the switch block took its two rails, and have not been repeated since. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The model figures come from the model, evenorder and agreement benches of the same sign-off run. The model's tone at 5 MHz and 2.75 MHz comes from the agreement bench at tt, and the model has not been run at low range.
+The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit 7e89a8c, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. Every whole-circuit figure and every model figure of that run includes the logic's own timing: each bench first runs the routed netlist in Icarus with the SDF of its corner's logic supply (slow at 1.08 V, typical at 1.2 V, fast at 1.32 V) and drives the switch blocks from the recorded edges of both rails of every bit. The kit's slow view is at 125 C and its fast view at -40 C, so at slow_cold and fast_hot the logic's delays come from the other end of the temperature range than the analog blocks'. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches made outside CI before the switch block took its two rails, and have not been repeated since. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The model figures come from the model, evenorder and agreement benches of the same sign-off run. The model's tone at 5 MHz and 2.75 MHz comes from the agreement bench at tt, and the model has not been run at low range.
 
 .. list-table::
    :header-rows: 1
@@ -156,9 +156,9 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - -65.3
-     - -62.9
-     - -69.1
+     - -64.3
+     - -64.3
+     - -68.7
    * - spur_dbc, low range (dBc)
      - -50 or lower
      - schematic
@@ -168,9 +168,9 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - -62.0
-     - -60.1
-     - -63.5
+     - -62.5
+     - -60.9
+     - -63.4
    * - tone_dbfs, high range (dBFS)
      - -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner
      - schematic
@@ -180,9 +180,9 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - -5.458
-     - -5.499
-     - -5.423
+     - -5.459
+     - -5.498
+     - -5.422
    * -
      -
      - model
@@ -246,9 +246,9 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - 1.516
-     - 1.324
-     - 1.721
+     - 1.511
+     - 1.321
+     - 1.713
    * - tone_dbfs in sum mode (dBFS)
      - -5.94 to -4.94 at tt
      - extracted slice
@@ -258,7 +258,7 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * - difference_dbc in sum mode (dBc)
      - -50 or lower at tt (stretch)
      - extracted slice
-     - -73.2
+     - -71.2
      - not run
      - not run
    * - even_order_dbc, worst of 12 seeds (dBc)
@@ -276,7 +276,7 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * - fundamental_error_db, model against extracted transistors (dB)
      - 0.5 or less at tt
      - model
-     - 0.0081
+     - 0.0087
      - not run
      - not run
    * - output_noise_na, 1 kHz to 20 MHz, high range (nA rms, estimate)
@@ -292,23 +292,23 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
      - 81.4
      - 89.0
 
-The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz. With the logic's own edges it sits on the F2 line at 2.75 MHz at tt and slow_cold and on the (2, 1) line at 12.75 MHz at fast_hot, at both ranges. An earlier logic with one rail a bit delivered its falling outputs up to 0.11 ns after its rising ones at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold. With a true and a complement rail each transition is one rising and one falling rail, and that residual is gone. The analog power at slow_cold and fast_hot is printed by the same transient runs, where no row judges it. The output noise is an estimate, explained in the next section.
+The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz. With the logic's own edges it falls on scattered bins, 2.125 MHz at tt, 7.25 MHz at slow_cold and 17.75 MHz at fast_hot at high range. At the transient's relative tolerance of 2e-3 the clock-path delays that the spectrum tool measures on the record's own time points come out 27 to 55 ps long at tt, which lifts the figure: at tt the same transient at reltol 1e-4 reads -77.1 dBc at high range and -68.3 dBc at low range, against -64.3 and -62.5 dBc here. An earlier logic with one rail a bit delivered its falling outputs up to 0.11 ns after its rising ones at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold. With a true and a complement rail each transition is one rising and one falling rail, and that residual is gone. The analog power at slow_cold and fast_hot is printed by the same transient runs, where no row judges it. The output noise is an estimate, explained in the next section.
 
 .. figure:: datasheet_tone_dbfs.png
 
-   Tone at F1 - F2 against corner, difference mode, high range. Sign-off run of .ci/run on a clean clone of commit 04b530a, extracted slice, routed logic record.
+   Tone at F1 - F2 against corner, difference mode, high range. Sign-off run of .ci/run on a clean clone of commit 7e89a8c, extracted slice, routed logic record.
 
 .. figure:: datasheet_spur_dbc.png
 
-   Largest spur against corner at both ranges. Sign-off run of .ci/run on a clean clone of commit 04b530a, extracted slice, routed logic record.
+   Largest spur against corner at both ranges. Sign-off run of .ci/run on a clean clone of commit 7e89a8c, extracted slice, routed logic record.
 
 .. figure:: datasheet_level_error.png
 
-   Static error of each of the seven levels, from the dc bench, at every corner and both ranges. Gain and offset are fitted to the two end levels, so their error is zero by construction. Sign-off run of .ci/run on a clean clone of commit 04b530a, extracted slice, routed logic record.
+   Static error of each of the seven levels, from the dc bench, at every corner and both ranges. Gain and offset are fitted to the two end levels, so their error is zero by construction. Sign-off run of .ci/run on a clean clone of commit 7e89a8c, extracted slice, routed logic record.
 
 .. figure:: spectrum_tt.png
 
-   Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz, with the bins where the ideal product holds a line and those where it holds none. Tran run at tt of the sign-off run of .ci/run on a clean clone of commit 04b530a, extracted slice, routed logic record.
+   Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz, with the bins where the ideal product holds a line and those where it holds none. Tran run at tt of the sign-off run of .ci/run on a clean clone of commit 7e89a8c, extracted slice, routed logic record.
 
 .. figure:: edemix_slice_layout.png
 

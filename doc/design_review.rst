@@ -237,7 +237,7 @@ Logic timing review
    * - T6
      - A clean clone took 83.8 min and 434 CPU minutes, against 60 min and 200 CPU minutes.
      - major
-     - No XSPICE in the transients, the rails as behavioural sources without breakpoints where the floor run allows it, the bias fault held by a static bench of seconds, and the evenorder bench without the drivers deck.
+     - No XSPICE in the transients, the rails as behavioural sources without breakpoints and reltol 2e-3 with trtol 7, the fastest setting that keeps the numerical floor 10 dB under both spur limits, the bias fault held by a static bench of seconds, the switch fault held by the cells bench, and the evenorder bench without the drivers deck.
      - The CI run timed with /usr/bin/time on a clean clone, reported in the README.
    * - T7
      - The README and datasheet said that a later falling edge shortens every high bit.

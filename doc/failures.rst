@@ -41,6 +41,12 @@ Whole-circuit bench
 Behavioural rails ran away after their last edge
    A behavioural source's pwl() continues the slope of its last segment past its last point, where a voltage source's PWL holds its last value. Rails whose last edge fell before the end of the transient ramped on to tens of volts, and the output diverged after 8.3 us. Every rail now ends with a point at 1 s at its last level.
 
+Floor references stopped by the bench time-out
+   The floor run's reference transients, at reltol 1e-4 with a breakpoint at every rail corner, need about 44 minutes each, and signoff stopped them at the tran bench's 30 minutes. The tran bench now allows 90 minutes, which no sign-off run comes near.
+
+Floor run waited on its oldest run
+   The floor run started its next transient only when the first of the running ones had ended, so the short candidate runs sat finished behind a reference run for half an hour. It now reads every run's output as it comes and starts the next one as soon as any run ends.
+
 Glitches on one rail
    The mirrored networks cover some level pairs with two products where the true network's neighbours are covered by one, and the routed logic's record at tt shows 15 pulses of about 0.1 ns on one rail in 8.5 us, where the other rail stays. The whole-circuit transient takes them as recorded. The model sees only transitions of both rails, and the record counts and prints the glitches.
 -------------------

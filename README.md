@@ -15,25 +15,25 @@ The mixer is a multiphase nonlinear current-steering DAC with N = 10 divisions a
 
 The table gives the main figure of each row of the specification at the three corners. doc/datasheet.rst holds the full results, with one column for each view and corner, the plots and the noise estimate. The view column says whether a figure comes from the whole circuit with the extracted slice (capacitance only) and the other blocks as schematics, from the real-number model with its parameters from those blocks at the same corner, or from the logic alone. The logic column says which timing of the logic the figure includes. A routed record is the routed netlist run in Icarus with the SDF of the corner's logic supply (see Logic record), so every spur, tone, power and range figure of the whole circuit and every model figure includes the logic's own edges, both rails of every bit.
 
-Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit 04b530a. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise.
+Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit 7e89a8c. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise.
 
 | Row | Figure | Limit | View | Logic | tt | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| spur_high | spur_dbc | -55 dBc or lower | whole circuit | routed record | -65.3 | -62.9 | -69.1 | met |
-| spur_low | spur_dbc at low range | -50 dBc or lower | whole circuit | routed record | -62.0 | -60.1 | -63.5 | met |
-| function_typical, function_corners | tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | whole circuit | routed record | -5.458 | -5.499 | -5.423 | met |
+| spur_high | spur_dbc | -55 dBc or lower | whole circuit | routed record | -64.3 | -64.3 | -68.7 | met |
+| spur_low | spur_dbc at low range | -50 dBc or lower | whole circuit | routed record | -62.5 | -60.9 | -63.4 | met |
+| function_typical, function_corners | tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | whole circuit | routed record | -5.459 | -5.498 | -5.422 | met |
 | static_error | level_error_pct, high / low range | 0.1 % or less | whole circuit | none, static rails | 0.0190 / 0.0155 | 0.0188 / 0.0152 | 0.0197 / 0.0158 | met |
 | range_ratio | range_ratio | 0.2375 to 0.2625 | whole circuit | routed record | 0.2518 | 0.2520 | 0.2537 | met |
-| analog_power | analog_power_mw | 3 mW or less at tt | whole circuit | routed record | 1.516 | 1.324 | 1.721 | met |
+| analog_power | analog_power_mw | 3 mW or less at tt | whole circuit | routed record | 1.511 | 1.321 | 1.713 | met |
 | sum_tone (project) | tone_dbfs in sum mode | -5.94 to -4.94 at tt | whole circuit | routed record | -5.461 | | | met |
-| sum_residual (stretch) | difference_dbc in sum mode | -50 dBc or lower at tt | whole circuit | routed record | -73.2 | | | met |
-| spur_crossing (project) | spur_dbc at VDDA 1.08 V, VDDD 1.32 V | -55 dBc or lower at fast_hot | whole circuit | routed record, fast SDF | | | -70.3 | met |
+| sum_residual (stretch) | difference_dbc in sum mode | -50 dBc or lower at tt | whole circuit | routed record | -71.2 | | | met |
+| spur_crossing (project) | spur_dbc at VDDA 1.08 V, VDDD 1.32 V | -55 dBc or lower at fast_hot | whole circuit | routed record, fast SDF | | | -69.4 | met |
 | bias_ratio (project) | bias_ratio | 0.2375 to 0.2625 | bias and one slice | none, static | 0.2514 | 0.2517 | 0.2531 | met |
-| gate_spread (project) | gate_spread_ns | 0.05 ns or less | switch block | rails with the flow's slews, 0 and 0.2 ns of skew | 0.0209 | 0.0211 | 0.0284 | met |
+| gate_spread (project) | gate_spread_ns | 0.05 ns or less | switch block | rails with the flow's slews, 0 and +-0.2 ns of skew | 0.0209 | 0.0211 | 0.0284 | met |
 | diode_cascode_margin (project) | diode_cascode_margin_mv | 50 mV or more | whole circuit | none, static rails | 235 | 374 | 79.2 | met |
 | pair_mismatch (project) | pair_mismatch_pct, 12 seeds | 6.4 % or less | cells | none, static rails | 2.08 | | | met |
 | even_order, even_order_corners (project) | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | routed record, no switch timing | -66.0 | -64.8 | -67.2 | met |
-| model_agreement | fundamental_error_db | 0.5 dB or less at tt | model and whole circuit | routed record in both | 0.0081 | | | met |
+| model_agreement | fundamental_error_db | 0.5 dB or less at tt | model and whole circuit | routed record in both | 0.0087 | | | met |
 | model_spur (stretch) | spur_dbc at 1 MHz and 551 kHz | -70 dBc or lower | model | routed record | -89.4 | -83.6 | -82.9 | met |
 | logic_bench | mismatches, unknown_outputs | 0 | logic | RTL, no delay | 0, 0 | | | met |
 | flow_setup_slack, flow_hold_slack | setup_slack_ns, hold_slack_ns | 0 ns or more | logic, routed | STA, 5 % derate | 1.5424, 0.1819 | | | met |
@@ -42,13 +42,13 @@ Every figure in the table comes from the sign-off run of .ci/run on a clean clon
 
 The flow times its own slow and fast Liberty corners and reports once, so its rows stand in the tt column. The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted.
 
-With the logic's own edges in the transient, the largest residual no longer sits at DC. At tt and slow_cold it is the F2 line (0, 1) at 2.75 MHz, at fast_hot the (2, 1) line at 12.75 MHz, and spur_high keeps 7.9 dB of margin at slow_cold, its worst corner. Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist. Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves a steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011). output_spread still misses 0.05 ns, and the plan's slice block of the logic, which holds the spread that costs, the one between slices, is not built yet. Both stand in signoff/pending. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
+With the logic's own edges in the transient, the largest residual no longer sits at DC. It falls on scattered bins, 2.125 MHz at tt (a bin of no product), the (2, -1) line at 7.25 MHz at slow_cold and the (3, 1) line at 17.75 MHz at fast_hot, at levels that the numerical floor section traces to the clock-path delays measured on the sign-off setting's coarser time points, and spur_high keeps 9.3 dB of margin at its worst corner. Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist (design review, finding T1). Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves a steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011). output_spread still misses 0.05 ns, and the plan's slice block of the logic, which holds the spread that costs, the one between slices, is not built yet. Both stand in signoff/pending. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
 
 The planted faults are all caught. The bias-block fault (RANGE adds two copies instead of three) fails bias_ratio, a static bench of two operating points, since range_ratio would rerun the whole circuit at every corner. The switch-block fault (W3's OUTP drain tied to OUTN) fails pair_mismatch in the cells bench, without the evenorder bench's record and model. The logic fault (MODE no longer reverses counter B) fails logic_bench, and the layout fault of signoff/edemix_slice.toml fails LVS.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
-The spectrum at tt comes from the tran run of the sign-off named above (whole circuit, extracted slice, routed record), plotted by gnuplot through tools/spectrum_plot.gp. In sum mode, where no row judges the spur, the largest residual is -66.5 dBc, on the (2, 1) line at 12.75 MHz.
+The spectrum at tt comes from the tran run of the sign-off named above (whole circuit, extracted slice, routed record), plotted by gnuplot through tools/spectrum_plot.gp. In sum mode, where no row judges the spur, the largest residual is -65.2 dBc at 19.875 MHz, a bin of no product.
 
 ## Ports
 
@@ -159,18 +159,22 @@ Every seed stays at -55 dBc or lower at low range, against the spur_low limit of
 
 ## Numerical floor
 
-`make floor` runs the tt tran at a relative tolerance of 1e-3 (as in sign-off) and at 1e-4, at both ranges, and prints the largest bin of the difference of the two records. It was run once outside CI, two runs at a time.
+`make floor` runs the tt tran at both ranges with a fine reference setting and with each candidate setting, and prints the largest bin of the difference between each candidate's record and the reference's, against a bar 10 dB under the spur limit of that range. The reference runs at reltol 1e-4 and trtol 1 with every rail a voltage source, so that every rail corner is a breakpoint. Both candidates run at trtol 7 with behavioural rails, which set no breakpoints. It was run once outside CI on the extracted slice. The transient times are ngspice's own, with other runs sharing the machine.
 
-| Range | spur_dbc at 1e-3 | spur_dbc at 1e-4 | Largest difference | Bar, 10 dB under the limit | Tone moved |
-| --- | --- | --- | --- | --- | --- |
-| high | -71.6 dBc at 7.25 MHz | -73.9 dBc at 7.25 MHz | -78.7 dBc at 12.25 MHz | -65 dBc | 0.0009 dB |
-| low | -65.6 dBc at 12.25 MHz | -71.1 dBc at 7.25 MHz | -68.4 dBc at 12.25 MHz | -60 dBc | 0.0007 dB |
+| Setting | Range | Transient time | Time points | Largest difference from the reference | Bar | spur_dbc of the run | Clock-path delays, CK1 / CK2 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| reltol 1e-4, trtol 1, rail breakpoints (reference) | high | 2,611 s | 273,231 | | | -77.1 dBc | 1.909 / 1.861 ns |
+| reltol 1e-4, trtol 1, rail breakpoints (reference) | low | 2,455 s | 262,376 | | | -68.3 dBc | 2.499 / 2.444 ns |
+| reltol 1e-3, trtol 7 | high | 462 s | 40,339 | -78.2 dBc at 0.25 MHz | -65 dBc | -65.3 dBc | 1.936 / 1.885 ns |
+| reltol 1e-3, trtol 7 | low | 491 s | 39,600 | -68.5 dBc at 2.75 MHz | -60 dBc | -62.0 dBc | 2.515 / 2.458 ns |
+| reltol 2e-3, trtol 7 (sign-off) | high | 282 s | 28,814 | -68.6 dBc at 17.25 MHz | -65 dBc | -64.3 dBc | 1.964 / 1.904 ns |
+| reltol 2e-3, trtol 7 (sign-off) | low | 319 s | 27,675 | -66.1 dBc at 17.75 MHz | -60 dBc | -62.5 dBc | 2.535 / 2.476 ns |
 
-The floor sits 23.7 dB under the spur_high limit and 18.4 dB under the spur_low limit, more than the 10 dB that each needs. At low range the largest residual at 1e-3 lies in the bin where the two tolerances differ most, so the sign-off's spur_low figure of -65.6 dBc at tt is set by the simulator and the circuit's own spur there is nearer -71 dBc. The figures are from the extracted slice, run with `make floor` two runs at a time on 8 cores.
+Both candidates keep the floor under both bars, and the tran bench takes the faster, reltol 2e-3, whose floor sits 13.6 dB under the spur_high limit and 16.1 dB under the spur_low limit. The records agree within the floor, but the spur figure moves more than the floor. The spectrum tool measures each clock path's delay from the record's own time points around the output's steps, and the coarser settings place fewer points there, so the measured delays grow by 27 to 55 ps and the ideal product is placed late by as much. The reference reads -77.1 and -68.3 dBc at tt, against -64.3 and -62.5 dBc at the sign-off setting, so at tt the sign-off's spur figures lie 12.8 and 5.8 dB above the reference's, on the safe side.
 
 ## Supply and passive crossings
 
-The crossings below were run once outside CI, before the switch block took its two rails, so the gate spread and delay columns describe the earlier switch block with a kit buffer in front of it, and have not been repeated. Each crossing was run with `signoff sim`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -70.3 dBc with the fast SDF. All figures are on the extracted slice.
+The crossings below were run once outside CI, before the switch block took its two rails, so the gate spread and delay columns describe the earlier switch block with a kit buffer in front of it, and have not been repeated. Each crossing was run with `signoff sim`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -69.4 dBc with the fast SDF. All figures are on the extracted slice.
 
 | Crossing | VDDA | VDDD | level_error_pct, high / low | slice_gain_spread_pct, high | diode_cascode_margin_mv, high / low | Full-scale ratio | gate_spread_ns | Rising minus falling delay |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -191,9 +195,12 @@ At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.2
 
 | Quantity | Budget | Measured | Run |
 | --- | --- | --- | --- |
-| CPU time of one tt tran, extracted slice, 8.5 us, one thread | 15 min | 13.6 min (814 s user, 4 s system) | `signoff sim signoff/edemix.toml tran --corner tt --at range_high=1 --at sum_mode=0 --at vdd=1.2 --at vddd=1.2` under /usr/bin/time, the only simulation on the machine (a one-minute `make test` ran beside it) |
-| Devices in that run | | 728 kit devices (471 sg13_lv_nmos, 244 sg13_lv_pmos of which 160 MOS in the 40 kit buffers, 3 rppd, 10 MIM), 916 linear capacitors of which 820 from the extracted slices, and the logic in Icarus | counted from the deck as run |
-| Wall time of the whole CI | 60 min on 8 cores | 30.0 min (1,802 s), of which 19.1 min for the rows of signoff/edemix.toml and 8.3 min for its three planted faults | .ci/run on a clean clone of commit bd39f17 with an empty HOME, 8 cores, at most eight sign-off runs at once, after `make flow` and `make test` (the run of commit 155fe4e, whose figures the tables quote, took 26.8 min, and the two runs agree on every spur_high, model_agreement, flow_setup_slack and output_spread figure, the only ones compared) |
+| CPU time of one tt tran, extracted slice, 8.5 us, one thread | 10 min | 4.8 min (286 s user, 1 s system), of which 278 s in ngspice's transient and under 3 s for the logic record | `signoff sim signoff/edemix.toml tran --corner tt --at range_high=1 --at sum_mode=0 --at vdd=1.2 --at vddd=1.2` under /usr/bin/time on commit 7e89a8c, the only run on the machine |
+| Devices in that run | | 588 kit devices (411 sg13_lv_nmos, 164 sg13_lv_pmos, 3 rppd, 10 MIM), 952 linear capacitors, 80 behavioural rail sources, no XSPICE element | counted from the deck as run |
+| Wall time of the whole CI | 60 min on 8 cores | 24.9 min (1,496 s), of which 16.5 min for the rows of signoff/edemix.toml and 3.2 min for its three planted faults | .ci/run under /usr/bin/time on a clean clone of commit 7e89a8c with an empty HOME, 8 cores, at most eight sign-off runs at once, nothing else running |
+| CPU time of the whole CI | 200 min | 140.5 min of user time (8,427 s), and 1.3 min of system time | the same run |
+
+No 2-core machine was tried. Spread over two cores, 140.5 CPU minutes come to about 70 min, within the 120 min that such a machine has, before any loss to the flow's and the tests' serial steps.
 
 ## Using it
 
