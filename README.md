@@ -199,6 +199,7 @@ At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.2
 | Devices in that run | | 588 kit devices (411 sg13_lv_nmos, 164 sg13_lv_pmos, 3 rppd, 10 MIM), 952 linear capacitors, 80 behavioural rail sources, no XSPICE element | counted from the deck as run |
 | Wall time of the whole CI | 60 min on 8 cores | 24.9 min (1,496 s), of which 16.5 min for the rows of signoff/edemix.toml and 3.2 min for its three planted faults | .ci/run under /usr/bin/time on a clean clone of commit 7e89a8c with an empty HOME, 8 cores, at most eight sign-off runs at once, nothing else running |
 | CPU time of the whole CI | 200 min | 140.5 min of user time (8,427 s), and 1.3 min of system time | the same run |
+| Both again | 60 min and 200 min | 25.9 min (1,551 s) and 144.2 min of user time (8,653 s) | the same on commit be12858, which changed only the documentation |
 
 No 2-core machine was tried. Spread over two cores, 140.5 CPU minutes come to about 70 min, within the 120 min that such a machine has, before any loss to the flow's and the tests' serial steps.
 
