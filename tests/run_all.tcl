@@ -15,6 +15,7 @@ set suites {
     tests/model_test.tcl
     tests/flow_test.tcl
     tests/record_test.tcl
+    tests/slice_sweep_test.tcl
 }
 
 # Read the listed misses
