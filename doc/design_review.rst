@@ -222,8 +222,8 @@ Logic timing review
    * - T3
      - The same bit arrives up to 0.167 ns apart in different slices, which breaks the five-phase cancellation at F1 + F2.
      - blocker
-     - The slice block of the logic, hardened once and placed five times, with slice_skew_ns held to 0.04 ns.
-     - Not built yet. The row slice_skew and the slice block stand in signoff/pending.
+     - The eight bits of a slice, with their predicate decoding, registers and both rails, are one block (edemix_slice_logic), hardened once by the stock flow and placed five times in a row in the top level, each copy in the same orientation with its rails running straight down to their pins. slice_skew_ns is held to 0.04 ns.
+     - The flow bench prints slice_skew_ns from the five copies' arcs at the slow and fast corner, held by the project row slice_skew. make slice-sweep runs the model with the slice deviations scaled and with whole slices moved, recorded in the README. The spur rows measure the whole effect with the new netlist's recorded edges.
    * - T4
      - The model placed every edge of a bit at the midpoint of its STA window, which read 2.2 to 2.6 dB better than the routed record.
      - major

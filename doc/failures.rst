@@ -36,6 +36,15 @@ Rails far from their drivers
 Kit cell delays in Icarus
    Icarus reads the kit cells' specify blocks only with -gspecify, and the wire delays of the SDF only with -ginterconnect. It also reports the voltage and temperature lines of the SDF header, which hold no typical value, as errors. The flow's own check passes over those header lines and counts every other refusal.
 
+Port buffers above the slice blocks
+   In the first run of the top-level flow with five copies of the slice block, the flow put a buffer on every rail port. The placer set those buffers in the rows above the copies, so each rail had to run from its copy's pin at the bottom edge up through the copy and back down to its port, and global routing stopped with 49 overflows. No buffer joins a port in either design now, and each rail runs straight down from its copy to its pin.
+
+Pin placer stopped with every pin placed
+   The rule that keeps the inputs on the top edge applied to the top level too, where the flow's own script already places every pin. The pin placer then aborted on an assertion with no free pin to place. The rule now applies to the slice block alone.
+
+Interconnect across a module port
+   With the routed logic kept as a top level and its slice block, Icarus refused every SDF interconnect delay that crosses into a copy ("Could not find intermodpath"), first from RST_N to the registers. The flow now flattens both final netlists with Yosys into one module, with the copies' cells prefixed slice_0_ to slice_4_, and gives the SDF files the same names. The flattening first left each copy's port nets as aliases joined by assignments, which Icarus refused the same way. The aliases are now removed after every cell is marked to be kept, since the same clean-up had also removed the clock tree's four dummy loads, whose outputs drive nothing.
+
 Whole-circuit bench
 
 Behavioural rails ran away after their last edge

@@ -11,9 +11,11 @@ namespace eval flow {
     # Files that the flow reads at run time
     # The logic's own sources come from rtl/edemix_logic.f.
     variable sources {
-        flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl
+        flow/common.mk flow/slice.mk flow/config.mk flow/slice_constraint.sdc flow/constraint.sdc
+        flow/make_tracks.tcl flow/fastroute.tcl flow/input_pins.tcl flow/plain_names.tcl
         flow/network.tcl flow/network_keep.tcl flow/network_release.tcl flow/output_row.tcl
-        flow/derate.tcl flow/timing.tcl flow/sdf_check.sv
+        flow/slice_pdn.tcl flow/slice_row.tcl flow/top_pdn.tcl
+        flow/derate.tcl flow/network_check.tcl flow/timing.tcl flow/sdf_check.sv
     }
     variable sourceList rtl/edemix_logic.f
     variable corners {slow typical fast}
@@ -32,7 +34,7 @@ proc flow::checkSetup {} {
     foreach name {FLOW_HOME PDK_ROOT} {
         if {![info exists env($name)] || ![file isdirectory $env($name)]} { fail "$name is not set to a folder" }
     }
-    foreach tool {make yosys openroad klayout} {
+    foreach tool {make yosys openroad sta klayout} {
         if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
     }
     if {![file isdirectory [file join $env(FLOW_HOME) platforms ihp-sg13g2]]} {
@@ -88,7 +90,8 @@ proc flow::readList {path} {
 }
 
 # Copy the logic's sources and headers
-# Synthesis reads the copies through rtl.mk, which config.mk includes.
+# The slice block's and the top level's settings each name their own source
+# among the copies.
 proc flow::copyLogic {folder} {
     variable root
     variable sourceList
@@ -102,11 +105,9 @@ proc flow::copyLogic {folder} {
         file copy $path $copy
         lappend copies $copy
     }
-    set channel [open [file join [file dirname $folder] rtl.mk] w]
-    puts $channel "# Logic sources from $sourceList"
-    puts $channel "export VERILOG_FILES = [join [lmap path $files { file join $folder [file tail $path] }]]"
-    puts $channel "export VERILOG_INCLUDE_DIRS = $folder"
-    close $channel
+    foreach name {edemix_slice_logic.sv edemix_logic.sv} {
+        if {![file exists [file join $folder $name]]} { fail "$sourceList names no $name" }
+    }
     puts "flow: copied [llength $copies] logic files from $sourceList into $folder"
 }
 
@@ -155,33 +156,87 @@ proc flow::runLogged {log pattern command} {
     return [expr {[clock seconds] - $started}]
 }
 
-# Run the stock flow
+# Run the stock flow on one design
 # ORFS writes only under WORK_HOME, the run folder, and reads the design from
 # the copy in its source folder.
-proc flow::runFlow {} {
+proc flow::runFlow {config targets} {
     global env
     variable work
     variable cores
     set command [list make -f [file join $env(FLOW_HOME) Makefile] \
-        DESIGN_CONFIG=[file join $work source config.mk] WORK_HOME=$work \
-        FLOW_HOME=$env(FLOW_HOME) NUM_CORES=$cores finish]
-    puts "flow: running ORFS on ihp-sg13g2 with $cores cores into $work"
-    set seconds [runLogged [file join $work orfs.log] \
-        {^(Running |Elapsed time|\[ERROR|Error|network:|output_row:|make: \*\*\*)} $command]
-    puts "flow: ORFS took $seconds s"
+        DESIGN_CONFIG=[file join $work source $config] WORK_HOME=$work \
+        FLOW_HOME=$env(FLOW_HOME) NUM_CORES=$cores {*}$targets]
+    set log [file join $work orfs_[file rootname $config].log]
+    puts "flow: running ORFS with [file tail $config] on ihp-sg13g2 with $cores cores into $work"
+    set seconds [runLogged $log \
+        {^(Running |Elapsed time|\[ERROR|Error|network:|output_row:|slice_row:|plain_names:|make: \*\*\*)} $command]
+    puts "flow: ORFS took $seconds s for [file tail $config]"
 }
 
-# Time the routed design and write the arrivals and slews
+# Check the routed network, time the design and write its tables
+# OpenROAD checks each design's network in its own database, and OpenSTA then
+# times the whole logic from both netlists and extractions.
 proc flow::runTiming {} {
     global env
     variable work
     set env(EDEMIX_FLOW_WORK) $work
     set env(EDEMIX_ARRIVALS) [file join $work edemix_arrivals.txt]
     set env(EDEMIX_SLEWS) [file join $work edemix_slews.txt]
+    foreach design {slice top} {
+        set env(EDEMIX_CHECK) $design
+        runLogged [file join $work network_$design.log] {^network:} \
+            [list openroad -no_init -no_splash -exit [file join $work source network_check.tcl]]
+    }
     puts "flow: timing the routed design at the slow, typical and fast corners"
-    set seconds [runLogged [file join $work timing.log] {^(timing|network):} \
-        [list openroad -no_init -no_splash -exit [file join $work source timing.tcl]]]
+    set seconds [runLogged [file join $work timing.log] {^timing:} \
+        [list sta -no_init -no_splash -exit [file join $work source timing.tcl]]]
     puts "flow: timing took $seconds s"
+}
+
+# Write the routed logic as one flat netlist
+# Icarus takes no SDF interconnect delay across a module's port, and every
+# rail, clock and level net crosses one into a copy of the slice block. Yosys
+# therefore flattens the two final netlists, the cells of copy n taking the
+# prefix slice_n_, and the SDF files take the same names.
+proc flow::flatten {} {
+    global env
+    variable work
+    set results [file join $work results ihp-sg13g2]
+    set netlist [file join $work edemix_logic_routed.v]
+    set script [join [list \
+        "read_liberty -lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]" \
+        "read_verilog [file join $results edemix_slice_logic base 6_final.v]" \
+        "read_verilog [file join $results edemix_logic base 6_final.v]" \
+        "hierarchy -check -top edemix_logic" \
+        "flatten -separator _ -noscopeinfo" \
+        "setattr -set keep 1 t:*" \
+        "opt_clean -purge" \
+        "write_verilog -noattr $netlist"] "; "]
+    runLogged [file join $work flatten.log] {^ERROR} [list yosys -q -p $script]
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set cells [regexp -all -line {^\s*sg13g2_\w+\s+\S+\s*\(} $text]
+    set channel [open $netlist w]
+    puts $channel "// edemix routed logic"
+    puts $channel "// Generated by flow/flow.tcl (make flow) from the final netlists of the slice block and the top level,"
+    puts $channel "// flattened by Yosys. Do not edit by hand."
+    puts -nonewline $channel $text
+    close $channel
+
+    # Rename the copies' cells in the delays
+    variable corners
+    foreach corner $corners {
+        set path [file join $work edemix_logic_$corner.sdf]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set count [regsub -all {\mslice_([0-4])\.} $text {slice_\1_} text]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    puts "flow: wrote edemix_logic_routed.v, $cells kit cells in one module, and gave the SDF files its flat names ($count in the last)"
 }
 
 # Read the arrival table into a dictionary
@@ -316,8 +371,12 @@ proc flow::main {arguments} {
     set started [clock seconds]
     checkSetup
     prepare
-    runFlow
+
+    # Harden the slice block, then place it five times
+    runFlow slice.mk {finish generate_abstract}
+    runFlow config.mk finish
     runTiming
+    flatten
     checkSdf
     puts "flow: done in [expr {[clock seconds] - $started}] s"
 }

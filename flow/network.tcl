@@ -2,14 +2,17 @@
 
 namespace eval network {
     variable rails {T C}
-    variable bits 40
 }
 
 # Output ports in pin order
-# T[j] and C[j] sit side by side, T on the left.
+# T[j] and C[j] sit side by side, T on the left. The slice block has eight
+# bits, and the count is read from its ports.
 proc network::ports {} {
     variable rails
-    variable bits
+    set block [ord::get_db_block]
+    set bits 0
+    while {[$block findBTerm "T\[$bits\]"] ne "NULL"} { incr bits }
+    if {$bits == 0} { error "network: the design has no port T\[0\]" }
     set names {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         foreach rail $rails { lappend names "$rail\[$bit\]" }

@@ -68,3 +68,16 @@ foreach inst $drivers port $ports {
     incr position
 }
 puts "output_row: $count drivers fixed in the lowest row, pitch $pitch sites, first at site $start"
+
+# Put the clock pins at the middle of the top edge
+# Every copy of the block then takes its clocks at the same point, above the
+# middle of its rails.
+set die [$block getDieArea]
+set middle [expr {([$die xMin] + [$die xMax]) / 2}]
+set trackPitch [expr {[lindex $tracks 1] - [lindex $tracks 0]}]
+foreach port {CK1 CK2} offset {-1 1} {
+    set x [expr {[lindex $tracks 0] + (($middle - [lindex $tracks 0]) / $trackPitch + $offset) * $trackPitch}]
+    place_pin -pin_name $port -layer Metal2 -location [list [expr {double($x) / $units}] [expr {double([$die yMax]) / $units}]] \
+        -pin_size {0.2 1.0} -force_to_die_boundary
+}
+puts "output_row: CK1 and CK2 at the middle of the top edge"

@@ -1,17 +1,18 @@
 # Routed logic timing
 
-# Runs in OpenROAD after the flow. Reads the routed database and the flow's
-# own extraction, checks the steering network, and writes the slack report,
-# the arrival table, the slew table, the routed netlist and one SDF file for
-# each corner.
+# Runs in OpenSTA after the flow. Reads the routed netlists of the top level
+# and the slice block with their own extractions, the slice block's once for
+# each of its five copies, and writes the slack report, the arrival table,
+# the slice skew table, the slew table and one SDF file for each corner.
 
 namespace eval timing {
     variable work $::env(EDEMIX_FLOW_WORK)
-    variable results [file join $work results ihp-sg13g2 edemix_logic base]
-    variable reports [file join $work reports ihp-sg13g2 edemix_logic base]
+    variable results [file join $work results ihp-sg13g2]
     variable report [file join $work timing.rpt]
     variable arrivals $::env(EDEMIX_ARRIVALS)
     variable slews $::env(EDEMIX_SLEWS)
+    variable registers [file join $work edemix_slice_registers.txt]
+    variable skews [file join $work edemix_slice_skew.txt]
     variable library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
     variable corners {
         slow sg13g2_stdcell_slow_1p08V_125C.lib
@@ -19,86 +20,45 @@ namespace eval timing {
         fast sg13g2_stdcell_fast_1p32V_m40C.lib
     }
     variable clocks {CK1 CK2}
+    variable copies 5
+    variable bits 40
 }
 
-source [file join $::env(EDEMIX_FLOW_WORK) source network.tcl]
+# Output ports in pin order
+proc timing::ports {} {
+    variable bits
+    set names {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        foreach rail {T C} { lappend names "$rail\[$bit\]" }
+    }
+    return $names
+}
 
 # Load the routed design at three corners
+# The top level's netlist instantiates the slice block, whose own netlist
+# defines it, so the linked design is the whole logic, cell by cell.
 proc timing::load {} {
     variable results
     variable library
     variable corners
-    read_db [file join $results 6_final.odb]
+    variable copies
     define_corners {*}[dict keys $corners]
     dict for {corner file} $corners {
         read_liberty -corner $corner [file join $library $file]
     }
-    read_sdc [file join $results 6_final.sdc]
+    set slice [file join $results edemix_slice_logic base]
+    set top [file join $results edemix_logic base]
+    read_verilog [file join $slice 6_final.v]
+    read_verilog [file join $top 6_final.v]
+    link_design edemix_logic
+    read_sdc [file join $top 6_final.sdc]
     set_propagated_clock [all_clocks]
-    read_spef [file join $results 6_final.spef]
-    puts "timing: read 6_final.odb and 6_final.spef with the kit's slow, typical and fast Liberty"
-}
-
-# Driver and sinks of a net, as instance terms
-proc timing::netEnds {net} {
-    set driver {}
-    set sinks {}
-    foreach iterm [$net getITerms] {
-        if {[$iterm isOutputSignal]} { lappend driver $iterm } else { lappend sinks $iterm }
+    read_spef [file join $top 6_final.spef]
+    for {set n 0} {$n < $copies} {incr n} {
+        read_spef -path slice_$n [file join $slice 6_final.spef]
     }
-    return [list $driver $sinks [$net getBTerms]]
-}
-
-# Instance that drives one input pin through a net of one load
-proc timing::soleDriver {inst pin expectedMaster} {
-    set net [[$inst findITerm $pin] getNet]
-    if {$net eq "NULL"} { error "[$inst getName] $pin is not connected" }
-    lassign [netEnds $net] driver sinks bterms
-    if {[llength $driver] != 1 || [llength $sinks] != 1 || [llength $bterms] != 0} {
-        error "net [$net getName] into [$inst getName] $pin has [llength $driver] drivers and [expr {[llength $sinks] + [llength $bterms]}] loads"
-    }
-    set source [[lindex $driver 0] getInst]
-    set master [[$source getMaster] getName]
-    if {$master ne $expectedMaster} {
-        error "[$inst getName] $pin is driven by $master, expected $expectedMaster"
-    }
-    return $source
-}
-
-# Check the steering network of every rail
-# Each output must be a buf_2 after a nand2_1 after two a22oi_1, with one
-# dfrbpq_1 of CK1 on every A1 and B1 pin and one of CK2 on every A2 and B2 pin.
-proc timing::checkNetwork {} {
-    set block [ord::get_db_block]
-    set domain [dict create]
-    foreach clock {CK1 CK2} {
-        foreach register [all_registers -clock [get_clocks $clock] -cells] {
-            dict set domain [string map {\\ {}} [get_full_name $register]] $clock
-        }
-    }
-    set registers 0
-    set ports [network::ports]
-    foreach port $ports {
-        set bterm [$block findBTerm $port]
-        if {$bterm eq "NULL"} { error "no port $port" }
-        lassign [netEnds [$bterm getNet]] driver sinks
-        if {[llength $driver] != 1 || [llength $sinks] != 0} { error "$port has [llength $driver] drivers and [llength $sinks] cell loads" }
-        set drive [[lindex $driver 0] getInst]
-        if {[[$drive getMaster] getName] ne "sg13g2_buf_2"} { error "$port is driven by [[$drive getMaster] getName]" }
-        set join [soleDriver $drive A sg13g2_nand2_1]
-        foreach gatePin {A B} {
-            set gate [soleDriver $join $gatePin sg13g2_a22oi_1]
-            foreach pin {A1 B1 A2 B2} clock {CK1 CK1 CK2 CK2} {
-                set register [soleDriver $gate $pin sg13g2_dfrbpq_1]
-                set name [string map {\\ {}} [$register getName]]
-                if {![dict exists $domain $name] || [dict get $domain $name] ne $clock} {
-                    error "register $name on [$gate getName] $pin is not clocked by $clock alone"
-                }
-                incr registers
-            }
-        }
-    }
-    puts "timing: network checked, each of the [llength $ports] rails is buf_2, nand2_1, two a22oi_1 and 8 registers, $registers registers in all, each with one load"
+    puts "timing: read both routed netlists, the top level's extraction and the slice block's for each of its $copies copies,\
+        with the kit's slow, typical and fast Liberty"
 }
 
 # Worst slack over all path groups
@@ -112,11 +72,15 @@ proc timing::worstSlack {delay corner} {
     return $worst
 }
 
-# Arrival of the latest or earliest path from a clock to one output edge
-proc timing::arrival {clock port edge delay corner} {
-    set ends [find_timing_paths -from [get_clocks $clock] -${edge}_to [get_ports $port] \
+# Arrival of the latest or earliest path to one output edge
+# from names a clock or a register's clock pin.
+proc timing::arrival {from port edge delay corner} {
+    set ends [find_timing_paths -from $from -${edge}_to [get_ports $port] \
         -path_delay $delay -corner $corner -group_path_count 1]
-    if {[llength $ends] != 1} { error "[llength $ends] $delay paths from $clock to $edge of $port at $corner" }
+    if {[llength $ends] != 1} {
+        set name [expr {[catch {get_full_name $from} full] ? [get_name $from] : $full}]
+        error "[llength $ends] $delay paths from $name to $edge of $port at $corner"
+    }
     return [get_property [[lindex $ends 0] path] arrival]
 }
 
@@ -125,11 +89,12 @@ proc timing::table {corner} {
     variable clocks
     set rows {}
     foreach clock $clocks {
-        foreach port [network::ports] {
+        foreach port [ports] {
             regexp {^(\w+)\[(\d+)\]$} $port -> rail bit
             set row [list $corner $clock $rail $bit]
             foreach edge {rise fall} {
-                lappend row [arrival $clock $port $edge min $corner] [arrival $clock $port $edge max $corner]
+                lappend row [arrival [get_clocks $clock] $port $edge min $corner] \
+                    [arrival [get_clocks $clock] $port $edge max $corner]
             }
             lappend rows $row
         }
@@ -152,6 +117,68 @@ proc timing::spread {rows clock} {
         }
     }
     return [list [expr {$latest - $earliest}] $earliest $latest]
+}
+
+# Read the registers of every rail of the slice block
+# A line holds rail, bit, clock, position and register, from the network check.
+proc timing::readRegisters {} {
+    variable registers
+    set channel [open $registers]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {[llength $line] != 5} { error "unparsed register line '$line'" }
+        lassign $line rail bit clock position register
+        dict lappend result [list $rail $bit $clock] $register
+    }
+    if {[dict size $result] != 32} { error "[file tail $registers] lists [dict size $result] rails and clocks, not 32" }
+    return $result
+}
+
+# Spread of the switching instants over the five copies at one corner
+# A bit switches when one rail rises and the other falls. Its switching
+# instant is the mean of the two arrivals, each through one register of its
+# rail, so every pair of a T arc and a C arc of the same clock with opposite
+# edges is one way for the bit to switch. Each arc is timed from its own
+# register in every copy, with the latest arrival and without the derate.
+# Returns the rows {corner clock bit true_register true_edge
+# complement_register spread mean}, the mean being that of the five instants.
+proc timing::sliceSkew {corner registers} {
+    variable copies
+    variable clocks
+    set rows {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        foreach clock $clocks {
+            foreach rail {T C} {
+                foreach register [dict get $registers [list $rail $bit $clock]] {
+                    foreach edge {rise fall} {
+                        set times {}
+                        for {set n 0} {$n < $copies} {incr n} {
+                            set pin [get_pins slice_$n/$register/CLK]
+                            lappend times [arrival $pin "$rail\[[expr {8 * $n + $bit}]\]" $edge max $corner]
+                        }
+                        set arc($rail,$register,$edge) $times
+                    }
+                }
+            }
+            foreach trueRegister [dict get $registers [list T $bit $clock]] {
+                foreach complementRegister [dict get $registers [list C $bit $clock]] {
+                    foreach edge {rise fall} opposite {fall rise} {
+                        set instants [lmap t $arc(T,$trueRegister,$edge) c $arc(C,$complementRegister,$opposite) {
+                            expr {0.5 * ($t + $c)}
+                        }]
+                        set spread [expr {[tcl::mathfunc::max {*}$instants] - [tcl::mathfunc::min {*}$instants]}]
+                        set mean [expr {[tcl::mathop::+ {*}$instants] / double($copies)}]
+                        lappend rows [list $corner $clock $bit $trueRegister $edge $complementRegister $spread $mean]
+                    }
+                }
+            }
+            array unset arc
+        }
+    }
+    return $rows
 }
 
 # Slew thresholds of one Liberty file
@@ -209,11 +236,10 @@ proc timing::writeSlews {} {
     puts $channel "# Transition times in ns at the port, the largest over arcs, with rail_load of flow/constraint.sdc on each port."
     puts $channel "# The kit's Liberty measures a slew from [format %g $lower] % to [format %g $upper] % of the supply with slew_derate_from_library [format %g $derate],"
     puts $channel "# so a linear ramp from 0 to 100 % takes slew / [format %.4g $ramp]."
-    set summary {}
     foreach corner [dict keys $corners] {
         set fastest {}
         set slowest {}
-        foreach port [network::ports] {
+        foreach port [ports] {
             regexp {^(\w+)\[(\d+)\]$} $port -> rail bit
             set rise [slew $port rise $corner]
             set fall [slew $port fall $corner]
@@ -230,48 +256,15 @@ proc timing::writeSlews {} {
     puts "timing: wrote [file tail $slews], full ramp = slew / [format %.4g $ramp]"
 }
 
-# Give every instance a plain name
-proc timing::plainNames {} {
-    set taken [dict create]
-    set renamed 0
-    set insts [[ord::get_db_block] getInsts]
-    foreach inst $insts { dict set taken [$inst getName] 1 }
-    foreach inst $insts {
-        set name [$inst getName]
-        set plain [regsub -all {[][\\./]+} $name _]
-        if {$plain eq $name} continue
-        if {[dict exists $taken $plain]} { error "plain name $plain of $name is taken" }
-        $inst rename $plain
-        dict set taken $plain 1
-        incr renamed
-    }
-    puts "timing: gave $renamed instances plain names"
-}
-
-# Masters without signal pins, such as fill
-proc timing::physicalOnly {} {
-    set masters [dict create]
-    foreach inst [[ord::get_db_block] getInsts] {
-        set master [$inst getMaster]
-        set signal 0
-        foreach mterm [$master getMTerms] {
-            if {[$mterm getSigType] ni {POWER GROUND}} { set signal 1 }
-        }
-        if {!$signal} { dict set masters [$master getName] 1 }
-    }
-    return [dict keys $masters]
-}
-
 proc timing::main {} {
     variable work
     variable report
     variable arrivals
-    variable results
+    variable skews
     variable clocks
     variable corners
 
     load
-    checkNetwork
 
     # Slack with the derate
     source [file join $work source derate.tcl]
@@ -293,7 +286,7 @@ proc timing::main {} {
     # Arrivals and spread without the derate
     # The derate widens every spread by a tenth of the arrival, far more than
     # the 0.05 ns that the plan gives the logic for the skew between bits, so
-    # the spread figure, the table and the slews leave it out.
+    # the spread figures, the tables and the slews leave it out.
     unset_timing_derate
     set table {}
     foreach corner [dict keys $corners] {
@@ -321,16 +314,37 @@ proc timing::main {} {
     puts "timing: wrote [llength $table] rows to [file tail $arrivals]"
     writeSlews
 
-    # Write the routed netlist and the delays
-    # Icarus's SDF reader splits escaped names at their dots and slashes, so
-    # the instances take plain names first. Triples with a typical value keep
-    # Icarus, which picks the typical one, from dropping every delay.
-    plainNames
-    write_verilog -remove_cells [physicalOnly] [file join $work edemix_logic_routed.v]
+    # Time every arc in the five copies
+    set registers [readRegisters]
+    set channel [open $skews w]
+    puts $channel "# edemix slice skew"
+    puts $channel "# Generated by flow/flow.tcl (make flow) with OpenSTA on the routed design and its own extractions. Do not edit by hand."
+    puts $channel "# Columns: corner clock bit true_register true_edge complement_register spread_ns mean_ns"
+    puts $channel "# A row pairs one T arc and one C arc of a bit with opposite edges, each from its own register in every copy."
+    puts $channel "# The switching instant of a copy is the mean of its two latest arrivals, without the derate. The spread is"
+    puts $channel "# the latest minus the earliest instant over the five copies, the mean that of the five."
+    foreach corner {slow fast} {
+        set worst {}
+        foreach row [sliceSkew $corner $registers] {
+            puts $channel [format "%s %s %d %s %s %s %.6f %.6f" {*}$row]
+            if {$worst eq "" || [lindex $row 6] > [lindex $worst 6]} { set worst $row }
+        }
+        lassign $worst - clock bit trueRegister edge complementRegister value
+        puts [format "timing: largest slice skew at the %s corner %.4f ns, bit %d after %s, T %s through %s" \
+            $corner $value $bit $clock $edge $trueRegister]
+        lappend lines [format "slice_skew %s %.6f" $corner $value]
+    }
+    close $channel
+    puts "timing: wrote [file tail $skews]"
+
+    # Write the delays
+    # Triples with a typical value keep Icarus, which picks the typical one,
+    # from dropping every delay. The flow script flattens the names of the
+    # copies' cells afterwards, as it flattens the netlist.
     foreach corner [dict keys $corners] {
         write_sdf -corner $corner -divider . -include_typ [file join $work edemix_logic_$corner.sdf]
     }
-    puts "timing: wrote edemix_logic_routed.v and edemix_logic_slow.sdf, _typical.sdf and _fast.sdf"
+    puts "timing: wrote edemix_logic_slow.sdf, _typical.sdf and _fast.sdf"
 
     # Write the report
     set channel [open $report w]

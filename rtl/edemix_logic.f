@@ -6,4 +6,5 @@
 +incdir+$(EDEMIX_ROOT)/rtl
 -l $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 -l $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+$(EDEMIX_ROOT)/rtl/edemix_slice_logic.sv
 $(EDEMIX_ROOT)/rtl/edemix_logic.sv

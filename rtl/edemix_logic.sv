@@ -54,50 +54,10 @@ module edemix_level (
 
 endmodule
 
-// Registered steering rail
-// The eight registers and four gates are kit cells, kept as they are through
-// synthesis and the flow, so that every register-to-output arc of every rail
-// passes the same cell types and every register drives one pin.
-(* keep_hierarchy *)
-module edemix_bit (
-    input  logic       clock_a,
-    input  logic       clock_b,
-    input  logic       reset_n,
-    input  logic [3:0] predicate_a,
-    input  logic [3:0] predicate_b,
-    output logic       steer
-);
-
-    (* keep *) wire [3:0] held_a;
-    (* keep *) wire [3:0] held_b;
-    (* keep *) wire low_n, high_n, sum;
-
-    // Register the predicates of each clock
-    (* keep *) sg13g2_dfrbpq_1 register_a0 (.CLK(clock_a), .D(predicate_a[0]), .RESET_B(reset_n), .Q(held_a[0]));
-    (* keep *) sg13g2_dfrbpq_1 register_a1 (.CLK(clock_a), .D(predicate_a[1]), .RESET_B(reset_n), .Q(held_a[1]));
-    (* keep *) sg13g2_dfrbpq_1 register_a2 (.CLK(clock_a), .D(predicate_a[2]), .RESET_B(reset_n), .Q(held_a[2]));
-    (* keep *) sg13g2_dfrbpq_1 register_a3 (.CLK(clock_a), .D(predicate_a[3]), .RESET_B(reset_n), .Q(held_a[3]));
-    (* keep *) sg13g2_dfrbpq_1 register_b0 (.CLK(clock_b), .D(predicate_b[0]), .RESET_B(reset_n), .Q(held_b[0]));
-    (* keep *) sg13g2_dfrbpq_1 register_b1 (.CLK(clock_b), .D(predicate_b[1]), .RESET_B(reset_n), .Q(held_b[1]));
-    (* keep *) sg13g2_dfrbpq_1 register_b2 (.CLK(clock_b), .D(predicate_b[2]), .RESET_B(reset_n), .Q(held_b[2]));
-    (* keep *) sg13g2_dfrbpq_1 register_b3 (.CLK(clock_b), .D(predicate_b[3]), .RESET_B(reset_n), .Q(held_b[3]));
-
-    // Form two pairs of products
-    // A registers sit on the first input of each AND, B registers on the second.
-    (* keep *) sg13g2_a22oi_1 products_low (
-        .A1(held_a[0]), .A2(held_b[0]), .B1(held_a[1]), .B2(held_b[1]), .Y(low_n)
-    );
-    (* keep *) sg13g2_a22oi_1 products_high (
-        .A1(held_a[2]), .A2(held_b[2]), .B1(held_a[3]), .B2(held_b[3]), .Y(high_n)
-    );
-
-    // Join the pairs and drive the output
-    (* keep *) sg13g2_nand2_1 join_products (.A(low_n), .B(high_n), .Y(sum));
-    (* keep *) sg13g2_buf_2 drive (.A(sum), .X(steer));
-
-endmodule
-
 // Mixer logic
+// The counters, their level decoders and the MODE selection feed five copies
+// of the slice block, which hold every register and gate that the steering
+// rails pass.
 module edemix_logic (
     input  logic        CK1,
     input  logic        CK2,
@@ -107,10 +67,9 @@ module edemix_logic (
     output logic [39:0] C
 );
 
-    `include "edemix_network.svh"
-
     logic [4:0] q_a, next_a, q_b, next_b;
     logic [9:0] ring_a, ring_b;
+    logic [24:0] levels_a, levels_b;
 
     // Count both clocks
     edemix_johnson counter_a (.clock(CK1), .reset_n(RST_N), .q(q_a), .next(next_a));
@@ -118,15 +77,15 @@ module edemix_logic (
 
     // Order next-state taps as ten phases
     // Tap k of a counter advanced by m states is ring[(k - m) mod 10]. The
-    // registers load the level of the next state, so they change on the same
-    // edge as the counter and hold the level of its new state.
+    // slice registers load the level of the next state, so they change on the
+    // same edge as the counter and hold the level of its new state.
     assign ring_a = {~next_a, next_a};
     assign ring_b = {~next_b, next_b};
 
-    // Wire five phase slices
-    for (genvar n = 0; n < 5; n++) begin : slice
+    // Decode the levels of every phase
+    for (genvar n = 0; n < 5; n++) begin : phase
         logic [4:0] tap_a, tap_b_difference, tap_b_sum;
-        logic [4:0] level_a, level_b_difference, level_b_sum, level_b;
+        logic [4:0] level_b_difference, level_b_sum;
 
         for (genvar k = 0; k < 5; k++) begin : tap
             assign tap_a[k]            = ring_a[(k - 2 * n + 10) % 10];
@@ -134,53 +93,28 @@ module edemix_logic (
             assign tap_b_sum[k]        = ring_b[(k + 2 * n) % 10];
         end
 
-        // Decode the levels
-        edemix_level decode_a (.tap(tap_a), .level(level_a));
+        edemix_level decode_a (.tap(tap_a), .level(levels_a[5 * n +: 5]));
         edemix_level decode_b_difference (.tap(tap_b_difference), .level(level_b_difference));
         edemix_level decode_b_sum (.tap(tap_b_sum), .level(level_b_sum));
 
         // Reverse phases of B in sum mode
-        // The selection sits before the registers, in slice 0 too, where both
-        // inputs are the same.
-        assign level_b = MODE ? level_b_sum : level_b_difference;
-
-        // Form the eight bits of the slice
-        for (genvar k = 0; k < 8; k++) begin : steering
-            logic [3:0] true_a, true_b, complement_a, complement_b;
-
-            // Decode the predicates of both rails
-            for (genvar p = 0; p < 4; p++) begin : product
-                assign true_a[p]       = |(level_a & EDEMIX_TRUE_A[5 * (4 * k + p) +: 5]);
-                assign true_b[p]       = |(level_b & EDEMIX_TRUE_B[5 * (4 * k + p) +: 5]);
-                assign complement_a[p] = |(level_a & EDEMIX_COMPLEMENT_A[5 * (4 * k + p) +: 5]);
-                assign complement_b[p] = |(level_b & EDEMIX_COMPLEMENT_B[5 * (4 * k + p) +: 5]);
-            end
-
-            // Register and join the products of each rail
-            // The complement network forms the partner bit with the A levels
-            // mirrored, which is the complement, from products placed so that
-            // most counter steps switch both rails through the same register
-            // position and gate pins. The registers reset to zero, so both rails
-            // of every bit stay low until each counter has seen its first edge.
-            // C is the complement of T only from then on, and nothing forces it
-            // earlier.
-            edemix_bit true_network (
-                .clock_a(CK1),
-                .clock_b(CK2),
-                .reset_n(RST_N),
-                .predicate_a(true_a),
-                .predicate_b(true_b),
-                .steer(T[8 * n + k])
-            );
-            edemix_bit complement_network (
-                .clock_a(CK1),
-                .clock_b(CK2),
-                .reset_n(RST_N),
-                .predicate_a(complement_a),
-                .predicate_b(complement_b),
-                .steer(C[8 * n + k])
-            );
-        end
+        // The selection sits before the slice registers, in slice 0 too, where
+        // both inputs are the same.
+        assign levels_b[5 * n +: 5] = MODE ? level_b_sum : level_b_difference;
     end
+
+    // Place five copies of the slice block
+    // Named copies, not a generate loop, so that the flow finds each by a
+    // plain instance name.
+    edemix_slice_logic slice_0 (.CK1(CK1), .CK2(CK2), .RST_N(RST_N), .LEVEL_A(levels_a[4:0]),
+                                .LEVEL_B(levels_b[4:0]), .T(T[7:0]), .C(C[7:0]));
+    edemix_slice_logic slice_1 (.CK1(CK1), .CK2(CK2), .RST_N(RST_N), .LEVEL_A(levels_a[9:5]),
+                                .LEVEL_B(levels_b[9:5]), .T(T[15:8]), .C(C[15:8]));
+    edemix_slice_logic slice_2 (.CK1(CK1), .CK2(CK2), .RST_N(RST_N), .LEVEL_A(levels_a[14:10]),
+                                .LEVEL_B(levels_b[14:10]), .T(T[23:16]), .C(C[23:16]));
+    edemix_slice_logic slice_3 (.CK1(CK1), .CK2(CK2), .RST_N(RST_N), .LEVEL_A(levels_a[19:15]),
+                                .LEVEL_B(levels_b[19:15]), .T(T[31:24]), .C(C[31:24]));
+    edemix_slice_logic slice_4 (.CK1(CK1), .CK2(CK2), .RST_N(RST_N), .LEVEL_A(levels_a[24:20]),
+                                .LEVEL_B(levels_b[24:20]), .T(T[39:32]), .C(C[39:32]));
 
 endmodule

@@ -10,7 +10,7 @@ namespace eval flowTest {
     variable cases [file join $root tests cases]
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         flow_test.[pid]]
-    variable figures {setup_slack_ns hold_slack_ns route_violations output_spread_ns rail_skew_ns}
+    variable figures {setup_slack_ns hold_slack_ns route_violations output_spread_ns rail_skew_ns slice_skew_ns}
     namespace import ::cases::*
 }
 
@@ -60,12 +60,13 @@ proc flowTest::arrivalLines {changes} {
     return $lines
 }
 
-# Run the bench on three reports and an arrival table and read its figures
-proc flowTest::run {timing drc log arrivals} {
+# Run the bench on its reports and an arrival table and read its figures
+# More router reports and logs may follow in pairs.
+proc flowTest::run {timing drc log arrivals args} {
     variable tool
     variable scratch
     variable figures
-    set result [runTool $scratch $tool [list -parse $timing $drc $log $arrivals]]
+    set result [runTool $scratch $tool [list -parse $timing $arrivals $drc $log {*}$args]]
     foreach figure $figures {
         set value {}
         regexp -line "^$figure = (\\S+)\$" [dict get $result output] -> value
@@ -112,7 +113,8 @@ proc flowTest::main {} {
     set fastWorst [concat $distractors {{slow CK1 C 12} max_rise 1.15 {fast CK2 T 7} max_rise 1.3}]
     set complementLate [concat $distractors {{slow CK2 C 39} max_rise 1.3 {fast CK1 T 0} max_fall 1.15}]
     set arrivals [variant arrivals.txt [arrivalLines $slowWorst]]
-    set answer {setup_slack_ns 1.25 hold_slack_ns 0.2 route_violations 3 output_spread_ns 0.4 rail_skew_ns 0.2}
+    set answer {setup_slack_ns 1.25 hold_slack_ns 0.2 route_violations 3 output_spread_ns 0.4 rail_skew_ns 0.2
+        slice_skew_ns 0.03}
 
     # Known answer
     puts "case: test reports with two setup lines, three violations, four spreads and a rail skew of 0.2 ns"
@@ -139,13 +141,43 @@ proc flowTest::main {} {
     known "arrival rows in reverse order" \
         [run $report $drc $log [variant reversed_arrivals.txt [lreverse [arrivalLines $slowWorst]]]] $answer
     known "no rail skew" [run $report $drc $log [variant no_skew.txt [arrivalLines $distractors]]] \
-        {setup_slack_ns 1.25 hold_slack_ns 0.2 route_violations 3 output_spread_ns 0.4 rail_skew_ns 0.0}
+        {setup_slack_ns 1.25 hold_slack_ns 0.2 route_violations 3 output_spread_ns 0.4 rail_skew_ns 0.0
+         slice_skew_ns 0.03}
 
     # No violations
     puts "case: an empty router report after a clean last pass"
     set clean [variant clean.log [list {[INFO DRT-0199]   Number of violations = 7.} {[INFO DRT-0199]   Number of violations = 0.}]]
     known "clean route" [run $report [variant empty.rpt {}] $clean $arrivals] \
-        {setup_slack_ns 1.25 hold_slack_ns 0.2 route_violations 0 output_spread_ns 0.4 rail_skew_ns 0.2}
+        {setup_slack_ns 1.25 hold_slack_ns 0.2 route_violations 0 output_spread_ns 0.4 rail_skew_ns 0.2
+         slice_skew_ns 0.03}
+
+    # Two routed designs
+    # The slice block and the top level each have their report and log, and
+    # the violations of both add up, whichever comes first.
+    puts "case: the violations of two routed designs"
+    set both {setup_slack_ns 1.25 hold_slack_ns 0.2 route_violations 3 output_spread_ns 0.4 rail_skew_ns 0.2
+        slice_skew_ns 0.03}
+    known "clean block, then three violations" \
+        [run $report [file join $scratch empty.rpt] $clean $arrivals $drc $log] $both
+    known "three violations, then a clean block" \
+        [run $report $drc $log $arrivals [file join $scratch empty.rpt] $clean] $both
+    dict set both route_violations 6
+    known "three violations in each" [run $report $drc $log $arrivals $drc $log] $both
+    refused "router report without its log" [run $report $drc $log $arrivals $drc] \
+        route_violations "usage"
+
+    # Slice skew in both orders
+    # The skew of the fast corner is made the larger, then the lines of both
+    # corners swap places.
+    puts "case: slice skew larger at the fast corner, and in reverse order"
+    set fastSkew [lmap line $timing { string map {"slice_skew fast 0.012000" "slice_skew fast 0.045000"} $line }]
+    dict set answer slice_skew_ns 0.045
+    known "slice skew at the fast corner" [run [variant fast_skew.rpt $fastSkew] $drc $log $arrivals] $answer
+    set swappedSkew [lmap line $timing {
+        string map {"slice_skew slow 0.030000" "slice_skew fast 0.012000" "slice_skew fast 0.012000" "slice_skew slow 0.030000"} $line
+    }]
+    dict set answer slice_skew_ns 0.03
+    known "slice skew lines swapped" [run [variant swapped_skew.rpt $swappedSkew] $drc $log $arrivals] $answer
 
     # Reports that must be refused
     puts "case: garbled, cut and missing reports"
@@ -159,6 +191,15 @@ proc flowTest::main {} {
         output_spread_ns "no spread of CK2 at fast"
     refused "missing timing report" [run [file join $scratch none.rpt] $drc $log $arrivals] \
         output_spread_ns "cannot read the timing report"
+    set noSkew [lsearch -all -inline -not -glob $timing "slice_skew fast *"]
+    refused "timing report without the fast slice skew" [run [variant noskew.rpt $noSkew] $drc $log $arrivals] \
+        slice_skew_ns "no slice skew at fast"
+    set twiceSkew [linsert $timing end-1 "slice_skew slow 0.010000"]
+    refused "slice skew of one corner twice" [run [variant twiceskew.rpt $twiceSkew] $drc $log $arrivals] \
+        slice_skew_ns "slice skew at slow twice"
+    set nanSkew [lmap line $timing { string map {"slice_skew slow 0.030000" "slice_skew slow nan"} $line }]
+    refused "slice skew that is not a number" [run [variant nanskew.rpt $nanSkew] $drc $log $arrivals] \
+        slice_skew_ns "slice_skew slow nan"
     set drcLines [lines flow_route_drc.rpt]
     refused "garbled router report" [run $report \
         [variant garbled_drc.rpt [lreplace $drcLines 1 1 "srcs net:CK1"]] $log $arrivals] \

@@ -29,8 +29,9 @@ proc flowBench::readText {path what} {
 # Read the timing report of flow/timing.tcl
 #
 # Several slack lines may stand for one corner, and the worst counts. The
-# spread of each clock and corner must come once without the derate, and the
-# report must close with its end line.
+# spread of each clock and corner must come once without the derate, the
+# slice skew once for each corner, and the report must close with its end
+# line.
 proc flowBench::readTiming {path} {
     variable clocks
     variable corners
@@ -38,6 +39,7 @@ proc flowBench::readTiming {path} {
     set setup {}
     set hold {}
     set spreads [dict create]
+    set skews [dict create]
     set closed 0
     set number 0
     foreach line [split $text \n] {
@@ -66,6 +68,11 @@ proc flowBench::readTiming {path} {
                 if {[dict exists $spreads "$clock $corner"]} { error "spread of $clock at $corner twice in $path" }
                 dict set spreads "$clock $corner" $value
             }
+        } elseif {[llength $fields] == 3 && [lindex $fields 0] eq "slice_skew"
+                && [lindex $fields 1] in $corners && [isNumber [lindex $fields 2]] && [lindex $fields 2] >= 0} {
+            lassign $fields - corner value
+            if {[dict exists $skews $corner]} { error "slice skew at $corner twice in $path" }
+            dict set skews $corner $value
         } else {
             error "line $number of $path is not understood: '$line'"
         }
@@ -77,8 +84,10 @@ proc flowBench::readTiming {path} {
         foreach corner $corners {
             if {![dict exists $spreads "$clock $corner"]} { error "$path has no spread of $clock at $corner" }
         }
+        if {![dict exists $skews $corner]} { error "$path has no slice skew at $corner" }
     }
-    return [dict create setup [tcl::mathfunc::min {*}$setup] hold [tcl::mathfunc::min {*}$hold] spreads $spreads]
+    return [dict create setup [tcl::mathfunc::min {*}$setup] hold [tcl::mathfunc::min {*}$hold] spreads $spreads \
+        skews $skews]
 }
 
 # Count the violations of the detailed router
@@ -178,12 +187,19 @@ proc flowBench::railSkew {arrivals corner} {
 }
 
 # Print the figures of one run
-proc flowBench::report {timingPath reportPath logPath arrivalsPath} {
+# The router's report and log come in pairs, one for each routed design, and
+# the violations of all of them add up.
+proc flowBench::report {timingPath arrivalsPath routes} {
     variable clocks
     variable corners
     set timing [readTiming $timingPath]
-    set violations [readViolations $reportPath $logPath]
     set arrivals [readArrivals $arrivalsPath]
+    set violations 0
+    foreach {reportPath logPath} $routes {
+        set count [readViolations $reportPath $logPath]
+        puts "flow_bench: $count violations in [file tail $reportPath] of [file tail [file dirname [file dirname $reportPath]]]"
+        incr violations $count
+    }
 
     # Show every spread, then the largest
     # The spread leaves the 5 % derate out: it would add a tenth of each
@@ -205,22 +221,32 @@ proc flowBench::report {timingPath reportPath logPath arrivalsPath} {
         if {$skew eq "" || $value > $skew} { set skew $value }
     }
 
+    # Show the slice skew of each corner, then the largest
+    set sliceSkew {}
+    foreach corner $corners {
+        set value [dict get $timing skews $corner]
+        puts "flow_bench: slice skew at the $corner corner [format %.4f $value] ns, without the derate"
+        if {$sliceSkew eq "" || $value > $sliceSkew} { set sliceSkew $value }
+    }
+
     puts "setup_slack_ns = [format %.4f [dict get $timing setup]]"
     puts "hold_slack_ns = [format %.4f [dict get $timing hold]]"
     puts "route_violations = $violations"
     puts "output_spread_ns = [format %.4f $worst]"
     puts "rail_skew_ns = [format %.4f $skew]"
+    puts "slice_skew_ns = [format %.4f $sliceSkew]"
 }
 
 # Run the flow and read its reports
 proc flowBench::main {arguments} {
     variable root
+    set usage "usage: tclsh flow_bench.tcl \[-parse TIMING_REPORT ARRIVALS ROUTER_REPORT ROUTER_LOG ?ROUTER_REPORT ROUTER_LOG ...?\]"
     if {[lindex $arguments 0] eq "-parse"} {
-        if {[llength $arguments] != 5} { error "usage: tclsh flow_bench.tcl \[-parse TIMING_REPORT ROUTER_REPORT ROUTER_LOG ARRIVALS\]" }
-        report {*}[lrange $arguments 1 end]
+        if {[llength $arguments] < 5 || [llength $arguments] % 2 != 1} { error $usage }
+        report [lindex $arguments 1] [lindex $arguments 2] [lrange $arguments 3 end]
         return
     }
-    if {[llength $arguments] != 0} { error "usage: tclsh flow_bench.tcl \[-parse TIMING_REPORT ROUTER_REPORT ROUTER_LOG ARRIVALS\]" }
+    if {[llength $arguments] != 0} { error $usage }
 
     # Run the flow from the sources
     # Every run starts from an empty folder, so the figures belong to the
@@ -235,9 +261,12 @@ proc flowBench::main {arguments} {
     set status [catch {exec [info nameofexecutable] [file join $root flow flow.tcl] $work >@stdout 2>@stderr} message]
     if {$status} { error "the flow failed: $message" }
 
-    set base [file join ihp-sg13g2 edemix_logic base]
-    report [file join $work timing.rpt] [file join $work reports $base 5_route_drc.rpt] \
-        [file join $work logs $base 5_2_route.log] [file join $work edemix_arrivals.txt]
+    set routes {}
+    foreach design {edemix_slice_logic edemix_logic} {
+        set base [file join ihp-sg13g2 $design base]
+        lappend routes [file join $work reports $base 5_route_drc.rpt] [file join $work logs $base 5_2_route.log]
+    }
+    report [file join $work timing.rpt] [file join $work edemix_arrivals.txt] $routes
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
