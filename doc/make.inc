@@ -17,15 +17,22 @@ datasheet-plots:
 
 # Sweep the slice-to-slice spread of the logic through the model
 # The model bench characterises the blocks at the corner, slow_cold unless
-# CORNER is given, and the sweep then scales every slice's deviation from the
-# mean of the five slices in the arrival table at 5 MHz and 2.75 MHz.
+# CORNER is given. The first sweep scales every slice's deviation from the
+# mean of the five slices in the flat placement's arrival table, the others
+# move slices 0 and 3 as a whole on top of the routed logic's own arrivals, at
+# 5 MHz and 2.75 MHz and at the model_spur row's 1 MHz and 551 kHz.
 SWEEP_ARRIVALS ?= tests/cases/flat_arrivals.txt
 SWEEP_CORNER = $(if $(filter file,$(origin CORNER)),slow_cold,$(CORNER))
+SWEEP_LIBERTY = $(LIBERTY_$(SWEEP_CORNER))
+SWEEP_PARAMETERS = $$(ls -d build/sweep/model/spec/model/$(SWEEP_CORNER)* | head -n 1)/model.parameters
+SWEEP_WHOLE = -arrivals build/flow/edemix_arrivals.txt -corner $(SWEEP_LIBERTY) -parameters $(SWEEP_PARAMETERS) -offsets "1 0 0 1 0"
 slice-sweep: $(EXTRACTED) $(FLOW_OUTPUTS)
 	$(SIM) model --corner $(SWEEP_CORNER) --out build/sweep/model
-	tclsh tools/slice_sweep.tcl -arrivals $(SWEEP_ARRIVALS) -corner $(LIBERTY_$(SWEEP_CORNER)) \
-	    -parameters $$(ls -d build/sweep/model/spec/model/$(SWEEP_CORNER)* | head -n 1)/model.parameters \
-	    -folder build/sweep/slice -table build/sweep/slice/slice_sweep.txt \
-	    -f1 5e6 -f2 2.75e6 -factors "1 0.5 0.33 0.2 0.1 0"
-	gnuplot -e "table='build/sweep/slice/slice_sweep.txt'; output='doc/slice_skew_model.png'; \
-	    arrivals='$(SWEEP_ARRIVALS)'; corner='$(SWEEP_CORNER), $(LIBERTY_$(SWEEP_CORNER)) Liberty'" tools/slice_sweep_plot.gp
+	tclsh tools/slice_sweep.tcl -arrivals $(SWEEP_ARRIVALS) -corner $(SWEEP_LIBERTY) -parameters $(SWEEP_PARAMETERS) \
+	    -folder build/sweep/scaled -table build/sweep/scaled.txt -f1 5e6 -f2 2.75e6 -factors "0 0.5 1 2 3 4"
+	tclsh tools/slice_sweep.tcl $(SWEEP_WHOLE) -folder build/sweep/whole -table build/sweep/whole.txt \
+	    -f1 5e6 -f2 2.75e6 -factors "0 0.01 0.02 0.04 0.08"
+	tclsh tools/slice_sweep.tcl $(SWEEP_WHOLE) -folder build/sweep/slow -table build/sweep/slow.txt \
+	    -f1 1e6 -f2 551e3 -start 0.5e-6 -end 1000.5e-6 -intervals 262144 -factors "0 0.02 0.04 0.08"
+	gnuplot -e "scaled='build/sweep/scaled.txt'; whole='build/sweep/whole.txt'; slow='build/sweep/slow.txt'; \
+	    output='doc/slice_skew_model.png'; corner='$(SWEEP_CORNER), $(SWEEP_LIBERTY) Liberty'" tools/slice_sweep_plot.gp

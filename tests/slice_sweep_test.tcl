@@ -198,6 +198,44 @@ proc sliceTest::main {} {
     check "early slice's instants move 0.1 ns earlier" [expr {$ok && $moved > 0}] \
         [format "%d moved, largest error %.2e ns" $moved $worst]
 
+    # Whole slices moved
+    # Slice 1 moves by 0.04 ns and slice 3 by half that, every bit after both
+    # clocks in both directions, on top of the table's own delays.
+    puts "case: whole slices moved by offsets"
+    set uniformDelays [sweep::delays [table uniform.txt {}]]
+    set moved [sweep::instants $edges [sweep::offset $uniformDelays {0 1 0 0.5 0} 0.04]]
+    set expected {}
+    foreach clock {CK1 CK2} {
+        foreach level {0 1} {
+            for {set bit 8} {$bit < 16} {incr bit} { dict set expected $clock,$bit,$level 0.04 }
+            for {set bit 24} {$bit < 32} {incr bit} { dict set expected $clock,$bit,$level 0.02 }
+        }
+    }
+    lassign [shifts $moved $uniform $expected] ok count worst
+    check "offsets move every bit of their slices and no other" [expr {$ok && $count > 0}] \
+        [format "%d moved, largest error %.2e ns" $count $worst]
+    spreadIs "spread of slices moved by 0.04 and 0.02 ns" $moved 0.04 "bit 0 of a slice after CK1, falling"
+    set late [sweep::instants $edges [sweep::offset [sweep::delays $lateTable] {0 0 -1 0 0} 0.1]]
+    set expected {}
+    foreach clock {CK1 CK2} {
+        foreach level {0 1} {
+            for {set bit 16} {$bit < 24} {incr bit} { dict set expected $clock,$bit,$level -0.1 }
+        }
+    }
+    dict set expected CK1,19,1 0.0
+    lassign [shifts $late $uniform $expected] ok count worst
+    check "an offset adds to the table's own deviation" [expr {$ok && $count > 0}] \
+        [format "%d moved against the uniform table, largest error %.2e ns" $count $worst]
+    foreach {name offsets pattern} {
+        "four offsets for five slices" {0 1 0 1} "one number for each of the 5 slices"
+        "offset that is not a number" {0 1 nan 0 0} "must be a finite number"
+    } {
+        set result [runTool $scratch $tool [list -arrivals [variant offsets.txt [arrivalLines {}]] -corner slow \
+            -parameters [parameters] -folder [file join $scratch refused] -factors 1 -offsets $offsets]]
+        check $name [expr {[dict get $result status] != 0 && [regexp -- $pattern [dict get $result message]]}] \
+            "exit [dict get $result status], '[dict get $result message]'"
+    }
+
     # Largest spread in both orders
     # One slice late and another early in the same group spread by the sum.
     puts "case: unequal spreads in both orders"

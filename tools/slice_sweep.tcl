@@ -24,14 +24,14 @@ namespace eval sweep {
     # Window of the agreement bench at 5 MHz and 2.75 MHz, one common period
     variable defaults [dict create arrivals {} corner {} parameters {} folder {} table {} \
         f1 5e6 f2 2.75e6 mode difference start 0.5e-6 end 4.5e-6 intervals 8192 \
-        factors {1 0.5 0.33 0.2 0.1 0}]
+        factors {1 0.5 0.33 0.2 0.1 0} offsets {}]
 }
 
 # Command line
 proc sweep::usage {} {
     return "usage: tclsh slice_sweep.tcl -arrivals TABLE -corner slow|typical|fast -parameters FILE\
         \[-folder DIR\] \[-table FILE\] \[-f1 HZ\] \[-f2 HZ\] \[-mode difference|sum\] \[-start S\] \[-end S\]\
-        \[-intervals N\] \[-factors LIST\]"
+        \[-intervals N\] \[-factors LIST\] \[-offsets LIST\]"
 }
 
 proc sweep::parseArguments {arguments} {
@@ -73,6 +73,15 @@ proc sweep::parseArguments {arguments} {
         lappend seen $factor
     }
     if {[llength $seen] == 0} { error "option -factors holds no factor" }
+
+    # Check the whole-slice offsets
+    set offsets [dict get $options offsets]
+    if {[llength $offsets] != 0} {
+        if {[llength $offsets] != $sweep::slices} { error "option -offsets takes one number for each of the $sweep::slices slices" }
+        foreach offset $offsets {
+            if {![spectrum::isFinite $offset]} { error "an offset must be a finite number, not '$offset'" }
+        }
+    }
 
     if {[dict get $options folder] eq ""} { dict set options folder [file join $root build sweep slice] }
     if {[dict get $options table] eq ""} {
@@ -351,7 +360,7 @@ proc sweep::writeInstants {path instants factor} {
         set last($bit) $time
     }
     set channel [open $path w]
-    puts $channel "# edemix switching instants from the RTL and the arrival table, slice deviations times $factor"
+    puts $channel "# edemix switching instants from the RTL and the arrival table, factor $factor"
     puts $channel "# Written by tools/slice_sweep.tcl for one sweep run: time_ns bit level"
     foreach instant [lsort -real -index 0 $instants] {
         puts $channel [format "%.4f %d %d" {*}[lrange $instant 0 2]]
@@ -359,6 +368,19 @@ proc sweep::writeInstants {path instants factor} {
     puts $channel "# end of instants"
     close $channel
     return $path
+}
+
+# Move whole slices
+# Every bit of slice n moves by factor times offset n, on top of the table's
+# own delays, as a copy of the slice block that takes its clock late would.
+proc sweep::offset {delays offsets factor} {
+    variable slots
+    set result [dict create]
+    dict for {key delay} $delays {
+        lassign [split $key ,] clock bit level
+        dict set result $key [expr {$delay + $factor * [lindex $offsets [expr {$bit / $slots}]]}]
+    }
+    return $result
 }
 
 # Prepare the instants of every factor
@@ -379,7 +401,12 @@ proc sweep::prepare {options table} {
     foreach factor [dict get $options factors] {
         set runFolder [file join $folder factor_$factor]
         file mkdir $runFolder
-        set instants [instants $edges [scaled $delays $factor]]
+        if {[llength [dict get $options offsets]] == 0} {
+            set moved [scaled $delays $factor]
+        } else {
+            set moved [offset $delays [dict get $options offsets] $factor]
+        }
+        set instants [instants $edges $moved]
         set switching [writeInstants [file join $runFolder switching.txt] $instants $factor]
         lassign [spread $instants] largest label partial
         puts [format "sweep: factor %s, largest spread %.4f ns at %s, %d groups short of five slices" \
@@ -433,6 +460,11 @@ proc sweep::writeTable {path options rows} {
     puts $channel [format "# F1 %g Hz, F2 %g Hz, %s mode, window %g to %g s, %d intervals" \
         [dict get $options f1] [dict get $options f2] [dict get $options mode] [dict get $options start] \
         [dict get $options end] [dict get $options intervals]]
+    if {[llength [dict get $options offsets]] == 0} {
+        puts $channel "# The factor scales every slice's deviation from the mean of the five slices."
+    } else {
+        puts $channel "# Slice n moves by the factor times [join [dict get $options offsets] {, }] ns, on top of the table's delays."
+    }
     puts $channel "# Columns: factor spread_ns spur_dbc bin_mhz"
     foreach row $rows {
         puts $channel [format "%s %.4f %.2f %.4f" {*}$row]
