@@ -18,8 +18,9 @@ datasheet-plots:
 # Sweep the slice-to-slice spread of the logic through the model
 # The model bench characterises the blocks at the corner, slow_cold unless
 # CORNER is given. The first sweep scales every slice's deviation from the
-# mean of the five slices in the flat placement's arrival table, the others
-# move slices 0 and 3 as a whole on top of the routed logic's own arrivals, at
+# mean of the five slices in the flat placement's arrival table, and the
+# second does the same in the routed logic's own table. The others move
+# slices 0 and 3 as a whole on top of the routed logic's own arrivals, at
 # 5 MHz and 2.75 MHz and at the model_spur row's 1 MHz and 551 kHz.
 SWEEP_ARRIVALS ?= tests/cases/flat_arrivals.txt
 SWEEP_CORNER = $(if $(filter file,$(origin CORNER)),slow_cold,$(CORNER))
@@ -30,6 +31,8 @@ slice-sweep: $(EXTRACTED) $(FLOW_OUTPUTS)
 	$(SIM) model --corner $(SWEEP_CORNER) --out build/sweep/model
 	tclsh tools/slice_sweep.tcl -arrivals $(SWEEP_ARRIVALS) -corner $(SWEEP_LIBERTY) -parameters $(SWEEP_PARAMETERS) \
 	    -folder build/sweep/scaled -table build/sweep/scaled.txt -f1 5e6 -f2 2.75e6 -factors "0 0.5 1 2 3 4"
+	tclsh tools/slice_sweep.tcl -arrivals build/flow/edemix_arrivals.txt -corner $(SWEEP_LIBERTY) -parameters $(SWEEP_PARAMETERS) \
+	    -folder build/sweep/routed -table build/sweep/routed.txt -f1 5e6 -f2 2.75e6 -factors "0 1"
 	tclsh tools/slice_sweep.tcl $(SWEEP_WHOLE) -folder build/sweep/whole -table build/sweep/whole.txt \
 	    -f1 5e6 -f2 2.75e6 -factors "0 0.01 0.02 0.04 0.08"
 	tclsh tools/slice_sweep.tcl $(SWEEP_WHOLE) -folder build/sweep/slow -table build/sweep/slow.txt \
