@@ -36,6 +36,9 @@ Rails far from their drivers
 Kit cell delays in Icarus
    Icarus reads the kit cells' specify blocks only with -gspecify, and the wire delays of the SDF only with -ginterconnect. It also reports the voltage and temperature lines of the SDF header, which hold no typical value, as errors. The flow's own check passes over those header lines and counts every other refusal.
 
+Shared bit spread left the tone's harmonics
+   Hardening the slice block once removed the spread between slices, but it also took away the averaging over five differently placed slices. In the arrival table of the routed block the mean switching instants of the eight bits, each the mean of its T and C midpoints, spread 0.028 to 0.038 ns at the slow corner for each clock and direction, against 0.008 to 0.017 ns for the means over the five slices of the flat placement's table. The two inputs of each AND-OR-invert gate differ, and OpenSTA's report_clock_latency on the routed block puts 0.06 to 0.08 ns of skew on its own clock tree at the slow corner. All five copies share that spread, so the phases cancel no part of the distortion it gives each slice, and the model at slow_cold reads -76.6 dBc at 6.75 MHz, the (3, -3) harmonic of the difference tone, against -93.9 dBc for the flat placement's means (make slice-sweep). It stays 21 dB under spur_high. The block's clock tree did not change with tighter clustering, since the Liberty fan-out limit of 8 sets its leaves, and the spread stays in the open row output_spread.
+
 Port buffers above the slice blocks
    In the first run of the top-level flow with five copies of the slice block, the flow put a buffer on every rail port. The placer set those buffers in the rows above the copies, so each rail had to run from its copy's pin at the bottom edge up through the copy and back down to its port, and global routing stopped with 49 overflows. No buffer joins a port in either design now, and each rail runs straight down from its copy to its pin.
 
@@ -57,7 +60,7 @@ Floor run waited on its oldest run
    The floor run started its next transient only when the first of the running ones had ended, so the short candidate runs sat finished behind a reference run for half an hour. It now reads every run's output as it comes and starts the next one as soon as any run ends.
 
 Glitches on one rail
-   The mirrored networks cover some level pairs with two products where the true network's neighbours are covered by one, and the routed logic's record at tt shows 15 pulses of about 0.1 ns on one rail in 8.5 us, where the other rail stays. The whole-circuit transient takes them as recorded. The model sees only transitions of both rails, and the record counts and prints the glitches.
+   The mirrored networks cover some level pairs with two products where the true network's neighbours are covered by one, and the routed logic's record at tt shows 15 pulses of about 0.1 ns on one rail in 8.5 us, where the other rail stays. The whole-circuit transient takes them as recorded. The model sees only transitions of both rails, and the record counts and prints the glitches. With the slice block hardened once and placed five times, the records of the sign-off run of 0f1bb7a hold none.
 -------------------
 
 Wide output port stalled ngspice

@@ -15,40 +15,41 @@ The mixer is a multiphase nonlinear current-steering DAC with N = 10 divisions a
 
 The table gives the main figure of each row of the specification at the three corners. doc/datasheet.rst holds the full results, with one column for each view and corner, the plots and the noise estimate. The view column says whether a figure comes from the whole circuit with the extracted slice (capacitance only) and the other blocks as schematics, from the real-number model with its parameters from those blocks at the same corner, or from the logic alone. The logic column says which timing of the logic the figure includes. A routed record is the routed netlist run in Icarus with the SDF of the corner's logic supply (see Logic record), so every spur, tone, power and range figure of the whole circuit and every model figure includes the logic's own edges, both rails of every bit.
 
-Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit 7e89a8c. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise.
+Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit 0f1bb7a. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise.
 
 | Row | Figure | Limit | View | Logic | tt | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| spur_high | spur_dbc | -55 dBc or lower | whole circuit | routed record | -64.3 | -64.3 | -68.7 | met |
-| spur_low | spur_dbc at low range | -50 dBc or lower | whole circuit | routed record | -62.5 | -60.9 | -63.4 | met |
+| spur_high | spur_dbc | -55 dBc or lower | whole circuit | routed record | -61.4 | -63.3 | -69.1 | met |
+| spur_low | spur_dbc at low range | -50 dBc or lower | whole circuit | routed record | -59.7 | -57.7 | -62.9 | met |
 | function_typical, function_corners | tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | whole circuit | routed record | -5.459 | -5.498 | -5.422 | met |
 | static_error | level_error_pct, high / low range | 0.1 % or less | whole circuit | none, static rails | 0.0190 / 0.0155 | 0.0188 / 0.0152 | 0.0197 / 0.0158 | met |
-| range_ratio | range_ratio | 0.2375 to 0.2625 | whole circuit | routed record | 0.2518 | 0.2520 | 0.2537 | met |
-| analog_power | analog_power_mw | 3 mW or less at tt | whole circuit | routed record | 1.511 | 1.321 | 1.713 | met |
+| range_ratio | range_ratio | 0.2375 to 0.2625 | whole circuit | routed record | 0.2517 | 0.2520 | 0.2537 | met |
+| analog_power | analog_power_mw | 3 mW or less at tt | whole circuit | routed record | 1.510 | 1.321 | 1.714 | met |
 | sum_tone (project) | tone_dbfs in sum mode | -5.94 to -4.94 at tt | whole circuit | routed record | -5.461 | | | met |
-| sum_residual (stretch) | difference_dbc in sum mode | -50 dBc or lower at tt | whole circuit | routed record | -71.2 | | | met |
-| spur_crossing (project) | spur_dbc at VDDA 1.08 V, VDDD 1.32 V | -55 dBc or lower at fast_hot | whole circuit | routed record, fast SDF | | | -69.4 | met |
+| sum_residual (stretch) | difference_dbc in sum mode | -50 dBc or lower at tt | whole circuit | routed record | -83.0 | | | met |
+| spur_crossing (project) | spur_dbc at VDDA 1.08 V, VDDD 1.32 V | -55 dBc or lower at fast_hot | whole circuit | routed record, fast SDF | | | -67.4 | met |
 | bias_ratio (project) | bias_ratio | 0.2375 to 0.2625 | bias and one slice | none, static | 0.2514 | 0.2517 | 0.2531 | met |
 | gate_spread (project) | gate_spread_ns | 0.05 ns or less | switch block | rails with the flow's slews, 0 and +-0.2 ns of skew | 0.0209 | 0.0211 | 0.0284 | met |
 | diode_cascode_margin (project) | diode_cascode_margin_mv | 50 mV or more | whole circuit | none, static rails | 235 | 374 | 79.2 | met |
 | pair_mismatch (project) | pair_mismatch_pct, 12 seeds | 6.4 % or less | cells | none, static rails | 2.08 | | | met |
-| even_order, even_order_corners (project) | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | routed record, no switch timing | -66.0 | -64.8 | -67.2 | met |
+| even_order, even_order_corners (project) | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | routed record, no switch timing | -65.9 | -64.7 | -67.2 | met |
 | model_agreement | fundamental_error_db | 0.5 dB or less at tt | model and whole circuit | routed record in both | 0.0087 | | | met |
-| model_spur (stretch) | spur_dbc at 1 MHz and 551 kHz | -70 dBc or lower | model | routed record | -89.4 | -83.6 | -82.9 | met |
+| model_spur (stretch) | spur_dbc at 1 MHz and 551 kHz | -70 dBc or lower | model | routed record | -88.1 | -85.8 | -81.4 | met |
 | logic_bench | mismatches, unknown_outputs | 0 | logic | RTL, no delay | 0, 0 | | | met |
-| flow_setup_slack, flow_hold_slack | setup_slack_ns, hold_slack_ns | 0 ns or more | logic, routed | STA, 5 % derate | 1.5424, 0.1819 | | | met |
-| flow_violations | route_violations | 0 | logic, routed | | 0 | | | met |
-| output_spread (project) | output_spread_ns | 0.05 ns or less | logic, routed | STA | 0.2157 | | | missed, pending |
+| flow_setup_slack, flow_hold_slack | setup_slack_ns, hold_slack_ns | 0 ns or more | logic, routed | STA, 5 % derate | 1.4184, 0.2226 | | | met |
+| flow_violations | route_violations, slice block and top level | 0 | logic, routed | | 0 | | | met |
+| slice_skew (project) | slice_skew_ns | 0.04 ns or less | logic, routed | STA | 0.0133 | | | met |
+| output_spread (project) | output_spread_ns | 0.05 ns or less | logic, routed | STA | 0.2217 | | | missed, pending |
 
 The flow times its own slow and fast Liberty corners and reports once, so its rows stand in the tt column. The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted.
 
-With the logic's own edges in the transient, the largest residual no longer sits at DC. It falls on scattered bins, 2.125 MHz at tt (a bin of no product), the (2, -1) line at 7.25 MHz at slow_cold and the (3, 1) line at 17.75 MHz at fast_hot, at levels that the numerical floor section traces to the clock-path delays measured on the sign-off setting's coarser time points, and spur_high keeps 9.3 dB of margin at its worst corner. Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist (design review, finding T1). Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves a steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011). output_spread still misses 0.05 ns, and the plan's slice block of the logic, which holds the spread that costs, the one between slices, is not built yet. Both stand in signoff/pending. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
+The logic is now one hardened slice block placed five times, and the spur rows are met at every corner with its recorded edges, with 6.4 dB of margin at the worst corner of spur_high (tt) and 7.7 dB at the worst of spur_low (slow_cold). The largest residual falls on bins where the ideal holds a line, F2 at 2.75 MHz at tt and slow_cold, and the (2, 1) and (2, -9) lines at 12.75 and 14.75 MHz at fast_hot. The spectrum tool still reads each clock edge from the record's time points, which ngspice does not place on every corner of the clock sources, so the ideal is built on edges up to 0.31 ns late at tt and leaves residuals on its own lines that the circuit does not have (design review, finding E1, open in signoff/pending). For a run outside CI, the tool's edge reader was replaced by edges computed from the clock sources' definition, and the same sign-off records then read spur_high -69.0, -68.0 and -70.5 dBc, spur_low -65.2, -60.1 and -64.7 dBc and the crossing -71.7 dBc. The largest residual at slow_cold then lies at 6.75 MHz, the third harmonic (3, -3) of the difference tone, which the five phases do not cancel and which the spread between the bits of one slice leaves (see Slice skew). Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist (design review, finding T1). Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves a steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011). output_spread still misses 0.05 ns and stands in signoff/pending, and slice_skew_ns, the spread between the copies, carries the logic's timing budget. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
 
 The planted faults are all caught. The bias-block fault (RANGE adds two copies instead of three) fails bias_ratio, a static bench of two operating points, since range_ratio would rerun the whole circuit at every corner. The switch-block fault (W3's OUTP drain tied to OUTN) fails pair_mismatch in the cells bench, without the evenorder bench's record and model. The logic fault (MODE no longer reverses counter B) fails logic_bench, and the layout fault of signoff/edemix_slice.toml fails LVS.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
-The spectrum at tt comes from the tran run of the sign-off named above (whole circuit, extracted slice, routed record), plotted by gnuplot through tools/spectrum_plot.gp. In sum mode, where no row judges the spur, the largest residual is -65.2 dBc at 19.875 MHz, a bin of no product.
+The spectrum at tt comes from the tran run of the sign-off named above (whole circuit, extracted slice, routed record), plotted by gnuplot through tools/spectrum_plot.gp. In sum mode, where no row judges the spur, the largest residual is -65.2 dBc at 14.75 MHz, on the (2, -9) line of the ideal.
 
 ## Ports
 
@@ -83,23 +84,39 @@ A digit of +1 steers both sets of a weight to OUTP, 0 steers set V to OUTN and s
 | Switches | circuit/edemix_switch.spice | Eight differential NMOS pairs. Each gate of a pair is driven from its own rail, T or C, through the same two stages, an inverter on VDDD and a last stage on VDDA, and every gate carries 114 units of gate, its pair's own and dummies to VSS |
 | Loads | circuit/edemix_load.spice | Two 250 ohm rppd resistors to VDDA |
 | Core | circuit/edemix_core.spice | Bias, five slices, five switch blocks, loads, a MIM capacitor on VBN and on VBC at each slice, and the estimated resistance of the VSS, VBN and VBC star |
-| Logic | rtl/edemix_logic.sv | Two self-correcting Johnson counters, the decoded level of every tap registered on its own clock, and two identical networks of kit cells a bit, one for the true rail T and one for the complement rail C (rtl/edemix_network.svh, generated) |
+| Logic | rtl/edemix_logic.sv | Two self-correcting Johnson counters, their level decoders and the MODE selection, feeding five copies of the slice block |
+| Slice block of the logic | rtl/edemix_slice_logic.sv | The eight bits of one slice: the decoded level of every tap registered on its own clock, and two identical networks of kit cells a bit, one for the true rail T and one for the complement rail C (rtl/edemix_network.svh, generated) |
 
 The unit source is 5 um by 10 um (50 um2) and its cascode 0.5 um by 0.3 um a unit. The reference's own cascode is diode-connected, so it keeps its drain 50 mV or more above its saturation voltage at every corner and range by its size alone, and VBC needs no branch that could fail to start. The logic drives the switch blocks directly, with no buffer between, so whatever drives the switch drivers is part of the IP and the flow loads each rail with the driver's measured input. Every weight sees the same chain and the same gate load from the rail on, so all pairs of a block steer together. The first stage pulls down fast and up slowly, and the last stage pulls up faster than down, so the rising gate of a pair starts first and the falling one follows with a matched slope. The pair then crosses above mid-swing, and a skew between T and C moves the crossing little. The last stage takes its high level from VDDA, so a pair stays saturated whatever VDDD is.
 
 ## Logic and flow
 
-Each counter registers, on its own clock, the decoded level of every tap of its next state, in four predicate registers a rail (rtl/edemix_logic.sv). MODE chooses counter B's phase order before those registers, in every slice. Each steering bit leaves the logic as two rails, T and its complement C, and each rail is formed from its own eight registers through the same four kit cells, two sg13g2_a22oi_1, one sg13g2_nand2_1 and one sg13g2_buf_2, which synthesis and the flow keep as they are. Since NOT V(a, b) = W(-a, b) for the codes, the complement of a V bit is the W network with counter A's levels mirrored, and the other way round. tools/logic_network.tcl writes the predicates of both rails from the code table into rtl/edemix_network.svh (`make network`, which `make stimulus` also runs). It searches the covers, the product order and the gate grouping of the complement so that a register change reaches the same gate pin in both rails, and it reaches that for 120 of the 208 register changes that toggle a bit. The registers reset to zero, so both rails of every bit stay low, and every pair is off, until each counter has seen its first edge.
+Each counter registers, on its own clock, the decoded level of every tap of its next state, in four predicate registers a rail. MODE chooses counter B's phase order before those registers, in every slice. Each steering bit leaves the logic as two rails, T and its complement C, and each rail is formed from its own eight registers through the same four kit cells, two sg13g2_a22oi_1, one sg13g2_nand2_1 and one sg13g2_buf_2, which synthesis and the flow keep as they are. Since NOT V(a, b) = W(-a, b) for the codes, the complement of a V bit is the W network with counter A's levels mirrored, and the other way round. tools/logic_network.tcl writes the predicates of both rails from the code table into rtl/edemix_network.svh (`make network`, which `make stimulus` also runs). It searches the covers, the product order and the gate grouping of the complement so that a register change reaches the same gate pin in both rails, and it reaches that for 120 of the 208 register changes that toggle a bit. The registers reset to zero, so both rails of every bit stay low, and every pair is off, until each counter has seen its first edge.
 
-`make flow` runs the kit's stock OpenROAD flow on the logic with sg13g2_stdcell into build/flow, with CORNERS = slow fast and a 5 % derate. It loads every rail with 20 fF, the switch block's rail input of 15.2 fF measured by the drivers bench at tt and 5 fF of wire, fixes each rail's output buffer in the lowest row beside its pin and its NAND and AND-OR-invert gates in a column above it, and writes the routed netlist, one SDF a Liberty corner, the arrival table of the 80 rails and their output slews. The command bench flow runs the same script in its own run folder and prints setup_slack_ns, hold_slack_ns, route_violations, output_spread_ns and rail_skew_ns, the largest difference between the T and C arrivals of one transition.
+The eight bits of one slice, with their predicate decoding, their 128 registers and both rails, form one block, edemix_slice_logic (rtl/edemix_slice_logic.sv). Only the levels at its inputs differ between slices. The top level (rtl/edemix_logic.sv) holds the two counters, the level decoders and the MODE selection, and places five named copies of the block, slice_0 to slice_4.
 
-output_spread_ns misses its 0.05 ns, at 0.216 ns after CK1 at the slow corner. Within one bit the two inputs of an AND-OR-invert gate differ by up to 0.18 ns at the slow corner, which no placement removes, so the row stands in signoff/pending with its attempts. The plan's next step, one slice block of the logic hardened once and placed five times, is not built yet and stands there too.
+| Port of edemix_slice_logic | Direction | Function |
+| --- | --- | --- |
+| CK1, CK2 | in | Clocks of the A and B registers |
+| RST_N | in | Asynchronous reset of every register |
+| LEVEL_A, LEVEL_B | in | One-hot levels of the slice's phase of counter A and of counter B after the MODE selection, +H in bit 0 and -H in bit 4 |
+| T[7:0], C[7:0] | out | True and complement rails of the slice's eight steering bits |
+
+`make flow` runs the kit's stock OpenROAD flow with sg13g2_stdcell twice into build/flow, with CORNERS = slow fast and a 5 % derate (flow/flow.tcl). It first hardens the slice block alone (flow/slice.mk), 140.16 um by 136.08 um, with its rails leaving at the bottom edge, each rail's output buffer fixed in the lowest row beside its pin and its NAND and AND-OR-invert gates in a column above it, the clock pins at the middle of the top edge, and its supply on TopMetal1 stripes. It then places that block's abstract five times in a row on the lower edge of the top level's core (flow/config.mk), at a pitch of 144 um, about the width of an analog phase slice, every copy in the same orientation, and puts each of the 80 rail pins straight below its copy's pin, so that every rail runs the same way. No buffer joins a port in either design. The top level's clock tree feeds each clock of the five copies from a root above the middle copy through two branch buffers, one for slice_0 to slice_2 and one for slice_3 and slice_4 with a dummy load, and the counters through a tree of their own. The flow loads every rail with 20 fF, the switch block's rail input of 15.2 fF measured by the drivers bench at tt and 5 fF of wire.
+
+After both runs, OpenROAD checks the network of every rail in the block and that each top-level rail is its copy's pin alone, and OpenSTA times the whole logic from both routed netlists, the top level's extraction and the block's extraction read once for each copy. It writes the arrival table of the 80 rails, their output slews, the slice skew table and one SDF a Liberty corner. Icarus takes no SDF interconnect delay across a module's port, so Yosys flattens both netlists into one routed netlist for the records, with the copies' cells named slice_0_ to slice_4_. The command bench flow runs the same script in its own run folder and prints setup_slack_ns, hold_slack_ns, route_violations (both designs), output_spread_ns, rail_skew_ns, the largest difference between the T and C arrivals of one transition, and slice_skew_ns.
+
+slice_skew_ns is the logic's share of the bit timing budget. For every bit of a slice and every clock, the flow times each arc, from each of the rail's registers to its port, in all five copies. Every pair of a T arc and a C arc of the same clock with opposite edges is one way for the bit to switch, and its switching instant is the mean of the two latest arrivals. slice_skew_ns is the largest spread of that instant over the five copies, at the slow and the fast corner, without the derate. Within one copy the arcs of a bit still differ by up to 0.18 ns at the slow corner, because the two inputs of an AND-OR-invert gate differ, so output_spread_ns, which lumps the spread inside a slice with the spread between slices, misses its 0.05 ns and stands in signoff/pending. The model shows that a spread shared by all five slices costs nothing (see Slice skew).
+
+![Routed logic](doc/edemix_logic_layout.png)
+
+The picture shows the routed logic, 760.32 um by 219.24 um, with the five copies of the slice block framed and named. The counters, decoders and clock roots sit in the rows above the copies, and the rails leave each copy at its bottom edge. `make logic-png` renders it from build/flow with KLayout.
 
 The logic bench (`make logic`, and the command bench logic) runs the RTL around the model in Icarus over a whole common period in both modes, with CK1 and CK2 edges as close together as the clocks allow, and checks both rails of every bit against the code table and every model current against its level. It also runs the reset test, which fails on any unknown output after reset.
 
 ## Logic record
 
-The logic's inputs do not depend on the analog, so no bench co-simulates it. Every whole-circuit and model bench first runs the routed netlist from build/flow in Icarus with the SDF of its corner's logic supply, over its whole record and with its own clocks, and writes every rail's edges (tools/logic_record.tcl and bench/logic_record.sv).
+The logic's inputs do not depend on the analog, so no bench co-simulates it. Every whole-circuit and model bench first runs the routed netlist from build/flow, flattened from the top level and the five copies of the slice block, in Icarus with the SDF of its corner's logic supply, over its whole record and with its own clocks, and writes every rail's edges (tools/logic_record.tcl and bench/logic_record.sv).
 
 | VDDD of the corner | Liberty corner and SDF | Its temperature |
 | --- | --- | --- |
@@ -109,11 +126,49 @@ The logic's inputs do not depend on the analog, so no bench co-simulates it. Eve
 
 The kit's cell library has no other views, so at slow_cold (-40 C) and fast_hot (105 C) the logic's delays come from the other end of the temperature range than the analog blocks', and the spur_crossing run at fast_hot with VDDD at 1.32 V takes the fast view.
 
-Icarus 13 drops the kit's ifnone edge paths, and rounds every annotated delay to the kit's 10 ps precision. The record therefore compiles a copy of the kit's cell models, written into its run folder by tools/cell_models.tcl, with those paths made plain and 1 ps precision. Each recorded edge must then lie within the STA minimum and maximum of its rail, clock and direction at that corner, widened by 0.01 ns, after some clock edge in the 5 ns before it, or the record fails with the edges that do not. At tt the least margin of an 8.5 us record is about 0.01 ns.
+Icarus 13 drops the kit's ifnone edge paths, and rounds every annotated delay to the kit's 10 ps precision. The record therefore compiles a copy of the kit's cell models, written into its run folder by tools/cell_models.tcl, with those paths made plain and 1 ps precision. Each recorded edge must then lie within the STA minimum and maximum of its rail, clock and direction at that corner, widened by 0.01 ns, after some clock edge in the 5 ns before it, or the record fails with the edges that do not. In the 8.5 us records of the sign-off run the least margin is 0.0098 ns at tt, 0.0153 ns at the slow corner and 0.0062 ns at the fast corner.
 
 The transient drives each rail as a behavioural source with a PWL table, each edge a linear ramp centred on its recorded time over the flow's 20 % to 80 % slew of that rail divided by 0.6. A voltage source would put a breakpoint at every one of some 27,000 corners, where ngspice restarts its step. In a trial on the earlier switch block, run outside CI, the tt transient at reltol 1e-3 took 785 s of transient time with voltage sources and 415 s with behavioural ones, and the floor run compares the behavioural rails with a reference that has every breakpoint (see Numerical floor). Before the first clock edges the record's rails are both low, the reset state. The bench starts each rail at the level of its first edge instead, since a transient that starts with every pair off drops every unit drain and takes over a microsecond to settle VBN, inside the spectrum's window.
 
-The model benches play the same record into the model as switching instants, each at the mean of its T and C edges plus the drivers bench's rising_skew_gain times the rising rail's time less the falling rail's. A rail that moves and returns while the other stays is a glitch of the logic. The 8.5 us record at tt holds 15 of about 0.1 ns, which the transient takes as they are and the model leaves out, and the record prints their count.
+The model benches play the same record into the model as switching instants, each at the mean of its T and C edges plus the drivers bench's rising_skew_gain times the rising rail's time less the falling rail's. A rail that moves and returns while the other stays is a glitch of the logic. The transient would take them as they are and the model leaves them out, and the record prints their count. The flat placement's record at tt held 15 of about 0.1 ns, and the 8.5 us records of the sign-off run, with the slice block placed five times, hold none.
+
+## Slice skew
+
+The five phases cancel the F1 + F2 image only when each bit switches at the same delay after its clock edge in every slice. `make slice-sweep` measures in the model what a spread between slices costs. It characterises the blocks at slow_cold through the command bench model, runs the RTL with no delay on the record clocks, and places each bit change at its clock edge plus the mean of the T and C arrival midpoints of an arrival table (tools/slice_sweep.tcl). It then moves the switching instants in one of two ways and runs the model once for each step over one common period.
+
+| Sweep | What moves |
+| --- | --- |
+| Flat placement's deviations | Each slice's deviation from the mean of the five slices, scaled by a factor, in the arrival table that the flow wrote when it placed the networks of all 80 rails as one design (tests/cases/flat_arrivals.txt) |
+| Routed logic's deviations | The same in the routed logic's own arrival table in build/flow |
+| Whole slices | Slices 0 and 3 as a whole, by an offset on top of the routed logic's own arrivals in build/flow. A copy of the slice block whose clock comes late moves this way. Two slices whose F1 + F2 images lie 72 degrees apart are the worst pair, since their images add to 1.62 times one slice's, 4.2 dB above one slice alone |
+
+The spread is the largest spread over the slices of the switching instant of the same bit after the same clock and direction, as slice_skew_ns defines it. The figures below come from the model in the run of `make slice-sweep` on commit c1be34a, at slow_cold with the slow Liberty arrivals.
+
+| Sweep | Tones | Step | Spread (ns) | Largest residual (dBc) | Its bin (MHz) |
+| --- | --- | --- | --- | --- | --- |
+| Flat placement's deviations | 5 / 2.75 MHz | factor 0 | 0 | -93.9 | 6.75 |
+| | | factor 0.5 | 0.0157 | -84.6 | 17.75 |
+| | | factor 1 | 0.0315 | -78.9 | 17.75 |
+| | | factor 2 | 0.0630 | -73.0 | 17.75 |
+| | | factor 4 | 0.1259 | -67.1 | 17.75 |
+| Routed logic's deviations | 5 / 2.75 MHz | factor 0 | 0 | -76.6 | 6.75 |
+| | | factor 1 | 0.0139 | -76.6 | 6.75 |
+| Whole slices | 5 / 2.75 MHz | no offset | 0.0139 | -76.6 | 6.75 |
+| | | 0.02 ns | 0.0318 | -69.6 | 7.75 |
+| | | 0.04 ns | 0.0518 | -63.9 | 7.75 |
+| | | 0.08 ns | 0.0918 | -57.9 | 7.75 |
+| Whole slices | 1 MHz / 551 kHz | no offset | 0.0139 | -90.1 | 1.347 |
+| | | 0.02 ns | 0.0318 | -83.5 | 1.551 |
+| | | 0.04 ns | 0.0518 | -77.8 | 1.551 |
+| | | 0.08 ns | 0.0918 | -71.9 | 1.551 |
+
+The bound of 0.04 ns on slice_skew_ns follows from the whole-slice curves, since whole slices are what the copies of one hardened block can differ by. Between its neighbouring points the curve at 5 and 2.75 MHz reads about -67 dBc at a spread of 0.04 ns, 12 dB under the -55 dBc of spur_high, and the curve at 1 MHz and 551 kHz about -81 dBc, 11 dB under the -70 dBc of model_spur. The bound therefore keeps the image that the logic leaves 10 dB or more under both rows, whichever slices it moves. A spread over the bits, as the flat placement had, costs less at the same spread, about -77 dBc at 0.04 ns. With no offset, the routed logic's own arrivals spread 0.0139 ns by this measure, in the model's midpoint form of the arrival table, and read -76.6 dBc at 5 and 2.75 MHz and -90.1 dBc at 1 MHz and 551 kHz.
+
+That residual does not come from the spread between the copies. With every slice set to the mean of the five, the routed logic's table reads the same -76.6 dBc, at 6.75 MHz, the third harmonic (3, -3) of the difference tone, and the run at 1 MHz and 551 kHz with no offset puts its residual on the same harmonic, at 1.347 MHz. The spread between the eight bits of one slice, which all five copies share, leaves no image between the phases, but it distorts the output of every slice alike, and the harmonics of the wanted tone are products that the five phases do not cancel. The flat placement's table, whose means over five differently placed slices spread less between the bits, reads -93.9 dBc in the same way. The spread inside the block comes from the two inputs of its AND-OR-invert gates and from its own clock tree, and output_spread_ns, which stands in signoff/pending, measures it. At -76.6 and -90.1 dBc it stays 21 and 20 dB under spur_high and model_spur in the model.
+
+The design review of the plan read -58.7 dBc from the flat placement's arrivals at slow_cold, and a spread of 0.167 ns. That spread is the widest window of one rail over the slices, from the earliest minimum to the latest maximum arrival, where slice_skew_ns and this sweep take the mean of the two rails of a transition, which spreads 0.0315 ns in the same table. The model here, with both rails and today's cells and drivers, reads -78.9 dBc for that table, so the review's figures are not reproduced.
+
+![Model residual against slice spread](doc/slice_skew_model.png)
 
 ## Model
 
@@ -159,7 +214,7 @@ Every seed stays at -55 dBc or lower at low range, against the spur_low limit of
 
 ## Numerical floor
 
-`make floor` runs the tt tran at both ranges with a fine reference setting and with each candidate setting, and prints the largest bin of the difference between each candidate's record and the reference's, against a bar 10 dB under the spur limit of that range. The reference runs at reltol 1e-4 and trtol 1 with every rail a voltage source, so that every rail corner is a breakpoint. Both candidates run at trtol 7 with behavioural rails, which set no breakpoints. It was run once outside CI on the extracted slice. The transient times are ngspice's own, with other runs sharing the machine.
+`make floor` runs the tt tran at both ranges with a fine reference setting and with each candidate setting, and prints the largest bin of the difference between each candidate's record and the reference's, against a bar 10 dB under the spur limit of that range. The reference runs at reltol 1e-4 and trtol 1 with every rail a voltage source, so that every rail corner is a breakpoint. Both candidates run at trtol 7 with behavioural rails, which set no breakpoints. It was run once outside CI on the extracted slice, with the routed logic of commit 7e89a8c, before the slice block of the logic was hardened, and has not been repeated since. The transient times are ngspice's own, with other runs sharing the machine.
 
 | Setting | Range | Transient time | Time points | Largest difference from the reference | Bar | spur_dbc of the run | Clock-path delays, CK1 / CK2 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -174,7 +229,7 @@ Both candidates keep the floor under both bars, and the tran bench takes the fas
 
 ## Supply and passive crossings
 
-The crossings below were run once outside CI, before the switch block took its two rails, so the gate spread and delay columns describe the earlier switch block with a kit buffer in front of it, and have not been repeated. Each crossing was run with `signoff sim`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -69.4 dBc with the fast SDF. All figures are on the extracted slice.
+The crossings below were run once outside CI, before the switch block took its two rails, so the gate spread and delay columns describe the earlier switch block with a kit buffer in front of it, and have not been repeated. Each crossing was run with `signoff sim`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -67.4 dBc with the fast SDF in the sign-off run named under Results. All figures are on the extracted slice.
 
 | Crossing | VDDA | VDDD | level_error_pct, high / low | slice_gain_spread_pct, high | diode_cascode_margin_mv, high / low | Full-scale ratio | gate_spread_ns | Rising minus falling delay |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -195,13 +250,12 @@ At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.2
 
 | Quantity | Budget | Measured | Run |
 | --- | --- | --- | --- |
-| CPU time of one tt tran, extracted slice, 8.5 us, one thread | 10 min | 4.8 min (286 s user, 1 s system), of which 278 s in ngspice's transient and under 3 s for the logic record | `signoff sim signoff/edemix.toml tran --corner tt --at range_high=1 --at sum_mode=0 --at vdd=1.2 --at vddd=1.2` under /usr/bin/time on commit 7e89a8c, the only run on the machine |
-| Devices in that run | | 588 kit devices (411 sg13_lv_nmos, 164 sg13_lv_pmos, 3 rppd, 10 MIM), 952 linear capacitors, 80 behavioural rail sources, no XSPICE element | counted from the deck as run |
-| Wall time of the whole CI | 60 min on 8 cores | 24.9 min (1,496 s), of which 16.5 min for the rows of signoff/edemix.toml and 3.2 min for its three planted faults | .ci/run under /usr/bin/time on a clean clone of commit 7e89a8c with an empty HOME, 8 cores, at most eight sign-off runs at once, nothing else running |
-| CPU time of the whole CI | 200 min | 140.5 min of user time (8,427 s), and 1.3 min of system time | the same run |
-| Both again | 60 min and 200 min | 25.9 min (1,551 s) and 144.2 min of user time (8,653 s) | the same on commit be12858, which changed only the documentation |
+| CPU time of one tt tran, extracted slice, 8.5 us, one thread | 10 min | 4.8 min (289 s user, 1 s system), of which 274 s in ngspice's transient and 11 s for the logic record | `signoff sim signoff/edemix.toml tran --corner tt --at range_high=1 --at sum_mode=0 --at vdd=1.2 --at vddd=1.2` under /usr/bin/time on the tree of commit 0e525be, with the test suite and a model bench sharing the machine for part of the run |
+| Devices in that run | | 588 kit devices (411 sg13_lv_nmos, 164 sg13_lv_pmos, 3 rppd, 10 MIM), 952 linear capacitors, 80 behavioural rail sources, no XSPICE element | counted from the deck as run on commit 7e89a8c, and the analog netlist has not changed since |
+| Wall time of the whole CI | 60 min on 8 cores | 24.1 min (1,445 s), of which 16.5 min for the rows of signoff/edemix.toml and 2.9 min for its three planted faults | .ci/run under /usr/bin/time on a clean clone of commit 0f1bb7a with ../shared beside it and an empty HOME, 8 cores, at most eight sign-off runs at once, nothing else running |
+| CPU time of the whole CI | 200 min | 136.7 min of user time (8,203 s), and 1.7 min of system time | the same run |
 
-No 2-core machine was tried. Spread over two cores, 140.5 CPU minutes come to about 70 min, within the 120 min that such a machine has, before any loss to the flow's and the tests' serial steps.
+No 2-core machine was tried. Spread over two cores, 136.7 CPU minutes come to about 68 min, within the 120 min that such a machine has, before any loss to the flow's and the tests' serial steps. The logic flow now runs two designs and takes about 3 min of wall time, twice in CI (`make flow` and the flow bench), and each record of the flattened routed netlist takes about 11 s in Icarus.
 
 ## Using it
 
@@ -211,7 +265,7 @@ You run the whole circuit once, difference mode at high range, and take its spec
 
     make tran F1=5e6 F2=2.75e6
 
-which first draws and extracts the slice and runs the logic flow where their results are missing or older than their sources, then records the routed logic at the corner and runs the transient on its edges. It prints every bin from DC to 20 MHz with its measured, ideal and residual level, whether the ideal holds a line there, and every (k, m) up to order 20 that falls in the bin. It then prints spur_dbc, tone_dbfs and analog_power_mw and plots the spectrum with gnuplot into doc/spectrum_tt.png. `CORNER=slow_cold` or `fast_hot` runs another corner. You run the tests of the weight search, the spectrum, range and mismatch tools, the logic, the model, the flow bench's report reader and the logic record with
+which first draws and extracts the slice and runs the logic flow where their results are missing or older than their sources, then records the routed logic at the corner and runs the transient on its edges. It prints every bin from DC to 20 MHz with its measured, ideal and residual level, whether the ideal holds a line there, and every (k, m) up to order 20 that falls in the bin. It then prints spur_dbc, tone_dbfs and analog_power_mw and plots the spectrum with gnuplot into doc/spectrum_tt.png. `CORNER=slow_cold` or `fast_hot` runs another corner. You run the tests of the weight search, the spectrum, range and mismatch tools, the logic, the model, the flow bench's report reader, the logic record and the slice sweep with
 
     make test
 
@@ -228,8 +282,10 @@ which first draws and extracts the slice and runs the logic flow where their res
 | make layout-png | Renders the slice picture with KLayout |
 | make network | Rewrites the logic's steering network, rtl/edemix_network.svh, from the code table |
 | make logic | Runs the self-checking logic bench and the reset test in Icarus |
-| make flow | Runs the OpenROAD flow on the logic into build/flow and writes the routed netlist, the SDF files, the arrival table and the rails' slews |
-| make flow-bench | Runs the flow and prints its slack, violations, output spread and rail skew |
+| make flow | Hardens the slice block, places it five times with the OpenROAD flow into build/flow, and writes the routed netlist, the SDF files, the arrival table, the rails' slews and the slice skew table |
+| make flow-bench | Runs the flow and prints its slack, violations, output spread, rail skew and slice skew |
+| make logic-png | Renders the routed logic with its five slice blocks marked |
+| make slice-sweep | Characterises the blocks at slow_cold and runs the model with the slice-to-slice spread swept, outside CI |
 | make modelspec | Characterises the blocks at CORNER and prints the model's spectrum at F1 and F2 |
 | make noise | Runs the noise estimate at both ranges |
 | make datasheet-plots | Draws the datasheet's plots from a sign-off run (SIGNOFF_RUN, RUN_NAME) |
