@@ -254,6 +254,7 @@ At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.2
 | Devices in that run | | 588 kit devices (411 sg13_lv_nmos, 164 sg13_lv_pmos, 3 rppd, 10 MIM), 952 linear capacitors, 80 behavioural rail sources, no XSPICE element | counted from the deck as run on commit 7e89a8c, and the analog netlist has not changed since |
 | Wall time of the whole CI | 60 min on 8 cores | 24.1 min (1,445 s), of which 16.5 min for the rows of signoff/edemix.toml and 2.9 min for its three planted faults | .ci/run under /usr/bin/time on a clean clone of commit 0f1bb7a with ../shared beside it and an empty HOME, 8 cores, at most eight sign-off runs at once, nothing else running |
 | CPU time of the whole CI | 200 min | 136.7 min of user time (8,203 s), and 1.7 min of system time | the same run |
+| Both again | 60 min and 200 min | 25.1 min (1,507 s) and 135.3 min of user time (8,117 s), with every sign-off figure the same | the same on commit 319e090, which adds a cell count check to the flow and the documentation |
 
 No 2-core machine was tried. Spread over two cores, 136.7 CPU minutes come to about 68 min, within the 120 min that such a machine has, before any loss to the flow's and the tests' serial steps. The logic flow now runs two designs and takes about 3 min of wall time, twice in CI (`make flow` and the flow bench), and each record of the flattened routed netlist takes about 11 s in Icarus.
 
