@@ -18,7 +18,7 @@ module logic_record;
     integer file;
     string  out_path, sdf_path;
 
-    // Clocks and the routed logic
+    // Clocks and the logic
     edemix_record_clock #(.FREQUENCY("f1")) clock_a (.clock(ck1));
     edemix_record_clock #(.FREQUENCY("f2")) clock_b (.clock(ck2));
     edemix_logic logic_core (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .T(t), .C(c));
@@ -41,11 +41,14 @@ module logic_record;
         stop = real_argument("end");
         if (!$value$plusargs("mode=%d", mode_value)) $fatal(1, "logic_record: +mode is missing");
         if (!$value$plusargs("out=%s", out_path)) $fatal(1, "logic_record: +out is missing");
-        if (!$value$plusargs("sdf=%s", sdf_path)) $fatal(1, "logic_record: +sdf is missing");
         if (reset_end <= RESET_START || first_edge <= reset_end)
             $fatal(1, "logic_record: the reset must end after %.1f ns and before the first edge", RESET_START);
         mode = mode_value != 0;
-        $sdf_annotate(sdf_path, logic_core);
+
+        // Annotate the routed logic
+        // +rtl names a run of the RTL with no delay, which takes no SDF.
+        if ($value$plusargs("sdf=%s", sdf_path)) $sdf_annotate(sdf_path, logic_core);
+        else if (!$test$plusargs("rtl")) $fatal(1, "logic_record: +sdf is missing");
         file = $fopen(out_path, "w");
         if (file == 0) $fatal(1, "logic_record: cannot write '%s'", out_path);
         $fdisplay(file, "# edemix logic record: time_ns rail bit level");

@@ -14,8 +14,8 @@ namespace eval sweep {
     variable rails {T C}
 
     # Distance within which a bit change sits on a clock edge, in ns
-    # The RTL runs with no delay and prints its times to 1 fs, so a change
-    # lies on the edge that caused it to within the clock's own rounding.
+    # The RTL runs with no delay and the record prints its times to 0.1 ps,
+    # so a change lies within 0.05 ps of the edge that caused it.
     variable onEdge 1e-4
 
     # Limit of the stretch row model_spur, in dBc
@@ -205,7 +205,7 @@ proc sweep::runLogic {folder options} {
     set program [file join $folder rtl_record.vvp]
     file delete $program
     set command [list iverilog -g2012 -I [file join $root rtl] -o $program {*}[model::logicSources] \
-        [file join $root bench record_clock.sv] [file join $root bench rtl_record.sv]]
+        [file join $root bench record_clock.sv] [file join $root bench logic_record.sv]]
     if {[catch {exec {*}$command 2>@1} output] || ![file exists $program]} {
         error "iverilog failed on the RTL record bench:\n$output"
     }
@@ -215,7 +215,7 @@ proc sweep::runLogic {folder options} {
     file delete $path
     set stop [expr {[dict get $options end] * 1e9 + 5.0}]
     set arguments [list +f1=[dict get $options f1] +f2=[dict get $options f2] +first=$model::recordFirst \
-        +reset=$model::recordReset +end=$stop +mode=[expr {[dict get $options mode] eq "sum"}] +out=$path]
+        +reset=$model::recordReset +end=$stop +mode=[expr {[dict get $options mode] eq "sum"}] +out=$path +rtl]
     puts [format "sweep: running the RTL with no delay for %.1f ns at F1 = %g Hz, F2 = %g Hz" \
         $stop [dict get $options f1] [dict get $options f2]]
     if {[catch {exec vvp -n $program {*}$arguments 2>@1} output]} {
@@ -228,9 +228,10 @@ proc sweep::runLogic {folder options} {
 }
 
 # Read the RTL's bit changes
-# Changes before the first clock edge are the reset. A bit may change more than
-# once in one time step, and only its last level there counts. Returns the
-# changes {time bit level} in time order.
+# A line of the record holds time, rail, bit and level, and the model steers
+# each bit by its true rail. Changes before the first clock edge are the
+# reset. A bit may change more than once in one time step, and only its last
+# level there counts. Returns the changes {time bit level} in time order.
 proc sweep::readChanges {path first stop} {
     variable bits
     if {![file readable $path]} { error "the RTL record bench wrote no record '$path'" }
@@ -246,9 +247,10 @@ proc sweep::readChanges {path first stop} {
     set steps [dict create]
     foreach line [split $text \n] {
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[scan $line "%f %d %s" time bit value] != 3 || $bit < 0 || $bit >= $bits} {
+        if {[scan $line "%f %s %d %s" time rail bit value] != 4 || $rail ni {T C} || $bit < 0 || $bit >= $bits} {
             error "unparsed RTL record line '$line'"
         }
+        if {$rail ne "T"} continue
         if {$time < $first} {
             set level($bit) $value
             continue
