@@ -20,11 +20,10 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES = $(TYP_LIB_FILES)
 
-# Registers and ports
-# The clock tree and the reset buffers reconnect the registers, so no larger
-# register may replace them. No buffer joins a port, so each rail leaves its
-# driver in the slice block straight for its pin.
-export DONT_USE_CELLS += sg13g2_dfrbpq_2
+# Ports
+# No buffer joins a port, so each rail leaves its driver in the slice block
+# straight for its pin. The slice registers, sg13g2_sdfbbp_1, come in one
+# size only, so the resizer cannot swap them.
 export DONT_BUFFER_PORTS = 1
 
 # Tracks and routing of the kit

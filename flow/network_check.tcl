@@ -62,7 +62,7 @@ proc check::clockPort {register} {
 
 # Check the steering network of every rail of the slice block
 # Each output must be a buf_2 after a nand2_1 after two a22oi_1, with one
-# dfrbpq_1 of CK1 on every A1 and B1 pin and one of CK2 on every A2 and B2
+# sdfbbp_1 of CK1 on every A1 and B1 pin and one of CK2 on every A2 and B2
 # pin. Writes the registers of each rail, gate and pin.
 proc check::slice {} {
     variable results
@@ -83,7 +83,7 @@ proc check::slice {} {
         foreach gatePin {A B} {
             set gate [soleDriver $join $gatePin sg13g2_a22oi_1]
             foreach pin {A1 B1 A2 B2} clock {CK1 CK1 CK2 CK2} {
-                set register [soleDriver $gate $pin sg13g2_dfrbpq_1]
+                set register [soleDriver $gate $pin sg13g2_sdfbbp_1]
                 set reached [clockPort $register]
                 if {$reached ne $clock} { error "register [$register getName] on [$gate getName] $pin is clocked by $reached, not $clock" }
                 lappend lines [format "%s %d %s %s%s %s" $rail $bit $clock $gatePin $pin [$register getName]]

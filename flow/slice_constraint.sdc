@@ -7,8 +7,9 @@ create_clock -name CK1 -period $clk_period [get_ports CK1]
 create_clock -name CK2 -period $clk_period [get_ports CK2]
 set_clock_groups -asynchronous -group [get_clocks CK1] -group [get_clocks CK2]
 
-# Static reset
-set_false_path -from [get_ports RST_N]
+# Static reset levels
+# The START lines follow RST_N and MODE, which change while the mixer is idle.
+set_false_path -from [get_ports {START_A_N[*] START_B_N[*]}]
 
 # Levels from the top level
 # Each counter's decoded levels leave its registers on its own clock and pass

@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 // Self-correcting Johnson counter
-module edemix_johnson (
+module edemix_johnson #(parameter logic [4:0] RESET_STATE = 5'b00000) (
     input  logic       clock,
     input  logic       reset_n,
     output logic [4:0] q,
@@ -21,7 +21,7 @@ module edemix_johnson (
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n)
-            q <= 5'b00000;
+            q <= RESET_STATE;
         else
             q <= next;
     end
@@ -67,13 +67,17 @@ module edemix_logic (
     output logic [39:0] C
 );
 
+    // State that both counters leave reset in
+    localparam logic [4:0] FIRST_STATE = 5'b00000;
+    localparam logic [9:0] FIRST_RING = {~FIRST_STATE, FIRST_STATE};
+
     logic [4:0] q_a, next_a, q_b, next_b;
     logic [9:0] ring_a, ring_b;
-    logic [24:0] levels_a, levels_b;
+    logic [24:0] levels_a, levels_b, start_a_n, start_b_n;
 
     // Count both clocks
-    edemix_johnson counter_a (.clock(CK1), .reset_n(RST_N), .q(q_a), .next(next_a));
-    edemix_johnson counter_b (.clock(CK2), .reset_n(RST_N), .q(q_b), .next(next_b));
+    edemix_johnson #(.RESET_STATE(FIRST_STATE)) counter_a (.clock(CK1), .reset_n(RST_N), .q(q_a), .next(next_a));
+    edemix_johnson #(.RESET_STATE(FIRST_STATE)) counter_b (.clock(CK2), .reset_n(RST_N), .q(q_b), .next(next_b));
 
     // Order next-state taps as ten phases
     // Tap k of a counter advanced by m states is ring[(k - m) mod 10]. The
@@ -86,11 +90,16 @@ module edemix_logic (
     for (genvar n = 0; n < 5; n++) begin : phase
         logic [4:0] tap_a, tap_b_difference, tap_b_sum;
         logic [4:0] level_b_difference, level_b_sum;
+        logic [4:0] first_tap_a, first_tap_b_difference, first_tap_b_sum;
+        logic [4:0] first_a, first_b_difference, first_b_sum;
 
         for (genvar k = 0; k < 5; k++) begin : tap
-            assign tap_a[k]            = ring_a[(k - 2 * n + 10) % 10];
-            assign tap_b_difference[k] = ring_b[(k - 2 * n + 10) % 10];
-            assign tap_b_sum[k]        = ring_b[(k + 2 * n) % 10];
+            assign tap_a[k]                  = ring_a[(k - 2 * n + 10) % 10];
+            assign tap_b_difference[k]       = ring_b[(k - 2 * n + 10) % 10];
+            assign tap_b_sum[k]              = ring_b[(k + 2 * n) % 10];
+            assign first_tap_a[k]            = FIRST_RING[(k - 2 * n + 10) % 10];
+            assign first_tap_b_difference[k] = FIRST_RING[(k - 2 * n + 10) % 10];
+            assign first_tap_b_sum[k]        = FIRST_RING[(k + 2 * n) % 10];
         end
 
         edemix_level decode_a (.tap(tap_a), .level(levels_a[5 * n +: 5]));
@@ -101,20 +110,34 @@ module edemix_logic (
         // The selection sits before the slice registers, in slice 0 too, where
         // both inputs are the same.
         assign levels_b[5 * n +: 5] = MODE ? level_b_sum : level_b_difference;
+
+        // Decode the first state of the phase
+        // These decoders see constant taps, so synthesis folds them away and
+        // leaves one START line of each counter low while RST_N is low.
+        edemix_level first_decode_a (.tap(first_tap_a), .level(first_a));
+        edemix_level first_decode_b_difference (.tap(first_tap_b_difference), .level(first_b_difference));
+        edemix_level first_decode_b_sum (.tap(first_tap_b_sum), .level(first_b_sum));
+        assign start_a_n[5 * n +: 5] = ~first_a | {5{RST_N}};
+        assign start_b_n[5 * n +: 5] = ~(MODE ? first_b_sum : first_b_difference) | {5{RST_N}};
     end
 
     // Place five copies of the slice block
     // Named copies, not a generate loop, so that the flow finds each by a
     // plain instance name.
-    edemix_slice_logic slice_0 (.CK1(CK1), .CK2(CK2), .RST_N(RST_N), .LEVEL_A(levels_a[4:0]),
+    edemix_slice_logic slice_0 (.CK1(CK1), .CK2(CK2), .START_A_N(start_a_n[4:0]),
+                                .START_B_N(start_b_n[4:0]), .LEVEL_A(levels_a[4:0]),
                                 .LEVEL_B(levels_b[4:0]), .T(T[7:0]), .C(C[7:0]));
-    edemix_slice_logic slice_1 (.CK1(CK1), .CK2(CK2), .RST_N(RST_N), .LEVEL_A(levels_a[9:5]),
+    edemix_slice_logic slice_1 (.CK1(CK1), .CK2(CK2), .START_A_N(start_a_n[9:5]),
+                                .START_B_N(start_b_n[9:5]), .LEVEL_A(levels_a[9:5]),
                                 .LEVEL_B(levels_b[9:5]), .T(T[15:8]), .C(C[15:8]));
-    edemix_slice_logic slice_2 (.CK1(CK1), .CK2(CK2), .RST_N(RST_N), .LEVEL_A(levels_a[14:10]),
+    edemix_slice_logic slice_2 (.CK1(CK1), .CK2(CK2), .START_A_N(start_a_n[14:10]),
+                                .START_B_N(start_b_n[14:10]), .LEVEL_A(levels_a[14:10]),
                                 .LEVEL_B(levels_b[14:10]), .T(T[23:16]), .C(C[23:16]));
-    edemix_slice_logic slice_3 (.CK1(CK1), .CK2(CK2), .RST_N(RST_N), .LEVEL_A(levels_a[19:15]),
+    edemix_slice_logic slice_3 (.CK1(CK1), .CK2(CK2), .START_A_N(start_a_n[19:15]),
+                                .START_B_N(start_b_n[19:15]), .LEVEL_A(levels_a[19:15]),
                                 .LEVEL_B(levels_b[19:15]), .T(T[31:24]), .C(C[31:24]));
-    edemix_slice_logic slice_4 (.CK1(CK1), .CK2(CK2), .RST_N(RST_N), .LEVEL_A(levels_a[24:20]),
+    edemix_slice_logic slice_4 (.CK1(CK1), .CK2(CK2), .START_A_N(start_a_n[24:20]),
+                                .START_B_N(start_b_n[24:20]), .LEVEL_A(levels_a[24:20]),
                                 .LEVEL_B(levels_b[24:20]), .T(T[39:32]), .C(C[39:32]));
 
 endmodule

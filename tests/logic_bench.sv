@@ -120,6 +120,11 @@ module logic_bench;
         #50 rst_n = 1'b1;
         $display("bench: mode %0d, reset released at %0t", value, $realtime);
 
+        // Sample the reset state before the first clock edges
+        // The registers reset into the decoded first state of both counters,
+        // which the sample after no edge judges.
+        #1 sample();
+
         // Walk the edges of both clocks in time order
         start = now() + 10000;
         index_ck1 = 0;

@@ -98,21 +98,13 @@ foreach mode {0 1} {
         foreach sample $modeSamples {
             lassign $sample - edgesA edgesB - - t c
 
-            # Expect both rails low until both counters have moved
-            # The predicate registers reset to zero, and every product needs a
-            # register of each clock, so every rail stays low until each counter
-            # has seen an edge.
+            # Count the steps before both counters have moved
+            # The registers reset into the decoded first state, state 0 of both
+            # counters, so these steps are judged like every other.
             set low [expr {39 - 8 * $n}]
             set trueSlice [string range $t [expr {$low - 7}] $low]
             set complementSlice [string range $c [expr {$low - 7}] $low]
-            if {$edgesA == 0 || $edgesB == 0} {
-                incr resetSteps
-                if {$trueSlice ne "00000000" || $complementSlice ne "00000000"} {
-                    incr codeMisses
-                    if {$firstCode eq ""} { set firstCode "edges $edgesA $edgesB: T slice $trueSlice, C slice $complementSlice, expected all zero before both counters moved" }
-                }
-                continue
-            }
+            if {$edgesA == 0 || $edgesB == 0} { incr resetSteps }
 
             # Expect C to be the complement of T
             if {$complementSlice ne [string map {0 1 1 0} $trueSlice]} {

@@ -15,6 +15,7 @@ module logic_reset;
     int samples = 0;
     int unknown_bits = 0;
     int pre_reset_unknown = 0;
+    int equal_rails = 0;
     int reported = 0;
     logic [79:0] ever_unknown = '0;
     logic sampling = 1'b0;
@@ -25,22 +26,29 @@ module logic_reset;
     always #10 ck1 = ~ck1;
     always #18.182 ck2 = ~ck2;
 
-    // Count unknown outputs on both rails
+    // Count unknown outputs and equal rails
+    // A bit whose T and C rails agree turns its pair off, and the reset must
+    // leave every bit steered.
     task automatic check(input string where);
-        int count;
+        int count, equal;
 
         count = 0;
+        equal = 0;
         for (int k = 0; k < 80; k++) begin
             if ($isunknown(rails[k])) begin
                 count++;
                 ever_unknown[k] = 1'b1;
             end
         end
+        for (int k = 0; k < 40; k++)
+            if (!$isunknown(t[k]) && t[k] === c[k]) equal++;
         samples++;
         unknown_bits += count;
-        if (count > 0 && reported < 10) begin
+        equal_rails += equal;
+        if ((count > 0 || equal > 0) && reported < 10) begin
             reported++;
-            $display("reset: %0d unknown outputs at %0t (%s), T = %b, C = %b", count, $realtime, where, t, c);
+            $display("reset: %0d unknown outputs and %0d bits with equal rails at %0t (%s), T = %b, C = %b",
+                     count, equal, $realtime, where, t, c);
         end
     endtask
 
@@ -62,7 +70,7 @@ module logic_reset;
         $display("reset: RST_N low at %0t", $realtime);
         #62 rst_n = 1'b1;
         $display("reset: RST_N high at %0t", $realtime);
-        #1 check("after reset");
+        #1 check("after reset, before the first clock edges");
 
         // Start sampling after the first edge of each clock
         fork
@@ -78,7 +86,8 @@ module logic_reset;
         #1;
 
         $display("reset: %0d samples, %0d distinct outputs ever unknown", samples, $countones(ever_unknown));
-        $display("RESULT samples %0d unknown %0d pre_reset %0d", samples, unknown_bits, pre_reset_unknown);
+        $display("RESULT samples %0d unknown %0d pre_reset %0d equal %0d", samples, unknown_bits, pre_reset_unknown,
+                 equal_rails);
         $finish;
     end
 

@@ -26,12 +26,16 @@ foreach line [split $output \n] {
 }
 
 # Read the result
-if {![regexp -line {^RESULT samples (\d+) unknown (\d+) pre_reset (\d+)$} $output -> samples unknown preReset]} {
+if {![regexp -line {^RESULT samples (\d+) unknown (\d+) pre_reset (\d+) equal (\d+)$} $output -> samples unknown preReset equal]} {
     fail "no result line in the simulation output, see $log"
 }
 if {$samples < 600} { fail "only $samples samples taken" }
 
 # Check that the test started from unknown registers
 if {$preReset == 0} { fail "outputs known before reset, so the test can't see a missing reset" }
+
+# Check that every bit kept complementary rails
+if {$equal > 0} { fail "$equal samples of a bit found its T and C rails equal, from reset on" }
+puts "logic_reset: every bit had complementary rails in all $samples samples, from reset on"
 
 puts "unknown_outputs = $unknown"
