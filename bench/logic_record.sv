@@ -4,11 +4,12 @@
 
 module logic_record;
 
-    localparam int  BITS = 40;
-    localparam real RESET_START = 1.0;
+    import edemix_record::*;
+
+    localparam int BITS = 40;
 
     wire  ck1, ck2;
-    logic rst_n = 1'b1;
+    logic rst_n;
     logic mode = 1'b0;
     wire  [BITS-1:0] t;
     wire  [BITS-1:0] c;
@@ -23,26 +24,18 @@ module logic_record;
     edemix_record_clock #(.FREQUENCY("f2")) clock_b (.clock(ck2));
     edemix_logic logic_core (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .T(t), .C(c));
 
-    // Read a real plusarg or stop
-    function automatic real real_argument(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value))
-            $fatal(1, "logic_record: +%s is missing", name);
-        return value;
-    endfunction
-
     // Read the run settings and annotate
     // Every time is in ns. The first edge is the 50 % crossing of each clock's
     // first rising edge, as the bench's clock sources place it, and the clocks
     // read it and their frequencies themselves.
     initial begin
-        first_edge = real_argument("first");
-        reset_end = real_argument("reset");
-        stop = real_argument("end");
+        first_edge = real_argument("logic_record", "first");
+        reset_end = real_argument("logic_record", "reset");
+        stop = real_argument("logic_record", "end");
         if (!$value$plusargs("mode=%d", mode_value)) $fatal(1, "logic_record: +mode is missing");
-        if (!$value$plusargs("out=%s", out_path)) $fatal(1, "logic_record: +out is missing");
-        if (reset_end <= RESET_START || first_edge <= reset_end)
-            $fatal(1, "logic_record: the reset must end after %.1f ns and before the first edge", RESET_START);
+        out_path = text_argument("logic_record", "out");
+        if (reset_end <= 0.0 || first_edge <= reset_end)
+            $fatal(1, "logic_record: the reset must end after time zero and before the first edge");
         mode = mode_value != 0;
 
         // Annotate the routed logic
@@ -52,13 +45,16 @@ module logic_record;
         file = $fopen(out_path, "w");
         if (file == 0) $fatal(1, "logic_record: cannot write '%s'", out_path);
         $fdisplay(file, "# edemix logic record: time_ns rail bit level");
+        $fdisplay(file, "# reset released at %.4f ns", reset_end);
     end
 
-    // Pulse the reset
-    // The register reset acts on a falling edge, so the pin starts high.
+    // Hold the reset from power-up
+    // RST_N is low from the start, as on the chip, and is released before the
+    // first clock edges. It leaves its unknown power-up value in the first
+    // delta step, so that the counters' falling-edge reset sees it.
     initial begin
-        #(RESET_START) rst_n = 1'b0;
-        #(reset_end - RESET_START) rst_n = 1'b1;
+        #0 rst_n = 1'b0;
+        #(reset_end) rst_n = 1'b1;
     end
 
     // Write every rail change

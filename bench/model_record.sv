@@ -4,12 +4,13 @@
 
 module model_record;
 
+    import edemix_record::*;
+
     localparam int  BITS = 40;
-    localparam real RESET_START = 1.0;
     localparam real RESET_END = 20.0;
 
     wire  ck1, ck2;
-    logic rst_n = 1'b1;
+    logic rst_n;
     logic mode = 1'b0;
     wire  [39:0] d;
     wire  [39:0] d_complement;
@@ -31,14 +32,6 @@ module model_record;
     edemix_logic logic_core (.CK1(ck1), .CK2(ck2), .RST_N(rst_n), .MODE(mode), .T(d), .C(d_complement));
     edemix_model model (.D(d_late), .IDIFF(idiff));
     edemix_model #(.OVERRIDE("edemix_reference")) reference (.D(d_reference), .IDIFF(idiff_reference));
-
-    // Read a real plusarg or stop
-    function automatic real real_argument(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value))
-            $fatal(1, "model_record: +%s is missing", name);
-        return value;
-    endfunction
 
     // Read the mean logic arrival of each clock at one corner
     // A line reads: corner clock rail bit min_rise max_rise min_fall max_fall,
@@ -102,17 +95,17 @@ module model_record;
 
     // Read the run settings
     initial begin
-        f1 = real_argument("f1");
-        f2 = real_argument("f2");
-        start = real_argument("start");
-        stop = real_argument("end");
+        f1 = real_argument("model_record", "f1");
+        f2 = real_argument("model_record", "f2");
+        start = real_argument("model_record", "start");
+        stop = real_argument("model_record", "end");
         if (!$value$plusargs("intervals=%d", intervals)) $fatal(1, "model_record: +intervals is missing");
-        if (!$value$plusargs("out=%s", out_path)) $fatal(1, "model_record: +out is missing");
+        out_path = text_argument("model_record", "out");
         if (!$value$plusargs("mode=%d", mode_value)) mode_value = 0;
         mode = mode_value != 0;
         mean_arrival = '{0.0, 0.0};
         if ($value$plusargs("arrivals=%s", arrivals_path)) begin
-            if (!$value$plusargs("corner=%s", corner)) $fatal(1, "model_record: +corner is missing");
+            corner = text_argument("model_record", "corner");
             read_arrivals();
         end
         if ($value$plusargs("switching=%s", switching_path)) begin
@@ -121,11 +114,13 @@ module model_record;
         end
     end
 
-    // Pulse the reset
-    // The register reset acts on a falling edge, so the pin starts high.
+    // Hold the reset from power-up
+    // RST_N is low from the start, as on the chip, and is released before the
+    // first clock edges. It leaves its unknown power-up value in the first
+    // delta step, so that the counters' falling-edge reset sees it.
     initial begin
-        #(RESET_START) rst_n = 1'b0;
-        #(RESET_END - RESET_START) rst_n = 1'b1;
+        #0 rst_n = 1'b0;
+        #(RESET_END) rst_n = 1'b1;
     end
 
     // Move the reference by the mean arrival of the clock that moved each bit

@@ -1,6 +1,27 @@
-// edemix record clock
+// edemix record clock and arguments
 
 `timescale 1ns/1fs
+
+// Run settings of the record benches
+package edemix_record;
+
+    // Read a real plusarg or stop
+    function automatic real real_argument(input string bench, input string name);
+        real value;
+        if (!$value$plusargs({name, "=%f"}, value))
+            $fatal(1, "%s: +%s is missing", bench, name);
+        return value;
+    endfunction
+
+    // Read a text plusarg or stop
+    function automatic string text_argument(input string bench, input string name);
+        string value;
+        if (!$value$plusargs({name, "=%s"}, value))
+            $fatal(1, "%s: +%s is missing", bench, name);
+        return value;
+    endfunction
+
+endpackage
 
 // Clock from absolute edge times
 // Each rising edge sits at +first plus a whole number of periods of ten times
@@ -16,10 +37,8 @@ module edemix_record_clock #(parameter string FREQUENCY = "f1") (
 
     initial begin
         clock = 1'b0;
-        if (!$value$plusargs({FREQUENCY, "=%f"}, frequency))
-            $fatal(1, "edemix_record_clock: +%s is missing", FREQUENCY);
-        if (!$value$plusargs("first=%f", first_edge))
-            $fatal(1, "edemix_record_clock: +first is missing");
+        frequency = edemix_record::real_argument("edemix_record_clock", FREQUENCY);
+        first_edge = edemix_record::real_argument("edemix_record_clock", "first");
         period = 1.0e9 / (10.0 * frequency);
         for (longint i = 0; ; i++) begin
             next = first_edge + i * period;

@@ -82,13 +82,13 @@ proc recordTest::run {} {
     puts "record_test: holding recorded edges to the STA window"
     set path [writeRecord [file join $scratch inside.txt] \
         [concat [quietRails] {"31.1000 T 0 1" "31.1100 C 0 0"}]]
-    set edges [record::readEdges $path 30.0 100.0]
+    set edges [record::readEdges $path 20.0 100.0]
     check "an edge 1.1 ns after a clock edge passes" \
         [expr {![catch {record::check $edges [windows] $options typical} message]}] \
         [expr {[info exists message] ? $message : ""}]
     set path [writeRecord [file join $scratch early.txt] \
         [concat [quietRails] {"30.9700 T 0 1" "30.9800 C 0 0"}]]
-    set edges [record::readEdges $path 30.0 100.0]
+    set edges [record::readEdges $path 20.0 100.0]
     expectError "an edge 0.03 ns before the earliest arrival fails" "2 of 2 recorded edges fall outside*" {
         record::check $edges [windows] $options typical
     }
@@ -96,21 +96,24 @@ proc recordTest::run {} {
     # Refuse broken records
     puts "record_test: refusing broken records"
     set path [writeRecord [file join $scratch short.txt] [quietRails] 0]
-    expectError "a record with no end mark fails" "*ends before*" { record::readEdges $path 30.0 100.0 }
+    expectError "a record with no end mark fails" "*ends before*" { record::readEdges $path 20.0 100.0 }
     set path [writeRecord [file join $scratch unknown.txt] [lrange [quietRails] 2 end]]
-    expectError "a rail unknown at the first edge fails" "T0 is 'x'*" { record::readEdges $path 30.0 100.0 }
+    expectError "a rail unknown at the reset's release fails" "T0 is 'x' when the reset is released" { record::readEdges $path 20.0 100.0 }
+    set path [writeRecord [file join $scratch equal.txt] [concat [quietRails] {"1.6000 C 0 0"}]]
+    set edges [record::readEdges $path 20.0 100.0]
+    expectError "rails equal after reset fail" "T0 and C0 are equal after reset" { record::pairs $edges }
     set path [writeRecord [file join $scratch lone.txt] [concat [quietRails] {"31.1000 T 0 1"}]]
-    set edges [record::readEdges $path 30.0 100.0]
+    set edges [record::readEdges $path 20.0 100.0]
     expectError "a true rail that moves alone and stays fails" "T0 and C0 are equal at the end*" { record::pairs $edges }
     set path [writeRecord [file join $scratch stuck.txt] [concat [quietRails] {"31.1000 T 0 1" "33.1000 C 0 0"}]]
-    set edges [record::readEdges $path 30.0 100.0]
+    set edges [record::readEdges $path 20.0 100.0]
     expectError "rails equal for 2 ns fail" "T0 and C0 stay equal from 31.1000 to 33.1000 ns" { record::pairs $edges }
 
     # Tell transitions from glitches
     puts "record_test: pairing the rails"
     set path [writeRecord [file join $scratch glitch.txt] \
         [concat [quietRails] {"31.1000 T 0 1" "31.2000 T 0 0" "41.1000 C 0 0" "41.1200 T 0 1"}]]
-    set edges [record::readEdges $path 30.0 100.0]
+    set edges [record::readEdges $path 20.0 100.0]
     lassign [record::pairs $edges] events glitches
     check "a pulse on one rail is a glitch, not a transition" \
         [expr {[llength $glitches] == 1 && [llength $events] == 1}] "events $events, glitches $glitches"
@@ -119,11 +122,22 @@ proc recordTest::run {} {
         [expr {abs($time - 41.11) < 1e-9 && $bit == 0 && $level == 1 && abs($skew - 0.02) < 1e-9}] \
         "time $time, bit $bit, level $level, skew $skew"
 
+    # Start the switching instants at the reset levels
+    puts "record_test: writing the switching instants"
+    lassign [record::pairs $edges] events glitches initial
+    set path [record::writeSwitching [file join $scratch switching.txt] $events $initial 0.0]
+    set channel [open $path]
+    set lines [lsearch -all -inline -not -glob [split [read $channel] \n] "#*"]
+    close $channel
+    check "the switching instants start with every bit's reset level at time zero" \
+        [expr {[lindex $lines 0] eq "0.0000 0 0" && [lindex $lines 1] eq "0.0000 1 0" && [lindex $lines 40] eq "41.1100 0 1"}] \
+        "[lrange $lines 0 1] ... [lindex $lines 40]"
+
     # Write the rails
     puts "record_test: writing the rails"
     set path [writeRecord [file join $scratch close.txt] \
         [concat [quietRails] {"31.1000 T 0 1" "31.1000 C 0 0" "31.2000 T 0 0" "31.2000 C 0 1"}]]
-    set edges [record::readEdges $path 30.0 100.0]
+    set edges [record::readEdges $path 20.0 100.0]
     set slews [dict create]
     foreach rail {T C} {
         for {set bit 0} {$bit < 40} {incr bit} { dict set slews $rail $bit {0.12 0.12} }

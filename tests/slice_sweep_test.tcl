@@ -155,7 +155,8 @@ proc sliceTest::main {} {
     puts "case: the RTL with no delay over 1 us"
     set options [dict merge $sweep::defaults [dict create end 1.0e-6]]
     lassign [sweep::runLogic [file join $scratch logic] $options] record stop
-    set changes [sweep::readChanges $record $model::recordFirst $stop]
+    lassign [sweep::readChanges $record $model::recordFirst $stop] changes reset
+    check "the RTL record gives every bit a reset level" [expr {[llength $reset] == 40}] "[llength $reset] levels"
     lassign [sweep::attribute $changes 5e6 2.75e6 $model::recordFirst] edges coincident
     set clocks [lsort -unique [lmap edge $edges { lindex $edge 1 }]]
     set bits [llength [lsort -unique [lmap edge $edges { lindex $edge 2 }]]]
@@ -253,19 +254,19 @@ proc sliceTest::main {} {
 
     # Written instants
     puts "case: the written instants"
-    set path [sweep::writeInstants [file join $scratch switching.txt] [instants $edges $lateTable 1] 1]
+    set path [sweep::writeInstants [file join $scratch switching.txt] [instants $edges $lateTable 1] $reset 1]
     set channel [open $path]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
     set body [lsearch -all -inline -not -glob $lines "#*"]
     set times [lmap line $body { lindex $line 0 }]
-    set ok [expr {[lindex $lines end] eq "# end of instants" && [llength $body] == [llength $edges]
-        && $times eq [lsort -real $times]}]
+    set ok [expr {[lindex $lines end] eq "# end of instants" && [llength $body] == [llength $edges] + 40
+        && $times eq [lsort -real $times] && [lindex $body 39] eq "0.0000 39 [lindex $reset 39]"}]
     foreach line $body {
         if {![regexp {^\d+\.\d{4} \d+ [01]$} $line]} { set ok 0 }
     }
-    check "instants written sorted, in the model's form, with the end line" $ok \
-        "[llength $body] lines for [llength $edges] changes, last '[lindex $lines end]'"
+    check "instants written sorted after the reset levels, in the model's form, with the end line" $ok \
+        "[llength $body] lines for [llength $edges] changes and 40 reset levels, last '[lindex $lines end]'"
     set crossed [list [list 1 0.1 -60.0] [list 0.5 0.05 -66.0] [list 0 0.0 -80.0]]
     set limit [sweep::crossing $crossed -70.0]
     check "the curve crosses -70 dBc between its neighbouring points" \

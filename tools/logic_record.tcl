@@ -25,13 +25,14 @@ namespace eval record {
     variable tolerance 0.010
 
     variable defaults [dict create folder {} vddd {} f1 {} f2 {} mode 0 first {} reset {} end {} \
-        flow {} rails {} switching {} skew_gain 0.0 level {} breakpoints 0]
+        flow {} rails {} switching {} skew_gain 0.0 level {} breakpoints 0 held {}]
 }
 
 # Command line
 proc record::usage {} {
     return "usage: tclsh logic_record.tcl -folder DIR -vddd V -f1 HZ -f2 HZ -first NS -reset NS -end NS\
-        \[-mode 0|1\] \[-flow DIR\] \[-rails FILE -level V \[-breakpoints 0|1\]\] \[-switching FILE \[-skew_gain K\]\]"
+        \[-mode 0|1\] \[-flow DIR\] \[-rails FILE -level V \[-breakpoints 0|1\]\] \[-switching FILE \[-skew_gain K\]\]\
+        \[-held FILE\]"
 }
 
 proc record::parseArguments {arguments} {
@@ -82,30 +83,46 @@ proc record::readFlowFile {flow name} {
     return $text
 }
 
-# STA window of every rail
-# A line reads: corner clock rail bit min_rise max_rise min_fall max_fall, in ns.
-proc record::readArrivals {flow corner} {
-    variable bits
-    set windows [dict create]
-    foreach line [split [readFlowFile $flow edemix_arrivals.txt] \n] {
+# Lines of one corner in a table of the flow
+# Each line holds the corner, then the names and numbers of the columns given,
+# numbers in ns. Returns the lines of the corner without it.
+proc record::readTable {flow name corner names numbers} {
+    set lines {}
+    set width [expr {1 + $names + $numbers}]
+    foreach line [split [readFlowFile $flow $name] \n] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        if {[llength $line] != 8} { error "unparsed arrival line '$line'" }
-        lassign $line name clock rail bit minRise maxRise minFall maxFall
-        foreach value [lrange $line 4 end] {
-            if {![string is double -strict $value]} { error "unparsed arrival line '$line'" }
+        if {[llength $line] != $width} { error "unparsed line '$line' in $name" }
+        foreach value [lrange $line end-[expr {$numbers - 1}] end] {
+            if {![string is double -strict $value] || $value < 0} { error "unparsed line '$line' in $name" }
         }
-        if {$name ne $corner} continue
-        dict set windows $clock $rail $bit [list 1 $minRise $maxRise 0 $minFall $maxFall]
+        if {[lindex $line 0] eq $corner} { lappend lines [lrange $line 1 end] }
     }
-    foreach clock {CK1 CK2} {
+    return $lines
+}
+
+# Check that a table holds every rail and bit
+proc record::checkComplete {table name corner keys} {
+    variable bits
+    foreach key $keys {
         foreach rail {T C} {
             for {set bit 0} {$bit < $bits} {incr bit} {
-                if {![dict exists $windows $clock $rail $bit]} {
-                    error "edemix_arrivals.txt has no $corner arrival of $rail$bit after $clock"
+                if {![dict exists $table {*}$key $rail $bit]} {
+                    error "$name has no $corner line of $rail$bit[expr {$key eq "" ? "" : " after $key"}]"
                 }
             }
         }
     }
+}
+
+# STA window of every rail
+# A line reads: corner clock rail bit min_rise max_rise min_fall max_fall, in ns.
+proc record::readArrivals {flow corner} {
+    set windows [dict create]
+    foreach line [readTable $flow edemix_arrivals.txt $corner 3 4] {
+        lassign $line clock rail bit minRise maxRise minFall maxFall
+        dict set windows $clock $rail $bit [list 1 $minRise $maxRise 0 $minFall $maxFall]
+    }
+    checkComplete $windows edemix_arrivals.txt $corner {CK1 CK2}
     return $windows
 }
 
@@ -113,23 +130,13 @@ proc record::readArrivals {flow corner} {
 # A line reads: corner rail bit rise_slew fall_slew, in ns between the 20 % and
 # 80 % points.
 proc record::readSlews {flow corner} {
-    variable bits
     set slews [dict create]
-    foreach line [split [readFlowFile $flow edemix_slews.txt] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        if {[llength $line] != 5} { error "unparsed slew line '$line'" }
-        lassign $line name rail bit rise fall
-        if {![string is double -strict $rise] || ![string is double -strict $fall] || $rise <= 0 || $fall <= 0} {
-            error "unparsed slew line '$line'"
-        }
-        if {$name ne $corner} continue
+    foreach line [readTable $flow edemix_slews.txt $corner 2 2] {
+        lassign $line rail bit rise fall
+        if {$rise <= 0 || $fall <= 0} { error "a slew of $rail$bit at $corner in edemix_slews.txt is not positive" }
         dict set slews $rail $bit [list $rise $fall]
     }
-    foreach rail {T C} {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            if {![dict exists $slews $rail $bit]} { error "edemix_slews.txt has no $corner slew of $rail$bit" }
-        }
-    }
+    checkComplete $slews edemix_slews.txt $corner {{}}
     return $slews
 }
 
@@ -183,9 +190,10 @@ proc record::simulate {options corner} {
 }
 
 # Read the recorded edges
-# Returns a dict rail -> bit -> list of {time level}, with the level at the
-# first clock edge as the first entry at time zero.
-proc record::readEdges {path first stop} {
+# The reset holds every register from time zero, and a rail's last change
+# before its release is its reset level. Returns a dict rail -> bit -> list of
+# {time level}, with the reset level as the first entry at time zero.
+proc record::readEdges {path release stop} {
     variable bits
     set channel [open $path]
     set text [read $channel]
@@ -205,7 +213,7 @@ proc record::readEdges {path first stop} {
         if {[scan $line "%f %s %d %s" time rail bit level] != 4 || ![info exists levels($rail,$bit)]} {
             error "unparsed record line '$line'"
         }
-        if {$time < $first} {
+        if {$time < $release} {
             set levels($rail,$bit) $level
             continue
         }
@@ -213,12 +221,12 @@ proc record::readEdges {path first stop} {
         lappend lists($rail,$bit) [list $time $level]
     }
 
-    # Start each rail from its level at the first edge
+    # Start each rail from its reset level
     set edges [dict create]
     foreach rail {T C} {
         for {set bit 0} {$bit < $bits} {incr bit} {
             set level $levels($rail,$bit)
-            if {$level ni {0 1}} { error "$rail$bit is '$level' at the first clock edge" }
+            if {$level ni {0 1}} { error "$rail$bit is '$level' when the reset is released" }
             dict set edges $rail $bit [linsert $lists($rail,$bit) 0 [list 0.0 $level]]
         }
     }
@@ -334,18 +342,37 @@ proc record::writeRails {path edges slews level breakpoints} {
     return $path
 }
 
+# Write the rails held in reset
+# Each rail holds its reset level times the logic supply node VDDD, as the
+# logic's outputs follow their supply while RST_N stays low.
+proc record::writeHeldRails {path initial} {
+    set channel [open $path w]
+    puts $channel "* edemix logic rails held in reset, from the routed logic's record"
+    puts $channel "* Written by tools/logic_record.tcl for one bench run. Do not edit or commit."
+    set bit 0
+    foreach level $initial {
+        puts $channel "BT$bit T$bit 0 V=[expr {$level}]*v(VDDD)"
+        puts $channel "BC$bit C$bit 0 V=[expr {1 - $level}]*v(VDDD)"
+        incr bit
+    }
+    close $channel
+    puts "record: wrote [file tail $path] with every rail held at its reset level"
+    return $path
+}
+
 # Pair the two rails of every bit
 # A bit moves when both rails have moved and T and C differ again with the
 # other level, at the mean of the two rails' last moves. A rail that moves
 # and returns while the other stays is a glitch of the logic. The transient
-# takes it as recorded, and the model does not see it. T and C may stay equal
-# for at most a nanosecond, the reset state before the first edges aside.
+# takes it as recorded, and the model does not see it. T and C differ from
+# reset and may stay equal for at most a nanosecond.
 # Returns the events {time bit level skew}, skew being T minus C, and the
-# glitches {time bit rail width}.
+# glitches {time bit rail width}, and the level of every bit from reset.
 proc record::pairs {edges} {
     variable bits
     set events {}
     set glitches {}
+    set initial {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         set moves {}
         foreach rail {T C} {
@@ -357,8 +384,10 @@ proc record::pairs {edges} {
         set level(C) [lindex [dict get $edges C $bit] 0 1]
         set last(T) 0.0
         set last(C) 0.0
-        set valid [expr {$level(T) != $level(C)}]
-        set value [expr {$valid ? $level(T) : "reset"}]
+        if {$level(T) == $level(C)} { error "T$bit and C$bit are equal after reset" }
+        set valid 1
+        set value $level(T)
+        lappend initial $value
         set left 0.0
         foreach move [lsort -real -index 0 $moves] {
             lassign $move time rail next
@@ -371,16 +400,10 @@ proc record::pairs {edges} {
                 }
                 continue
             }
-            if {!$valid && $left > 0.0 && $time - $left > 1.0} {
+            if {!$valid && $time - $left > 1.0} {
                 error [format "T%d and C%d stay equal from %.4f to %.4f ns" $bit $bit $left $time]
             }
             set valid 1
-            if {$value eq "reset"} {
-                # Leave the reset state, where both rails are low
-                set value $level(T)
-                if {$value} { lappend events [list $time $bit 1 0.0] }
-                continue
-            }
             if {$level(T) == $value} {
                 lappend glitches [list $left $bit $rail [expr {$time - $left}]]
                 continue
@@ -393,17 +416,23 @@ proc record::pairs {edges} {
             error [format "T%d and C%d are equal at the end of the record" $bit $bit]
         }
     }
-    return [list [lsort -real -index 0 $events] $glitches]
+    return [list [lsort -real -index 0 $events] $glitches $initial]
 }
 
 # Write the switching instants for the model
 # The switch block moves each pair at the mean of its rails' crossings, plus
 # skew_gain times the rising rail's time less the falling rail's, as the drivers
-# bench measures it. T rises in a rising bit and C in a falling one.
-proc record::writeSwitching {path events skewGain} {
+# bench measures it. T rises in a rising bit and C in a falling one. The
+# reset level of every bit comes first, at time zero.
+proc record::writeSwitching {path events initial skewGain} {
     set channel [open $path w]
     puts $channel "# edemix switching instants from the routed logic's recorded edges"
     puts $channel "# Written by tools/logic_record.tcl for one bench run: time_ns bit level"
+    set bit 0
+    foreach level $initial {
+        puts $channel [format "%.4f %d %d" 0.0 $bit $level]
+        incr bit
+    }
     set largest 0.0
     set instants {}
     foreach event $events {
@@ -424,32 +453,6 @@ proc record::writeSwitching {path events skewGain} {
     return $path
 }
 
-# Start the rails steered
-# The registers reset to zero, so both rails of every bit are low until each
-# counter has seen an edge, and every pair is off. A transient that starts
-# there drops every unit drain and takes over a microsecond to settle VBN,
-# into the window of the spectrum. The rails of the bench therefore start at
-# the level that the first edges give them: a rail whose first move leaves
-# the reset state starts at its new level and loses that move. Returns the
-# edges and the count of rails changed.
-proc record::steerFromStart {edges} {
-    variable bits
-    set changed 0
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set true [dict get $edges T $bit]
-        set complement [dict get $edges C $bit]
-        if {[lindex $true 0 1] != 0 || [lindex $complement 0 1] != 0} continue
-        set firstTrue [expr {[llength $true] > 1 ? [lindex $true 1 0] : Inf}]
-        set firstComplement [expr {[llength $complement] > 1 ? [lindex $complement 1 0] : Inf}]
-        set rail [expr {$firstTrue <= $firstComplement ? "T" : "C"}]
-        set list [dict get $edges $rail $bit]
-        if {[llength $list] < 2} { error "neither rail of bit $bit leaves the reset state" }
-        dict set edges $rail $bit [lreplace $list 0 1 [list 0.0 1]]
-        incr changed
-    }
-    return [list $edges $changed]
-}
-
 # Record, check and write
 proc record::make {arguments} {
     set options [parseArguments $arguments]
@@ -457,21 +460,22 @@ proc record::make {arguments} {
     set flow [dict get $options flow]
     set windows [readArrivals $flow $corner]
     set record [simulate $options $corner]
-    set edges [readEdges $record [dict get $options first] [dict get $options end]]
+    set edges [readEdges $record [dict get $options reset] [dict get $options end]]
     check $edges $windows $options $corner
-    lassign [pairs $edges] events glitches
+    lassign [pairs $edges] events glitches initial
     set widest 0.0
     foreach glitch $glitches { set widest [expr {max($widest, [lindex $glitch 3])}] }
     puts [format "record: %d bit transitions, %d glitches on one rail, the widest %.4f ns" \
         [llength $events] [llength $glitches] $widest]
     if {[dict get $options rails] ne ""} {
-        lassign [steerFromStart $edges] steered changed
-        puts "record: $changed rails start at the level of their first edge in place of the reset state"
-        writeRails [dict get $options rails] $steered [readSlews $flow $corner] [dict get $options level] \
+        writeRails [dict get $options rails] $edges [readSlews $flow $corner] [dict get $options level] \
             [dict get $options breakpoints]
     }
     if {[dict get $options switching] ne ""} {
-        writeSwitching [dict get $options switching] $events [dict get $options skew_gain]
+        writeSwitching [dict get $options switching] $events $initial [dict get $options skew_gain]
+    }
+    if {[dict get $options held] ne ""} {
+        writeHeldRails [dict get $options held] $initial
     }
     return [dict create corner $corner edges [llength $events]]
 }

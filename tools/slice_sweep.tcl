@@ -231,7 +231,8 @@ proc sweep::runLogic {folder options} {
 # A line of the record holds time, rail, bit and level, and the model steers
 # each bit by its true rail. Changes before the first clock edge are the
 # reset. A bit may change more than once in one time step, and only its last
-# level there counts. Returns the changes {time bit level} in time order.
+# level there counts. Returns the changes {time bit level} in time order and
+# the reset level of every bit.
 proc sweep::readChanges {path first stop} {
     variable bits
     if {![file readable $path]} { error "the RTL record bench wrote no record '$path'" }
@@ -259,11 +260,11 @@ proc sweep::readChanges {path first stop} {
         dict set steps [format %.6f $time] $bit $value
     }
 
-    # Start every bit at the model's reset level
+    # Keep the reset level of every bit
+    set reset {}
     for {set bit 0} {$bit < $bits} {incr bit} {
-        if {$level($bit) ne "0"} {
-            error "bit $bit is '$level($bit)' at the first clock edge, where the model starts it at 0"
-        }
+        if {$level($bit) ni {0 1}} { error "bit $bit is '$level($bit)' at the first clock edge" }
+        lappend reset $level($bit)
     }
 
     # Keep the changes of level
@@ -276,7 +277,7 @@ proc sweep::readChanges {path first stop} {
         }
     }
     if {[llength $changes] == 0} { error "the RTL record holds no bit change" }
-    return $changes
+    return [list $changes $reset]
 }
 
 # Find the clock edge of every change
@@ -352,8 +353,8 @@ proc sweep::spread {instants} {
 
 # Write the instants in the model's switching form
 # Each bit must keep the order of its changes, or the model would play them
-# in another order.
-proc sweep::writeInstants {path instants factor} {
+# in another order. The reset level of every bit comes first, at time zero.
+proc sweep::writeInstants {path instants reset factor} {
     foreach instant $instants {
         lassign $instant time bit
         if {[info exists last($bit)] && $time <= $last($bit)} {
@@ -364,6 +365,11 @@ proc sweep::writeInstants {path instants factor} {
     set channel [open $path w]
     puts $channel "# edemix switching instants from the RTL and the arrival table, factor $factor"
     puts $channel "# Written by tools/slice_sweep.tcl for one sweep run: time_ns bit level"
+    set bit 0
+    foreach level $reset {
+        puts $channel [format "%.4f %d %d" 0.0 $bit $level]
+        incr bit
+    }
     foreach instant [lsort -real -index 0 $instants] {
         puts $channel [format "%.4f %d %d" {*}[lrange $instant 0 2]]
     }
@@ -393,7 +399,7 @@ proc sweep::prepare {options table} {
 
     # Run and read the RTL
     lassign [runLogic [file join $folder logic] $options] record stop
-    set changes [readChanges $record $model::recordFirst $stop]
+    lassign [readChanges $record $model::recordFirst $stop] changes reset
     lassign [attribute $changes [dict get $options f1] [dict get $options f2] $model::recordFirst] edges coincident
     puts [format "sweep: %d bit changes on clock edges, %d of them where CK1 and CK2 coincide, taken as CK1's" \
         [llength $edges] $coincident]
@@ -409,7 +415,7 @@ proc sweep::prepare {options table} {
             set moved [offset $delays [dict get $options offsets] $factor]
         }
         set instants [instants $edges $moved]
-        set switching [writeInstants [file join $runFolder switching.txt] $instants $factor]
+        set switching [writeInstants [file join $runFolder switching.txt] $instants $reset $factor]
         lassign [spread $instants] largest label partial
         puts [format "sweep: factor %s, largest spread %.4f ns at %s, %d groups short of five slices" \
             $factor $largest $label $partial]
