@@ -2,7 +2,7 @@ edemix range step
 
 * Defaults, overridden per corner and row
 .param vdd=1.2 vddd=1.2 sum_mode=0
-.param f1=5e6 f2=4e6 tck=30n tstep=1.5u
+.param f1=5e6 f2=4e6 tck=30n tstep=1.5u ramp=0
 
 * Simulator settings
 * KLU, the looser absolute tolerances and the 10 ns step limit cut CPU time

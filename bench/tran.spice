@@ -2,7 +2,7 @@ edemix whole circuit transient
 
 * Defaults, overridden per corner and row
 .param vdd=1.2 vddd=1.2 range_high=1 sum_mode=0
-.param f1=5e6 f2=2.75e6 tck=30n
+.param f1=5e6 f2=2.75e6 tck=30n ramp=0
 
 * Simulator settings
 * make floor compares this setting with reltol 1e-4, trtol 1 and a breakpoint

@@ -1,17 +1,19 @@
 * Whole-circuit bench netlist
-* Shared by the tran and range decks, which set vdd, vddd, f1, f2 and tck,
-* drive RANGESRC, include the circuits and the logic rails.
+* Shared by the tran, range and startup decks, which set vdd, vddd, f1, f2,
+* tck and ramp, drive RANGESRC, include the circuits and the logic rails.
 
 * Supplies
-* The reference is fed from VDDA, so the analog power includes it.
-VDDA SUPA 0 {vdd}
+* The reference is fed from VDDA, so the analog power includes it. A ramp of
+* zero holds both supplies and the reference at their values from the start,
+* and any other ramps all three up from zero over that time.
+VDDA SUPA 0 PWL(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})
 RDDA SUPA VDDA 0.5
-VDDD SUPD 0 {vddd}
+VDDD SUPD 0 PWL(0 {ramp > 0 ? 0 : vddd} {max(ramp, 1n)} {vddd})
 RDDD SUPD VDDD 0.5
 
 * Reference and range pin
 * The deck drives RANGESRC.
-IREF VDDA IREF 100u
+IREF VDDA IREF PWL(0 {ramp > 0 ? 0 : 100u} {max(ramp, 1n)} 100u)
 RREF VDDA IREF 10meg
 RRANGE RANGESRC RANGE 1k
 

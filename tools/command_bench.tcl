@@ -199,6 +199,47 @@ proc bench::tranBench {folder} {
     post tran_post.tcl $folder
 }
 
+# Start-up from power-up
+# The deck holds each rail at its reset level while VDDA, VDDD and the
+# reference ramp up with RST_N low, and its clocks start after the run. The
+# reset levels come from a short record of the routed logic of its own, with
+# the reset released 10 ns before the first clock edges. The start-up time is
+# the latest of the three settling times. A run that ends unsettled fails.
+proc bench::startupBench {folder} {
+    variable benchReset
+    set values [runValues startup.spice]
+    set deck [makeDeck startup.spice [file join $folder deck_startup.spice] {} $values]
+    set first [expr {$benchReset + 10.0}]
+    record::make [list -folder [file join $folder record] -vddd [spiceNumber [dict get $values vddd]] \
+        -f1 [spiceNumber [dict get $values f1]] -f2 [spiceNumber [dict get $values f2]] \
+        -mode [expr {[spiceNumber [dict get $values sum_mode]] > 0.5}] \
+        -first $first -reset $benchReset -end [expr {$first + 20.0}] -held [file join $folder rails.spice]]
+    set log [simulateHere $folder $deck [file join $folder startup.log]]
+
+    # Read the settling times
+    set figures [dict create]
+    foreach line [split [parameters::readLog $log] \n] {
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    set times {}
+    foreach name {vbn vbc output} {
+        foreach kind {settle_us drift} {
+            if {![dict exists $figures ${name}_$kind]} { error "startup.log holds no ${name}_$kind" }
+        }
+        if {[dict get $figures ${name}_drift] > 2e-4} {
+            error [format "%s still moves by %.2g of its final value over the last 2 us" $name \
+                [dict get $figures ${name}_drift]]
+        }
+        puts [format "startup: %s within 0.1 %% after %.3f us" $name [dict get $figures ${name}_settle_us]]
+        lappend times [dict get $figures ${name}_settle_us]
+    }
+    puts [format "startup: VBN %.4f V, VBC %.4f V, output %.2f uA at the end" [dict get $figures vbn_final_v] \
+        [dict get $figures vbc_final_v] [dict get $figures idiff_final_ua]]
+    puts [format "startup_us = %.4f" [tcl::mathfunc::max {*}$times]]
+}
+
 # Range step
 proc bench::rangeBench {folder} {
     wholeCircuit $folder range.spice
@@ -274,10 +315,10 @@ proc bench::agreementBench {folder} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set name [lindex $argv 0]
-    set procedures {tran tranBench range rangeBench model modelBench evenorder evenOrderBench
-        agreement agreementBench}
+    set procedures {tran tranBench range rangeBench startup startupBench model modelBench
+        evenorder evenOrderBench agreement agreementBench}
     if {[llength $argv] != 1 || ![dict exists $procedures $name]} {
-        puts stderr "usage: tclsh command_bench.tcl tran|range|model|evenorder|agreement"
+        puts stderr "usage: tclsh command_bench.tcl tran|range|startup|model|evenorder|agreement"
         exit 1
     }
     if {[catch {
