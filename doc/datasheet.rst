@@ -124,7 +124,56 @@ Bias
    Sink 100 uA from IREF with a source that stays in compliance at the pin voltage. In the dc bench of the sign-off run named under Results (extracted slice), the pin sits between 0.41 V (fast_hot, low range) and 0.94 V (slow_cold, high range). The benches feed IREF from VDDA through an ideal 100 uA source with 10 Mohm in parallel, so the noise of your reference adds to the noise figures below.
 
 Reset and clocks
-   Pull RST_N low to set both counters to their start state, and release it away from the clock edges. The whole-circuit bench's logic record releases it 10 ns before the first edge. A counter that starts in an illegal state is brought into its cycle within four clocks, so the IP also recovers without a reset. The logic's registers reset to zero, so both rails of every bit stay low and every switch pair is off until each counter has seen its first edge. The unit drains then fall, and the bias lines take their time to recover. In a tt transient that started from this state (run outside CI with the extracted slice), the output from 0.5 to 0.75 us still differed from the same stretch one common period later by 11 uA rms, against a tone of 0.535 mA peak, and by 3.9 uA from 0.75 to 1 us, so allow at least 1 us after the first edges of both clocks before you rely on the output. The whole-circuit benches start their rails at the levels of the first edges, so their figures do not include this start. The benches place each clock edge as a 0.2 ns ramp. MODE and RANGE are static pins. After a RANGE change, the range bench measures the new amplitude from 1.5 us on.
+   Hold RST_N low while the supplies come up, and release it away from the clock edges. The reset sets both counters to their first state and every register of the slice logic to its level in that state, so every bit has complementary rails from reset and every switch pair steers its weight before the first clock edge. The whole-circuit benches hold RST_N low from time zero and release it 10 ns before the first edges of both clocks. A counter that starts in an illegal state is brought into its cycle within four clocks, so the IP also recovers without a reset, but its rails may then turn pairs off until the first edges. The benches place each clock edge as a 0.2 ns ramp. MODE and RANGE are static pins. After a RANGE change, the range bench measures the new amplitude from 1.5 us on.
+
+Start-up
+   The startup bench ramps VDDA, VDDD and IREF from zero to their values over 1 us with RST_N low, every rail at its reset level times the logic supply, and the clocks idle. It gives the time from the start of the ramp until VBN and VBC are within 0.1 % of their final values and the output within 0.1 % of full scale of its final value. The plan allows 5 us, which the project row startup holds at every corner and range. The figures below come from `signoff sim` runs of the startup bench outside CI, on the extracted slice with the other blocks as schematics.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Range
+        - VBN
+        - VBC
+        - Output
+        - startup_us
+      * - tt
+        - high
+        - 1.907 us
+        - 1.774 us
+        - 2.054 us
+        - 2.054
+      * - tt
+        - low
+        - 1.276 us
+        - 1.292 us
+        - 1.353 us
+        - 1.353
+      * - slow_cold
+        - high
+        - 1.692 us
+        - 1.578 us
+        - 1.866 us
+        - 1.866
+      * - slow_cold
+        - low
+        - 1.383 us
+        - 1.357 us
+        - 1.502 us
+        - 1.502
+      * - fast_hot
+        - high
+        - 2.249 us
+        - 2.096 us
+        - 2.340 us
+        - 2.340
+      * - fast_hot
+        - low
+        - 1.547 us
+        - 1.506 us
+        - 1.589 us
+        - 1.589
 
 Next stage
    The loads return OUTP and OUTN to VDDA, so each output sits between VDDA and about 0.25 V below it at high range. The next stage should sense the voltage between OUTP and OUTN without drawing current. Every figure below was simulated with 1 pF from each output to VSS. The loads and this capacitance form the output pole. In sum mode the residual on the -19 dBc sampling image (1, -9) at 19.75 MHz reads -66.1 dBc (tt tran of the sign-off run named under Results, extracted slice, routed logic record).

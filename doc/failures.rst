@@ -48,7 +48,14 @@ Pin placer stopped with every pin placed
 Interconnect across a module port
    With the routed logic kept as a top level and its slice block, Icarus refused every SDF interconnect delay that crosses into a copy ("Could not find intermodpath"), first from RST_N to the registers. The flow now flattens both final netlists with Yosys into one module, with the copies' cells prefixed slice_0_ to slice_4_, and gives the SDF files the same names. The flattening first left each copy's port nets as aliases joined by assignments, which Icarus refused the same way. The aliases are now removed after every cell is marked to be kept, since the same clean-up had also removed the clock tree's four dummy loads, whose outputs drive nothing.
 
+Reset turned every pair off
+   The slice registers reset to zero, so both rails of every bit were low until each counter had seen its first edge, and every switch pair was off. Started from that state, the tt transient kicked VBN and VBC 54 and 55 mV high when the rails became valid and left the output 1.8 % of full scale off at 0.5 us, where the spectrum window begins. The benches had hidden it by starting each rail at the level of its first edge. Every register is now the kit's flip-flop with both a set and a reset pin, set or reset to its predicate of the counters' first state, so every bit has complementary rails from reset.
+
+Reset levels differ between the copies
+   One set or reset pin chosen for each register cannot serve five identical copies of the slice block, since each slice reads another phase of the counters' first state, and counter B's phase also follows MODE. The block takes one active-low START line a level for each counter, decoded by the top level for each slice, and forms each register's set and reset from them with shared gates, off the clocked path.
+
 Whole-circuit bench
+-------------------
 
 Behavioural rails ran away after their last edge
    A behavioural source's pwl() continues the slope of its last segment past its last point, where a voltage source's PWL holds its last value. Rails whose last edge fell before the end of the transient ramped on to tens of volts, and the output diverged after 8.3 us. Every rail now ends with a point at 1 s at its last level.

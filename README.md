@@ -91,14 +91,16 @@ The unit source is 5 um by 10 um (50 um2) and its cascode 0.5 um by 0.3 um a uni
 
 ## Logic and flow
 
-Each counter registers, on its own clock, the decoded level of every tap of its next state, in four predicate registers a rail. MODE chooses counter B's phase order before those registers, in every slice. Each steering bit leaves the logic as two rails, T and its complement C, and each rail is formed from its own eight registers through the same four kit cells, two sg13g2_a22oi_1, one sg13g2_nand2_1 and one sg13g2_buf_2, which synthesis and the flow keep as they are. Since NOT V(a, b) = W(-a, b) for the codes, the complement of a V bit is the W network with counter A's levels mirrored, and the other way round. tools/logic_network.tcl writes the predicates of both rails from the code table into rtl/edemix_network.svh (`make network`, which `make stimulus` also runs). It searches the covers, the product order and the gate grouping of the complement so that a register change reaches the same gate pin in both rails, and it reaches that for 120 of the 208 register changes that toggle a bit. The registers reset to zero, so both rails of every bit stay low, and every pair is off, until each counter has seen its first edge.
+Each counter registers, on its own clock, the decoded level of every tap of its next state, in four predicate registers a rail. MODE chooses counter B's phase order before those registers, in every slice. Each steering bit leaves the logic as two rails, T and its complement C, and each rail is formed from its own eight registers through the same four kit cells, two sg13g2_a22oi_1, one sg13g2_nand2_1 and one sg13g2_buf_2, which synthesis and the flow keep as they are. Since NOT V(a, b) = W(-a, b) for the codes, the complement of a V bit is the W network with counter A's levels mirrored, and the other way round. tools/logic_network.tcl writes the predicates of both rails from the code table into rtl/edemix_network.svh (`make network`, which `make stimulus` also runs). It searches the covers, the product order and the gate grouping of the complement so that a register change reaches the same gate pin in both rails, and it reaches that for 120 of the 208 register changes that toggle a bit.
+
+Every register of both networks is the same kit cell, sg13g2_sdfbbp_1, the kit's one flip-flop with both a set and a reset pin, with its scan input off. While RST_N is low, each register is set or reset to its predicate of the decoded first state, the state that both counters leave reset in, so every bit has complementary rails from reset and every pair steers its weight before the first clock edge. The first state's level differs between slices, and between the modes for counter B, so the top level decodes it into one active-low START line a level for each counter and slice, and the block's own gates set a register when its predicate holds the low line's level and reset it otherwise. A reset that left both rails low, as the logic had before, turned every pair off and kicked VBN and VBC by about 55 mV when the rails became valid (design review, finding E2).
 
 The eight bits of one slice, with their predicate decoding, their 128 registers and both rails, form one block, edemix_slice_logic (rtl/edemix_slice_logic.sv). Only the levels at its inputs differ between slices. The top level (rtl/edemix_logic.sv) holds the two counters, the level decoders and the MODE selection, and places five named copies of the block, slice_0 to slice_4.
 
 | Port of edemix_slice_logic | Direction | Function |
 | --- | --- | --- |
 | CK1, CK2 | in | Clocks of the A and B registers |
-| RST_N | in | Asynchronous reset of every register |
+| START_A_N, START_B_N | in | One active-low line a level for counter A and for counter B after the MODE selection, low only for the slice's level of the first state while RST_N is low, +H in bit 0 and -H in bit 4 |
 | LEVEL_A, LEVEL_B | in | One-hot levels of the slice's phase of counter A and of counter B after the MODE selection, +H in bit 0 and -H in bit 4 |
 | T[7:0], C[7:0] | out | True and complement rails of the slice's eight steering bits |
 
@@ -112,7 +114,7 @@ slice_skew_ns is the logic's share of the bit timing budget. For every bit of a 
 
 The picture shows the routed logic, 760.32 um by 219.24 um, with the five copies of the slice block framed and named. The counters, decoders and clock roots sit in the rows above the copies, and the rails leave each copy at its bottom edge. `make logic-png` renders it from build/flow with KLayout.
 
-The logic bench (`make logic`, and the command bench logic) runs the RTL around the model in Icarus over a whole common period in both modes, with CK1 and CK2 edges as close together as the clocks allow, and checks both rails of every bit against the code table and every model current against its level. It also runs the reset test, which fails on any unknown output after reset.
+The logic bench (`make logic`, and the command bench logic) runs the RTL around the model in Icarus over a whole common period in both modes, with CK1 and CK2 edges as close together as the clocks allow, and checks both rails of every bit against the code table and every model current against its level. It also samples the rails once after each reset and before the first clock edges, which must read the code of the first state of both counters. The reset test fails on any unknown output after reset and on any bit whose two rails are equal, right after the reset and after every clock edge that follows.
 
 ## Logic record
 
@@ -128,7 +130,9 @@ The kit's cell library has no other views, so at slow_cold (-40 C) and fast_hot 
 
 Icarus 13 drops the kit's ifnone edge paths, and rounds every annotated delay to the kit's 10 ps precision. The record therefore compiles a copy of the kit's cell models, written into its run folder by tools/cell_models.tcl, with those paths made plain and 1 ps precision. Each recorded edge must then lie within the STA minimum and maximum of its rail, clock and direction at that corner, widened by 0.01 ns, after some clock edge in the 5 ns before it, or the record fails with the edges that do not. In the 8.5 us records of the sign-off run the least margin is 0.0098 ns at tt, 0.0153 ns at the slow corner and 0.0062 ns at the fast corner.
 
-The transient drives each rail as a behavioural source with a PWL table, each edge a linear ramp centred on its recorded time over the flow's 20 % to 80 % slew of that rail divided by 0.6. A voltage source would put a breakpoint at every one of some 27,000 corners, where ngspice restarts its step. In a trial on the earlier switch block, run outside CI, the tt transient at reltol 1e-3 took 785 s of transient time with voltage sources and 415 s with behavioural ones, and the floor run compares the behavioural rails with a reference that has every breakpoint (see Numerical floor). Before the first clock edges the record's rails are both low, the reset state. The bench starts each rail at the level of its first edge instead, since a transient that starts with every pair off drops every unit drain and takes over a microsecond to settle VBN, inside the spectrum's window.
+The transient drives each rail as a behavioural source with a PWL table, each edge a linear ramp centred on its recorded time over the flow's 20 % to 80 % slew of that rail divided by 0.6. A voltage source would put a breakpoint at every one of some 27,000 corners, where ngspice restarts its step. In a trial on the earlier switch block, run outside CI, the tt transient at reltol 1e-3 took 785 s of transient time with voltage sources and 415 s with behavioural ones, and the floor run compares the behavioural rails with a reference that has every breakpoint (see Numerical floor).
+
+Each record starts as the chip does. RST_N is low from time zero and is released 10 ns before the first clock edges, and every rail starts at the level that the reset gives it. The record fails when a rail is unknown at the reset's release or when the two rails of a bit are equal there.
 
 The model benches play the same record into the model as switching instants, each at the mean of its T and C edges plus the drivers bench's rising_skew_gain times the rising rail's time less the falling rail's. A rail that moves and returns while the other stays is a glitch of the logic. The transient would take them as they are and the model leaves them out, and the record prints their count. The flat placement's record at tt held 15 of about 0.1 ns, and the 8.5 us records of the sign-off run, with the slice block placed five times, hold none.
 
