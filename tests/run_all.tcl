@@ -7,6 +7,7 @@ set started [clock milliseconds]
 
 set suites {
     tests/weights_test.tcl
+    tests/deck_values_test.tcl
     tests/spectrum_test.tcl
     tests/range_test.tcl
     tests/mismatch_test.tcl

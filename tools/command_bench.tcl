@@ -4,6 +4,7 @@
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] model_parameters.tcl]
 source [file join [file dirname [file normalize [info script]]] logic_record.tcl]
+source [file join [file dirname [file normalize [info script]]] deck_values.tcl]
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -109,37 +110,14 @@ proc bench::simulateHere {folder deck log} {
     }
 }
 
-# SPICE number with a scale suffix
-proc bench::spiceNumber {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpf])?$} $text -> number suffix]
-            || ![string is double -strict $number]} {
-        error "not a number: $text"
-    }
-    if {$suffix eq ""} { return [expr {double($number)}] }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
-}
-
-# Plain parameters of a netlist text, the last value of each name
-proc bench::parameterLines {text} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} continue
-        foreach {-> name value} [regexp -all -inline {(\w+)\s*=\s*([-+0-9.eE]+[a-zA-Z]*)(?=\s|$)} $body] {
-            dict set values [string tolower $name] $value
-        }
-    }
-    return $values
-}
-
 # Values of a whole-circuit run
 # The deck's defaults, then the corner's and the row's values from signoff's
 # header. The clock ramp comes from the shared bench netlist.
 proc bench::runValues {source} {
     variable root
-    set values [parameterLines [parameters::readLog [file join $root bench $source]]]
-    set values [dict merge $values [parameterLines [parameters::readLog [environment SIGNOFF_HEADER]]]]
-    set shared [parameterLines [parameters::readLog [file join $root bench whole_circuit.spice]]]
+    set values [deck::readParameters [file join $root bench $source]]
+    set values [dict merge $values [deck::readParameters [environment SIGNOFF_HEADER]]]
+    set shared [deck::readParameters [file join $root bench whole_circuit.spice]]
     if {![dict exists $shared trise]} { error "bench/whole_circuit.spice sets no trise" }
     dict set values trise [dict get $shared trise]
     foreach name {vddd f1 f2 tck trise sum_mode rail_breakpoints} {
@@ -151,7 +129,7 @@ proc bench::runValues {source} {
 # Stop time of the deck's transient, in ns
 proc bench::stopTime {text} {
     if {![regexp -line {^\s*tran\s+\S+\s+(\S+)} $text -> stop]} { error "the deck has no tran line" }
-    return [expr {[spiceNumber $stop] * 1e9}]
+    return [expr {[deck::spiceNumber $stop] * 1e9}]
 }
 
 # Whole circuit driven by the routed logic's record
@@ -164,14 +142,14 @@ proc bench::wholeCircuit {folder source {replacements {}}} {
     set deckName [file join $folder deck_[file rootname $source].spice]
     set deck [makeDeck $source $deckName $replacements $values]
     set stop [stopTime [parameters::readLog $deck]]
-    set first [expr {1e9 * ([spiceNumber [dict get $values tck]] + 0.5 * [spiceNumber [dict get $values trise]])}]
-    set vddd [spiceNumber [dict get $values vddd]]
+    set first [expr {1e9 * ([deck::spiceNumber [dict get $values tck]] + 0.5 * [deck::spiceNumber [dict get $values trise]])}]
+    set vddd [deck::spiceNumber [dict get $values vddd]]
     record::make [list -folder [file join $folder record] -vddd $vddd \
-        -f1 [spiceNumber [dict get $values f1]] -f2 [spiceNumber [dict get $values f2]] \
-        -mode [expr {[spiceNumber [dict get $values sum_mode]] > 0.5}] \
+        -f1 [deck::spiceNumber [dict get $values f1]] -f2 [deck::spiceNumber [dict get $values f2]] \
+        -mode [expr {[deck::spiceNumber [dict get $values sum_mode]] > 0.5}] \
         -first $first -reset $benchReset -end [expr {$stop + 5.0}] \
         -rails [file join $folder rails.spice] -level $vddd \
-        -breakpoints [expr {[spiceNumber [dict get $values rail_breakpoints]] > 0.5}]]
+        -breakpoints [expr {[deck::spiceNumber [dict get $values rail_breakpoints]] > 0.5}]]
     set log [simulateHere $folder $deck [file join $folder [file rootname $source].log]]
 
     # Pass on the deck's own figures

@@ -2,6 +2,7 @@
 # Transient spectrum figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools deck_values.tcl]
 
 # Find the run folder
 set extra $argv
@@ -27,31 +28,6 @@ if {$index >= 0} {
     set extra [lreplace $extra $index $index+1]
 }
 
-# Read the last value of each parameter of the deck as run
-proc deckParameters {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set values {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} continue
-        foreach {-> name value} [regexp -all -inline {(\w+)\s*=\s*([-+0-9.eE]+[a-zA-Z]*)(?=\s|$)} $body] {
-            dict set values [string tolower $name] $value
-        }
-    }
-    return $values
-}
-
-# Convert a SPICE number with a scale suffix
-proc spiceNumber {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpf])?[a-z]*$} $text -> number suffix]} {
-        error "not a number: $text"
-    }
-    if {$suffix eq ""} { return [expr {double($number)}] }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
-}
-
 set deck [file join $dir deck_tran.spice]
 set raw [file join $dir tran.raw]
 foreach path [list $deck $raw] {
@@ -62,13 +38,14 @@ foreach path [list $deck $raw] {
 }
 
 # Take the clock and mode settings of this run
-set parameters [deckParameters $deck]
-foreach name {f1 f2 sum_mode range_high} {
-    if {![dict exists $parameters $name]} {
-        puts stderr "tran_post: parameter $name not found in $deck"
-        exit 1
+if {[catch {
+    set parameters [deck::readParameters $deck]
+    dict for {name value} [deck::numbers $parameters {f1 f2 sum_mode range_high} $deck] {
+        set $name $value
     }
-    set $name [spiceNumber [dict get $parameters $name]]
+} message]} {
+    puts stderr "tran_post: $message"
+    exit 1
 }
 set mode [expr {$sum_mode > 0.5 ? "sum" : "difference"}]
 set fullscale [expr {$range_high > 0.5 ? 1e-3 : 0.25e-3}]
