@@ -55,12 +55,20 @@ check "value with a unit kept as written" [expr {[dict get $values shift] eq "1.
     "shift '[dict get $values shift]'"
 check "element lines left out" [expr {[dict size $values] == 7}] "[dict size $values] names: [dict keys $values]"
 
-puts "deck_values_test: named numbers"
+puts "deck_values_test: named numbers and the clock definition"
 set numbers [deck::numbers $values {f1 tck shift} "the test deck"]
 check "named numbers" [expr {abs([dict get $numbers tck] - 30e-9) < 1e-21
     && abs([dict get $numbers shift] - 1.5e-9) < 1e-21}] "$numbers"
 set refused [catch {deck::numbers $values {f1 trise} "the test deck"} message]
 check "missing name refused" [expr {$refused && $message eq "parameter trise not found in the test deck"}] \
     "$message"
+dict set values trise 0.2n
+set clocks [deck::clockOptions $values "the test deck"]
+set expected {-clockdelay1 30e-9 -clockdelay2 30e-9 -clockrise 0.2e-9}
+set same [expr {[llength $clocks] == 6}]
+foreach {name value} $expected {
+    if {![dict exists $clocks $name] || abs([dict get $clocks $name] - $value) > 1e-21} { set same 0 }
+}
+check "clock options from tck and trise" $same "$clocks"
 
 exit [report deck_values_test]

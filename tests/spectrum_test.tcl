@@ -12,7 +12,11 @@ namespace eval spectrumTest {
     variable generator [file join $root tests cases spectrum_generate.tcl]
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
         spectrum_test.[pid]]
-    variable plan {-f1 5e6 -f2 2.75e6}
+    # Clock definition of the synthetic records
+    # Their clocks cross mid-swing first at 30 ns, a 0.2 ns ramp after a
+    # delay of 29.9 ns.
+    variable clocks {-clockdelay1 29.9e-9 -clockdelay2 29.9e-9 -clockrise 0.2e-9}
+    variable plan [list -f1 5e6 -f2 2.75e6 {*}$clocks]
     namespace import ::cases::check ::cases::report
 }
 
@@ -51,10 +55,11 @@ proc spectrumTest::run {arguments {script {}}} {
         regsub {\n?child process exited abnormally$} $output {} output
     }
 
-    # Parse the figure lines, the worst bin and the delays
+    # Parse the figure lines, the worst bin, the delays and the edge offsets
     set figures [dict create]
     set worst {}
     set delays {}
+    set offsets {}
     foreach line [split $output "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             dict set figures $name $value
@@ -64,9 +69,12 @@ proc spectrumTest::run {arguments {script {}}} {
                 $line -> one countOne two countTwo]} {
             set delays [list $one $two $countOne $countTwo]
         }
+        regexp {interpolated in the record lie up to (\S+) ps \(CK1\) and (\S+) ps \(CK2\)} \
+            $line -> offsetOne offsetTwo
     }
+    if {[info exists offsetOne]} { set offsets [list $offsetOne $offsetTwo] }
     return [dict create status $status output $output message $message \
-        figures $figures worst $worst delays $delays seconds $seconds]
+        figures $figures worst $worst delays $delays offsets $offsets seconds $seconds]
 }
 
 # Check one figure against a value and tolerance
@@ -130,6 +138,7 @@ proc spectrumTest::spurAmplitude {dbc} {
 proc spectrumTest::main {} {
     variable scratch
     variable plan
+    variable clocks
     variable pi
     variable post
     set started [clock milliseconds]
@@ -189,11 +198,11 @@ proc spectrumTest::main {} {
 
     puts "case: frequency plans that must fail"
     set record [generate plain {}]
-    refused "F1 equal to F2" [run [list -raw $record -f1 5e6 -f2 5e6]] "F1 equals F2"
+    refused "F1 equal to F2" [run [list -raw $record -f1 5e6 -f2 5e6 {*}$clocks]] "F1 equals F2"
     set record [generate plain_2700 {-f2 2.7e6}]
-    refused "F2 of 2.7 MHz" [run [list -raw $record -f1 5e6 -f2 2.7e6]] "common period"
+    refused "F2 of 2.7 MHz" [run [list -raw $record -f1 5e6 -f2 2.7e6 {*}$clocks]] "common period"
     set record [generate plain_5125 {-f1 5.125e6}]
-    refused "F1 above 5 MHz" [run [list -raw $record -f1 5.125e6 -f2 2.75e6]] "above the 5 MHz"
+    refused "F1 above 5 MHz" [run [list -raw $record -f1 5.125e6 -f2 2.75e6 {*}$clocks]] "above the 5 MHz"
 
     puts "case: garbled input"
     set record [generate garbled_points {-garble points}]
@@ -227,6 +236,62 @@ proc spectrumTest::main {} {
     set record [generate late_start {-t1 -5e-9 -delay1 1e-9 -delay2 2e-9}]
     refused "clock high at the record start" [run [list -raw $record {*}$plan]] "starts high"
 
+    # Clock edges from the definition, not from the record's time points
+    #
+    # ngspice keeps no time point at some corners of the repeating clock
+    # sources, and edges read from the record then land up to 0.5 ns off
+    # in these records. The spur must read the same as with every corner.
+    puts "case: -80 dBc spur with and without the clock corners of every third CK1 and fifth CK2 edge"
+    set spur [spurAmplitude -80.0]
+    set readings {}
+    foreach {name skip} {corners_all {0 0} corners_missing {3 5}} {
+        set record [generate $name [list -delay1 1.7e-9 -delay2 2.9e-9 -skipcorners $skip \
+            -tones [list 3.125e6 $spur 1.0]]]
+        set result [run [list -raw $record {*}$plan]]
+        near "-80 dBc spur, $name" $result spur_dbc -80.0 0.5
+        worstAt "-80 dBc spur frequency, $name" $result 3.125
+        lappend readings [dict get $result figures] [dict get $result offsets]
+    }
+    lassign $readings all allOffsets missing missingOffsets
+    set same [expr {[dict exists $all spur_dbc] && [dict exists $missing spur_dbc]
+        && abs([dict get $all spur_dbc] - [dict get $missing spur_dbc]) <= 0.01}]
+    check "same spur without the clock corners" $same \
+        "[dict get [dict merge {spur_dbc none} $all] spur_dbc] dBc with every corner,\
+        [dict get [dict merge {spur_dbc none} $missing] spur_dbc] dBc without, 0.01 dB allowed"
+    set moved [expr {[llength $missingOffsets] == 2 && [lindex $missingOffsets 0] > 50.0
+        && [lindex $missingOffsets 1] > 50.0 && [llength $allOffsets] == 2
+        && [lindex $allOffsets 0] < 1.0 && [lindex $allOffsets 1] < 1.0}]
+    check "record crossings off the edges without the corners" $moved \
+        "interpolated crossings up to '$missingOffsets' ps off without the corners,\
+        '$allOffsets' ps with them, more than 50 ps and less than 1 ps needed"
+
+    # Records run with another clock than the one stated
+    puts "case: first edge stated wrong"
+    set record [file join $scratch plain.raw]
+    refused "first CK1 edge stated 0.5 ns late" \
+        [run [list -raw $record {*}$plan -clockdelay1 30.4e-9]] "do not lie in the time step.*another clock"
+    refused "negative first-edge delay" \
+        [run [list -raw $record {*}$plan -clockdelay2 -6.4e-9]] "must not be negative"
+    refused "first CK2 edge stated 20 ns early" \
+        [run [list -raw $record {*}$plan -clockdelay2 9.9e-9]] "'v\\(ck2\\)' has 233 rising edges.*gives 234"
+    refused "ramp stated 0.6 ns" \
+        [run [list -raw $record {*}$plan -clockrise 0.6e-9]] "do not lie in the time step.*another clock"
+
+    puts "case: record run at another F1 than stated"
+    set record [generate plain_4750 {-f1 4.75e6}]
+    refused "record at 4.75 MHz stated as 5 MHz" [run [list -raw $record {*}$plan]] \
+        "'v\\(ck1\\)' has 403 rising edges.*gives 424"
+    set record [generate plain_5001 {-f1 5.001e6}]
+    refused "record at 5.001 MHz stated as 5 MHz, same edge count" [run [list -raw $record {*}$plan]] \
+        "CK1 edges .* do not lie in the time step.*another clock"
+
+    puts "case: clock definition missing or impossible"
+    set record [file join $scratch plain.raw]
+    refused "no ramp given" [run [list -raw $record -f1 5e6 -f2 2.75e6 -clockdelay1 29.9e-9 \
+        -clockdelay2 29.9e-9]] "option -clockrise is required"
+    refused "ramp longer than half a CK1 period" \
+        [run [list -raw $record {*}$plan -clockrise 10e-9]] "does not fit in the 10 ns half period of the F1"
+
     puts "case: window and interval options that must fail"
     set record [file join $scratch plain.raw]
     refused "interval count not a power of two" \
@@ -250,7 +315,7 @@ proc spectrumTest::main {} {
     # First edges after reset and late clocks
     puts "case: exact ideal, first edges at 30 and 10 ns, delays 9 and 14 ns"
     set record [generate late {-t1 30e-9 -t2 10e-9 -delay1 9e-9 -delay2 14e-9}]
-    set result [run [list -raw $record {*}$plan]]
+    set result [run [list -raw $record {*}$plan -clockdelay2 9.9e-9]]
     below "late clocks spur" $result spur_dbc -90.0
     delays "late clocks delays" $result 9.0 14.0
 
@@ -339,7 +404,8 @@ proc spectrumTest::main {} {
     puts $channel "* run folder for tests/spectrum_test.tcl"
     puts $channel ".param vdd=1.2 vddd=1.2 range_high=1 sum_mode=0"
     puts $channel ".param f1=5e6 f2=2.75e6 tck=30n"
-    puts $channel ".param range_high=0"
+    puts $channel ".param trise=0.2n"
+    puts $channel ".param range_high=0 tck=29.9ns"
     close $channel
     file copy -force $exact [file join $folder tran.raw]
     set plot [file join $scratch spectrum.png]
@@ -354,6 +420,24 @@ proc spectrumTest::main {} {
     }
     check "plot is a PNG" [expr {$header eq "\x89PNG\r\n\x1a\n"}] \
         "[expr {[file exists $plot] ? [file size $plot] : 0}] bytes, [dict get $result message]"
+
+    # Deck without the clock ramp
+    puts "case: run folder whose deck sets no trise"
+    set channel [open [file join $folder deck_tran.spice] w]
+    puts $channel "* run folder for tests/spectrum_test.tcl"
+    puts $channel ".param vdd=1.2 vddd=1.2 range_high=1 sum_mode=0"
+    puts $channel ".param f1=5e6 f2=2.75e6 tck=29.9n"
+    close $channel
+    refused "deck without trise through tran_post" [run [list $folder] $post] "parameter trise not found"
+
+    # Deck whose first edge is not the record's
+    puts "case: run folder whose deck states another first edge"
+    set channel [open [file join $folder deck_tran.spice] w]
+    puts $channel "* run folder for tests/spectrum_test.tcl"
+    puts $channel ".param vdd=1.2 vddd=1.2 range_high=1 sum_mode=0"
+    puts $channel ".param f1=5e6 f2=2.75e6 tck=25n trise=0.2n"
+    close $channel
+    refused "deck with tck of 25 ns through tran_post" [run [list $folder] $post] "another clock"
 
     # Report
     file delete -force $scratch

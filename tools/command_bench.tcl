@@ -236,11 +236,14 @@ proc bench::agreementBench {folder} {
     set window [list -f1 5e6 -f2 2.75e6 -start 0.5e-6 -end 4.5e-6 -intervals 8192]
 
     # Simulate the whole circuit
-    wholeCircuit $folder tran.spice [list "tran 2n 8.5u 0 10n" "tran 2n 4.5u 0 10n" "to=8.5u" "to=4.5u"]
+    set deck [wholeCircuit $folder tran.spice [list "tran 2n 8.5u 0 10n" "tran 2n 4.5u 0 10n" "to=8.5u" "to=4.5u"]]
 
     # Read both tones
+    # The window states F1 and F2 and the deck the first edge and the ramp, so
+    # a deck run at other tones fails the spectrum tool's clock check.
+    set clocks [deck::clockOptions [deck::readParameters $deck] $deck]
     set spectrum::printer puts
-    set transistors [spectrum::analyse [list -raw [file join $folder tran.raw] {*}$window]]
+    set transistors [spectrum::analyse [list -raw [file join $folder tran.raw] {*}$window {*}$clocks]]
     set tranTone [dict get $transistors figures tone_dbfs]
     set result [model::analyse [list -parameters $parameters -folder [file join $folder model] \
         {*}$window {*}[modelRecord]]]

@@ -57,3 +57,12 @@ proc deck::numbers {values names where} {
     return $result
 }
 
+# Clock definition of a whole-circuit deck for the spectrum tool
+#
+# VCK1 and VCK2 both start their ramp of trise after a delay of tck, and the
+# tool takes each clock's delay on its own.
+proc deck::clockOptions {values where} {
+    set clock [numbers $values {tck trise} $where]
+    return [list -clockdelay1 [dict get $clock tck] -clockdelay2 [dict get $clock tck] \
+        -clockrise [dict get $clock trise]]
+}

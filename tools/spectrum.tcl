@@ -13,9 +13,15 @@ namespace eval spectrum {
     variable guard 6e-9
     variable searchStep 0.25e-9
     variable fewestEdges 10
-    variable defaults [dict create raw {} f1 {} f2 {} mode difference fullscale 1e-3 \
+    variable defaults [dict create raw {} f1 {} f2 {} clockdelay1 {} clockdelay2 {} \
+        clockrise {} mode difference fullscale 1e-3 \
         signal idiff clock1 v(ck1) clock2 v(ck2) start 0.5e-6 end 8.5e-6 \
         intervals 16384 order 20 present 90.0 bins 0 table {}]
+
+    # Rounding allowance of the clock check, a share of the ramp
+    # A computed edge may lie this far outside the record's crossing step,
+    # for the rounding of the simulator's own edge times.
+    variable edgeAllowance 1e-3
     variable settings {}
     variable levelTable {}
     variable printer puts
@@ -30,6 +36,7 @@ proc spectrum::say {text} {
 # Command line
 proc spectrum::usage {} {
     return "usage: tclsh spectrum.tcl -raw FILE -f1 HZ -f2 HZ\
+        -clockdelay1 S -clockdelay2 S -clockrise S\
         \[-mode difference|sum\] \[-fullscale AMPS\] \[-signal NAME\]\
         \[-clock1 NAME\] \[-clock2 NAME\] \[-start S\] \[-end S\] \[-intervals N\]\
         \[-order N\] \[-present DB\] \[-bins\] \[-table FILE\]"
@@ -46,7 +53,7 @@ proc spectrum::isFinite {value} {
 proc spectrum::parseArguments {arguments} {
     variable defaults
     set options $defaults
-    set numeric {f1 f2 fullscale start end present}
+    set numeric {f1 f2 clockdelay1 clockdelay2 clockrise fullscale start end present}
     set whole {intervals order}
 
     # Walk the options
@@ -74,10 +81,18 @@ proc spectrum::parseArguments {arguments} {
     }
 
     # Check what was given
-    foreach name {raw f1 f2} {
+    foreach name {raw f1 f2 clockdelay1 clockdelay2 clockrise} {
         if {[dict get $options $name] eq ""} {
             error "option -$name is required\n[usage]"
         }
+    }
+    foreach name {clockdelay1 clockdelay2} {
+        if {[dict get $options $name] < 0.0} {
+            error "option -$name must not be negative, since the clock starts low at time zero"
+        }
+    }
+    if {[dict get $options clockrise] <= 0.0} {
+        error "option -clockrise must be positive, not '[dict get $options clockrise]'"
     }
     if {[dict get $options mode] ni {difference sum}} {
         error "option -mode takes difference or sum, not '[dict get $options mode]'"
@@ -486,12 +501,45 @@ proc spectrum::meanOver {times values from to} {
     return [expr {$integral / ($to - $from)}]
 }
 
-# Rising threshold crossings of one clock vector
+# Rising edges of one clock from its source
 #
-# A crossing counts once the vector has risen through three quarters of
-# its swing, and the next one only after it fell below one quarter, so a
-# slow or ringing edge gives one crossing.
-proc spectrum::risingEdges {name times values} {
+# The bench's clock is a repeating PWL source delayed by its first-edge
+# delay, whose ramp crosses 50 % half a ramp later, and again every tenth
+# of a tone period. Each edge is counted from time zero, so rounding does
+# not pile up over a long record.
+proc spectrum::clockEdges {delay rise frequency last} {
+    variable divisions
+    set first [expr {$delay + 0.5 * $rise}]
+    set edges {}
+    for {set i 0} {1} {incr i} {
+        set edge [expr {$first + $i / ($divisions * $frequency)}]
+        if {$edge > $last} break
+        lappend edges $edge
+    }
+    return $edges
+}
+
+# Reject a clock ramp longer than half a period
+proc spectrum::checkClockDefinition {} {
+    variable settings
+    variable divisions
+    set rise [dict get $settings clockrise]
+    foreach name {F1 F2} key {f1 f2} {
+        set half [expr {0.5 / ($divisions * [dict get $settings $key])}]
+        if {$rise >= $half} {
+            error "the clock ramp of [format %g [expr {$rise * 1e9}]] ns does not fit in\
+                the [format %g [expr {$half * 1e9}]] ns half period of the $name clock"
+        }
+    }
+}
+
+# Time steps in which one clock vector rises through its threshold
+#
+# The threshold is the middle of the vector's swing. A crossing counts once,
+# and the next one only after the vector fell below a quarter of its swing,
+# so a ringing edge gives one crossing. Returns the steps, each the times
+# before and after the crossing, and the threshold.
+proc spectrum::crossingSteps {name times values} {
     set low [lindex $values 0]
     set high $low
     foreach value $values {
@@ -504,7 +552,6 @@ proc spectrum::risingEdges {name times values} {
     }
     set threshold [expr {0.5 * ($low + $high)}]
     set lowMark [expr {$low + 0.25 * $swing}]
-    set highMark [expr {$low + 0.75 * $swing}]
 
     # Refuse a clock that starts high
     if {[lindex $values 0] >= $threshold} {
@@ -513,43 +560,77 @@ proc spectrum::risingEdges {name times values} {
     }
 
     # Walk the record with hysteresis
-    set edges {}
+    set steps {}
     set armed 1
-    set crossing {}
     set ta [lindex $times 0]
     set va [lindex $values 0]
     foreach tb [lrange $times 1 end] vb [lrange $values 1 end] {
-        if {$va < $threshold && $vb >= $threshold && $tb > $ta} {
-            set crossing [expr {$ta + ($threshold - $va) * ($tb - $ta) / ($vb - $va)}]
-        }
-        if {$armed && $vb >= $highMark && $crossing ne ""} {
-            lappend edges $crossing
+        if {$armed && $va < $threshold && $vb >= $threshold} {
+            lappend steps [list $ta $tb $va $vb]
             set armed 0
         } elseif {!$armed && $vb <= $lowMark} {
             set armed 1
-            set crossing {}
         }
         set ta $tb
         set va $vb
     }
-    return [list $edges $threshold]
+    return [list $steps $threshold]
 }
 
-# Check the edge count against the tone
-proc spectrum::checkEdgeCount {name edges frequency} {
+# Check the computed edges of one clock against its vector in the record
+#
+# Each computed edge must lie in the record's time step in which the sampled
+# clock rises through its threshold, and the record must hold as many rising
+# edges as the definition gives up to its end. A record run with another
+# frequency or first edge than the one stated fails here. Returns the
+# threshold and the largest distance from an edge to the crossing that
+# interpolation between the record's time points would give.
+proc spectrum::checkClock {name label edges times values frequency delay} {
     variable settings
-    variable divisions
-    set start [dict get $settings start]
-    set end [dict get $settings end]
-    set count 0
+    variable edgeAllowance
+    set rise [dict get $settings clockrise]
+    set definition [format "first-edge delay %g ns, ramp %g ns, %g Hz" \
+        [expr {$delay * 1e9}] [expr {$rise * 1e9}] $frequency]
+    lassign [crossingSteps $name $times $values] steps threshold
+
+    # Compare the edge counts
+    set start [lindex $times 0]
+    set inside {}
     foreach edge $edges {
-        if {$edge >= $start && $edge < $end} { incr count }
+        if {$edge > $start} { lappend inside $edge }
     }
-    set expected [expr {round($divisions * $frequency * ($end - $start))}]
-    if {abs($count - $expected) > 1} {
-        error "clock vector '$name' has $count rising edges in the [windowText]\
-            window, where a tone of [format %g $frequency] Hz needs $expected"
+    if {[llength $steps] != [llength $inside]} {
+        error "clock vector '$name' has [llength $steps] rising edges in the record up to\
+            [format %.6g [expr {[lindex $times end] * 1e6}]] us, where the $label definition\
+            ($definition) gives [llength $inside], so the record was run with another clock"
     }
+
+    # Place each edge in its crossing step
+    set allowance [expr {$edgeAllowance * $rise}]
+    set wrong 0
+    set first {}
+    set largest 0.0
+    set index 0
+    foreach edge $inside step $steps {
+        lassign $step ta tb va vb
+        if {$edge < $ta - $allowance || $edge > $tb + $allowance} {
+            incr wrong
+            if {$first eq ""} {
+                set first [format "edge %d, counted from 0, at %.4f ns against the step from %.4f to %.4f ns" \
+                    $index [expr {$edge * 1e9}] [expr {$ta * 1e9}] [expr {$tb * 1e9}]]
+            }
+        }
+        set sampled [expr {$ta + ($threshold - $va) * ($tb - $ta) / ($vb - $va)}]
+        set largest [expr {max($largest, abs($sampled - $edge))}]
+        incr index
+    }
+    if {$wrong > 0} {
+        error "$wrong of [llength $inside] $label edges from the definition ($definition)\
+            do not lie in the time step in which clock vector '$name' rises through\
+            [format %.3f $threshold] V, so the record was run with another clock (the first is\
+            $first)"
+    }
+    return [list $threshold $largest]
 }
 
 # Ideal level of each pair of counter states
@@ -582,8 +663,8 @@ proc spectrum::buildLevels {mode} {
 
 # Output steps of the ideal for given path delays
 #
-# Both counters leave reset in state 0 before their first edge in the
-# record. Each step is time, level change, clock, clock edge.
+# Both counters leave reset in state 0 before their first edge, which
+# follows time zero. Each step is time, level change, clock, clock edge.
 proc spectrum::stepTrain {edgesA edgesB delayA delayB} {
     variable divisions
     variable levelTable
@@ -887,6 +968,7 @@ proc spectrum::analyse {arguments} {
     set mode [dict get $settings mode]
     set intervals [dict get $settings intervals]
     checkFrequencies
+    checkClockDefinition
     set window [expr {[dict get $settings end] - [dict get $settings start]}]
     set binWidth [expr {1.0 / $window}]
     set count [expr {int(round($bandTop / $binWidth)) + 1}]
@@ -912,14 +994,28 @@ proc spectrum::analyse {arguments} {
     say "spectrum: [llength $times] points from [format %.4g [expr {[lindex $times 0] * 1e6}]]\
         to [format %.4g [expr {[lindex $times end] * 1e6}]] us"
 
-    # Find the clock edges
-    lassign [risingEdges $clock1 $times $wave1] edgesA threshold1
-    lassign [risingEdges $clock2 $times $wave2] edgesB threshold2
+    # Compute the clock edges and check them against the record
+    set last [lindex $times end]
+    set delay1 [dict get $settings clockdelay1]
+    set delay2 [dict get $settings clockdelay2]
+    set rise [dict get $settings clockrise]
+    set edgesA [clockEdges $delay1 $rise $f1 $last]
+    set edgesB [clockEdges $delay2 $rise $f2 $last]
+    foreach name {CK1 CK2} edges [list $edgesA $edgesB] {
+        if {[llength $edges] == 0} {
+            error "the record ends before the first $name edge of the definition"
+        }
+    }
+    lassign [checkClock $clock1 CK1 $edgesA $times $wave1 $f1 $delay1] threshold1 offset1
+    lassign [checkClock $clock2 CK2 $edgesB $times $wave2 $f2 $delay2] threshold2 offset2
     unset wave1 wave2
-    checkEdgeCount $clock1 $edgesA $f1
-    checkEdgeCount $clock2 $edgesB $f2
-    say [format "spectrum: %d edges of %s at %.3f V, %d edges of %s at %.3f V" \
-        [llength $edgesA] $clock1 $threshold1 [llength $edgesB] $clock2 $threshold2]
+    say [format "spectrum: %d edges of CK1 from %.4f ns and %d of CK2 from %.4f ns,\
+        each in the time step where %s and %s cross %.3f and %.3f V" \
+        [llength $edgesA] [expr {1e9 * [lindex $edgesA 0]}] \
+        [llength $edgesB] [expr {1e9 * [lindex $edgesB 0]}] \
+        $clock1 $clock2 $threshold1 $threshold2]
+    say [format "spectrum: crossings interpolated in the record lie up to %.1f ps (CK1)\
+        and %.1f ps (CK2) from the computed edges" [expr {1e12 * $offset1}] [expr {1e12 * $offset2}]]
 
     # Measure both path delays
     buildLevels $mode

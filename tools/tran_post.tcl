@@ -43,6 +43,7 @@ if {[catch {
     dict for {name value} [deck::numbers $parameters {f1 f2 sum_mode range_high} $deck] {
         set $name $value
     }
+    set clocks [deck::clockOptions $parameters $deck]
 } message]} {
     puts stderr "tran_post: $message"
     exit 1
@@ -50,6 +51,8 @@ if {[catch {
 set mode [expr {$sum_mode > 0.5 ? "sum" : "difference"}]
 set fullscale [expr {$range_high > 0.5 ? 1e-3 : 0.25e-3}]
 puts "tran_post: F1 $f1, F2 $f2, $mode mode, full scale $fullscale A"
+puts [format "tran_post: clock sources delayed %g ns with a ramp of %g ns" \
+    [expr {1e9 * [dict get $clocks -clockdelay1]}] [expr {1e9 * [dict get $clocks -clockrise]}]]
 
 # Ask for the data table when a plot is wanted
 set table [file join $dir spectrum_table.txt]
@@ -59,10 +62,11 @@ if {$plot ne ""} {
 
 # Run the spectrum tool
 set command [list [info nameofexecutable] [file join $root tools spectrum.tcl] -raw $raw \
-    -f1 $f1 -f2 $f2 -mode $mode -fullscale $fullscale {*}$extra]
+    -f1 $f1 -f2 $f2 {*}$clocks -mode $mode -fullscale $fullscale {*}$extra]
 if {[catch {exec {*}$command 2>@1} output]} {
     puts $output
-    puts stderr "tran_post: the spectrum tool failed"
+    set reason [lindex [regexp -line -inline {^spectrum: error: .*$} $output] 0]
+    puts stderr "tran_post: the spectrum tool failed[expr {$reason eq "" ? "" : ", $reason"}]"
     exit 1
 }
 puts $output

@@ -10,7 +10,7 @@ namespace eval generate {
         t1 30e-9 t2 30e-9 delay1 0.0 delay2 0.0 gain 1e-3 levels exact \
         slice -1 slicegain 1.0 tones {} step 1e-9 jitter 0.3 rise 20e-12 \
         begin 0.0 end 8.5e-6 drop 0 garble none seed 7 signal idiff \
-        clocks both vddd 1.2 clockrise 0.2e-9 rescale {}]
+        clocks both vddd 1.2 clockrise 0.2e-9 rescale {} skipcorners {0 0}]
 }
 
 # Read the command line
@@ -127,10 +127,15 @@ proc generate::sampleTimes {stepList} {
     }
 
     # Add the corners of both clock vectors
+    # As ngspice does, leave out the corners of every Nth clock period when
+    # -skipcorners gives N for that clock.
     set edge [expr {0.5 * [dict get $options clockrise]}]
-    foreach clock {1 2} {
+    foreach clock {1 2} skip [dict get $options skipcorners] {
         set period [expr {0.1 / [dict get $options f$clock]}]
+        set index 0
         foreach rise [clockEdges $clock] {
+            incr index
+            if {$skip > 0 && $index % $skip == 0} continue
             foreach offset [list -$edge $edge [expr {0.5 * $period - $edge}] \
                     [expr {0.5 * $period + $edge}]] {
                 lappend corners [expr {$rise + $offset}]
