@@ -40,13 +40,15 @@ dc: $(EXTRACTED)
 # Simulate the whole circuit once and take its spectrum
 # Only difference mode at high range runs, not the other rows of the bench.
 # Naming the corner's own supplies keeps the crossing row's run out as well.
+# The plot stays in build/make, and the datasheet's spectrum plot comes from
+# a sign-off run through make datasheet-plots.
 SUPPLY_tt := 1.2
 SUPPLY_slow_cold := 1.08
 SUPPLY_fast_hot := 1.32
 tran: $(EXTRACTED) $(FLOW_OUTPUTS)
 	$(SIM) tran --corner $(CORNER) --at f1=$(F1) --at f2=$(F2) --at range_high=1 --at sum_mode=0 \
 	    --at vdd=$(SUPPLY_$(CORNER)) --at vddd=$(SUPPLY_$(CORNER)) --out build/make/tran
-	tclsh tools/tran_post.tcl $$(ls -d build/make/tran/spec/tran/$(CORNER)* | head -n 1) -bins -png doc/spectrum_$(CORNER).png
+	tclsh tools/tran_post.tcl $$(ls -d build/make/tran/spec/tran/$(CORNER)* | head -n 1) -bins -png build/make/spectrum_$(CORNER).png
 
 # Step the range pin
 range: $(EXTRACTED) $(FLOW_OUTPUTS)

@@ -12,6 +12,8 @@ noise:
 	@for run in build/make/noise/spec/noise/*/; do echo "noise: $$run"; grep -E '^(noise:|[a-z0-9_]+ = )' $$run/run.log; done
 
 # Draw the datasheet plots from a sign-off run
+# The tt spectrum comes from the table that the run's tran bench kept, and
+# every plot names the run at its foot.
 datasheet-plots:
 	tclsh tools/datasheet_plots.tcl $(SIGNOFF_RUN) $(if $(RUN_NAME),-name "$(RUN_NAME)")
 

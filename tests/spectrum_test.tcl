@@ -421,6 +421,17 @@ proc spectrumTest::main {} {
     check "plot is a PNG" [expr {$header eq "\x89PNG\r\n\x1a\n"}] \
         "[expr {[file exists $plot] ? [file size $plot] : 0}] bytes, [dict get $result message]"
 
+    # Table kept without a plot
+    puts "case: run folder without a plot"
+    set table [file join $folder spectrum_table.txt]
+    file delete $table
+    set result [run [list $folder] $post]
+    near "tone through tran_post without a plot" $result tone_dbfs \
+        [expr {20 * log10([idealTone 1e-3] / 0.25e-3)}] 0.05
+    check "table kept in the run folder without a plot" [file exists $table] "$table"
+    refused "table option refused by tran_post" \
+        [run [list $folder -table [file join $scratch other.txt]] $post] "-table is not taken"
+
     # Deck without the clock ramp
     puts "case: run folder whose deck sets no trise"
     set channel [open [file join $folder deck_tran.spice] w]

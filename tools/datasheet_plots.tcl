@@ -75,8 +75,8 @@ if {$name eq ""} {
     set stamp [clock format [file mtime $report] -format "%Y-%m-%d %H:%M"]
     set name "sign-off run in $run, report of $stamp"
 }
-if {[regexp {['"\\]} "$name$out"]} {
-    fail "a quote or backslash in the run name or the output folder would break the gnuplot command"
+if {[regexp {['"\\]} "$name$out$run"]} {
+    fail "a quote or backslash in the run name, the run folder or the output folder would break the gnuplot command"
 }
 puts "datasheet_plots: run '$name' in $run, verdict $verdict"
 
@@ -144,6 +144,45 @@ foreach corner $corners {
     lappend spurLines "$index $corner $high $low"
     incr index
 }
+
+# Read the spectrum table of the tt tran run
+# The tran bench writes it beside its record. The largest residual outside
+# the tone's row, the one whose measured level is 0 dBc, must be the run's
+# spur_high at tt, or the table is not the one that the run judged.
+set spectrumTable [file join $run spec tran tt spectrum_table.txt]
+if {![file readable $spectrumTable]} {
+    fail "no spectrum table $spectrumTable, so the tran bench of that run kept none"
+}
+set toneRows 0
+set largest {}
+set bins 0
+foreach line [split [string trim [readText $spectrumTable]] \n] {
+    if {[string index $line 0] eq "#"} continue
+    if {[llength $line] != 5} {
+        fail "unparsed line in $spectrumTable: '$line'"
+    }
+    lassign $line frequency measured ideal residual present
+    foreach value [list $frequency $measured $ideal $residual] {
+        number $value $spectrumTable
+    }
+    if {$present ni {0 1}} {
+        fail "unparsed line in $spectrumTable: '$line'"
+    }
+    incr bins
+    if {$measured == 0.0} {
+        incr toneRows
+        continue
+    }
+    if {$largest eq "" || $residual > $largest} { set largest $residual }
+}
+if {$toneRows != 1 || $largest eq ""} {
+    fail "$spectrumTable holds $toneRows rows at the tone's level and $bins bins, where one tone row and other bins are needed"
+}
+set spurHigh [figure spur_high tt]
+if {abs($largest - $spurHigh) > 0.002} {
+    fail "the largest residual of $spectrumTable is $largest dBc, where the run's spur_high at tt is $spurHigh dBc"
+}
+puts "datasheet_plots: tt spectrum of $bins bins, largest residual $largest dBc as spur_high"
 
 # Read the static level table of one dc run
 # The bench prints each level's ideal, normalised value and error in % of
@@ -250,13 +289,14 @@ writeTable $work/spur_dbc.txt "index corner spur_high_dbc spur_low_dbc" $spurLin
 writeTable $work/level_error.txt "ideal [join [lmap title $titles {string map {" " _} $title}]]" $levelLines
 
 # Draw one plot
-proc draw {script table plot} {
+# A plot of one run of the sign-off names that run after the caption.
+proc draw {script table plot {part {}}} {
     global root caption plotLimit
     if {[auto_execok gnuplot] eq ""} {
         fail "gnuplot is not installed, so $plot was not written"
     }
     file delete $plot
-    set command "table='$table'; output='$plot'; caption='$caption'"
+    set command "table='$table'; output='$plot'; caption='$caption$part'"
     if {[catch {exec gnuplot -e $command [file join $root tools $script] 2>@1} message]} {
         puts $message
         fail "gnuplot failed on $table"
@@ -273,4 +313,5 @@ proc draw {script table plot} {
 draw datasheet_tone.gp $work/tone_dbfs.txt [file join $out datasheet_tone_dbfs.png]
 draw datasheet_spur.gp $work/spur_dbc.txt [file join $out datasheet_spur_dbc.png]
 draw datasheet_levels.gp $work/level_error.txt [file join $out datasheet_level_error.png]
+draw spectrum_plot.gp $spectrumTable [file join $out spectrum_tt.png] ", tran at tt"
 puts "datasheet_plots: caption '$caption'"

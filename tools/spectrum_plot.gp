@@ -1,16 +1,19 @@
 # Spectrum plot
 #
-# Turns the data table of tools/spectrum.tcl into a PNG. Run it as
-#   gnuplot -e "table='TABLE'; output='PLOT.png'" tools/spectrum_plot.gp
+# Turns the data table of tools/spectrum.tcl into a PNG, with the run that
+# made the record named at the foot. Run it as
+#   gnuplot -e "table='TABLE'; output='PLOT.png'; caption='RUN'" tools/spectrum_plot.gp
 
-if (!exists("table") || !exists("output")) {
-    print "spectrum_plot: set table and output with -e"
+if (!exists("table") || !exists("output") || !exists("caption")) {
+    print "spectrum_plot: set table, output and caption with -e"
     exit status 1
 }
 
 # Page and axes
-set terminal pngcairo size 640,400 font "sans,9"
+set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output output
+set bmargin 5
+set label 1 "Run: ".caption at screen 0.5, 0.025 center font "sans,8"
 set xlabel "Frequency (MHz)"
 set ylabel "Level against the tone (dBc)"
 set xrange [0:20]

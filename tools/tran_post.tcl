@@ -27,6 +27,10 @@ if {$index >= 0} {
     }
     set extra [lreplace $extra $index $index+1]
 }
+if {[lsearch -exact $extra -table] >= 0} {
+    puts stderr "tran_post: the spectrum table goes into the run folder, so -table is not taken"
+    exit 1
+}
 
 set deck [file join $dir deck_tran.spice]
 set raw [file join $dir tran.raw]
@@ -54,11 +58,10 @@ puts "tran_post: F1 $f1, F2 $f2, $mode mode, full scale $fullscale A"
 puts [format "tran_post: clock sources delayed %g ns with a ramp of %g ns" \
     [expr {1e9 * [dict get $clocks -clockdelay1]}] [expr {1e9 * [dict get $clocks -clockrise]}]]
 
-# Ask for the data table when a plot is wanted
+# Keep the data table in the run folder
+# The datasheet's spectrum plot is drawn from the table of a sign-off run.
 set table [file join $dir spectrum_table.txt]
-if {$plot ne ""} {
-    lappend extra -table $table
-}
+lappend extra -table $table
 
 # Run the spectrum tool
 set command [list [info nameofexecutable] [file join $root tools spectrum.tcl] -raw $raw \
@@ -82,7 +85,8 @@ if {$plot ne ""} {
         exit 1
     }
     set script [file join $root tools spectrum_plot.gp]
-    if {[catch {exec gnuplot -e "table='$table'; output='$plot'" $script 2>@1} message]} {
+    set caption "tran run [file tail $dir]"
+    if {[catch {exec gnuplot -e "table='$table'; output='$plot'; caption='$caption'" $script 2>@1} message]} {
         puts $message
         puts stderr "tran_post: gnuplot failed on $table"
         exit 1

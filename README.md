@@ -49,7 +49,7 @@ The planted faults are all caught. The bias-block fault (RANGE adds two copies i
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
-The spectrum at tt comes from the tran run of the sign-off named above (whole circuit, extracted slice, routed record), plotted by gnuplot through tools/spectrum_plot.gp. In sum mode, where no row judges the spur, the largest residual is -65.2 dBc at 14.75 MHz, on the (2, -9) line of the ideal.
+The spectrum at tt comes from the tran run of the sign-off named above (whole circuit, extracted slice, routed record), plotted by gnuplot through tools/spectrum_plot.gp. The tran bench keeps the spectrum table in its run folder, and `make datasheet-plots` draws this plot from the table of a sign-off run, after checking that its largest residual is the run's spur_high at tt, and names the run at the foot of the plot. In sum mode, where no row judges the spur, the largest residual is -65.2 dBc at 14.75 MHz, on the (2, -9) line of the ideal.
 
 ## Ports
 
@@ -266,7 +266,7 @@ You run the whole circuit once, difference mode at high range, and take its spec
 
     make tran F1=5e6 F2=2.75e6
 
-which first draws and extracts the slice and runs the logic flow where their results are missing or older than their sources, then records the routed logic at the corner and runs the transient on its edges. It prints every bin from DC to 20 MHz with its measured, ideal and residual level, whether the ideal holds a line there, and every (k, m) up to order 20 that falls in the bin. It then prints spur_dbc, tone_dbfs and analog_power_mw and plots the spectrum with gnuplot into doc/spectrum_tt.png. `CORNER=slow_cold` or `fast_hot` runs another corner. You run the tests of the weight search, the spectrum, range and mismatch tools, the logic, the model, the flow bench's report reader, the logic record and the slice sweep with
+which first draws and extracts the slice and runs the logic flow where their results are missing or older than their sources, then records the routed logic at the corner and runs the transient on its edges. It prints every bin from DC to 20 MHz with its measured, ideal and residual level, whether the ideal holds a line there, and every (k, m) up to order 20 that falls in the bin. It then prints spur_dbc, tone_dbfs and analog_power_mw and plots the spectrum with gnuplot into build/make/spectrum_tt.png, with the run folder named at its foot. The plot in doc comes from a sign-off run through `make datasheet-plots`. `CORNER=slow_cold` or `fast_hot` runs another corner. You run the tests of the weight search, the spectrum, range and mismatch tools, the logic, the model, the flow bench's report reader, the logic record and the slice sweep with
 
     make test
 
@@ -289,4 +289,4 @@ which first draws and extracts the slice and runs the logic flow where their res
 | make slice-sweep | Characterises the blocks at slow_cold and runs the model with the slice-to-slice spread swept, outside CI |
 | make modelspec | Characterises the blocks at CORNER and prints the model's spectrum at F1 and F2 |
 | make noise | Runs the noise estimate at both ranges |
-| make datasheet-plots | Draws the datasheet's plots from a sign-off run (SIGNOFF_RUN, RUN_NAME) |
+| make datasheet-plots | Draws the datasheet's plots and the spectrum at tt from a sign-off run (SIGNOFF_RUN, RUN_NAME) |
