@@ -292,7 +292,7 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
      - 81.4
      - 89.0
 
-The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz. With the routed logic's own edges it falls on bins where the ideal holds a line, F2 at 2.75 MHz at tt and slow_cold and the (2, 1) line at 12.75 MHz at fast_hot at high range. The spectrum tool reads each clock edge from the record's time points, up to 0.31 ns late at tt, and an ideal built on those edges leaves residuals on its own lines that the circuit does not have. The same records read with edges computed from the clock sources' definition, in a run outside CI, give -69.0, -68.0 and -70.5 dBc at high range and -65.2, -60.1 and -64.7 dBc at low range. At slow_cold the largest residual then lies at 6.75 MHz, the third harmonic of the tone, which the spread between the bits of the logic's slice block leaves. An earlier logic with one rail a bit delivered its falling outputs up to 0.11 ns after its rising ones at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold. With a true and a complement rail each transition is one rising and one falling rail, and that residual is gone. The analog power at slow_cold and fast_hot is printed by the same transient runs, where no row judges it. The output noise is an estimate, explained in the next section.
+The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz. With the routed logic's own edges it falls on bins where the ideal holds a line, F2 at 2.75 MHz at tt and slow_cold and the (2, 1) line at 12.75 MHz at fast_hot at high range. The spectrum tool of the sign-off run read each clock edge from the record's time points, up to 0.31 ns late at tt, and an ideal built on those edges leaves residuals on its own lines that the circuit does not have. The tool now computes every edge from the clock sources' definition and uses the record's clocks only to check them. The same records read in this way, in a run outside CI, give -69.0, -68.0 and -70.5 dBc at high range and -65.2, -60.1 and -64.7 dBc at low range. At slow_cold the largest residual then lies at 6.75 MHz, the third harmonic of the tone, which the spread between the bits of the logic's slice block leaves. An earlier logic with one rail a bit delivered its falling outputs up to 0.11 ns after its rising ones at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold. With a true and a complement rail each transition is one rising and one falling rail, and that residual is gone. The analog power at slow_cold and fast_hot is printed by the same transient runs, where no row judges it. The output noise is an estimate, explained in the next section.
 
 .. figure:: datasheet_tone_dbfs.png
 

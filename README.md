@@ -43,7 +43,7 @@ Every figure in the table comes from the sign-off run of .ci/run on a clean clon
 
 The flow times its own slow and fast Liberty corners and reports once, so its rows stand in the tt column. The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted.
 
-The logic is now one hardened slice block placed five times, and the spur rows are met at every corner with its recorded edges, with 6.4 dB of margin at the worst corner of spur_high (tt) and 7.7 dB at the worst of spur_low (slow_cold). The largest residual falls on bins where the ideal holds a line, F2 at 2.75 MHz at tt and slow_cold, and the (2, 1) and (2, -9) lines at 12.75 and 14.75 MHz at fast_hot. The spectrum tool still reads each clock edge from the record's time points, which ngspice does not place on every corner of the clock sources, so the ideal is built on edges up to 0.31 ns late at tt and leaves residuals on its own lines that the circuit does not have (design review, finding E1, open in signoff/pending). For a run outside CI, the tool's edge reader was replaced by edges computed from the clock sources' definition, and the same sign-off records then read spur_high -69.0, -68.0 and -70.5 dBc, spur_low -65.2, -60.1 and -64.7 dBc and the crossing -71.7 dBc. The largest residual at slow_cold then lies at 6.75 MHz, the third harmonic (3, -3) of the difference tone, which the five phases do not cancel and which the spread between the bits of one slice leaves (see Slice skew). Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist (design review, finding T1). Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves a steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011). output_spread still misses 0.05 ns and stands in signoff/pending, and slice_skew_ns, the spread between the copies, carries the logic's timing budget. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
+The logic is now one hardened slice block placed five times, and the spur rows are met at every corner with its recorded edges, with 6.4 dB of margin at the worst corner of spur_high (tt) and 7.7 dB at the worst of spur_low (slow_cold). The largest residual falls on bins where the ideal holds a line, F2 at 2.75 MHz at tt and slow_cold, and the (2, 1) and (2, -9) lines at 12.75 and 14.75 MHz at fast_hot. The spectrum tool of that sign-off run read each clock edge from the record's time points, which ngspice does not place on every corner of the clock sources, so its ideal was built on edges up to 0.31 ns late at tt and left residuals on its own lines that the circuit does not have (design review, finding E1). The tool now places every edge where the clock sources' definition puts it, and reads the record's clocks only to check that each edge lies in the time step in which the sampled clock crosses its threshold. With edges computed in this way, in runs outside CI, the same sign-off records read spur_high -69.0, -68.0 and -70.5 dBc, spur_low -65.2, -60.1 and -64.7 dBc and the crossing -71.7 dBc, and a tt tran of `make tran` on the circuit and logic of commit 57ad653 reads -69.0 dBc, where the earlier reader gives -61.4 dBc from the same record. The table keeps the figures of the sign-off run until the next one. The largest residual at slow_cold then lies at 6.75 MHz, the third harmonic (3, -3) of the difference tone, which the five phases do not cancel and which the spread between the bits of one slice leaves (see Slice skew). Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist (design review, finding T1). Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves a steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011). output_spread still misses 0.05 ns and stands in signoff/pending, and slice_skew_ns, the spread between the copies, carries the logic's timing budget. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
 
 The planted faults are all caught. The bias-block fault (RANGE adds two copies instead of three) fails bias_ratio, a static bench of two operating points, since range_ratio would rerun the whole circuit at every corner. The switch-block fault (W3's OUTP drain tied to OUTN) fails pair_mismatch in the cells bench, without the evenorder bench's record and model. The logic fault (MODE no longer reverses counter B) fails logic_bench, and the layout fault of signoff/edemix_slice.toml fails LVS.
 
