@@ -270,8 +270,6 @@ proc spectrumTest::main {} {
     set record [file join $scratch plain.raw]
     refused "first CK1 edge stated 0.5 ns late" \
         [run [list -raw $record {*}$plan -clockdelay1 30.4e-9]] "do not lie in the time step.*another clock"
-    refused "negative first-edge delay" \
-        [run [list -raw $record {*}$plan -clockdelay2 -6.4e-9]] "must not be negative"
     refused "first CK2 edge stated 20 ns early" \
         [run [list -raw $record {*}$plan -clockdelay2 9.9e-9]] "'v\\(ck2\\)' has 233 rising edges.*gives 234"
     refused "ramp stated 0.6 ns" \
@@ -289,6 +287,8 @@ proc spectrumTest::main {} {
     set record [file join $scratch plain.raw]
     refused "no ramp given" [run [list -raw $record -f1 5e6 -f2 2.75e6 -clockdelay1 29.9e-9 \
         -clockdelay2 29.9e-9]] "option -clockrise is required"
+    refused "negative first-edge delay" \
+        [run [list -raw $record {*}$plan -clockdelay2 -6.4e-9]] "must not be negative"
     refused "ramp longer than half a CK1 period" \
         [run [list -raw $record {*}$plan -clockrise 10e-9]] "does not fit in the 10 ns half period of the F1"
 
