@@ -2,6 +2,7 @@
 # Transient spectrum figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools deck_values.tcl]
 
 # Find the run folder
 set extra $argv
@@ -26,30 +27,9 @@ if {$index >= 0} {
     }
     set extra [lreplace $extra $index $index+1]
 }
-
-# Read the last value of each parameter of the deck as run
-proc deckParameters {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set values {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> body]} continue
-        foreach {-> name value} [regexp -all -inline {(\w+)\s*=\s*([-+0-9.eE]+[a-zA-Z]*)(?=\s|$)} $body] {
-            dict set values [string tolower $name] $value
-        }
-    }
-    return $values
-}
-
-# Convert a SPICE number with a scale suffix
-proc spiceNumber {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpf])?[a-z]*$} $text -> number suffix]} {
-        error "not a number: $text"
-    }
-    if {$suffix eq ""} { return [expr {double($number)}] }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+if {[lsearch -exact $extra -table] >= 0} {
+    puts stderr "tran_post: the spectrum table goes into the run folder, so -table is not taken"
+    exit 1
 }
 
 set deck [file join $dir deck_tran.spice]
@@ -62,30 +42,34 @@ foreach path [list $deck $raw] {
 }
 
 # Take the clock and mode settings of this run
-set parameters [deckParameters $deck]
-foreach name {f1 f2 sum_mode range_high} {
-    if {![dict exists $parameters $name]} {
-        puts stderr "tran_post: parameter $name not found in $deck"
-        exit 1
+if {[catch {
+    set parameters [deck::readParameters $deck]
+    dict for {name value} [deck::numbers $parameters {f1 f2 sum_mode range_high} $deck] {
+        set $name $value
     }
-    set $name [spiceNumber [dict get $parameters $name]]
+    set clocks [deck::clockOptions $parameters $deck]
+} message]} {
+    puts stderr "tran_post: $message"
+    exit 1
 }
 set mode [expr {$sum_mode > 0.5 ? "sum" : "difference"}]
 set fullscale [expr {$range_high > 0.5 ? 1e-3 : 0.25e-3}]
 puts "tran_post: F1 $f1, F2 $f2, $mode mode, full scale $fullscale A"
+puts [format "tran_post: clock sources delayed %g ns with a ramp of %g ns" \
+    [expr {1e9 * [dict get $clocks -clockdelay1]}] [expr {1e9 * [dict get $clocks -clockrise]}]]
 
-# Ask for the data table when a plot is wanted
+# Keep the data table in the run folder
+# The datasheet's spectrum plot is drawn from the table of a sign-off run.
 set table [file join $dir spectrum_table.txt]
-if {$plot ne ""} {
-    lappend extra -table $table
-}
+lappend extra -table $table
 
 # Run the spectrum tool
 set command [list [info nameofexecutable] [file join $root tools spectrum.tcl] -raw $raw \
-    -f1 $f1 -f2 $f2 -mode $mode -fullscale $fullscale {*}$extra]
+    -f1 $f1 -f2 $f2 {*}$clocks -mode $mode -fullscale $fullscale {*}$extra]
 if {[catch {exec {*}$command 2>@1} output]} {
     puts $output
-    puts stderr "tran_post: the spectrum tool failed"
+    set reason [lindex [regexp -line -inline {^spectrum: error: .*$} $output] 0]
+    puts stderr "tran_post: the spectrum tool failed[expr {$reason eq "" ? "" : ", $reason"}]"
     exit 1
 }
 puts $output
@@ -101,7 +85,8 @@ if {$plot ne ""} {
         exit 1
     }
     set script [file join $root tools spectrum_plot.gp]
-    if {[catch {exec gnuplot -e "table='$table'; output='$plot'" $script 2>@1} message]} {
+    set caption "tran run [file tail $dir]"
+    if {[catch {exec gnuplot -e "table='$table'; output='$plot'; caption='$caption'" $script 2>@1} message]} {
         puts $message
         puts stderr "tran_post: gnuplot failed on $table"
         exit 1
