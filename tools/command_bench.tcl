@@ -188,9 +188,9 @@ proc bench::startupBench {folder} {
     set values [runValues startup.spice]
     set deck [makeDeck startup.spice [file join $folder deck_startup.spice] {} $values]
     set first [expr {$benchReset + 10.0}]
-    record::make [list -folder [file join $folder record] -vddd [spiceNumber [dict get $values vddd]] \
-        -f1 [spiceNumber [dict get $values f1]] -f2 [spiceNumber [dict get $values f2]] \
-        -mode [expr {[spiceNumber [dict get $values sum_mode]] > 0.5}] \
+    record::make [list -folder [file join $folder record] -vddd [deck::spiceNumber [dict get $values vddd]] \
+        -f1 [deck::spiceNumber [dict get $values f1]] -f2 [deck::spiceNumber [dict get $values f2]] \
+        -mode [expr {[deck::spiceNumber [dict get $values sum_mode]] > 0.5}] \
         -first $first -reset $benchReset -end [expr {$first + 20.0}] -held [file join $folder rails.spice]]
     set log [simulateHere $folder $deck [file join $folder startup.log]]
 
