@@ -14,6 +14,7 @@ edemix switch drivers
 .param rail_skew=0.2n
 .param rail_wire=5f
 .csparam rail_wire={rail_wire}
+.csparam rail_skew={rail_skew}
 
 * Offsets of a rail's ramp from its event
 * A late rail crosses half of VDDD half a skew after the event, an early one
@@ -236,12 +237,14 @@ COUTN OUTN 0 40f ; output wire, 350 um at 0.11 fF/um
 CNEXTP OUTP 0 1p
 CNEXTN OUTN 0 1p
 
-* Keep the rails, gates, largest tails and block supplies
+* Keep the rails, gates, largest tails and cascodes and block supplies
 .save v(SUPD) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7)
 .save v(C0) v(C1) v(C2) v(C3) v(C4) v(C5) v(C6) v(C7) i(VT3)
 .save v(xswitch.gp0) v(xswitch.gp1) v(xswitch.gp2) v(xswitch.gp3) v(xswitch.gp4) v(xswitch.gp5) v(xswitch.gp6) v(xswitch.gp7)
 .save v(xswitch.gn0) v(xswitch.gn1) v(xswitch.gn2) v(xswitch.gn3) v(xswitch.gn4) v(xswitch.gn5) v(xswitch.gn6) v(xswitch.gn7)
 .save v(IV3) v(IW3) i(VSENSEA) i(VSENSED)
+.save @n.xslice.xcv3.nsg13_lv_nmos[vds] @n.xslice.xcv3.nsg13_lv_nmos[vdss]
+.save @n.xslice.xcw3.nsg13_lv_nmos[vds] @n.xslice.xcw3.nsg13_lv_nmos[vdss]
 
 .control
 set num_threads=1
@@ -364,6 +367,58 @@ foreach event 10 20 30 40 50 60 70 80 90 100 110 120 130 140 150 160 170 180
   end
 end
 
+* Find the least margin of the largest cascodes
+* The margin of XCV3 (bit 3) and XCW3 (bit 7) is the drain-source voltage less
+* the saturation voltage, vds less vdss, both operating-point values of the
+* PSP device saved at every time point of the transient. It is read at rest
+* as the mean over the nanosecond before each event and through the tail dip
+* as the least value over the 3 ns after it, at every event of the three
+* rounds, so the least covers 0, +0.2 and -0.2 ns of skew. A negative margin
+* is the depth into triode. An event that moves the cascode's own bit is
+* printed with the lateness of its rising rail, T for a rising bit and C for
+* a falling one.
+echo drivers: reading the cascode margins
+let margin3 = @n.xslice.xcv3.nsg13_lv_nmos[vds] - @n.xslice.xcv3.nsg13_lv_nmos[vdss]
+let margin7 = @n.xslice.xcw3.nsg13_lv_nmos[vds] - @n.xslice.xcw3.nsg13_lv_nmos[vdss]
+let margins = vector(36)
+let rest_margins = vector(36)
+let unskewed_margins = vector(12)
+let count = 0
+let unskewed_count = 0
+echo cascode_event table: event_ns bit rising_rail_late_ns rest_mv least_mv
+foreach event 10 20 30 40 50 60 70 80 90 100 110 120 130 140 150 160 170 180
+  let before = ($event - 1) * 1n
+  let at = $event * 1n
+  let after = ($event + 3) * 1n
+  let event_round = floor(($event - 10) / 60)
+  let skew_sign = (event_round eq 1) - (event_round eq 2)
+  foreach bit 3 7
+    meas tran marginrestb{$bit}e{$event} avg margin$bit from=$&before to=$&at
+    meas tran marginleastb{$bit}e{$event} min margin$bit from=$&at to=$&after
+    let margins[count] = marginleastb{$bit}e{$event}
+    let rest_margins[count] = marginrestb{$bit}e{$event}
+    let count = count + 1
+
+    * Keep the rounds without skew apart
+    if event_round eq 0
+      let unskewed_margins[unskewed_count] = marginleastb{$bit}e{$event}
+      let unskewed_count = unskewed_count + 1
+    end
+
+    * Print the events of the cascode's own bit
+    meas tran marginfromb{$bit}e{$event} find v(T$bit) at=$&before
+    meas tran margintob{$bit}e{$event} find v(T$bit) at=$&after
+    let change = margintob{$bit}e{$event} - marginfromb{$bit}e{$event}
+    if abs(change) gt half
+      let moved = 1 - 2 * (change lt 0)
+      let late_ns = floor(moved * skew_sign * rail_skew * 1e12 + 0.5) / 1000
+      let rest_mv = marginrestb{$bit}e{$event} * 1000
+      let least_mv = marginleastb{$bit}e{$event} * 1000
+      echo cascode_event $event $bit $&late_ns $&rest_mv $&least_mv
+    end
+  end
+end
+
 * Sort the steers by edge
 let rise_sum = mean(delay * rising) * length(delay)
 let fall_sum = mean(delay * (1 - rising)) * length(delay)
@@ -371,18 +426,21 @@ let rise_count = mean(rising) * length(rising)
 let fall_count = length(delay) - rise_count
 
 * Report
-* Gate times and the spread are printed in ns, levels in V, the dip in mV,
-* currents in uA and the rail input in fF. Static currents are the worse of
-* the two held states. A skew moves rising and falling bits in opposite
-* directions, so the skew gain is the mean slope of the steer delay against
-* the lateness of the rising rail (T for a rising bit, C for a falling one),
-* the rising rail's weight in the crossing less 0.5.
+* Gate times and the spread are printed in ns, levels in V, the dip and the
+* cascode margins in mV, currents in uA and the rail input in fF. Static
+* currents are the worse of the two held states. A skew moves rising and
+* falling bits in opposite directions, so the skew gain is the mean slope of
+* the steer delay against the lateness of the rising rail (T for a rising bit,
+* C for a falling one), the rising rail's weight in the crossing less 0.5.
 let gate_spread_ns = (maximum(delay) - minimum(delay)) * 1e9
 let gate_delay_ns = mean(delay) * 1e9
 let rise_minus_fall_ns = (rise_sum / rise_count - fall_sum / fall_count) * 1e9
 let rising_skew_gain = mean(rising_slopes)
 let gate_cross_min_v = minimum(cross_level)
 let tail_dip_mv = maximum(dips) * 1000
+let cascode_margin_mv = minimum(margins) * 1000
+let cascode_margin_no_skew_mv = minimum(unskewed_margins) * 1000
+let cascode_rest_margin_mv = minimum(rest_margins) * 1000
 let vdda_static = vector(2)
 let vdda_static[0] = abs(vdda_high)
 let vdda_static[1] = abs(vdda_low)
@@ -397,6 +455,9 @@ echo rise_minus_fall_ns = $&rise_minus_fall_ns
 echo rising_skew_gain = $&rising_skew_gain
 echo gate_cross_min_v = $&gate_cross_min_v
 echo tail_dip_mv = $&tail_dip_mv
+echo cascode_margin_mv = $&cascode_margin_mv
+echo cascode_margin_no_skew_mv = $&cascode_margin_no_skew_mv
+echo cascode_rest_margin_mv = $&cascode_rest_margin_mv
 echo block_vdda_static_ua = $&block_vdda_static_ua
 echo block_vddd_static_ua = $&block_vddd_static_ua
 echo rail_ramp_ns = $&rail_ramp_ns
