@@ -202,15 +202,15 @@ signoff/edemix_slice.toml judges the slice alone. In the sign-off run of that co
 
 The unit budget is 1 % sigma of current. From the kit's mismatch coefficients and the gm/Id of the 5 um by 10 um unit in operating points of the schematic bias block and one slice, run outside CI, sigma(I)/I is about 0.66 % at tt and high range, but 1.05 % at tt and 1.30 % at ss, -40 C at low range, so the unit does not meet 1 % at every corner of the low range. The larger unit that would was not taken, because the ideal-DAC calculation from the cells bench's own currents shows the spurs in reach.
 
-The cells bench draws mismatch for each slice on its own (fixed seeds), steers each of the 40 weights alone to OUTP and prints all 80 weight currents. tools/mismatch_spur.tcl builds the output of an ideal DAC with those currents over the common period at 5 and 2.75 MHz and reports its largest residual against the ideal product, as in the spur rows. The runs below were made outside CI with `signoff sim -j 3 signoff/edemix.toml cells --corner C --at range_high=0 --samples 12` and `tclsh tools/mismatch_spur.tcl RUN/*/run.log`, on the extracted slice, before the switch block took its two rails. The switch block adds devices to the netlist, so the same seeds now draw other values, and these runs have not been repeated. The sign-off's own pair_mismatch and even_order figures in Results come from the present design.
+The cells bench draws mismatch for each slice on its own (fixed seeds), steers each of the 40 weights alone to OUTP and prints all 80 weight currents. tools/mismatch_spur.tcl builds the output of an ideal DAC with those currents over the common period at 5 and 2.75 MHz and reports its largest residual against the ideal product, as in the spur rows. The runs below were made outside CI on commit 6e01af4 with `signoff sim -j 3 signoff/edemix.toml cells --corner C --at range_high=0 --samples 12 --out DIR` and `tclsh tools/mismatch_spur.tcl DIR/spec/cells/*/run.log`, on the extracted slice with the other blocks as schematics. The median is the mean of the sixth and seventh of the 12 seeds. The sign-off's pair_mismatch row in Results reads the same bench at high range.
 
 | Corner, low range | Worst seed | Median seed | pair_mismatch_pct, largest |
 | --- | --- | --- | --- |
-| tt | -56.7 dBc | -64.2 dBc | 3.61 % |
-| slow_cold | -55.6 dBc | -63.3 dBc | 4.41 % |
-| fast_hot | -57.5 dBc | -65.0 dBc | 2.99 % |
+| tt | -62.4 dBc | -65.0 dBc | 3.34 % |
+| slow_cold | -60.6 dBc | -63.6 dBc | 4.08 % |
+| fast_hot | -64.1 dBc | -66.9 dBc | 2.77 % |
 
-Every seed stays at -55 dBc or lower at low range, against the spur_low limit of -50 dBc, with 0.6 dB to spare at slow_cold. The largest residual of 8 or 9 seeds of 12 at each corner is at 7.75 MHz, F1 + F2.
+Every seed stays at -60.6 dBc or lower at low range, 10.6 dB under the spur_low limit of -50 dBc at slow_cold, the worst corner, and the largest pair difference stays under the 6.4 % of pair_mismatch at every corner. The largest residual of 9 seeds of 12 at tt and of 10 at slow_cold and fast_hot is at 7.75 MHz, F1 + F2. No figure moved against its limit since the table made before the switch block took its two rails, which read -56.7, -55.6 and -57.5 dBc for the worst seed. The switch block's devices changed since then, so the same seeds draw other values, and the medians moved by 0.3 to 1.9 dB.
 
 ## Numerical floor
 
