@@ -229,22 +229,24 @@ Both candidates keep the floor under both bars, and the tran bench takes the fas
 
 ## Supply and passive crossings
 
-The crossings below were run once outside CI, before the switch block took its two rails, so the gate spread and delay columns describe the earlier switch block with a kit buffer in front of it, and have not been repeated. Each crossing was run with `signoff sim`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -67.4 dBc with the fast SDF in the sign-off run named under Results. All figures are on the extracted slice.
+The crossings below were run once outside CI on commit 6e01af4, with the switch block driven from its two rails. Each crossing was run with `signoff sim -j 3`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -67.4 dBc with the fast SDF in the sign-off run named under Results. All figures are on the extracted slice, with the other blocks as schematics.
 
-| Crossing | VDDA | VDDD | level_error_pct, high / low | slice_gain_spread_pct, high | diode_cascode_margin_mv, high / low | Full-scale ratio | gate_spread_ns | Rising minus falling delay |
+| Crossing | VDDA | VDDD | level_error_pct, high / low | slice_gain_spread_pct, high | diode_cascode_margin_mv, high / low | Full-scale ratio | gate_spread_ns | cascode_margin_mv |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff, 105 C | 1.08 V | 1.08 V | 0.0208 / 0.0162 | 0.0041 | 153 / 79 | 0.2533 | 0.0249 | -16.4 ps |
-| ss, -40 C | 1.32 V | 1.32 V | 0.0184 / 0.0152 | 0.0029 | 422 / 374 | 0.2515 | 0.0091 | -1.2 ps |
-| ss, -40 C | 1.08 V | 1.32 V | 0.0189 / 0.0154 | 0.0032 | 422 / 374 | 0.2519 | 0.0211 | -11.2 ps |
-| ss, -40 C | 1.32 V | 1.08 V | 0.0185 / 0.0152 | 0.0029 | 422 / 374 | 0.2515 | 0.0076 | 0.7 ps |
-| ff, 105 C | 1.32 V | 1.08 V | 0.0195 / 0.0182 | 0.0036 | 153 / 79 | 0.2534 | 0.0189 | -10.9 ps |
-| ff, 105 C | 1.08 V | 1.32 V | 0.0208 / 0.0162 | 0.0042 | 153 / 79 | 0.2533 | 0.0305 | -22.4 ps |
-| ss, -40 C, res and cap bcs | 1.08 V | 1.08 V | 0.0181 / 0.0152 | 0.0026 | 422 / 374 | 0.2519 | 0.0152 | -1.4 ps |
-| ff, 105 C, res and cap wcs | 1.32 V | 1.32 V | 0.0221 / 0.0183 | 0.0048 | 153 / 79 | 0.2534 | 0.0191 | -12.4 ps |
+| ff, 105 C | 1.08 V | 1.08 V | 0.0209 / 0.0158 | 0.0041 | 153 / 79 | 0.2533 | 0.0224 | 197 |
+| ss, -40 C | 1.32 V | 1.32 V | 0.0184 / 0.0152 | 0.0031 | 422 / 374 | 0.2515 | 0.0174 | 134 |
+| ss, -40 C | 1.08 V | 1.32 V | 0.0187 / 0.0151 | 0.0036 | 422 / 374 | 0.2519 | 0.0463 | -120 |
+| ss, -40 C | 1.32 V | 1.08 V | 0.0184 / 0.0153 | 0.0030 | 422 / 374 | 0.2515 | 0.0196 | 186 |
+| ff, 105 C | 1.32 V | 1.08 V | 0.0197 / 0.0158 | 0.0036 | 153 / 79 | 0.2534 | 0.0365 | 447 |
+| ff, 105 C | 1.08 V | 1.32 V | 0.0209 / 0.0158 | 0.0042 | 153 / 79 | 0.2533 | 0.0213 | 152 |
+| ss, -40 C, res and cap bcs | 1.08 V | 1.08 V | 0.0180 / 0.0151 | 0.0029 | 422 / 374 | 0.2519 | 0.0209 | -84.7 |
+| ff, 105 C, res and cap wcs | 1.32 V | 1.32 V | 0.0224 / 0.0160 | 0.0049 | 153 / 79 | 0.2534 | 0.0283 | 409 |
 
-The full-scale ratio is the dc bench's full scale at low range over that at high range, a static stand-in for range_ratio. The gate spread and the difference of the mean steering delay after rising and after falling bits come from the drivers bench.
+The full-scale ratio is the dc bench's full scale at low range over that at high range, a static stand-in for range_ratio. The gate spread and the cascode margin come from the drivers bench. The cascode margin is the least drain-source voltage over the saturation voltage of the slice's 38-unit cascodes through the tail dip of a transition, with 0 and +-0.2 ns of skew between the rails, and a negative margin is the depth into triode (see the datasheet's section Switch drivers). The mean steering delay after rising bits and after falling bits differs by less than 0.1 ps at every crossing, since every transition is one rising and one falling rail.
 
-At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.24 V under its source, and at fast_hot its PMOS leak adds 63 uA of static current a switch block on VDDA while the gates stay within 7 mV of VSS. Every block keeps its rows at every crossing. The closest is the diode cascode margin of 79 mV against 50 mV at ff, 105 C and low range, which no supply moves, so the whole circuit was run only at the crossing of its row.
+At VDDA 1.32 V with VDDD 1.08 V the last driver stage sees a gate-high level 0.24 V under its source, and at fast_hot its PMOS leak adds 11.3 uA of static current a switch block on VDDA, against 1.0 uA with both supplies at 1.32 V, while the off gates stay within 4.1 mV of VSS.
+
+Every block keeps its rows at every crossing, but the gate spread moved against its limit since the earlier switch block. It rose at six of the eight crossings, from 0.0091, 0.0211, 0.0076, 0.0189, 0.0152 and 0.0191 ns in the order of the table, and fell at the two ff, 105 C crossings with VDDA at 1.08 V, from 0.0249 and 0.0305 ns. At ss, -40 C with VDDA 1.08 V and VDDD 1.32 V it reads 0.0463 ns against 0.05 ns. There the steers spread 0.0107 ns with no skew, and 0.2 ns of skew moves a steer by up to 22 ps (rising_skew_gain -0.093). The bench takes the rails' slews from VDDD, so that crossing pairs ss devices with the fast corner's slews. The level errors rose by 0.0003 % of full scale at most and stay under 0.023 % against 0.1 %, and the diode cascode margin and the full-scale ratio read as before. The closest to its limit is now that gate spread, 3.7 ps under 0.05 ns, ahead of the diode cascode margin of 79 mV against 50 mV at ff, 105 C and low range, which no supply moves. The same ss crossing takes the 38-unit cascodes 120 mV into triode through the dip, against 85 mV at slow_cold, and no row judges that margin. The whole circuit runs only at the crossing of the spur_crossing row, not at this one.
 
 ## Run time
 
@@ -277,7 +279,7 @@ which first draws and extracts the slice and runs the logic flow where their res
 | make dc | Prints every level of the DAC against its ideal value at both ranges |
 | make range | Runs the range step |
 | make cells | Runs the cells bench at 12 seeds (RANGE=0 or 1) and the ideal-DAC spur of each seed |
-| make drivers | Prints the gate spread of one switch block |
+| make drivers | Prints the gate spread of one switch block and the least margin of the slice's 38-unit cascodes through the tail dip |
 | make floor | Runs the numerical floor, six tt transients, outside CI |
 | make layout extract | Draws the slice and extracts it with one device a weight |
 | make layout-png | Renders the slice picture with KLayout |
