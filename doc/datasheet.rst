@@ -354,6 +354,45 @@ The logic goes through the kit's stock OpenROAD flow with sg13g2_stdcell, timed 
 
 The logic has 80 outputs, a true rail T and a complement rail C for each of the 40 steering bits, and each drives the input of its switch driver directly. The flow loads every rail with 20 fF, the driver's input of 15.2 fF at tt and 5 fF of wire. Every rail changes 1.28 to 1.51 ns after its clock's edge at the slow corner and 0.55 to 0.64 ns at the fast corner. The slice skew is the largest spread over the five copies of the switching instant of one bit, the mean of its T and C arrivals, and most of it is the difference between the two branches of the top level's clock tree, one for three copies and one for two. The output spread misses its limit, because the two inputs of each AND-OR-invert gate differ by more than 0.05 ns at the slow corner and the block's own clock tree skews its registers. All five copies share that spread, so it leaves no image between the phases, but it does leave harmonics of the tone, which the five phases do not cancel, at about -77 dBc in the model at slow_cold. The rail skew is the largest difference between the T and C arrivals of one transition. The drivers bench shows that 0.2 ns of it moves a steer by 7 ps at most, and the whole-circuit figures of the Results section include the routed logic's own edges, so you can count on them.
 
+Switch drivers
+--------------
+
+Each switch block turns the two rails of a bit into the gates of its pair. The drivers bench (`make drivers`) drives one switch block, fed by one slice and the bias mirror at high range, from rails with the flow's slowest slews at the corner's logic supply. It runs three rounds of six transitions, with T and C crossing together, T 0.2 ns late and T 0.2 ns early. The figures below come from one `signoff sim signoff/edemix.toml drivers --corner C` run at each corner, made outside CI on commit 6e01af4, with the slice as its layout extraction and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - gate_spread_ns, 0 and +-0.2 ns of skew
+     - 0.05 or less
+     - 0.0209
+     - 0.0211
+     - 0.0284
+   * - cascode_rest_margin_mv, before the transitions
+     - none
+     - 300
+     - 88.8
+     - 517
+   * - cascode_margin_no_skew_mv, through the dip, no skew
+     - none
+     - 186
+     - -54.5
+     - 442
+   * - cascode_margin_mv, through the dip, 0 and +-0.2 ns of skew
+     - none
+     - 148
+     - -85.1
+     - 410
+
+The gate spread is the spread of the pair crossings after rising and falling bits, each timed from the mean of its T and C crossings, and its row holds it at every corner. The sign-off run named under Results reads the same 0.0209, 0.0211 and 0.0284 ns.
+
+The cascode margin is the drain-source voltage of the slice's 38-unit cascodes, XCV3 and XCW3, less their saturation voltage, both read from the PSP model at every time point of the transient. The rest margin is its mean over the nanosecond before each transition, and the margin through the dip is its least value over the 3 ns after it. When a 38-unit pair steers, its tail node dips and takes the cascode's drain with it. At slow_cold the cascodes rest 88.8 mV above their saturation voltage and go 54.5 mV into triode through the dip with no skew, and 85.1 mV when the rising rail arrives 0.2 ns after the falling one. A rising and a falling bit dip alike when their rising rails are equally late, and the dip is 5 to 10 mV shallower when the other 38-unit weight of the slice holds still. With VDDA at 1.08 V and VDDD at 1.32 V at ss and -40 C, a crossing run once outside CI on the same commit, the margin through the dip reads -120 mV. No row judges the margin. The whole-circuit figures of the Results section run the same cascodes and switch blocks from the routed logic's edges, so they include the dip.
+
 Model
 -----
 
