@@ -391,7 +391,7 @@ Each switch block turns the two rails of a bit into the gates of its pair. The d
 
 The gate spread is the spread of the pair crossings after rising and falling bits, each timed from the mean of its T and C crossings, and its row holds it at every corner. The sign-off run named under Results reads the same 0.0209, 0.0211 and 0.0284 ns.
 
-The cascode margin is the drain-source voltage of the slice's 38-unit cascodes, XCV3 and XCW3, less their saturation voltage, both read from the PSP model at every time point of the transient. The rest margin is its mean over the nanosecond before each transition, and the margin through the dip is its least value over the 3 ns after it. When a 38-unit pair steers, its tail node dips and takes the cascode's drain with it. At slow_cold the cascodes rest 88.8 mV above their saturation voltage and go 54.5 mV into triode through the dip with no skew, and 85.1 mV when the rising rail arrives 0.2 ns after the falling one. A rising and a falling bit dip alike when their rising rails are equally late, and the dip is 5 to 10 mV shallower when the other 38-unit weight of the slice holds still. With VDDA at 1.08 V and VDDD at 1.32 V at ss and -40 C, a crossing run once outside CI on the same commit, the margin through the dip reads -120 mV. No row judges the margin. The whole-circuit figures of the Results section run the same cascodes and switch blocks from the routed logic's edges, so they include the dip.
+The cascode margin is the drain-source voltage of the slice's 38-unit cascodes, XCV3 and XCW3, less their saturation voltage, both read from the PSP model at every time point of the transient. The rest margin is its mean over the nanosecond before each transition, and the margin through the dip is its least value over the 3 ns after it. When a 38-unit pair steers, its tail node, which is the cascode's drain, dips. At slow_cold the cascodes rest 88.8 mV above their saturation voltage and go 54.5 mV into triode through the dip with no skew, and 85.1 mV when the rising rail arrives 0.2 ns after the falling one. A rising and a falling bit dip alike when their rising rails are equally late, and the dip is 5 to 10 mV shallower when the other 38-unit weight of the slice holds still. With VDDA at 1.08 V and VDDD at 1.32 V at ss and -40 C, a crossing run once outside CI on the same commit, the margin through the dip reads -120 mV. No row judges the margin. The whole-circuit figures of the Results section run the same cascodes and switch blocks from the routed logic's edges, so they include the dip.
 
 Model
 -----
