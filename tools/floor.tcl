@@ -19,6 +19,7 @@ set f2 2.75e6
 set reference {1e-4 1 1}
 set candidates {
     {1e-3 7 0}
+    {1.5e-3 7 0}
     {2e-3 7 0}
 }
 
