@@ -401,7 +401,7 @@ The logic goes through the kit's stock OpenROAD flow with sg13g2_stdcell, timed 
      - none
      - 0.087 / 0.032
 
-The logic has 80 outputs, a true rail T and a complement rail C for each of the 40 steering bits, and each drives the input of its switch driver directly. The flow loads every rail with 20 fF, the driver's input of 15.2 fF at tt and 5 fF of wire. Every rail changes 1.28 to 1.51 ns after its clock's edge at the slow corner and 0.55 to 0.64 ns at the fast corner. The slice skew is the largest spread over the five copies of the switching instant of one bit, the mean of its T and C arrivals, and most of it is the difference between the two branches of the top level's clock tree, one for three copies and one for two. The output spread misses its limit, because the two inputs of each AND-OR-invert gate differ by more than 0.05 ns at the slow corner and the block's own clock tree skews its registers. All five copies share that spread, so it leaves no image between the phases, but it does leave harmonics of the tone, which the five phases do not cancel, at about -77 dBc in the model at slow_cold. The rail skew is the largest difference between the T and C arrivals of one transition. The drivers bench shows that 0.2 ns of it moves a steer by 7 ps at most, and the whole-circuit figures of the Results section include the routed logic's own edges, so you can count on them.
+The logic has 80 outputs, a true rail T and a complement rail C for each of the 40 steering bits, and each drives the input of its switch driver directly. The flow loads every rail with 20 fF, the driver's input of 15.2 fF at tt and 5 fF of wire. Every rail changes 1.28 to 1.51 ns after its clock's edge at the slow corner and 0.55 to 0.64 ns at the fast corner. The slice skew is the largest spread over the five copies of the switching instant of one bit, the mean of its T and C arrivals, and most of it is the difference between the two branches of the top level's clock tree, one for three copies and one for two. The output spread misses its limit, because the two inputs of each AND-OR-invert gate differ by more than 0.05 ns at the slow corner and the block's own clock tree skews its registers. All five copies share that spread, so it leaves no image between the phases, but it does leave harmonics of the tone, which the five phases do not cancel, at about -77 dBc in the model at slow_cold. The rail skew is the largest difference between the T and C arrivals of one transition. The drivers bench shows that 0.2 ns of it moves the mean steer by 7 ps at most and a single steer by up to 11.7 ps (drivers bench, slow_cold), and the whole-circuit figures of the Results section include the routed logic's own edges, so you can count on them.
 
 Switch drivers
 --------------

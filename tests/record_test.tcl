@@ -93,6 +93,26 @@ proc recordTest::run {} {
         record::check $edges [windows] $options typical
     }
 
+    # Pass an edge between two close launches
+    # CK1 and CK2 both rise at 30 ns. With CK2's arcs 0.3 ns later than CK1's,
+    # an edge at 31.25 ns fits neither clock alone but lies between the two.
+    set skewed [windows]
+    foreach rail {T C} {
+        for {set bit 0} {$bit < 40} {incr bit} { dict set skewed CK2 $rail $bit {1 1.3 1.5 0 1.3 1.5} }
+    }
+    set path [writeRecord [file join $scratch between.txt] \
+        [concat [quietRails] {"31.2500 T 0 1" "31.2500 C 0 0"}]]
+    set edges [record::readEdges $path 20.0 100.0]
+    set accepted [expr {![catch {record::check $edges $skewed $options typical} result]}]
+    check "an edge between close launches of both clocks passes as a two-launch edge" \
+        [expr {$accepted && [dict get $result two_launch] == 2}] $result
+    set path [writeRecord [file join $scratch apart.txt] \
+        [concat [quietRails] {"51.2500 T 0 1" "51.2500 C 0 0"}]]
+    set edges [record::readEdges $path 20.0 100.0]
+    expectError "the same delay after a lone CK1 edge fails" "2 of 2 recorded edges fall outside*" {
+        record::check $edges $skewed $options typical
+    }
+
     # Refuse broken records
     puts "record_test: refusing broken records"
     set path [writeRecord [file join $scratch short.txt] [quietRails] 0]

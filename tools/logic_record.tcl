@@ -236,7 +236,11 @@ proc record::readEdges {path release stop} {
 # Hold every edge to the STA window of a clock edge
 # An edge passes when some rising edge of CK1 or CK2 in the window before it
 # gives a delay within that clock's STA minimum and maximum for the rail and
-# direction, widened by the tolerance.
+# direction, widened by the tolerance. Where a CK1 and a CK2 edge come closer
+# than the rail's latest arrival, registers of both clocks can switch inputs
+# of the same gate at once, and the gate's delay then follows neither arc
+# alone. Such an edge passes when it lies between the earliest minimum and the
+# latest maximum of the two launches, and is counted as a two-launch edge.
 proc record::check {edges windows options corner} {
     variable window
     variable tolerance
@@ -245,6 +249,7 @@ proc record::check {edges windows options corner} {
     set periods [dict create CK1 [expr {1e9 / (10.0 * [dict get $options f1])}] \
         CK2 [expr {1e9 / (10.0 * [dict get $options f2])}]]
     set count 0
+    set twoLaunch 0
     set failures {}
     set closest Inf
     foreach rail {T C} {
@@ -253,6 +258,9 @@ proc record::check {edges windows options corner} {
                 lassign $edge time level
                 incr count
                 set best -Inf
+                set launches [dict create CK1 {} CK2 {}]
+
+                # Try each clock edge alone
                 foreach clock {CK1 CK2} {
                     set period [dict get $periods $clock]
                     set limits [dict get $windows $clock $rail $bit]
@@ -260,11 +268,33 @@ proc record::check {edges windows options corner} {
                     lassign [lrange $limits $index+1 $index+2] earliest latest
                     set last [expr {int(floor(($time - $first) / $period))}]
                     for {set i $last} {$i >= 0 && $first + $i * $period >= $time - $window} {incr i -1} {
-                        set delay [expr {$time - ($first + $i * $period)}]
+                        set launch [expr {$first + $i * $period}]
+                        set delay [expr {$time - $launch}]
                         set margin [expr {min($delay - $earliest, $latest - $delay)}]
                         if {$margin > $best} { set best $margin }
+                        dict lappend launches $clock [list [expr {$launch + $earliest}] [expr {$launch + $latest}] $latest]
                     }
                 }
+
+                # Try close edges of both clocks together
+                if {$best < -$tolerance} {
+                    foreach one [dict get $launches CK1] {
+                        foreach other [dict get $launches CK2] {
+                            lassign $one low1 high1 latest1
+                            lassign $other low2 high2 latest2
+                            set apart [expr {abs(($high1 - $latest1) - ($high2 - $latest2))}]
+                            if {$apart >= max($latest1, $latest2)} continue
+                            set margin [expr {min($time - min($low1, $low2), max($high1, $high2) - $time)}]
+                            if {$margin >= -$tolerance} {
+                                set best $margin
+                                incr twoLaunch
+                                break
+                            }
+                        }
+                        if {$best >= -$tolerance} break
+                    }
+                }
+
                 if {$best < -$tolerance} {
                     lappend failures [format "%s%d %s at %.4f ns, %.4f ns outside" $rail $bit \
                         [expr {$level ? "rising" : "falling"}] $time [expr {-$best}]]
@@ -279,9 +309,9 @@ proc record::check {edges windows options corner} {
         error [format "%d of %d recorded edges fall outside the %s STA window by more than %.3f ns, first: %s" \
             [llength $failures] $count $corner $tolerance [join [lrange $failures 0 4] "; "]]
     }
-    puts [format "record: all %d edges within the %s STA window of a clock edge, %.3f ns tolerance, least margin %.4f ns" \
-        $count $corner $tolerance $closest]
-    return $count
+    puts [format "record: all %d edges within the %s STA window of a clock edge, %.3f ns tolerance, least margin %.4f ns,\
+        %d of them between two close launches of CK1 and CK2" $count $corner $tolerance $closest $twoLaunch]
+    return [dict create count $count two_launch $twoLaunch]
 }
 
 # Write the rails as PWL sources
