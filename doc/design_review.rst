@@ -244,3 +244,43 @@ Logic timing review
      - minor
      - The sentence now says that it lengthens them.
      - The README and the datasheet.
+
+Recorded edges review
+---------------------
+
+The first design with the hardened slice block was reviewed against its records, its reset and its tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The spectrum tool read each clock edge from the record's time points, where ngspice keeps no point at many corners of the repeating clock sources, so at tt 58 of 424 CK1 edges and 13 of 233 CK2 edges landed 50 to 310 ps late and the ideal left residuals that the circuit does not have.
+     - major
+     - The tool computes every edge from the clock sources' definition as the deck states it (delay, ramp, F1 and F2) and only checks the record's clocks against it. It fails where a computed edge lies outside the record's time step in which the sampled clock crosses its threshold, or where the edge counts differ. The tran post-processor and the agreement bench pass the deck's own values.
+     - Spectrum tests: a record with the corners of every third CK1 and fifth CK2 edge left out reads the same spur as the record with every corner, and records stated with a wrong first edge, a wrong ramp or a wrong F1 fail. The tran post-processor refuses a deck without its ramp. `make floor` was rerun at both ranges with the fixed tool (README, Numerical floor).
+   * - E2
+     - After reset both rails of every bit were low, every pair was off and every unit drain sat at VSS, and the benches hid it by starting each rail at the level of its first edge.
+     - blocker
+     - Every register of both networks is sg13g2_sdfbbp_1, set or reset to its predicate of the decoded first state of both counters through START lines that the top level decodes for each slice, so the five copies of the slice block stay identical. Every record holds RST_N low from time zero and releases it 10 ns before the first clock edges, and the shortcut is gone.
+     - The reset test fails on any bit with equal rails after reset and after every clock edge. The logic bench and the code test judge the rails right after reset against the first state's code. The record fails on equal rails at the reset's release (record test). The startup bench ramps VDDA, VDDD and IREF from zero with RST_N low, and the project row startup holds its time to 5 us at every corner and both ranges. Every spur row is measured from the real reset.
+   * - E3
+     - At slow_cold the 38-unit cascodes rest 88 mV above their saturation voltage and go 55 mV into triode in the tail dip of a transition, 85 mV with the rising rail 0.2 ns late.
+     - minor
+     - None in the circuit yet. The dip depends on the code only through the rails' skew, and no row misses. The drawn switch block must not deepen it.
+     - The drivers bench prints cascode_margin_mv, the least margin through the dip with 0 and +-0.2 ns of rail skew, at every corner, and the datasheet gives it (-85.1 mV at slow_cold, 148 mV at tt, 410 mV at fast_hot). No row judges it.
+   * - E4
+     - The README's mismatch table and its supply and passive crossing table described the switch block before its two rails.
+     - minor
+     - Both tables were rerun on the switch block with two rails.
+     - The README's Mismatch and Supply and passive crossings sections, run outside CI on commit 6e01af4.
+   * - E5
+     - The VDDD to VDDA level shift inside the switch block was checked at fast_hot with VDDA 1.32 V and VDDD 1.08 V.
+     - no fault
+     - None needed. The off gates sit at 4.1 mV and the block draws 11.3 uA from VDDA against 1.0 uA at equal supplies.
+     - The crossing table of the README, drivers bench at that crossing. The glitches of about 0.1 ns that the review counted were not simulated alone.

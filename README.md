@@ -146,7 +146,7 @@ The five phases cancel the F1 + F2 image only when each bit switches at the same
 | Routed logic's deviations | The same in the routed logic's own arrival table in build/flow |
 | Whole slices | Slices 0 and 3 as a whole, by an offset on top of the routed logic's own arrivals in build/flow. A copy of the slice block whose clock comes late moves this way. Two slices whose F1 + F2 images lie 72 degrees apart are the worst pair, since their images add to 1.62 times one slice's, 4.2 dB above one slice alone |
 
-The spread is the largest spread over the slices of the switching instant of the same bit after the same clock and direction, as slice_skew_ns defines it. The figures below come from the model in the run of `make slice-sweep` on commit c1be34a, at slow_cold with the slow Liberty arrivals.
+The spread is the largest spread over the slices of the switching instant of the same bit after the same clock and direction, as slice_skew_ns defines it. The figures below come from the model in the run of `make slice-sweep` on commit c561d08, at slow_cold with the slow Liberty arrivals of the slice block whose registers reset into the first state. The flat placement's table is the older logic's and reads as before.
 
 | Sweep | Tones | Step | Spread (ns) | Largest residual (dBc) | Its bin (MHz) |
 | --- | --- | --- | --- | --- | --- |
@@ -155,20 +155,20 @@ The spread is the largest spread over the slices of the switching instant of the
 | | | factor 1 | 0.0315 | -78.9 | 17.75 |
 | | | factor 2 | 0.0630 | -73.0 | 17.75 |
 | | | factor 4 | 0.1259 | -67.1 | 17.75 |
-| Routed logic's deviations | 5 / 2.75 MHz | factor 0 | 0 | -76.6 | 6.75 |
-| | | factor 1 | 0.0139 | -76.6 | 6.75 |
-| Whole slices | 5 / 2.75 MHz | no offset | 0.0139 | -76.6 | 6.75 |
-| | | 0.02 ns | 0.0318 | -69.6 | 7.75 |
-| | | 0.04 ns | 0.0518 | -63.9 | 7.75 |
-| | | 0.08 ns | 0.0918 | -57.9 | 7.75 |
-| Whole slices | 1 MHz / 551 kHz | no offset | 0.0139 | -90.1 | 1.347 |
-| | | 0.02 ns | 0.0318 | -83.5 | 1.551 |
-| | | 0.04 ns | 0.0518 | -77.8 | 1.551 |
-| | | 0.08 ns | 0.0918 | -71.9 | 1.551 |
+| Routed logic's deviations | 5 / 2.75 MHz | factor 0 | 0 | -85.2 | 9.0 |
+| | | factor 1 | 0.0196 | -79.3 | 7.75 |
+| Whole slices | 5 / 2.75 MHz | no offset | 0.0196 | -79.3 | 7.75 |
+| | | 0.02 ns | 0.0376 | -69.2 | 7.75 |
+| | | 0.04 ns | 0.0576 | -63.7 | 7.75 |
+| | | 0.08 ns | 0.0976 | -57.9 | 7.75 |
+| Whole slices | 1 MHz / 551 kHz | no offset | 0.0196 | -87.4 | 5.959 |
+| | | 0.02 ns | 0.0376 | -83.2 | 1.551 |
+| | | 0.04 ns | 0.0576 | -77.7 | 1.551 |
+| | | 0.08 ns | 0.0976 | -71.8 | 1.551 |
 
-The bound of 0.04 ns on slice_skew_ns follows from the whole-slice curves, since whole slices are what the copies of one hardened block can differ by. Between its neighbouring points the curve at 5 and 2.75 MHz reads about -67 dBc at a spread of 0.04 ns, 12 dB under the -55 dBc of spur_high, and the curve at 1 MHz and 551 kHz about -81 dBc, 11 dB under the -70 dBc of model_spur. The bound therefore keeps the image that the logic leaves 10 dB or more under both rows, whichever slices it moves. A spread over the bits, as the flat placement had, costs less at the same spread, about -77 dBc at 0.04 ns. With no offset, the routed logic's own arrivals spread 0.0139 ns by this measure, in the model's midpoint form of the arrival table, and read -76.6 dBc at 5 and 2.75 MHz and -90.1 dBc at 1 MHz and 551 kHz.
+The bound of 0.04 ns on slice_skew_ns follows from the whole-slice curves, since whole slices are what the copies of one hardened block can differ by. Between its neighbouring points the curve at 5 and 2.75 MHz reads about -68.5 dBc at a spread of 0.04 ns, 13.5 dB under the -55 dBc of spur_high, and the curve at 1 MHz and 551 kHz about -82.5 dBc, 12.5 dB under the -70 dBc of model_spur. The bound therefore keeps the image that the logic leaves 10 dB or more under both rows, whichever slices it moves. A spread over the bits, as the flat placement had, costs less at the same spread, about -77 dBc at 0.04 ns. With no offset, the routed logic's own arrivals spread 0.0196 ns by this measure, in the model's midpoint form of the arrival table, and read -79.3 dBc at 5 and 2.75 MHz, on the F1 + F2 image, and -87.4 dBc at 1 MHz and 551 kHz.
 
-That residual does not come from the spread between the copies. With every slice set to the mean of the five, the routed logic's table reads the same -76.6 dBc, at 6.75 MHz, the third harmonic (3, -3) of the difference tone, and the run at 1 MHz and 551 kHz with no offset puts its residual on the same harmonic, at 1.347 MHz. The spread between the eight bits of one slice, which all five copies share, leaves no image between the phases, but it distorts the output of every slice alike, and the harmonics of the wanted tone are products that the five phases do not cancel. The flat placement's table, whose means over five differently placed slices spread less between the bits, reads -93.9 dBc in the same way. The spread inside the block comes from the two inputs of its AND-OR-invert gates and from its own clock tree, and output_spread_ns, which stands in signoff/pending, measures it. At -76.6 and -90.1 dBc it stays 21 and 20 dB under spur_high and model_spur in the model.
+The spread inside a slice costs less. With every slice set to the mean of the five, the routed logic's table reads -85.2 dBc, at 9 MHz, the fourth harmonic (4, -4) of the difference tone. The spread between the eight bits of one slice, which all five copies share, leaves no image between the phases, but it distorts the output of every slice alike, and the harmonics of the wanted tone are products that the five phases do not cancel. The slice block with registers that reset to zero read -76.6 dBc in the same way, at 6.75 MHz, and the flat placement's table, whose means over five differently placed slices spread less between the bits, reads -93.9 dBc. The spread inside the block comes from the two inputs of its AND-OR-invert gates, from the rise and fall of its registers and from its own clock tree, and output_spread_ns, which stands in signoff/pending, measures it.
 
 The design review of the plan read -58.7 dBc from the flat placement's arrivals at slow_cold, and a spread of 0.167 ns. That spread is the widest window of one rail over the slices, from the earliest minimum to the latest maximum arrival, where slice_skew_ns and this sweep take the mean of the two rails of a transition, which spreads 0.0315 ns in the same table. The model here, with both rails and today's cells and drivers, reads -78.9 dBc for that table, so the review's figures are not reproduced.
 
