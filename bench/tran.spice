@@ -6,13 +6,14 @@ edemix whole circuit transient
 
 * Simulator settings
 * make floor compares this setting with reltol 1e-4, trtol 1 and a breakpoint
-* at every rail corner. A relative tolerance of 2e-3 with trtol 7 and rails
-* without breakpoints keeps the difference of the two records 13.6 dB under
-* spur_high's limit and 16.1 dB under spur_low's, where 10 dB is needed, and
-* was the fastest setting tried. KLU, the looser absolute tolerances and the
-* 10 ns step limit cut CPU time without moving a figure. KLU stays out of the
-* shared options, because it breaks .noise.
-.param reltol=2e-3 trtol=7
+* at every rail corner. A relative tolerance of 1.5e-3 with trtol 7 and rails
+* without breakpoints keeps the difference of the two records 15.3 dB under
+* spur_high's limit and 13.4 dB under spur_low's, where 10 dB is needed, and
+* is the fastest setting that does. 2e-3 read 8.3 and 9.7 dB once every
+* register reset into the first state. KLU, the looser absolute tolerances
+* and the 10 ns step limit cut CPU time without moving a figure. KLU stays out
+* of the shared options, because it breaks .noise.
+.param reltol=1.5e-3 trtol=7
 .option reltol={reltol} trtol={trtol} klu abstol=1e-10 vntol=1e-5
 
 * Models and cells for a standalone run

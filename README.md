@@ -218,18 +218,27 @@ Every seed stays at -60.6 dBc or lower at low range, 10.6 dB under the spur_low 
 
 ## Numerical floor
 
-`make floor` runs the tt tran at both ranges with a fine reference setting and with each candidate setting, and prints the largest bin of the difference between each candidate's record and the reference's, against a bar 10 dB under the spur limit of that range. The reference runs at reltol 1e-4 and trtol 1 with every rail a voltage source, so that every rail corner is a breakpoint. Both candidates run at trtol 7 with behavioural rails, which set no breakpoints. It was run once outside CI on the extracted slice, with the routed logic of commit 7e89a8c, before the slice block of the logic was hardened, and has not been repeated since. The transient times are ngspice's own, with other runs sharing the machine.
+`make floor` runs the tt tran at both ranges with a fine reference setting and with each candidate setting, and prints the largest bin of the difference between each candidate's record and the reference's, against a bar 10 dB under the spur limit of that range. The reference runs at reltol 1e-4 and trtol 1 with every rail a voltage source, so that every rail corner is a breakpoint. The candidates run at trtol 7 with behavioural rails, which set no breakpoints. The table comes from one run outside CI on commit c561d08, on the extracted slice and the routed logic whose registers reset into the first state, with the spectrum tool that computes its clock edges from the sources' definition. The transient times are ngspice's own, with other runs sharing the machine.
 
 | Setting | Range | Transient time | Time points | Largest difference from the reference | Bar | spur_dbc of the run | Clock-path delays, CK1 / CK2 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| reltol 1e-4, trtol 1, rail breakpoints (reference) | high | 2,611 s | 273,231 | | | -77.1 dBc | 1.909 / 1.861 ns |
-| reltol 1e-4, trtol 1, rail breakpoints (reference) | low | 2,455 s | 262,376 | | | -68.3 dBc | 2.499 / 2.444 ns |
-| reltol 1e-3, trtol 7 | high | 462 s | 40,339 | -78.2 dBc at 0.25 MHz | -65 dBc | -65.3 dBc | 1.936 / 1.885 ns |
-| reltol 1e-3, trtol 7 | low | 491 s | 39,600 | -68.5 dBc at 2.75 MHz | -60 dBc | -62.0 dBc | 2.515 / 2.458 ns |
-| reltol 2e-3, trtol 7 (sign-off) | high | 282 s | 28,814 | -68.6 dBc at 17.25 MHz | -65 dBc | -64.3 dBc | 1.964 / 1.904 ns |
-| reltol 2e-3, trtol 7 (sign-off) | low | 319 s | 27,675 | -66.1 dBc at 17.75 MHz | -60 dBc | -62.5 dBc | 2.535 / 2.476 ns |
+| reltol 1e-4, trtol 1, rail breakpoints (reference) | high | 2,523 s | 297,449 | | | -76.7 dBc | 2.134 / 2.109 ns |
+| reltol 1e-4, trtol 1, rail breakpoints (reference) | low | 2,487 s | 287,522 | | | -68.5 dBc | 2.723 / 2.696 ns |
+| reltol 1e-3, trtol 7 | high | 461 s | 43,248 | -79.8 dBc at 12.75 MHz | -65 dBc | -77.6 dBc | 2.163 / 2.137 ns |
+| reltol 1e-3, trtol 7 | low | 482 s | 42,639 | -70.6 dBc at 2.75 MHz | -60 dBc | -67.9 dBc | 2.743 / 2.711 ns |
+| reltol 1.5e-3, trtol 7 (sign-off) | high | 341 s | 33,285 | -70.3 dBc at 7.25 MHz | -65 dBc | -70.5 dBc | 2.164 / 2.138 ns |
+| reltol 1.5e-3, trtol 7 (sign-off) | low | 355 s | 32,920 | -63.4 dBc at 2.75 MHz | -60 dBc | -64.5 dBc | 2.734 / 2.707 ns |
+| reltol 2e-3, trtol 7 | high | 292 s | 29,535 | -63.3 dBc at 2.75 MHz | -65 dBc | -63.9 dBc | 2.152 / 2.104 ns |
+| reltol 2e-3, trtol 7 | low | 270 s | 28,927 | -59.7 dBc at 2.75 MHz | -60 dBc | -60.5 dBc | 2.731 / 2.666 ns |
 
-Both candidates keep the floor under both bars, and the tran bench takes the faster, reltol 2e-3, whose floor sits 13.6 dB under the spur_high limit and 16.1 dB under the spur_low limit. The records agree within the floor, but the spur figure moves more than the floor. The spectrum tool measures each clock path's delay from the record's own time points around the output's steps, and the coarser settings place fewer points there, so the measured delays grow by 27 to 55 ps and the ideal product is placed late by as much. The reference reads -77.1 and -68.3 dBc at tt, against -64.3 and -62.5 dBc at the sign-off setting, so at tt the sign-off's spur figures lie 12.8 and 5.8 dB above the reference's, on the safe side.
+The tran bench takes reltol 1.5e-3, the fastest setting whose floor stays under both bars, 15.3 dB under the spur_high limit and 13.4 dB under the spur_low limit. reltol 2e-3, which the earlier logic could take, now misses both bars at 2.75 MHz, the F2 line, where its records differ from one common period to the next. With the edges computed from the clock sources, the sign-off setting's spur figures lie close to the reference's.
+
+| Range | Reference (reltol 1e-4) | Sign-off setting (reltol 1.5e-3) | Difference |
+| --- | --- | --- | --- |
+| high | -76.7 dBc | -70.5 dBc | 6.2 dB |
+| low | -68.5 dBc | -64.5 dBc | 4.0 dB |
+
+What remains between the two is the sign-off setting's own error, which the floor column bounds, on the safe side at both ranges. The measured clock-path delays differ by 3 to 30 ps between the settings, and a delay of the ideal moves each of its lines only in phase, so they no longer explain the spread.
 
 ## Supply and passive crossings
 
