@@ -7,7 +7,7 @@ RANGE ?= 0
 CONFIG := signoff/edemix.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all weights stimulus dc tran range cells drivers floor logic modelspec test signoff clean
+.PHONY: all weights stimulus dc tran startup range cells drivers floor logic modelspec test signoff clean
 
 all: test
 
@@ -50,6 +50,10 @@ tran: $(EXTRACTED) $(FLOW_OUTPUTS)
 	    --at vdd=$(SUPPLY_$(CORNER)) --at vddd=$(SUPPLY_$(CORNER)) --out build/make/tran
 	tclsh tools/tran_post.tcl $$(ls -d build/make/tran/spec/tran/$(CORNER)* | head -n 1) -bins -png build/make/spectrum_$(CORNER).png
 
+# Ramp the supplies from zero with RST_N low, at both ranges
+startup: $(EXTRACTED) $(FLOW_OUTPUTS)
+	$(SIM) -j 2 startup --corner $(CORNER) --at range_high=1,0 --out build/make/startup
+
 # Step the range pin
 range: $(EXTRACTED) $(FLOW_OUTPUTS)
 	$(SIM) range --corner $(CORNER) --out build/make/range
@@ -65,7 +69,7 @@ drivers: $(EXTRACTED)
 	$(SIM) drivers --corner $(CORNER) --out build/make/drivers
 
 # Compare the transient's settings with a fine reference, the numerical floor
-# Six runs of the tt tran, three at once, two of them at reltol 1e-4 with a
+# Eight runs of the tt tran, three at once, two of them at reltol 1e-4 with a
 # breakpoint at every rail corner; not part of CI.
 floor: $(EXTRACTED) $(FLOW_OUTPUTS)
 	tclsh tools/floor.tcl

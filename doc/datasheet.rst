@@ -176,7 +176,7 @@ Start-up
         - 1.589
 
 Next stage
-   The loads return OUTP and OUTN to VDDA, so each output sits between VDDA and about 0.25 V below it at high range. The next stage should sense the voltage between OUTP and OUTN without drawing current. Every figure below was simulated with 1 pF from each output to VSS. The loads and this capacitance form the output pole. In sum mode the residual on the -19 dBc sampling image (1, -9) at 19.75 MHz reads -66.1 dBc (tt tran of the sign-off run named under Results, extracted slice, routed logic record).
+   The loads return OUTP and OUTN to VDDA, so each output sits between VDDA and about 0.25 V below it at high range. The next stage should sense the voltage between OUTP and OUTN without drawing current. Every figure below was simulated with 1 pF from each output to VSS. The loads and this capacitance form the output pole. In sum mode the residual on the -19 dBc sampling image (1, -9) at 19.75 MHz reads -75.1 dBc (tt tran of the sign-off run named under Results, extracted slice, routed logic record).
 
 Supplies
    VDDA carries the steered current, which does not change with the code, and the analog power is 1.51 mW at tt and high range. VDDD carries the switching current of the logic and the drivers. The benches feed each supply through 0.5 ohm with no decoupling capacitor. Keep the impedance of each supply at or below 0.5 ohm up to the clock frequency, or the figures below may not hold.
@@ -184,7 +184,7 @@ Supplies
 Results
 -------
 
-The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit 0f1bb7a, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. Every whole-circuit figure and every model figure of that run includes the logic's own timing: each bench first runs the routed netlist in Icarus with the SDF of its corner's logic supply (slow at 1.08 V, typical at 1.2 V, fast at 1.32 V) and drives the switch blocks from the recorded edges of both rails of every bit. The kit's slow view is at 125 C and its fast view at -40 C, so at slow_cold and fast_hot the logic's delays come from the other end of the temperature range than the analog blocks'. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches made outside CI before the switch block took its two rails, and have not been repeated since. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The model figures come from the model, evenorder and agreement benches of the same sign-off run. The model's tone at 5 MHz and 2.75 MHz comes from the agreement bench at tt, and the model has not been run at low range.
+The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit CICOMMIT, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. Every whole-circuit figure and every model figure of that run includes the logic's own timing: each bench first runs the routed netlist in Icarus with the SDF of its corner's logic supply (slow at 1.08 V, typical at 1.2 V, fast at 1.32 V) and drives the switch blocks from the recorded edges of both rails of every bit, from the real reset on. The kit's slow view is at 125 C and its fast view at -40 C, so at slow_cold and fast_hot the logic's delays come from the other end of the temperature range than the analog blocks'. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches made outside CI before the switch block took its two rails, and have not been repeated since. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The model figures come from the model, evenorder and agreement benches of the same sign-off run. The model's tone at 5 MHz and 2.75 MHz comes from the agreement bench at tt, and the model has not been run at low range.
 
 .. list-table::
    :header-rows: 1
@@ -205,9 +205,9 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - -61.4
-     - -63.3
-     - -69.1
+     - -70.5
+     - -70.3
+     - -71.0
    * - spur_dbc, low range (dBc)
      - -50 or lower
      - schematic
@@ -217,9 +217,9 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - -59.7
-     - -57.7
+     - -64.5
      - -62.9
+     - -64.4
    * - tone_dbfs, high range (dBFS)
      - -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner
      - schematic
@@ -231,11 +231,11 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
      - extracted slice
      - -5.459
      - -5.498
-     - -5.422
+     - -5.423
    * -
      -
      - model
-     - -5.451
+     - -5.450
      - not run
      - not run
    * - tone_dbfs, low range (dBFS)
@@ -248,7 +248,7 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
      -
      - extracted slice
      - -5.399
-     - -5.431
+     - -5.429
      - -5.301
    * - level_error_pct, high range (% of full scale)
      - 0.1 or less
@@ -278,7 +278,7 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
      - 0.2375 to 0.2625
      - extracted slice
      - 0.2517
-     - 0.2520
+     - 0.2519
      - 0.2537
    * - bias_ratio
      - 0.2375 to 0.2625
@@ -295,9 +295,9 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * -
      -
      - extracted slice
-     - 1.510
-     - 1.321
-     - 1.714
+     - 1.512
+     - 1.323
+     - 1.711
    * - tone_dbfs in sum mode (dBFS)
      - -5.94 to -4.94 at tt
      - extracted slice
@@ -307,25 +307,25 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
    * - difference_dbc in sum mode (dBc)
      - -50 or lower at tt (stretch)
      - extracted slice
-     - -83.0
+     - -72.7
      - not run
      - not run
    * - even_order_dbc, worst of 12 seeds (dBc)
      - -50 or lower
      - model
-     - -65.9
-     - -64.7
+     - -66.0
+     - -64.8
      - -67.2
    * - spur_dbc at 1 MHz and 551 kHz, model_spur (dBc)
      - -70 or lower (stretch)
      - model
-     - -88.1
-     - -85.8
-     - -81.4
+     - -83.9
+     - -84.6
+     - -82.0
    * - fundamental_error_db, model against extracted transistors (dB)
      - 0.5 or less at tt
      - model
-     - 0.0087
+     - 0.0081
      - not run
      - not run
    * - output_noise_na, 1 kHz to 20 MHz, high range (nA rms, estimate)
@@ -341,23 +341,23 @@ The extracted slice figures come from the sign-off run of .ci/run on a clean clo
      - 81.4
      - 89.0
 
-The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz. With the routed logic's own edges it falls on bins where the ideal holds a line, F2 at 2.75 MHz at tt and slow_cold and the (2, 1) line at 12.75 MHz at fast_hot at high range. The spectrum tool of the sign-off run read each clock edge from the record's time points, up to 0.31 ns late at tt, and an ideal built on those edges leaves residuals on its own lines that the circuit does not have. The tool now computes every edge from the clock sources' definition and uses the record's clocks only to check them. The same records read in this way, in a run outside CI, give -69.0, -68.0 and -70.5 dBc at high range and -65.2, -60.1 and -64.7 dBc at low range. At slow_cold the largest residual then lies at 6.75 MHz, the third harmonic of the tone, which the spread between the bits of the logic's slice block leaves. An earlier logic with one rail a bit delivered its falling outputs up to 0.11 ns after its rising ones at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold. With a true and a complement rail each transition is one rising and one falling rail, and that residual is gone. The analog power at slow_cold and fast_hot is printed by the same transient runs, where no row judges it. The output noise is an estimate, explained in the next section.
+The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with the ideal's clock edges computed from the clock sources' definition. Every bench starts from the real reset, where every register holds its level of the counters' first state. At high range the largest residual lies at 2.375 MHz at tt, at 6.75 MHz, the third harmonic of the tone, at slow_cold and at DC at fast_hot. At low range it falls on lines of the ideal, F2 at 2.75 MHz at tt, the (3, 1) line at 17.75 MHz at slow_cold, and at DC at fast_hot. The transient's own numerical error reads up to -70.3 dBc at high range and -63.4 dBc at low range at tt (README, Numerical floor), so the low-range figures hold part of it. An earlier logic with one rail a bit delivered its falling outputs up to 0.11 ns after its rising ones at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold. With a true and a complement rail each transition is one rising and one falling rail, and that residual is gone. The analog power at slow_cold and fast_hot is printed by the same transient runs, where no row judges it. The output noise is an estimate, explained in the next section.
 
 .. figure:: datasheet_tone_dbfs.png
 
-   Tone at F1 - F2 against corner, difference mode, high range. Sign-off run of .ci/run on a clean clone of commit 0f1bb7a, extracted slice, routed logic record.
+   Tone at F1 - F2 against corner, difference mode, high range. Sign-off run of .ci/run on a clean clone of commit CICOMMIT, extracted slice, routed logic record.
 
 .. figure:: datasheet_spur_dbc.png
 
-   Largest spur against corner at both ranges. Sign-off run of .ci/run on a clean clone of commit 0f1bb7a, extracted slice, routed logic record.
+   Largest spur against corner at both ranges. Sign-off run of .ci/run on a clean clone of commit CICOMMIT, extracted slice, routed logic record.
 
 .. figure:: datasheet_level_error.png
 
-   Static error of each of the seven levels, from the dc bench, at every corner and both ranges. Gain and offset are fitted to the two end levels, so their error is zero by construction. Sign-off run of .ci/run on a clean clone of commit 0f1bb7a, extracted slice, routed logic record.
+   Static error of each of the seven levels, from the dc bench, at every corner and both ranges. Gain and offset are fitted to the two end levels, so their error is zero by construction. Sign-off run of .ci/run on a clean clone of commit CICOMMIT, extracted slice, routed logic record.
 
 .. figure:: spectrum_tt.png
 
-   Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz, with the bins where the ideal product holds a line and those where it holds none. Tran run at tt of the sign-off run of .ci/run on a clean clone of commit 0f1bb7a, extracted slice, routed logic record.
+   Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz, with the bins where the ideal product holds a line and those where it holds none. Tran run at tt of the sign-off run of .ci/run on a clean clone of commit CICOMMIT, extracted slice, routed logic record.
 
 .. figure:: edemix_slice_layout.png
 
@@ -381,27 +381,27 @@ The logic goes through the kit's stock OpenROAD flow with sg13g2_stdcell, timed 
      - Routed logic
    * - setup_slack_ns, slow corner, derated
      - 0 or more
-     - 1.4184
+     - 1.1391
    * - hold_slack_ns, fast corner, derated
      - 0 or more
-     - 0.2226
+     - 0.1902
    * - route_violations, slice block and top level
      - 0
      - 0
    * - slice_skew_ns, slow / fast corner
      - 0.04 or less
-     - 0.0133 / 0.0072
+     - 0.0194 / 0.0101
    * - output_spread_ns after CK1, slow / fast corner
      - 0.05 or less
-     - 0.199 / 0.078
+     - 0.262 / 0.105
    * - output_spread_ns after CK2, slow / fast corner
      - 0.05 or less
-     - 0.222 / 0.083
+     - 0.254 / 0.100
    * - rail_skew_ns, slow / fast corner
      - none
-     - 0.087 / 0.032
+     - 0.114 / 0.048
 
-The logic has 80 outputs, a true rail T and a complement rail C for each of the 40 steering bits, and each drives the input of its switch driver directly. The flow loads every rail with 20 fF, the driver's input of 15.2 fF at tt and 5 fF of wire. Every rail changes 1.28 to 1.51 ns after its clock's edge at the slow corner and 0.55 to 0.64 ns at the fast corner. The slice skew is the largest spread over the five copies of the switching instant of one bit, the mean of its T and C arrivals, and most of it is the difference between the two branches of the top level's clock tree, one for three copies and one for two. The output spread misses its limit, because the two inputs of each AND-OR-invert gate differ by more than 0.05 ns at the slow corner and the block's own clock tree skews its registers. All five copies share that spread, so it leaves no image between the phases, but it does leave harmonics of the tone, which the five phases do not cancel, at about -77 dBc in the model at slow_cold. The rail skew is the largest difference between the T and C arrivals of one transition. The drivers bench shows that 0.2 ns of it moves the mean steer by 7 ps at most and a single steer by up to 11.7 ps (drivers bench, slow_cold), and the whole-circuit figures of the Results section include the routed logic's own edges, so you can count on them.
+The logic has 80 outputs, a true rail T and a complement rail C for each of the 40 steering bits, and each drives the input of its switch driver directly. The flow loads every rail with 20 fF, the driver's input of 15.2 fF at tt and 5 fF of wire. Every rail changes 1.49 to 1.77 ns after its clock's edge at the slow corner and 0.64 to 0.75 ns at the fast corner. The slice skew is the largest spread over the five copies of the switching instant of one bit, the mean of its T and C arrivals, and most of it is the difference between the two branches of the top level's clock tree, one for three copies and one for two. The output spread misses its limit, because the two inputs of each AND-OR-invert gate differ by more than 0.05 ns at the slow corner, the registers' rising and falling outputs differ, and the block's own clock tree skews its registers. All five copies share that spread, so it leaves no image between the phases, but it does leave harmonics of the tone, which the five phases do not cancel, at about -85 dBc in the model at slow_cold. The rail skew is the largest difference between the T and C arrivals of one transition. The drivers bench shows that 0.2 ns of it moves the mean steer by 7 ps at most and a single steer by up to 11.7 ps (drivers bench, slow_cold), and the whole-circuit figures of the Results section include the routed logic's own edges, so you can count on them.
 
 Switch drivers
 --------------

@@ -15,41 +15,42 @@ The mixer is a multiphase nonlinear current-steering DAC with N = 10 divisions a
 
 The table gives the main figure of each row of the specification at the three corners. doc/datasheet.rst holds the full results, with one column for each view and corner, the plots and the noise estimate. The view column says whether a figure comes from the whole circuit with the extracted slice (capacitance only) and the other blocks as schematics, from the real-number model with its parameters from those blocks at the same corner, or from the logic alone. The logic column says which timing of the logic the figure includes. A routed record is the routed netlist run in Icarus with the SDF of the corner's logic supply (see Logic record), so every spur, tone, power and range figure of the whole circuit and every model figure includes the logic's own edges, both rails of every bit.
 
-Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit 0f1bb7a. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise.
+Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit CICOMMIT. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise, at reltol 1.5e-3 (see Numerical floor), and every whole-circuit and model bench starts from the real reset.
 
 | Row | Figure | Limit | View | Logic | tt | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| spur_high | spur_dbc | -55 dBc or lower | whole circuit | routed record | -61.4 | -63.3 | -69.1 | met |
-| spur_low | spur_dbc at low range | -50 dBc or lower | whole circuit | routed record | -59.7 | -57.7 | -62.9 | met |
-| function_typical, function_corners | tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | whole circuit | routed record | -5.459 | -5.498 | -5.422 | met |
+| spur_high | spur_dbc | -55 dBc or lower | whole circuit | routed record | -70.5 | -70.3 | -71.0 | met |
+| spur_low | spur_dbc at low range | -50 dBc or lower | whole circuit | routed record | -64.5 | -62.9 | -64.4 | met |
+| function_typical, function_corners | tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | whole circuit | routed record | -5.459 | -5.498 | -5.423 | met |
 | static_error | level_error_pct, high / low range | 0.1 % or less | whole circuit | none, static rails | 0.0190 / 0.0155 | 0.0188 / 0.0152 | 0.0197 / 0.0158 | met |
-| range_ratio | range_ratio | 0.2375 to 0.2625 | whole circuit | routed record | 0.2517 | 0.2520 | 0.2537 | met |
-| analog_power | analog_power_mw | 3 mW or less at tt | whole circuit | routed record | 1.510 | 1.321 | 1.714 | met |
+| range_ratio | range_ratio | 0.2375 to 0.2625 | whole circuit | routed record | 0.2517 | 0.2519 | 0.2537 | met |
+| analog_power | analog_power_mw | 3 mW or less at tt | whole circuit | routed record | 1.512 | 1.323 | 1.711 | met |
 | sum_tone (project) | tone_dbfs in sum mode | -5.94 to -4.94 at tt | whole circuit | routed record | -5.461 | | | met |
-| sum_residual (stretch) | difference_dbc in sum mode | -50 dBc or lower at tt | whole circuit | routed record | -83.0 | | | met |
-| spur_crossing (project) | spur_dbc at VDDA 1.08 V, VDDD 1.32 V | -55 dBc or lower at fast_hot | whole circuit | routed record, fast SDF | | | -67.4 | met |
+| sum_residual (stretch) | difference_dbc in sum mode | -50 dBc or lower at tt | whole circuit | routed record | -72.7 | | | met |
+| spur_crossing (project) | spur_dbc at VDDA 1.08 V, VDDD 1.32 V | -55 dBc or lower at fast_hot | whole circuit | routed record, fast SDF | | | -70.6 | met |
+| startup (project) | startup_us, high / low range | 5 us or less | whole circuit | reset levels of the routed record | 2.054 / 1.353 | 1.866 / 1.502 | 2.340 / 1.589 | met |
 | bias_ratio (project) | bias_ratio | 0.2375 to 0.2625 | bias and one slice | none, static | 0.2514 | 0.2517 | 0.2531 | met |
 | gate_spread (project) | gate_spread_ns | 0.05 ns or less | switch block | rails with the flow's slews, 0 and +-0.2 ns of skew | 0.0209 | 0.0211 | 0.0284 | met |
 | diode_cascode_margin (project) | diode_cascode_margin_mv | 50 mV or more | whole circuit | none, static rails | 235 | 374 | 79.2 | met |
 | pair_mismatch (project) | pair_mismatch_pct, 12 seeds | 6.4 % or less | cells | none, static rails | 2.08 | | | met |
-| even_order, even_order_corners (project) | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | routed record, no switch timing | -65.9 | -64.7 | -67.2 | met |
-| model_agreement | fundamental_error_db | 0.5 dB or less at tt | model and whole circuit | routed record in both | 0.0087 | | | met |
-| model_spur (stretch) | spur_dbc at 1 MHz and 551 kHz | -70 dBc or lower | model | routed record | -88.1 | -85.8 | -81.4 | met |
-| logic_bench | mismatches, unknown_outputs | 0 | logic | RTL, no delay | 0, 0 | | | met |
-| flow_setup_slack, flow_hold_slack | setup_slack_ns, hold_slack_ns | 0 ns or more | logic, routed | STA, 5 % derate | 1.4184, 0.2226 | | | met |
+| even_order, even_order_corners (project) | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | routed record, no switch timing | -66.0 | -64.8 | -67.2 | met |
+| model_agreement | fundamental_error_db | 0.5 dB or less at tt | model and whole circuit | routed record in both | 0.0081 | | | met |
+| model_spur (stretch) | spur_dbc at 1 MHz and 551 kHz | -70 dBc or lower | model | routed record | -83.9 | -84.6 | -82.0 | met |
+| logic_bench, logic_reset | mismatches, unknown_outputs | 0 | logic | RTL, no delay | 0, 0 | | | met |
+| flow_setup_slack, flow_hold_slack | setup_slack_ns, hold_slack_ns | 0 ns or more | logic, routed | STA, 5 % derate | 1.1391, 0.1902 | | | met |
 | flow_violations | route_violations, slice block and top level | 0 | logic, routed | | 0 | | | met |
-| slice_skew (project) | slice_skew_ns | 0.04 ns or less | logic, routed | STA | 0.0133 | | | met |
-| output_spread (project) | output_spread_ns | 0.05 ns or less | logic, routed | STA | 0.2217 | | | missed, pending |
+| slice_skew (project) | slice_skew_ns | 0.04 ns or less | logic, routed | STA | 0.0194 | | | met |
+| output_spread (project) | output_spread_ns | 0.05 ns or less | logic, routed | STA | 0.2615 | | | missed, pending |
 
-The flow times its own slow and fast Liberty corners and reports once, so its rows stand in the tt column. The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted.
+The flow times its own slow and fast Liberty corners and reports once, so its rows stand in the tt column. The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted. The ideal's clock edges follow from the clock sources' definition in the deck, and the record's own clocks only have to agree with them within a time step.
 
-The logic is now one hardened slice block placed five times, and the spur rows are met at every corner with its recorded edges, with 6.4 dB of margin at the worst corner of spur_high (tt) and 7.7 dB at the worst of spur_low (slow_cold). The largest residual falls on bins where the ideal holds a line, F2 at 2.75 MHz at tt and slow_cold, and the (2, 1) and (2, -9) lines at 12.75 and 14.75 MHz at fast_hot. The spectrum tool of that sign-off run read each clock edge from the record's time points, which ngspice does not place on every corner of the clock sources, so its ideal was built on edges up to 0.31 ns late at tt and left residuals on its own lines that the circuit does not have (design review, finding E1). The tool now places every edge where the clock sources' definition puts it, and reads the record's clocks only to check that each edge lies in the time step in which the sampled clock crosses its threshold. With edges computed in this way, in runs outside CI, the same sign-off records read spur_high -69.0, -68.0 and -70.5 dBc, spur_low -65.2, -60.1 and -64.7 dBc and the crossing -71.7 dBc, and a tt tran of `make tran` on the circuit and logic of commit 57ad653 reads -69.0 dBc, where the earlier reader gives -61.4 dBc from the same record. The table keeps the figures of the sign-off run until the next one. The largest residual at slow_cold then lies at 6.75 MHz, the third harmonic (3, -3) of the difference tone, which the five phases do not cancel and which the spread between the bits of one slice leaves (see Slice skew). Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist (design review, finding T1). Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves a steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011). output_spread still misses 0.05 ns and stands in signoff/pending, and slice_skew_ns, the spread between the copies, carries the logic's timing budget. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
+Every register of the slice logic now resets into the decoded first state of both counters, so every pair steers its weight from reset, and every bench starts there (design review, finding E2). From that start every spur row is met at every corner, with 15.3 dB of margin at the worst corner of spur_high (slow_cold), 12.9 dB at the worst of spur_low (slow_cold) and 15.6 dB at the crossing. The largest residual lies at 6.75 MHz, the third harmonic (3, -3) of the difference tone, at slow_cold, at DC at fast_hot, and on lines of the ideal at low range, F2 at 2.75 MHz at tt and the (3, 1) line at 17.75 MHz at slow_cold. The tran's own error at reltol 1.5e-3 reads up to -70.3 dBc at high range and -63.4 dBc at low range in the floor run, so at low range the figures hold part of it. The sign-off run before these changes, on commit 0f1bb7a, read spur_high -61.4, -63.3 and -69.1 dBc with clock edges misread from the record's time points (finding E1) and rails started at the levels of their first edges. Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist (design review, finding T1). Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves the mean steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011) and a single steer by up to 11.7 ps at slow_cold. output_spread still misses 0.05 ns and stands in signoff/pending, and slice_skew_ns, the spread between the copies, carries the logic's timing budget. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
 
 The planted faults are all caught. The bias-block fault (RANGE adds two copies instead of three) fails bias_ratio, a static bench of two operating points, since range_ratio would rerun the whole circuit at every corner. The switch-block fault (W3's OUTP drain tied to OUTN) fails pair_mismatch in the cells bench, without the evenorder bench's record and model. The logic fault (MODE no longer reverses counter B) fails logic_bench, and the layout fault of signoff/edemix_slice.toml fails LVS.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
-The spectrum at tt comes from the tran run of the sign-off named above (whole circuit, extracted slice, routed record), plotted by gnuplot through tools/spectrum_plot.gp. The tran bench keeps the spectrum table in its run folder, and `make datasheet-plots` draws this plot from the table of a sign-off run, after checking that its largest residual is the run's spur_high at tt, and names the run at the foot of the plot. In sum mode, where no row judges the spur, the largest residual is -65.2 dBc at 14.75 MHz, on the (2, -9) line of the ideal.
+The spectrum at tt comes from the tran run of the sign-off named above (whole circuit, extracted slice, routed record), plotted by gnuplot through tools/spectrum_plot.gp. The tran bench keeps the spectrum table in its run folder, and `make datasheet-plots` draws this plot from the table of a sign-off run, after checking that its largest residual is the run's spur_high at tt, and names the run at the foot of the plot. In sum mode the largest residual is the difference tone's own bin, -72.7 dBc at 2.25 MHz, which sum_residual judges, and every other bin reads -73.3 dBc or lower.
 
 ## Ports
 
@@ -128,13 +129,13 @@ The logic's inputs do not depend on the analog, so no bench co-simulates it. Eve
 
 The kit's cell library has no other views, so at slow_cold (-40 C) and fast_hot (105 C) the logic's delays come from the other end of the temperature range than the analog blocks', and the spur_crossing run at fast_hot with VDDD at 1.32 V takes the fast view.
 
-Icarus 13 drops the kit's ifnone edge paths, and rounds every annotated delay to the kit's 10 ps precision. The record therefore compiles a copy of the kit's cell models, written into its run folder by tools/cell_models.tcl, with those paths made plain and 1 ps precision. Each recorded edge must then lie within the STA minimum and maximum of its rail, clock and direction at that corner, widened by 0.01 ns, after some clock edge in the 5 ns before it, or the record fails with the edges that do not. In the 8.5 us records of the sign-off run the least margin is 0.0098 ns at tt, 0.0153 ns at the slow corner and 0.0062 ns at the fast corner.
+Icarus 13 drops the kit's ifnone edge paths, and rounds every annotated delay to the kit's 10 ps precision. The record therefore compiles a copy of the kit's cell models, written into its run folder by tools/cell_models.tcl, with those paths made plain and 1 ps precision. Each recorded edge must then lie within the STA minimum and maximum of its rail, clock and direction at that corner, widened by 0.01 ns, after some clock edge in the 5 ns before it, or the record fails with the edges that do not. In the 8.5 us records of the sign-off run the least margin is 0.0113 ns at tt, 0.0194 ns at the slow corner and 0.0055 ns at the fast corner. Where a CK1 and a CK2 edge come closer than a rail's latest arrival, registers of both clocks can switch inputs of the same gate at once, and the gate then follows neither arc that STA times, so such an edge passes when it lies between the earliest minimum and the latest maximum of the two launches and is counted. The model records of 1 ms at 1 MHz and 551 kHz hold 3 such edges at slow_cold, 0.018 to 0.031 ns outside either window alone, and the 8.5 us records hold none.
 
 The transient drives each rail as a behavioural source with a PWL table, each edge a linear ramp centred on its recorded time over the flow's 20 % to 80 % slew of that rail divided by 0.6. A voltage source would put a breakpoint at every one of some 27,000 corners, where ngspice restarts its step. In a trial on the earlier switch block, run outside CI, the tt transient at reltol 1e-3 took 785 s of transient time with voltage sources and 415 s with behavioural ones, and the floor run compares the behavioural rails with a reference that has every breakpoint (see Numerical floor).
 
 Each record starts as the chip does. RST_N is low from time zero and is released 10 ns before the first clock edges, and every rail starts at the level that the reset gives it. The record fails when a rail is unknown at the reset's release or when the two rails of a bit are equal there.
 
-The model benches play the same record into the model as switching instants, each at the mean of its T and C edges plus the drivers bench's rising_skew_gain times the rising rail's time less the falling rail's. A rail that moves and returns while the other stays is a glitch of the logic. The transient would take them as they are and the model leaves them out, and the record prints their count. The flat placement's record at tt held 15 of about 0.1 ns, and the 8.5 us records of the sign-off run, with the slice block placed five times, hold none.
+The model benches play the same record into the model as switching instants, each at the mean of its T and C edges plus the drivers bench's rising_skew_gain times the rising rail's time less the falling rail's. A rail that moves and returns while the other stays is a glitch of the logic. The transient would take them as they are and the model leaves them out, and the record prints their count. The flat placement's record at tt held 15 of about 0.1 ns. The 8.5 us records of the sign-off run hold 2 each, the widest 0.126 ns at tt, 0.204 ns at slow_cold and 0.080 ns at fast_hot.
 
 ## Slice skew
 
@@ -290,10 +291,11 @@ which first draws and extracts the slice and runs the logic flow where their res
 | make weights | Reruns the weight search and rewrites rtl/edemix_codes.svh and circuit/edemix_slice.spice |
 | make stimulus | Rewrites the dc bench's bit sources, bench/dc_bits.spice, and the logic's steering network |
 | make dc | Prints every level of the DAC against its ideal value at both ranges |
+| make startup | Ramps the supplies and the reference from zero with RST_N low and prints the start-up time at both ranges |
 | make range | Runs the range step |
 | make cells | Runs the cells bench at 12 seeds (RANGE=0 or 1) and the ideal-DAC spur of each seed |
 | make drivers | Prints the gate spread of one switch block and the least margin of the slice's 38-unit cascodes through the tail dip |
-| make floor | Runs the numerical floor, six tt transients, outside CI |
+| make floor | Runs the numerical floor, eight tt transients, outside CI |
 | make layout extract | Draws the slice and extracts it with one device a weight |
 | make layout-png | Renders the slice picture with KLayout |
 | make network | Rewrites the logic's steering network, rtl/edemix_network.svh, from the code table |
