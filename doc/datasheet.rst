@@ -127,7 +127,7 @@ Reset and clocks
    Hold RST_N low while the supplies come up, and release it away from the clock edges. The reset sets both counters to their first state and every register of the slice logic to its level in that state, so every bit has complementary rails from reset and every switch pair steers its weight before the first clock edge. The whole-circuit benches hold RST_N low from time zero and release it 10 ns before the first edges of both clocks. A counter that starts in an illegal state is brought into its cycle within four clocks, so the IP also recovers without a reset, but its rails may then turn pairs off until the first edges. The benches place each clock edge as a 0.2 ns ramp. MODE and RANGE are static pins. After a RANGE change, the range bench measures the new amplitude from 1.5 us on.
 
 Start-up
-   The startup bench ramps VDDA, VDDD and IREF from zero to their values over 1 us with RST_N low, every rail at its reset level times the logic supply, and the clocks idle. It gives the time from the start of the ramp until VBN and VBC are within 0.1 % of their final values and the output within 0.1 % of full scale of its final value. The plan allows 5 us, which the project row startup holds at every corner and range. The figures below come from `signoff sim` runs of the startup bench outside CI, on the extracted slice with the other blocks as schematics.
+   The startup bench ramps VDDA, VDDD and IREF from zero to their values over 1 us with RST_N low, every rail at its reset level times the logic supply, and the clocks idle. It gives the time from the start of the ramp until VBN and VBC are within 0.1 % of their final values and the output within 0.1 % of full scale of its final value. The plan allows 5 us, which the project row startup holds at every corner and range. The figures below come from `signoff sim` runs of the startup bench outside CI, on the extracted slice with the other blocks as schematics. The sign-off run named under Results reads the same startup_us at every corner and range.
 
    .. list-table::
       :header-rows: 1
@@ -184,7 +184,7 @@ Supplies
 Results
 -------
 
-The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit CICOMMIT, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. Every whole-circuit figure and every model figure of that run includes the logic's own timing: each bench first runs the routed netlist in Icarus with the SDF of its corner's logic supply (slow at 1.08 V, typical at 1.2 V, fast at 1.32 V) and drives the switch blocks from the recorded edges of both rails of every bit, from the real reset on. The kit's slow view is at 125 C and its fast view at -40 C, so at slow_cold and fast_hot the logic's delays come from the other end of the temperature range than the analog blocks'. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches made outside CI before the switch block took its two rails, and have not been repeated since. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The model figures come from the model, evenorder and agreement benches of the same sign-off run. The model's tone at 5 MHz and 2.75 MHz comes from the agreement bench at tt, and the model has not been run at low range.
+The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit ea629f1, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. Every whole-circuit figure and every model figure of that run includes the logic's own timing: each bench first runs the routed netlist in Icarus with the SDF of its corner's logic supply (slow at 1.08 V, typical at 1.2 V, fast at 1.32 V) and drives the switch blocks from the recorded edges of both rails of every bit, from the real reset on. The kit's slow view is at 125 C and its fast view at -40 C, so at slow_cold and fast_hot the logic's delays come from the other end of the temperature range than the analog blocks'. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches made outside CI before the switch block took its two rails, and have not been repeated since. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The model figures come from the model, evenorder and agreement benches of the same sign-off run. The model's tone at 5 MHz and 2.75 MHz comes from the agreement bench at tt, and the model has not been run at low range.
 
 .. list-table::
    :header-rows: 1
@@ -345,19 +345,19 @@ The spur figure is the largest residual against the ideal product over every bin
 
 .. figure:: datasheet_tone_dbfs.png
 
-   Tone at F1 - F2 against corner, difference mode, high range. Sign-off run of .ci/run on a clean clone of commit CICOMMIT, extracted slice, routed logic record.
+   Tone at F1 - F2 against corner, difference mode, high range. Sign-off run of .ci/run on a clean clone of commit ea629f1, extracted slice, routed logic record.
 
 .. figure:: datasheet_spur_dbc.png
 
-   Largest spur against corner at both ranges. Sign-off run of .ci/run on a clean clone of commit CICOMMIT, extracted slice, routed logic record.
+   Largest spur against corner at both ranges. Sign-off run of .ci/run on a clean clone of commit ea629f1, extracted slice, routed logic record.
 
 .. figure:: datasheet_level_error.png
 
-   Static error of each of the seven levels, from the dc bench, at every corner and both ranges. Gain and offset are fitted to the two end levels, so their error is zero by construction. Sign-off run of .ci/run on a clean clone of commit CICOMMIT, extracted slice, routed logic record.
+   Static error of each of the seven levels, from the dc bench, at every corner and both ranges. Gain and offset are fitted to the two end levels, so their error is zero by construction. Sign-off run of .ci/run on a clean clone of commit ea629f1, extracted slice, routed logic record.
 
 .. figure:: spectrum_tt.png
 
-   Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz, with the bins where the ideal product holds a line and those where it holds none. Tran run at tt of the sign-off run of .ci/run on a clean clone of commit CICOMMIT, extracted slice, routed logic record.
+   Spectrum at tt, difference mode, high range, F1 = 5 MHz and F2 = 2.75 MHz, with the bins where the ideal product holds a line and those where it holds none. Tran run at tt of the sign-off run of .ci/run on a clean clone of commit ea629f1, extracted slice, routed logic record.
 
 .. figure:: edemix_slice_layout.png
 

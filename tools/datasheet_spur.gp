@@ -13,7 +13,7 @@ set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output output
 set bmargin 5
 set label 1 "Run: ".caption at screen 0.5, 0.025 center font "sans,8"
-set title "Largest spur absent from the ideal product, DC to 20 MHz, difference mode"
+set title "Largest residual against the ideal product, DC to 20 MHz, difference mode"
 set xlabel "Corner"
 set ylabel "Largest residual against the tone (dBc)"
 set xrange [-0.5:2.5]

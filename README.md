@@ -15,7 +15,7 @@ The mixer is a multiphase nonlinear current-steering DAC with N = 10 divisions a
 
 The table gives the main figure of each row of the specification at the three corners. doc/datasheet.rst holds the full results, with one column for each view and corner, the plots and the noise estimate. The view column says whether a figure comes from the whole circuit with the extracted slice (capacitance only) and the other blocks as schematics, from the real-number model with its parameters from those blocks at the same corner, or from the logic alone. The logic column says which timing of the logic the figure includes. A routed record is the routed netlist run in Icarus with the SDF of the corner's logic supply (see Logic record), so every spur, tone, power and range figure of the whole circuit and every model figure includes the logic's own edges, both rails of every bit.
 
-Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit CICOMMIT. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise, at reltol 1.5e-3 (see Numerical floor), and every whole-circuit and model bench starts from the real reset.
+Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit ea629f1. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise, at reltol 1.5e-3 (see Numerical floor), and every whole-circuit and model bench starts from the real reset.
 
 | Row | Figure | Limit | View | Logic | tt | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -266,13 +266,12 @@ Every block keeps its rows at every crossing, but the gate spread moved against 
 
 | Quantity | Budget | Measured | Run |
 | --- | --- | --- | --- |
-| CPU time of one tt tran, extracted slice, 8.5 us, one thread | 10 min | 4.8 min (289 s user, 1 s system), of which 274 s in ngspice's transient and 11 s for the logic record | `signoff sim signoff/edemix.toml tran --corner tt --at range_high=1 --at sum_mode=0 --at vdd=1.2 --at vddd=1.2` under /usr/bin/time on the tree of commit 0e525be, with the test suite and a model bench sharing the machine for part of the run |
+| CPU time of one tt tran, extracted slice, 8.5 us, one thread | 10 min | 4.9 min (294 s user, 1 s system), of which 286 s in ngspice's transient at reltol 1.5e-3 and 3 s for the logic record | `signoff sim signoff/edemix.toml tran --corner tt --at range_high=1 --at sum_mode=0 --at vdd=1.2 --at vddd=1.2` under /usr/bin/time on the tree of commit ea629f1, nothing else running |
 | Devices in that run | | 588 kit devices (411 sg13_lv_nmos, 164 sg13_lv_pmos, 3 rppd, 10 MIM), 952 linear capacitors, 80 behavioural rail sources, no XSPICE element | counted from the deck as run on commit 7e89a8c, and the analog netlist has not changed since |
-| Wall time of the whole CI | 60 min on 8 cores | 24.1 min (1,445 s), of which 16.5 min for the rows of signoff/edemix.toml and 2.9 min for its three planted faults | .ci/run under /usr/bin/time on a clean clone of commit 0f1bb7a with ../shared beside it and an empty HOME, 8 cores, at most eight sign-off runs at once, nothing else running |
-| CPU time of the whole CI | 200 min | 136.7 min of user time (8,203 s), and 1.7 min of system time | the same run |
-| Both again | 60 min and 200 min | 25.1 min (1,507 s) and 135.3 min of user time (8,117 s), with every sign-off figure the same | the same on commit 319e090, which adds a cell count check to the flow and the documentation |
+| Wall time of the whole CI | 60 min on 8 cores | 21.4 min (1,282 s), of which 14.7 min for the rows of signoff/edemix.toml and 2.6 min for its three planted faults | .ci/run under /usr/bin/time on a clean clone of commit ea629f1 with ../shared beside it and an empty HOME, 8 cores, at most eight sign-off runs at once, nothing else running |
+| CPU time of the whole CI | 200 min | 122.5 min of user time (7,348 s), and 1.5 min of system time | the same run |
 
-No 2-core machine was tried. Spread over two cores, 136.7 CPU minutes come to about 68 min, within the 120 min that such a machine has, before any loss to the flow's and the tests' serial steps. The logic flow now runs two designs and takes about 3 min of wall time, twice in CI (`make flow` and the flow bench), and each record of the flattened routed netlist takes about 11 s in Icarus.
+No 2-core machine was tried. Spread over two cores, 122.5 CPU minutes come to about 61 min, within the 120 min that such a machine has, before any loss to the flow's and the tests' serial steps. The logic flow runs two designs and takes about 4 min of wall time, twice in CI (`make flow` and the flow bench), and each record of the flattened routed netlist takes about 3 s in Icarus. The tran bench's reltol of 1.5e-3 costs about 50 s a run more than the 2e-3 that the earlier logic took, and the startup bench adds six short runs.
 
 ## Using it
 
