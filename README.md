@@ -44,7 +44,7 @@ Every figure in the table comes from the sign-off run of .ci/run on a clean clon
 
 The flow times its own slow and fast Liberty corners and reports once, so its rows stand in the tt column. The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted. The ideal's clock edges follow from the clock sources' definition in the deck, and the record's own clocks only have to agree with them within a time step.
 
-Every register of the slice logic now resets into the decoded first state of both counters, so every pair steers its weight from reset, and every bench starts there (design review, finding E2). From that start every spur row is met at every corner, with 15.3 dB of margin at the worst corner of spur_high (slow_cold), 12.9 dB at the worst of spur_low (slow_cold) and 15.6 dB at the crossing. The largest residual lies at 6.75 MHz, the third harmonic (3, -3) of the difference tone, at slow_cold, at DC at fast_hot, and on lines of the ideal at low range, F2 at 2.75 MHz at tt and the (3, 1) line at 17.75 MHz at slow_cold. The tran's own error at reltol 1.5e-3 reads up to -70.3 dBc at high range and -63.4 dBc at low range in the floor run, so at low range the figures hold part of it. The sign-off run before these changes, on commit 0f1bb7a, read spur_high -61.4, -63.3 and -69.1 dBc with clock edges misread from the record's time points (finding E1) and rails started at the levels of their first edges. Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist (design review, finding T1). Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves the mean steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011) and a single steer by up to 11.7 ps at slow_cold. output_spread still misses 0.05 ns and stands in signoff/pending, and slice_skew_ns, the spread between the copies, carries the logic's timing budget. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
+Every register of the slice logic now resets into the decoded first state of both counters, so every pair steers its weight from reset, and every bench starts there (design review, finding E2). From that start every spur row is met at every corner, with 15.3 dB of margin at the worst corner of spur_high (slow_cold), 12.9 dB at the worst of spur_low (slow_cold) and 15.6 dB at the crossing. At high range the largest residual lies at 2.375 MHz at tt, at 6.75 MHz, the third harmonic (3, -3) of the difference tone, at slow_cold and at DC at fast_hot. At low range it lies on lines of the ideal, F2 at 2.75 MHz at tt and the (3, 1) line at 17.75 MHz at slow_cold, and at DC at fast_hot. The tran's own error at reltol 1.5e-3 reads up to -70.3 dBc at high range and -63.4 dBc at low range in the floor run, so at low range the figures hold part of it. The sign-off run before these changes, on commit 0f1bb7a, read spur_high -61.4, -63.3 and -69.1 dBc with clock edges misread from the record's time points (finding E1) and rails started at the levels of their first edges. Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist (design review, finding T1). Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves the mean steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011) and a single steer by up to 11.7 ps at slow_cold. output_spread still misses 0.05 ns and stands in signoff/pending, and slice_skew_ns, the spread between the copies, carries the logic's timing budget. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
 
 The planted faults are all caught. The bias-block fault (RANGE adds two copies instead of three) fails bias_ratio, a static bench of two operating points, since range_ratio would rerun the whole circuit at every corner. The switch-block fault (W3's OUTP drain tied to OUTN) fails pair_mismatch in the cells bench, without the evenorder bench's record and model. The logic fault (MODE no longer reverses counter B) fails logic_bench, and the layout fault of signoff/edemix_slice.toml fails LVS.
 
