@@ -135,6 +135,16 @@ proc spectrumTest::spurAmplitude {dbc} {
     return [expr {[idealTone 1e-3] * 10 ** ($dbc / 20.0)}]
 }
 
+# Write the deck of a made-up run folder
+# Each line of parameters becomes one .param line after the defaults.
+proc spectrumTest::writeDeck {folder lines} {
+    set channel [open [file join $folder deck_tran.spice] w]
+    puts $channel "* run folder for tests/spectrum_test.tcl"
+    puts $channel ".param vdd=1.2 vddd=1.2 range_high=1 sum_mode=0"
+    foreach line $lines { puts $channel ".param $line" }
+    close $channel
+}
+
 proc spectrumTest::main {} {
     variable scratch
     variable plan
@@ -400,13 +410,7 @@ proc spectrumTest::main {} {
     puts "case: plot of a run folder through tools/tran_post.tcl"
     set folder [file join $scratch run]
     file mkdir $folder
-    set channel [open [file join $folder deck_tran.spice] w]
-    puts $channel "* run folder for tests/spectrum_test.tcl"
-    puts $channel ".param vdd=1.2 vddd=1.2 range_high=1 sum_mode=0"
-    puts $channel ".param f1=5e6 f2=2.75e6 tck=30n"
-    puts $channel ".param trise=0.2n"
-    puts $channel ".param range_high=0 tck=29.9ns"
-    close $channel
+    writeDeck $folder {"f1=5e6 f2=2.75e6 tck=30n" "trise=0.2n" "range_high=0 tck=29.9ns"}
     file copy -force $exact [file join $folder tran.raw]
     set plot [file join $scratch spectrum.png]
     set result [run [list $folder -png $plot] $post]
@@ -434,20 +438,12 @@ proc spectrumTest::main {} {
 
     # Deck without the clock ramp
     puts "case: run folder whose deck sets no trise"
-    set channel [open [file join $folder deck_tran.spice] w]
-    puts $channel "* run folder for tests/spectrum_test.tcl"
-    puts $channel ".param vdd=1.2 vddd=1.2 range_high=1 sum_mode=0"
-    puts $channel ".param f1=5e6 f2=2.75e6 tck=29.9n"
-    close $channel
+    writeDeck $folder {"f1=5e6 f2=2.75e6 tck=29.9n"}
     refused "deck without trise through tran_post" [run [list $folder] $post] "parameter trise not found"
 
     # Deck whose first edge is not the record's
     puts "case: run folder whose deck states another first edge"
-    set channel [open [file join $folder deck_tran.spice] w]
-    puts $channel "* run folder for tests/spectrum_test.tcl"
-    puts $channel ".param vdd=1.2 vddd=1.2 range_high=1 sum_mode=0"
-    puts $channel ".param f1=5e6 f2=2.75e6 tck=25n trise=0.2n"
-    close $channel
+    writeDeck $folder {"f1=5e6 f2=2.75e6 tck=25n trise=0.2n"}
     refused "deck with tck of 25 ns through tran_post" [run [list $folder] $post] "another clock"
 
     # Report
