@@ -153,12 +153,20 @@ proc bench::wholeCircuit {folder source {replacements {}}} {
     set log [simulateHere $folder $deck [file join $folder [file rootname $source].log]]
 
     # Pass on the deck's own figures
+    foreach {name value} [logFigures $log] { puts "$name = $value" }
+    return $deck
+}
+
+# Figures that a deck printed
+# Returns name and value of every line "name = number" of the log, in order.
+proc bench::logFigures {log} {
+    set figures {}
     foreach line [split [parameters::readLog $log] \n] {
         if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            puts "$name = $value"
+            lappend figures $name $value
         }
     }
-    return $deck
+    return $figures
 }
 
 # Run a post script on the run folder
@@ -195,12 +203,7 @@ proc bench::startupBench {folder} {
     set log [simulateHere $folder $deck [file join $folder startup.log]]
 
     # Read the settling times
-    set figures [dict create]
-    foreach line [split [parameters::readLog $log] \n] {
-        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
+    set figures [dict create {*}[logFigures $log]]
     set times {}
     foreach name {vbn vbc output} {
         foreach kind {settle_us drift} {
