@@ -270,6 +270,7 @@ Every block keeps its rows at every crossing, but the gate spread moved against 
 | Devices in that run | | 588 kit devices (411 sg13_lv_nmos, 164 sg13_lv_pmos, 3 rppd, 10 MIM), 952 linear capacitors, 80 behavioural rail sources, no XSPICE element | counted from the deck as run on commit 7e89a8c, and the analog netlist has not changed since |
 | Wall time of the whole CI | 60 min on 8 cores | 21.4 min (1,282 s), of which 14.7 min for the rows of signoff/edemix.toml and 2.6 min for its three planted faults | .ci/run under /usr/bin/time on a clean clone of commit ea629f1 with ../shared beside it and an empty HOME, 8 cores, at most eight sign-off runs at once, nothing else running |
 | CPU time of the whole CI | 200 min | 122.5 min of user time (7,348 s), and 1.5 min of system time | the same run |
+| Both again | 60 min and 200 min | 23.4 min (1,402 s) and 131.8 min of user time (7,907 s), 1.8 min of system time, with every sign-off figure the same | the same on commit a038b13, which reads the decks' printed figures through one helper |
 
 No 2-core machine was tried. Spread over two cores, 122.5 CPU minutes come to about 61 min, within the 120 min that such a machine has, before any loss to the flow's and the tests' serial steps. The logic flow runs two designs and takes about 4 min of wall time, twice in CI (`make flow` and the flow bench), and each record of the flattened routed netlist takes about 3 s in Icarus. The tran bench's reltol of 1.5e-3 costs about 50 s a run more than the 2e-3 that the earlier logic took, and the startup bench adds six short runs.
 
