@@ -3,78 +3,18 @@
 # Name the files
 # Magic runs this from the project root through layout/batch.tcl, after the
 # kit's magicrc has loaded the sg13g2 device generators.
+source layout/draw.tcl
+set topCell edemix_slice
 set netlist circuit/edemix_slice.spice
 set output build/layout/edemix_slice.gds
 
 # Set the array plan
 set columns 10
 set trackPitch 0.48
-set trackWidth 0.26
-set wireWidth 0.30
-set viaSize 0.20
 set tileMarginX 0.62
 set tileMarginY 0.75
 set blockGap 1.0
 set ringMargin 1.0
-
-# Print progress
-proc say {text} {
-    puts "layout: $text"
-}
-
-# Snap a length to the 5 nm grid
-proc snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-# Paint one rectangle
-proc rect {layer x0 y0 x1 y1} {
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
-    paint $layer
-}
-
-# Draw a horizontal track
-proc hwire {layer x0 x1 y} {
-    global trackWidth
-    set half [expr {$trackWidth / 2.0}]
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-# Draw a vertical wire
-proc vwire {layer x y0 y1} {
-    global wireWidth
-    set half [expr {$wireWidth / 2.0}]
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-# Drop a via from a horizontal metal2 track to a vertical metal1 strip
-# The kit's via procedures measure the box in internal units.
-proc via1 {x y} {
-    global viaSize
-    set half [expr {$viaSize / 2.0}]
-    set x [snap $x]
-    set y [snap $y]
-    box values [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
-    units internal
-    sg13g2::via1_draw vert
-    units microns
-}
-
-# Drop a via from a vertical metal3 strap to a horizontal metal2 track
-# The kit's via2 procedure puts the metal2 ends north and south, across
-# these tracks, so paint the cut with its ends along each wire instead.
-proc via2 {x y} {
-    global viaSize
-    set half [expr {$viaSize / 2.0}]
-    set x [snap $x]
-    set y [snap $y]
-    box values [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
-    paint via2
-    box values [expr {$x - $half - 0.045}]um [expr {$y - $half}]um [expr {$x + $half + 0.045}]um [expr {$y + $half}]um
-    paint metal2
-    box values [expr {$x - $half}]um [expr {$y - $half - 0.045}]um [expr {$x + $half}]um [expr {$y + $half + 0.045}]um
-    paint metal3
-}
 
 # Stack tracks from the bottom
 # Returns net and offset pairs. A net listed twice keeps its first track.
@@ -97,38 +37,6 @@ proc trackOf {tracks net} {
         }
     }
     error "no track for $net"
-}
-
-# Place a generated cell with its origin at a point
-proc place {cell x y} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    return [getcell $cell child 0 0]
-}
-
-# Find a label of a generated cell, relative to its origin
-# findlabel leaves the box where it was when the label is missing.
-proc labelAt {cell name} {
-    load $cell
-    box values -1000um -1000um -1000um -1000um
-    findlabel $name
-    set where [box values]
-    load edemix_slice
-    if {[lindex $where 0] == -1000} {
-        error "the generated cell $cell has no label $name"
-    }
-    return [list [lindex $where 0] [lindex $where 1]]
-}
-
-# Put a label on metal
-proc tag {text layer x y {port -1}} {
-    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
-        [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
-    label $text c $layer
-    if {$port >= 0} {
-        select area label
-        port make $port
-        select clear
-    }
 }
 
 # Read the slice netlist
@@ -431,11 +339,7 @@ set ringLeft [expr {[columnX -1] - $pitchX / 2.0 - $ringMargin}]
 set ringRight [expr {[columnX $columns] + $pitchX / 2.0 + $ringMargin}]
 set ringBottom [expr {$cascodeY + $cascodeGateY - $wireWidth / 2.0 - $ringMargin}]
 set ringTop [expr {[rowY $rows] + $pitchY / 2.0 + $ringMargin}]
-set ringParameters [dict merge $sg13g2::ruleset [dict create \
-    plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1]]
-box values [snap [expr {($ringLeft + $ringRight) / 2.0}]]um [snap [expr {($ringBottom + $ringTop) / 2.0}]]um \
-    [snap [expr {($ringLeft + $ringRight) / 2.0}]]um [snap [expr {($ringBottom + $ringTop) / 2.0}]]um
-sg13g2::guard_ring [snap [expr {$ringRight - $ringLeft}]] [snap [expr {$ringTop - $ringBottom}]] $ringParameters
+tieRing $ringLeft $ringBottom $ringRight $ringTop psd psc psub
 
 # Tie the substrate between the rows
 # IHP's latch-up rule LU.b wants a substrate tie within 20 um of every
