@@ -231,7 +231,7 @@ CIW3 IW3 0 6f ; 60 um of Metal2 to the switch block, as in the core
 XSWITCH T0 T1 T2 T3 T4 T5 T6 T7 C0 C1 C2 C3 C4 C5 C6 C7 IV0 IV1 IV2 IV3 IW0 IW1 IW2 IW3 OUTP OUTN VDDASW VDDDSW 0 edemix_switch
 
 * Loads and next stage
-XLOAD OUTP OUTN VDDA edemix_load
+XLOAD OUTP OUTN VDDA 0 edemix_load
 COUTP OUTP 0 40f ; output wire, 350 um at 0.11 fF/um
 COUTN OUTN 0 40f ; output wire, 350 um at 0.11 fF/um
 CNEXTP OUTP 0 1p

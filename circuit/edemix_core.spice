@@ -106,7 +106,7 @@ CIW3_4 IW3_4 VSS 6f ; 60 um of Metal2 to the switch block
 XSWITCH4 T32 T33 T34 T35 T36 T37 T38 T39 C32 C33 C34 C35 C36 C37 C38 C39 IV0_4 IV1_4 IV2_4 IV3_4 IW0_4 IW1_4 IW2_4 IW3_4 OUTP OUTN VDDA VDDD VSS edemix_switch
 
 * Output loads
-XLOAD OUTP OUTN VDDA edemix_load
+XLOAD OUTP OUTN VDDA VSS edemix_load
 
 * Estimate the long wires
 * Outputs run 725 um on 2 um Metal4 along the switch row, rails 50 um from the cell row.

@@ -183,3 +183,12 @@ V and W partners wired unlike
 
 Via procedures in internal units
    The kit's via1 procedure reads the current box in Magic's internal units, while the script works in microns. The script now switches to internal units around each call.
+
+Output loads
+------------
+
+Parallel halves read half the output current
+   The first plan split each load into two equal halves in parallel. In a trial operating point of the kit's rppd with m=2 at 0.5 mA, the device reported an ibody of 0.25 mA, the current of one unit, and two separate halves would each report half as well. Every bench of the core reads the output current as the ibody of XRP and XRN, so each would have read half the tone. Each load is now two halves in series, 4 um by 1.66 um each, and XRP and XRN still carry the whole output current.
+
+Port label beside the ring's metal
+   The VSS label's 0.2 um box was taller than the 0.16 um Metal1 of the guard ring, and Magic shrank the label to a sliver at the edge of the metal, which the kit's rule Pin.e (Metal1 enclosure of its pin) refused. Every label box of the load script is now 0.1 um.
