@@ -19,15 +19,16 @@ weights:
 stimulus:
 	tclsh tools/dc_stimulus.tcl
 
-# Extracted slice and routed logic
-# Every bench of the slice reads its extraction, and the whole-circuit and
+# Extracted blocks and routed logic
+# Every bench of a drawn block reads its extraction, and the whole-circuit and
 # model benches the routed logic's netlist, SDF and arrival tables, so the
 # targets below build them first when they are missing or out of date.
-EXTRACTED := build/extracted/edemix_slice_merged.spice
+EXTRACTED := build/extracted/edemix_slice_merged.spice build/extracted/edemix_switch_merged.spice \
+    build/extracted/edemix_load_merged.spice
 FLOW_OUTPUTS := build/flow/edemix_arrivals.txt build/flow/edemix_slews.txt build/flow/edemix_logic_routed.v \
     build/flow/edemix_logic_slow.sdf build/flow/edemix_logic_typical.sdf build/flow/edemix_logic_fast.sdf
-$(EXTRACTED): layout/edemix_slice.tcl layout/extract.tcl layout/batch.tcl circuit/edemix_slice.spice
-	$(MAKE) extract
+build/extracted/%_merged.spice: layout/%.tcl layout/draw.tcl layout/extract.tcl layout/flatten.py layout/batch.tcl circuit/%.spice
+	$(MAKE) extract-$*
 
 $(FLOW_OUTPUTS) &: $(wildcard rtl/*) $(wildcard flow/*)
 	tclsh flow/flow.tcl

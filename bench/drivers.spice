@@ -6,10 +6,10 @@ edemix switch drivers
 * Rail edges of the logic
 * The ramps are the slowest output slews of the logic into the driver load at
 * the slow, typical and fast Liberty corners (build/flow/edemix_slews.txt,
-* 0.0847, 0.0547 and 0.0359 ns), each a full 0 to VDDD ramp of the 20 to 80 %
+* 0.0893, 0.0577 and 0.0378 ns), each a full 0 to VDDD ramp of the 20 to 80 %
 * slew over 0.6. The corner's VDDD picks one, since signoff appends the
 * corner's parameters after the deck.
-.param ramp_slow=0.141n ramp_typical=0.091n ramp_fast=0.060n
+.param ramp_slow=0.149n ramp_typical=0.096n ramp_fast=0.063n
 .param rail_ramp={vddd < 1.14 ? ramp_slow : (vddd < 1.26 ? ramp_typical : ramp_fast)}
 .param rail_skew=0.2n
 .param rail_wire=5f

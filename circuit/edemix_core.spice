@@ -109,7 +109,10 @@ XSWITCH4 T32 T33 T34 T35 T36 T37 T38 T39 C32 C33 C34 C35 C36 C37 C38 C39 IV0_4 I
 XLOAD OUTP OUTN VDDA VSS edemix_load
 
 * Estimate the long wires
-* Outputs run 725 um on 2 um Metal4 along the switch row, rails 50 um from the cell row.
+* The drawn slice, switch blocks and loads carry their own wiring in their
+* extractions, so these are only the wires between blocks, which no drawing
+* holds yet. Outputs run 725 um on 2 um Metal4 along the switch row, rails
+* 50 um from the cell row to each switch block's edge.
 COUTP OUTP VSS 80f ; 725 um at 0.11 fF/um
 COUTN OUTN VSS 80f ; 725 um at 0.11 fF/um
 CT0 T0 VSS 5f ; 50 um at 0.1 fF/um

@@ -184,6 +184,15 @@ V and W partners wired unlike
 Via procedures in internal units
    The kit's via1 procedure reads the current box in Magic's internal units, while the script works in microns. The script now switches to internal units around each call.
 
+Guard ring erased the n-wells
+   The first switch block drew its n-wells and then the outer guard ring, and the extraction found every p-device in a well of its own with its source on VSS. The kit's ring procedure fills its inside with substrate, which took out every well painted before it. The ring is now drawn first.
+
+Switch gates spread by their wiring
+   The first switch block gave each pair a gate stub for each finger and ran every weight's gate track only along its own pair, so the 38-unit gates carried 15 fF more wire than the 1-unit gates and about twice their coupling between GP and GN. gate_spread_ns read 0.081 ns at tt and 0.129 ns at slow_cold on the extraction, with the 38-unit pairs about 50 ps late. Every weight's pair now sits on the grid of the largest pair, where a gate of poly alone with the generator's contact head stands in for each finger that a smaller pair lacks, and every gate track spans the whole grid. The figure then reads 0.031 to 0.036 ns.
+
+Merged fingers kept one finger's junctions
+   Magic's own merge of parallel fingers writes the drain and source areas of one finger, and which one differs from device to device, so two drivers of the same size in different rows differed by 80 % in drain area. The merged extraction now reads every finger apart and sums their junctions.
+
 Output loads
 ------------
 
@@ -192,3 +201,6 @@ Parallel halves read half the output current
 
 Port label beside the ring's metal
    The VSS label's 0.2 um box was taller than the 0.16 um Metal1 of the guard ring, and Magic shrank the label to a sliver at the edge of the metal, which the kit's rule Pin.e (Metal1 enclosure of its pin) refused. Every label box of the load script is now 0.1 um.
+
+Resistors missing from the merged extraction
+   The project's merged extraction read the drawn loads with the kit's resistor cells as subcells, and Magic found no rppd at all, since each cell's poly lacks the EXTBlock that lies in the top cell alone. layout/flatten.py now writes a flat copy without the generated cells' own labels, and Magic reads that. The series joins carry labels, so the extraction keeps the schematic's names MIDP and MIDN.

@@ -24,10 +24,11 @@ foreach clock {CK1 CK2} {
 
 # Load each rail with its switch driver
 # Every T and C rail drives the input inverter of its switch block directly,
-# with no kit buffer between. The drivers bench reads 15.2 fF of inverter
-# input at tt (rail_input_ff, Miller charge included), and the core puts 5 fF
-# of wire on every rail. Liberty units, pF.
-set rail_load 0.020
+# with no kit buffer between. The drivers bench reads 16.4 fF at the input of
+# the extracted switch block at tt (rail_input_ff, the inverter's Miller
+# charge and the block's own input wire included), and the core puts 5 fF of
+# wire from the logic on every rail. Liberty units, pF.
+set rail_load 0.0214
 set_load $rail_load [all_outputs]
 
 # Input edges

@@ -114,9 +114,10 @@ proc cellBox {cell} {
 }
 
 # Put a label on metal
+# A small box keeps the label on its metal where Magic trims it to the shape.
 proc tag {text layer x y {port -1}} {
-    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
-        [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um \
+        [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
     label $text c $layer
     if {$port >= 0} {
         select area label

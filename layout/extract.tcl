@@ -6,7 +6,7 @@
 # as the schematic has, so that a transient simulates 16 devices a slice and
 # not 220, and 96 a switch block and not about 780.
 set cell $env(EXTRACT_CELL)
-set layout build/layout/$cell.gds
+set layout build/extracted/${cell}_flat.gds
 set schematic circuit/$cell.spice
 set work build/extracted/merged_$cell
 set output build/extracted/${cell}_merged.spice
@@ -32,25 +32,30 @@ proc readLines {path} {
 }
 
 # Read the schematic
-# Each device is NAME drain gate source bulk model, with m units.
+# Each device is NAME drain gate source bulk model. A resistor, NAME end end
+# bulk model, is held in the same form with a gate of "-".
 set ports {}
 set wanted {}
 foreach line [readLines $schematic] {
     if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> names]} {
         set ports [regexp -all -inline {\S+} $names]
     }
-    if {[regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)\s.*\mm=([0-9]+)} \
-            $line -> name drain gate source bulk model count]} {
-        lappend wanted [list $name $drain $gate $source $bulk $model $count]
+    if {[regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)\s} \
+            $line -> name drain gate source bulk model]} {
+        lappend wanted [list $name $drain $gate $source $bulk $model]
+    } elseif {[regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd|rsil|rhigh)\s} \
+            $line -> name first second bulk model]} {
+        lappend wanted [list $name $first - $second $bulk $model]
     }
 }
 if {[llength $ports] == 0 || [llength $wanted] == 0} {
     error "no $cell devices in $schematic"
 }
 
-# Flatten the drawn block
-# Only the top cell's labels name nets. The generated devices carry
-# labels of their own, which would name nets after a device pin.
+# Read the flat block
+# layout/flatten.py wrote it without the generated devices' own labels,
+# which would name nets after a device pin, and in one cell, where Magic
+# finds each rppd from its poly, implants and EXTBlock together.
 say "reading $layout"
 drc off
 gds read $layout
@@ -72,7 +77,7 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice merge aggressive
+ext2spice merge none
 ext2spice -p $work -o $work/${cell}_flat.spice
 say "Magic wrote $work/${cell}_flat.spice"
 
@@ -87,6 +92,11 @@ foreach line [readLines $work/${cell}_flat.spice] {
     } elseif {[regexp -nocase {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)\s*(.*)$} \
             $line -> drain gate source bulk model values]} {
         lappend devices [list $drain $gate $source $bulk $model $values]
+    } elseif {[regexp -nocase {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd|rsil|rhigh)\s*(.*)$} \
+            $line -> first second bulk model values]} {
+        if {$first ne $second} {
+            lappend devices [list $first - $second $bulk $model $values]
+        }
     } elseif {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> a b value]} {
         if {$a ne $b && $value ne "0"} {
             lappend capacitors [list $a $b $value]
@@ -100,27 +110,38 @@ foreach port $ports {
         error "the layout has no port $port"
     }
 }
-say "[llength $devices] devices and [llength $capacitors] capacitors after merging"
+say "[llength $devices] fingers and [llength $capacitors] capacitors"
 
-# Name the devices as the schematic does
-# Magic may give drain and source the other way round, so swap them and
-# their junctions back where the schematic's order is the other one.
-# pre_layout=0 keeps the kit's model from adding the fringe capacitance
-# that the extraction already holds, as signoff's own extraction does.
-set lines {}
-set used {}
+# Read a SPICE number
+proc spiceValue {text} {
+    set scale [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3]
+    if {![regexp -nocase {^([0-9.eE+-]+)([fpnumk]?)$} $text -> number prefix]} {
+        error "cannot read the number $text"
+    }
+    if {$prefix eq ""} {
+        return $number
+    }
+    return [expr {$number * [dict get $scale [string tolower $prefix]]}]
+}
+
+# Merge the fingers into one device a weight
+# Magic's own merge keeps the junctions of one finger, and fingers that share
+# a contact differ, so every finger is read apart and a device's junction
+# areas and perimeters are summed here, then written per finger, since
+# ngspice multiplies them by m. Magic may give drain and source the other way
+# round, so a finger's junctions are swapped back to the schematic's order.
+set merged [dict create]
 set index 0
 foreach device $devices {
     lassign $device drain gate source bulk model values
-    set values [regsub -nocase {\mM=} $values {m=}]
-    if {![regexp -nocase {\mpre_layout=} $values]} {
-        append values " pre_layout=0"
+    set parameters [dict create m 1]
+    foreach {all key value} [regexp -all -inline {(\w+)=(\S+)} $values] {
+        dict set parameters [string tolower $key] $value
     }
-    set name X$index
-    incr index
+    set name ""
     foreach entry $wanted {
         lassign $entry wantedName wantedDrain wantedGate wantedSource wantedBulk wantedModel
-        if {$wantedName in $used || $gate ne $wantedGate || $model ne $wantedModel} {
+        if {$gate ne $wantedGate || $model ne $wantedModel || $bulk ne $wantedBulk} {
             continue
         }
         if {$drain eq $wantedDrain && $source eq $wantedSource} {
@@ -128,14 +149,58 @@ foreach device $devices {
         } elseif {$drain eq $wantedSource && $source eq $wantedDrain} {
             set name $wantedName
             lassign [list $source $drain] drain source
-            set values [string map {ad= as= as= ad= pd= ps= ps= pd=} $values]
+            foreach {one other} {ad as pd ps} {
+                if {[dict exists $parameters $one]} {
+                    set swapped [dict get $parameters $other]
+                    dict set parameters $other [dict get $parameters $one]
+                    dict set parameters $one $swapped
+                }
+            }
         } else {
             continue
         }
-        lappend used $wantedName
         break
     }
-    lappend lines "$name $drain $gate $source $bulk $model $values"
+    if {$name eq ""} {
+        set name X$index
+        incr index
+    }
+    set size "w=[dict get $parameters w] l=[dict get $parameters l]"
+    if {![dict exists $merged $name]} {
+        dict set merged $name [dict create nets "$drain $gate $source $bulk $model" size $size \
+            count 0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
+    } elseif {[dict get $merged $name nets] ne "$drain $gate $source $bulk $model" || \
+            [dict get $merged $name size] ne $size} {
+        error "the fingers of $name differ in nets or size"
+    }
+    set fingers [dict get $parameters m]
+    dict set merged $name count [expr {[dict get $merged $name count] + $fingers}]
+    foreach key {ad as pd ps} {
+        if {[dict exists $parameters $key]} {
+            set value [expr {[spiceValue [dict get $parameters $key]] * $fingers}]
+            dict set merged $name $key [expr {[dict get $merged $name $key] + $value}]
+        }
+    }
+}
+
+# Write one line a device
+# pre_layout=0 keeps the kit's model from adding the fringe capacitance
+# that the extraction already holds, as signoff's own extraction does.
+set lines {}
+# A resistor keeps its ends and bulk and its size alone.
+dict for {name device} $merged {
+    set count [dict get $device count]
+    lassign [dict get $device nets] drain gate source bulk model
+    if {$gate eq "-"} {
+        lappend lines "$name $drain $source $bulk $model [dict get $device size]"
+        continue
+    }
+    set junctions ""
+    foreach key {ad as pd ps} {
+        append junctions [format " %s=%.6g" $key [expr {[dict get $device $key] / $count}]]
+    }
+    set multiplier [expr {$count > 1 ? " m=$count" : ""}]
+    lappend lines "$name [dict get $device nets]$junctions [dict get $device size]$multiplier pre_layout=0"
 }
 set lines [lsort $lines]
 
@@ -230,7 +295,7 @@ set sorted [lsort -index 1 [lsort -index 0 $sorted]]
 # Write the netlist
 set file [open $output w]
 puts $file "* $cell, extracted"
-puts $file "* Generated by layout/extract.tcl (make extract-$cell) from $layout. Do not edit by hand."
+puts $file "* Generated by layout/extract.tcl (make extract-$cell) from build/layout/$cell.gds. Do not edit by hand."
 puts $file "* Magic with capacitance only, parallel units merged into one device a weight,"
 puts $file "* floating edge dummies folded into the capacitance between their neighbours."
 puts $file ".subckt $cell $ports"
