@@ -193,6 +193,12 @@ Switch gates spread by their wiring
 Merged fingers kept one finger's junctions
    Magic's own merge of parallel fingers writes the drain and source areas of one finger, and which one differs from device to device, so two drivers of the same size in different rows differed by 80 % in drain area. The merged extraction now reads every finger apart and sums their junctions.
 
+Extracted switch block slowed the dc sweeps
+   With the switch block as its merged extraction, the cells bench's dc sweep over the 42 codes took 440 to 520 s a run against 26 s with the schematic, and three of 12 mismatch seeds failed their operating point. The devices were the same. The extraction listed them by name, and ngspice's matrix order follows the netlist, so the sweep converged along another path. The extraction now keeps the schematic's device order, and the sweep takes 25 s.
+
+Gate feedthrough misled the delay search
+   At fast_hot and low range the spectrum tool's first search for each clock path's delay picked 0.75 ns, the moment the gates swing, over the true 2.5 ns, and too few edges then qualified for the delay measurement. The search compared the record 0.25 ns before and after each trial, where a short feedthrough spike of the drawn switch block outgrew the low-range step. It now compares the mean levels over 1 ns on either side.
+
 Output loads
 ------------
 

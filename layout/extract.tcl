@@ -183,6 +183,23 @@ foreach device $devices {
     }
 }
 
+# Compare two device lines by the schematic's order
+# Devices that the schematic lacks come last, by name.
+proc compareDevices {order one other} {
+    set first [lsearch -exact $order [lindex $one 0]]
+    set second [lsearch -exact $order [lindex $other 0]]
+    if {$first < 0} {
+        set first [llength $order]
+    }
+    if {$second < 0} {
+        set second [llength $order]
+    }
+    if {$first != $second} {
+        return [expr {$first - $second}]
+    }
+    return [string compare $one $other]
+}
+
 # Write one line a device
 # pre_layout=0 keeps the kit's model from adding the fringe capacitance
 # that the extraction already holds, as signoff's own extraction does.
@@ -202,7 +219,13 @@ dict for {name device} $merged {
     set multiplier [expr {$count > 1 ? " m=$count" : ""}]
     lappend lines "$name [dict get $device nets]$junctions [dict get $device size]$multiplier pre_layout=0"
 }
-set lines [lsort $lines]
+
+# Keep the schematic's device order
+# ngspice's matrix ordering follows the netlist, and in the cells bench's dc
+# sweep the switch block's devices in name order took 17 times as long to
+# converge as in the schematic's order.
+set order [lmap entry $wanted {lindex $entry 0}]
+set lines [lsort -command [list compareDevices $order] $lines]
 
 # Read a capacitance in fF
 proc femtofarads {value} {

@@ -12,6 +12,7 @@ namespace eval spectrum {
     variable phases 5
     variable guard 6e-9
     variable searchStep 0.25e-9
+    variable searchReach 4
     variable fewestEdges 10
     variable defaults [dict create raw {} f1 {} f2 {} clockdelay1 {} clockdelay2 {} \
         clockrise {} mode difference fullscale 1e-3 \
@@ -708,24 +709,30 @@ proc spectrum::largestStep {steps clock} {
 # signed by the step, for every trial delay within one clock period.
 proc spectrum::roughDelay {times values steps clock period} {
     variable searchStep
+    variable searchReach
     set largest [largestStep $steps $clock]
     set points [expr {int(ceil($period / $searchStep))}]
     set sums [lrepeat $points 0.0]
     set last [lindex $times end]
+    set span [expr {$searchReach * $searchStep}]
 
     foreach step $steps {
         lassign $step time change which edge
         if {$which ne $clock || abs($change) < 0.5 * $largest} continue
-        if {$edge - $searchStep < [lindex $times 0]
-                || $edge + $period + $searchStep > $last} continue
+        if {$edge - $span < [lindex $times 0]
+                || $edge + $period + $span > $last} continue
 
         # Sample the record on the search grid
+        # Each trial compares the mean level over the reach after it with the
+        # mean over the reach before it, so a short feedthrough spike of the
+        # gates, which can outgrow a low-range step, adds little.
         set sign [expr {$change > 0 ? 1.0 : -1.0}]
-        set grid [sampleGrid $times $values [expr {$edge - $searchStep}] $searchStep \
-            [expr {$points + 2}]]
+        set grid [sampleGrid $times $values [expr {$edge - $span}] $searchStep \
+            [expr {$points + 2 * $searchReach}]]
         for {set i 0} {$i < $points} {incr i} {
-            lset sums $i [expr {[lindex $sums $i]
-                + $sign * ([lindex $grid $i+2] - [lindex $grid $i])}]
+            set after [tcl::mathop::+ {*}[lrange $grid $i+$searchReach [expr {$i + 2 * $searchReach - 1}]]]
+            set before [tcl::mathop::+ {*}[lrange $grid $i [expr {$i + $searchReach - 1}]]]
+            lset sums $i [expr {[lindex $sums $i] + $sign * ($after - $before) / $searchReach}]
         }
     }
 

@@ -77,16 +77,18 @@ The weights come from a search of the minimum-norm problem of the paper's equati
 
 A digit of +1 steers both sets of a weight to OUTP, 0 steers set V to OUTN and set W to OUTP, and -1 steers both to OUTN. A negative product uses the negated code, so every level comes in an exactly opposite pair when each V cell matches its W partner, and even-order products cancel whatever the weights are.
 
-| Block | File | Content |
-| --- | --- | --- |
-| Bias mirror | circuit/edemix_bias.spice | 100 uA into a stack of two diode-connected devices of 55 units, the cascode above the unit, so VBC is the top of the stack. Three copies are switched in at low range, at their gates and through a transmission gate in their drain |
-| Phase slice | circuit/edemix_slice.spice | Two sets of four cascoded weights of 1, 6, 10 and 38 units, one kit device a weight with m equal to its count (generated) |
-| Phase slice layout | layout/edemix_slice.tcl | The drawn slice, see below |
-| Switches | circuit/edemix_switch.spice | Eight differential NMOS pairs. Each gate of a pair is driven from its own rail, T or C, through the same two stages, an inverter on VDDD and a last stage on VDDA, and every gate carries 114 units of gate, its pair's own and dummies to VSS |
-| Loads | circuit/edemix_load.spice | Two 250 ohm rppd resistors to VDDA |
-| Core | circuit/edemix_core.spice | Bias, five slices, five switch blocks, loads, a MIM capacitor on VBN and on VBC at each slice, and the estimated resistance of the VSS, VBN and VBC star |
-| Logic | rtl/edemix_logic.sv | Two self-correcting Johnson counters, their level decoders and the MODE selection, feeding five copies of the slice block |
-| Slice block of the logic | rtl/edemix_slice_logic.sv | The eight bits of one slice: the decoded level of every tap registered on its own clock, and two identical networks of kit cells a bit, one for the true rail T and one for the complement rail C (rtl/edemix_network.svh, generated) |
+| Block | File | Drawn | Content |
+| --- | --- | --- | --- |
+| Bias mirror | circuit/edemix_bias.spice | no, schematic | 100 uA into a stack of two diode-connected devices of 55 units, the cascode above the unit, so VBC is the top of the stack. Three copies are switched in at low range, at their gates and through a transmission gate in their drain |
+| Phase slice | circuit/edemix_slice.spice | yes, extracted | Two sets of four cascoded weights of 1, 6, 10 and 38 units, one kit device a weight with m equal to its count (generated) |
+| Phase slice layout | layout/edemix_slice.tcl | the drawing | The drawn slice, see Layout |
+| Switches | circuit/edemix_switch.spice | yes, extracted | Eight differential NMOS pairs. Each gate of a pair is driven from its own rail, T or C, through the same two stages, an inverter on VDDD and a last stage on VDDA, and every gate carries 114 units of gate, its pair's own and dummies to VSS, each dummy drawn as 23 fingers of the same gate area |
+| Switch block layout | layout/edemix_switch.tcl | the drawing | The drawn switch block, see Layout |
+| Loads | circuit/edemix_load.spice | yes, extracted | Two 250 ohm rppd loads to VDDA, each two halves of 125 ohm in series, with VSS for the guard ring and the resistors' bulk |
+| Load layout | layout/edemix_load.tcl | the drawing | The drawn loads, see Layout |
+| Core | circuit/edemix_core.spice | no, netlist of the blocks | Bias, five slices, five switch blocks, loads, a MIM capacitor on VBN and on VBC at each slice, the estimated resistance of the VSS, VBN and VBC star and the estimated wires between blocks |
+| Logic | rtl/edemix_logic.sv | routed by the flow | Two self-correcting Johnson counters, their level decoders and the MODE selection, feeding five copies of the slice block |
+| Slice block of the logic | rtl/edemix_slice_logic.sv | routed by the flow | The eight bits of one slice: the decoded level of every tap registered on its own clock, and two identical networks of kit cells a bit, one for the true rail T and one for the complement rail C (rtl/edemix_network.svh, generated) |
 
 The unit source is 5 um by 10 um (50 um2) and its cascode 0.5 um by 0.3 um a unit. The reference's own cascode is diode-connected, so it keeps its drain 50 mV or more above its saturation voltage at every corner and range by its size alone, and VBC needs no branch that could fail to start. The logic drives the switch blocks directly, with no buffer between, so whatever drives the switch drivers is part of the IP and the flow loads each rail with the driver's measured input. Every weight sees the same chain and the same gate load from the rail on, so all pairs of a block steer together. The first stage pulls down fast and up slowly, and the last stage pulls up faster than down, so the rising gate of a pair starts first and the falling one follows with a matched slope. The pair then crosses above mid-swing, and a skew between T and C moves the crossing little. The last stage takes its high level from VDDA, so a pair stays saturated whatever VDDD is.
 
