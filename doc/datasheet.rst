@@ -363,6 +363,14 @@ The spur figure is the largest residual against the ideal product over every bin
 
    Layout of one phase slice, 138.5 um by 95.7 um, drawn by layout/edemix_slice.tcl (`make layout`) and rendered by KLayout (`make layout-png`). Each matched V and W pair of a weight sits on a common centroid, with the cascodes in a row below the array and a ring of edge dummies.
 
+.. figure:: edemix_switch_layout.png
+
+   Layout of one switch block, 143.0 um by 65.0 um, drawn by layout/edemix_switch.tcl (`make layout-switch`) and rendered by KLayout (`make layout-png`). One row a weight, V rows below and W rows above, each pair interdigitated in the middle with the T chain and GP's dummy to the right and the C chain and GN's dummy mirrored to the left.
+
+.. figure:: edemix_load_layout.png
+
+   Layout of the two loads, 31.9 um by 11.2 um, drawn by layout/edemix_load.tcl (`make layout-load`) and rendered by KLayout. Each load is two rppd halves in series, in the order OUTP, OUTN, OUTN, OUTP between two shorted dummies.
+
 .. figure:: edemix_logic_layout.png
 
    Routed logic, 760.32 um by 219.24 um, from `make flow` and rendered by KLayout (`make logic-png`). The five copies of the hardened slice block are framed and named, and each one's 16 rails leave its bottom edge straight for their pins.
@@ -401,7 +409,7 @@ The logic goes through the kit's stock OpenROAD flow with sg13g2_stdcell, timed 
      - none
      - 0.114 / 0.048
 
-The logic has 80 outputs, a true rail T and a complement rail C for each of the 40 steering bits, and each drives the input of its switch driver directly. The flow loads every rail with 20 fF, the driver's input of 15.2 fF at tt and 5 fF of wire. Every rail changes 1.49 to 1.77 ns after its clock's edge at the slow corner and 0.64 to 0.75 ns at the fast corner. The slice skew is the largest spread over the five copies of the switching instant of one bit, the mean of its T and C arrivals, and most of it is the difference between the two branches of the top level's clock tree, one for three copies and one for two. The output spread misses its limit, because the two inputs of each AND-OR-invert gate differ by more than 0.05 ns at the slow corner, the registers' rising and falling outputs differ, and the block's own clock tree skews its registers. All five copies share that spread, so it leaves no image between the phases, but it does leave harmonics of the tone, which the five phases do not cancel, at about -85 dBc in the model at slow_cold. The rail skew is the largest difference between the T and C arrivals of one transition. The drivers bench shows that 0.2 ns of it moves the mean steer by 7 ps at most and a single steer by up to 11.7 ps (drivers bench, slow_cold), and the whole-circuit figures of the Results section include the routed logic's own edges, so you can count on them.
+The logic has 80 outputs, a true rail T and a complement rail C for each of the 40 steering bits, and each drives the input of its switch driver directly. The flow loads every rail with 21.4 fF, the input of the drawn switch block of 16.4 fF at tt from the drivers bench on its extraction, and 5 fF of wire from the logic. Every rail changes 1.49 to 1.77 ns after its clock's edge at the slow corner and 0.64 to 0.75 ns at the fast corner. The slice skew is the largest spread over the five copies of the switching instant of one bit, the mean of its T and C arrivals, and most of it is the difference between the two branches of the top level's clock tree, one for three copies and one for two. The output spread misses its limit, because the two inputs of each AND-OR-invert gate differ by more than 0.05 ns at the slow corner, the registers' rising and falling outputs differ, and the block's own clock tree skews its registers. All five copies share that spread, so it leaves no image between the phases, but it does leave harmonics of the tone, which the five phases do not cancel, at about -85 dBc in the model at slow_cold. The rail skew is the largest difference between the T and C arrivals of one transition. The drivers bench shows that 0.2 ns of it moves the mean steer by 7 ps at most and a single steer by up to 11.7 ps (drivers bench, slow_cold), and the whole-circuit figures of the Results section include the routed logic's own edges, so you can count on them.
 
 Switch drivers
 --------------

@@ -232,7 +232,7 @@ Logic timing review
    * - T5
      - A kit buffer stood in front of each driver in the benches only, and the flow loaded each output with 5 fF against some 25 fF of driver and wire.
      - major
-     - The logic drives the switch drivers directly. The flow loads each rail with the drivers bench's measured rail input, 15.2 fF at tt, and 5 fF of wire. No bench adds a buffer.
+     - The logic drives the switch drivers directly. The flow loads each rail with the drivers bench's measured rail input, 16.4 fF at tt on the drawn switch block, and 5 fF of wire. No bench adds a buffer.
      - The drivers bench (rail_input_ff) and the flow's constraints, read against each other. The dc, cells, noise and drivers benches drive the rails from sources.
    * - T6
      - A clean clone took 83.8 min and 434 CPU minutes, against 60 min and 200 CPU minutes.
@@ -273,7 +273,7 @@ The first design with the hardened slice block was reviewed against its records,
      - At slow_cold the 38-unit cascodes rest 88 mV above their saturation voltage and go 55 mV into triode in the tail dip of a transition, 85 mV with the rising rail 0.2 ns late.
      - minor
      - None in the circuit yet. The dip depends on the code only through the rails' skew, and no row misses. The drawn switch block must not deepen it.
-     - The drivers bench prints cascode_margin_mv, the least margin through the dip with 0 and +-0.2 ns of rail skew, at every corner, and the datasheet gives it (-85.1 mV at slow_cold, 148 mV at tt, 410 mV at fast_hot). No row judges it.
+     - The drivers bench prints cascode_margin_mv, the least margin through the dip with 0 and +-0.2 ns of rail skew, at every corner, and the datasheet gives it on the drawn switch block. The drawn wiring makes the dip shallower. With the bias mirror, the slice and the loads as schematics at slow_cold, the dip reads 132 mV against 200 mV with the schematic switch block, and the margin -38 mV against -98 mV. No row judges it.
    * - E4
      - The README's mismatch table and its supply and passive crossing table described the switch block before its two rails.
      - minor

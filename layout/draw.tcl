@@ -136,3 +136,13 @@ proc tieRing {left bottom right top diffusion contact substrate} {
     box values ${x}um ${y}um ${x}um ${y}um
     sg13g2::guard_ring [snap [expr {$right - $left}]] [snap [expr {$top - $bottom}]] $parameters
 }
+
+# Write the top cell to GDS
+proc writeLayout {name output} {
+    select top cell
+    lassign [box values] left bottom right top
+    say [format "%s %.2f um by %.2f um" $name [expr {$right - $left}] [expr {$top - $bottom}]]
+    file mkdir [file dirname $output]
+    gds write $output
+    say "wrote $output"
+}

@@ -280,9 +280,4 @@ foreach name $order {
 close $file
 
 # Write the GDS
-select top cell
-lassign [box values] left bottom right top
-say [format "loads %.2f um by %.2f um" [expr {$right - $left}] [expr {$top - $bottom}]]
-file mkdir [file dirname $output]
-gds write $output
-say "wrote $output"
+writeLayout "loads" $output

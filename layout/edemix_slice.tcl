@@ -466,9 +466,4 @@ tag $vbc metal3 $cascodeBiasX [expr {$edgeY + 0.15}] [lsearch $ports $vbc]
 tag $vss metal2 [expr {$ringLeft + 1.0}] [expr {[rowY 0] + [trackOf $rowTracks $vss]}] [lsearch $ports $vss]
 
 # Write the GDS
-select top cell
-lassign [box values] left bottom right top
-say [format "slice %.2f um by %.2f um" [expr {$right - $left}] [expr {$top - $bottom}]]
-file mkdir [file dirname $output]
-gds write $output
-say "wrote $output"
+writeLayout "slice" $output

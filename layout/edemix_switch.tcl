@@ -215,24 +215,24 @@ set dummyX [expr {$x + $dummyWidth / 2.0}]
 set x [expr {$x + $dummyWidth + $jumperGap / 2.0}]
 set gateJumperX $x
 set x [expr {$x + $jumperGap / 2.0}]
-set lastNX [expr {$x + [width lastN] / 2.0}]
-set x [expr {$x + [width lastN] + $columnGap + $ringMargin}]
-set lastRingLeft $x
-set x [expr {$x + $ringMargin}]
-set lastPX [expr {$x + [width lastP] / 2.0}]
-set x [expr {$x + [width lastP] + $ringMargin}]
-set lastRingRight $x
-set x [expr {$x + $ringMargin + $jumperGap / 2.0}]
+
+# Place one stage's columns from x
+# The N device, then the P device inside its well's tie ring. Returns the
+# centres of both devices and the ring's sides.
+proc stageColumns {x kind} {
+    global columnGap ringMargin
+    set centreN [expr {$x + [width ${kind}N] / 2.0}]
+    set ringLeft [expr {$x + [width ${kind}N] + $columnGap + $ringMargin}]
+    set centreP [expr {$ringLeft + $ringMargin + [width ${kind}P] / 2.0}]
+    set ringRight [expr {$ringLeft + $ringMargin + [width ${kind}P] + $ringMargin}]
+    return [list $centreN $centreP $ringLeft $ringRight]
+}
+lassign [stageColumns $x last] lastNX lastPX lastRingLeft lastRingRight
+set x [expr {$lastRingRight + $ringMargin + $jumperGap / 2.0}]
 set middleJumperX $x
 set x [expr {$x + $jumperGap / 2.0}]
-set firstNX [expr {$x + [width firstN] / 2.0}]
-set x [expr {$x + [width firstN] + $columnGap + $ringMargin}]
-set firstRingLeft $x
-set x [expr {$x + $ringMargin}]
-set firstPX [expr {$x + [width firstP] / 2.0}]
-set x [expr {$x + [width firstP] + $ringMargin}]
-set firstRingRight $x
-set outerRight [expr {$x + $ringMargin + 1.0}]
+lassign [stageColumns $x first] firstNX firstPX firstRingLeft firstRingRight
+set outerRight [expr {$firstRingRight + $ringMargin + 1.0}]
 set outerLeft [expr {-$outerRight}]
 set outerBottom -1.6
 set outerTop [expr {[rowBase 7] + $rowPitch + 1.6}]
@@ -567,9 +567,4 @@ foreach row {0 1 2 3 4 5 6 7} k $order {
 close $file
 
 # Write the GDS
-select top cell
-lassign [box values] left bottom right top
-say [format "switch block %.2f um by %.2f um" [expr {$right - $left}] [expr {$top - $bottom}]]
-file mkdir [file dirname $output]
-gds write $output
-say "wrote $output"
+writeLayout "switch block" $output

@@ -6,6 +6,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
+from flatten import drop_generated_labels
+
 
 # Read the arguments
 if len(sys.argv) != 3:
@@ -57,16 +59,7 @@ view.set_config("default-text-size", "2.5")
 view.set_config("apply-text-trans", "true")
 layout = db.Layout()
 layout.read(source)
-top = layout.top_cell()
-
-# Drop the generated cells' own labels
-# Only the top cell's port and net names are shown.
-for cell in layout.each_cell():
-    if cell.cell_index() != top.cell_index():
-        for layer in layout.layer_indexes():
-            shapes = cell.shapes(layer)
-            for text in list(shapes.each(db.Shapes.STexts)):
-                shapes.erase(text)
+top = drop_generated_labels(layout)
 
 # Put the marks on the picture
 # The marks live on a scratch layer of the picture's copy, never in the GDS.

@@ -107,7 +107,7 @@ The eight bits of one slice, with their predicate decoding, their 128 registers 
 | LEVEL_A, LEVEL_B | in | One-hot levels of the slice's phase of counter A and of counter B after the MODE selection, +H in bit 0 and -H in bit 4 |
 | T[7:0], C[7:0] | out | True and complement rails of the slice's eight steering bits |
 
-`make flow` runs the kit's stock OpenROAD flow with sg13g2_stdcell twice into build/flow, with CORNERS = slow fast and a 5 % derate (flow/flow.tcl). It first hardens the slice block alone (flow/slice.mk), 140.16 um by 136.08 um, with its rails leaving at the bottom edge, each rail's output buffer fixed in the lowest row beside its pin and its NAND and AND-OR-invert gates in a column above it, the clock pins at the middle of the top edge, and its supply on TopMetal1 stripes. It then places that block's abstract five times in a row on the lower edge of the top level's core (flow/config.mk), at a pitch of 144 um, about the width of an analog phase slice, every copy in the same orientation, and puts each of the 80 rail pins straight below its copy's pin, so that every rail runs the same way. No buffer joins a port in either design. The top level's clock tree feeds each clock of the five copies from a root above the middle copy through two branch buffers, one for slice_0 to slice_2 and one for slice_3 and slice_4 with a dummy load, and the counters through a tree of their own. The flow loads every rail with 20 fF, the switch block's rail input of 15.2 fF measured by the drivers bench at tt and 5 fF of wire.
+`make flow` runs the kit's stock OpenROAD flow with sg13g2_stdcell twice into build/flow, with CORNERS = slow fast and a 5 % derate (flow/flow.tcl). It first hardens the slice block alone (flow/slice.mk), 140.16 um by 136.08 um, with its rails leaving at the bottom edge, each rail's output buffer fixed in the lowest row beside its pin and its NAND and AND-OR-invert gates in a column above it, the clock pins at the middle of the top edge, and its supply on TopMetal1 stripes. It then places that block's abstract five times in a row on the lower edge of the top level's core (flow/config.mk), at a pitch of 144 um, about the width of an analog phase slice, every copy in the same orientation, and puts each of the 80 rail pins straight below its copy's pin, so that every rail runs the same way. No buffer joins a port in either design. The top level's clock tree feeds each clock of the five copies from a root above the middle copy through two branch buffers, one for slice_0 to slice_2 and one for slice_3 and slice_4 with a dummy load, and the counters through a tree of their own. The flow loads every rail with 21.4 fF, the drawn switch block's rail input of 16.4 fF measured by the drivers bench on its extraction at tt, and 5 fF of wire from the logic.
 
 After both runs, OpenROAD checks the network of every rail in the block and that each top-level rail is its copy's pin alone, and OpenSTA times the whole logic from both routed netlists, the top level's extraction and the block's extraction read once for each copy. It writes the arrival table of the 80 rails, their output slews, the slice skew table and one SDF a Liberty corner. Icarus takes no SDF interconnect delay across a module's port, so Yosys flattens both netlists into one routed netlist for the records, with the copies' cells named slice_0_ to slice_4_. The command bench flow runs the same script in its own run folder and prints setup_slack_ns, hold_slack_ns, route_violations (both designs), output_spread_ns, rail_skew_ns, the largest difference between the T and C arrivals of one transition, and slice_skew_ns.
 
@@ -197,13 +197,33 @@ tests/model_test.tcl checks that matched cells give even-order products at -100 
 
 ## Layout
 
-The phase slice is drawn by a short Magic script from the kit's generators (`make layout`). It places the units of sets V and W so that each matched V/W pair of a weight sits on a common centroid, with the cascodes in a row below the array, a ring of edge dummies of poly alone (so that the extraction finds no device in them), a guard ring with substrate ties between the unit rows, and every port labelled on metal. The slice is 138.5 um by 95.7 um.
+The phase slice, the switch block and the loads are drawn, each by a short Magic script from the kit's generators with the shared helpers of layout/draw.tcl. The bias mirror is still a schematic, and the core is a netlist of the blocks with the estimated star resistance and the estimated wires between blocks. Each drawn block has a configuration of kind analog that runs DRC, LVS, the extraction, a planted layout fault and one row on that block alone, and signoff/edemix.toml simulates all three as their extractions. `make layout-png` renders the three pictures below with KLayout.
+
+| Block | Script | Size | Extraction | Configuration and row | Layout fault |
+| --- | --- | --- | --- | --- | --- |
+| Phase slice | layout/edemix_slice.tcl | 138.5 um by 95.7 um | 16 devices, 164 capacitors, 4,356 fF | signoff/edemix_slice.toml, weight_ratio | one W3 unit wired to the V3 cascode |
+| Switch block | layout/edemix_switch.tcl | 143.0 um by 65.0 um | 96 devices, 374 capacitors, 1,032 fF | signoff/edemix_switch.toml, gate_spread | the first P finger of W3 on the GN7 track |
+| Loads | layout/edemix_load.tcl | 31.9 um by 11.2 um | 4 devices, 14 capacitors, 17 fF | signoff/edemix_load.toml, load_resistance | the output half of the OUTP load on the OUTN track |
+
+`make extract`, `make extract-switch` and `make extract-load` extract each block with capacitance only (layout/extract.tcl). The script reads a flat copy of the drawing without the generated devices' own labels (layout/flatten.py), merges the parallel fingers into one device a weight with the sum of their junctions, keeps the schematic's device names and order, and folds floating poly dummies into the capacitance between their neighbours. signoff's own extraction keeps every unit and finger apart, 220 devices a slice and about 780 a switch block, which would multiply every transient, so each configuration names the merged netlist as the block's extraction.
+
+### Phase slice
+
+The slice places the units of sets V and W so that each matched V/W pair of a weight sits on a common centroid, with the cascodes in a row below the array, a ring of edge dummies of poly alone (so that the extraction finds no device in them), a guard ring with substrate ties between the unit rows, and every port labelled on metal.
 
 ![Phase slice layout](doc/edemix_slice_layout.png)
 
-`make extract` extracts the slice with capacitance only and merges the parallel units into one device a weight (build/extracted/edemix_slice_merged.spice, 16 devices and 164 capacitors of 4,356 fF in all, against 4,672 fF that Magic reports before small capacitors are folded). signoff's own extraction keeps the 110 units and their 110 cascodes apart as 220 devices, which would double every transient, so signoff/edemix.toml names the merged netlist as the slice's extraction, and every bench of signoff/edemix.toml simulates the extracted slice in place of the schematic. The other blocks are simulated as schematics. `make layout-png` renders doc/edemix_slice_layout.png with KLayout.
+### Switch block
 
-signoff/edemix_slice.toml judges the slice alone. In the sign-off run of that configuration, DRC reports no error, LVS matches the schematic, and the slice bench (each weight's current against its count, extracted slice fed by the bias block at high range) meets its row weight_ratio of 0.02 % at every corner. Its planted fault wires one W3 unit to the V3 cascode through a patch to the Magic script and must fail LVS, which it does.
+The switch block has one row a weight, V rows from the bottom and W rows mirrored above them, so that each weight and its partner lie at the same distance from the substrate tie in the middle. In each row the pair sits in the middle as one diffusion of 2 x count fingers, P N N P repeated, so each P finger shares its tail contact with an N finger and the 6, 10 and 38-unit pairs each share one centroid. The T chain (inverter on VDDD, last stage on VDDA) sits to the right with GP's dummy, the C chain mirrors it to the left with GN's dummy, and each p-device column has its own n-well with a tie ring on its supply. Every weight's gate track spans the grid of the largest pair, and where a smaller pair has no finger, a gate of poly alone with the generator's contact head stands in, so the extracted gates of all eight weights carry 33 to 36 fF of wire each. OUTP and OUTN leave on Metal4 at the bottom edge, V tails at the bottom and W tails at the top, T rails on the right and C rails on the left.
+
+![Switch block layout](doc/edemix_switch_layout.png)
+
+### Loads
+
+Each 250 ohm load is two rppd halves of 125 ohm in series, and the four halves sit in one row in the order OUTP, OUTN, OUTN, OUTP between two shorted dummies, so both loads share one centroid. A p+ guard ring is the block's substrate tie and its VSS. The row load_resistance holds each load within 140 to 360 ohm at every corner with the kit's resistor corners. 360 ohm is the plan's 0.28 V at full scale with its 80 mV of headroom left, where the output pole with 1 pF is still at 442 MHz, above 300 MHz. No budget asks for a least swing, so the window is symmetric about 250 ohm.
+
+![Loads layout](doc/edemix_load_layout.png)
 
 ## Mismatch
 
