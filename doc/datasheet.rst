@@ -184,7 +184,7 @@ Supplies
 Results
 -------
 
-The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit ea629f1, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. Every whole-circuit figure and every model figure of that run includes the logic's own timing: each bench first runs the routed netlist in Icarus with the SDF of its corner's logic supply (slow at 1.08 V, typical at 1.2 V, fast at 1.32 V) and drives the switch blocks from the recorded edges of both rails of every bit, from the real reset on. The kit's slow view is at 125 C and its fast view at -40 C, so at slow_cold and fast_hot the logic's delays come from the other end of the temperature range than the analog blocks'. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches made outside CI before the switch block took its two rails, and have not been repeated since. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The model figures come from the model, evenorder and agreement benches of the same sign-off run. The model's tone at 5 MHz and 2.75 MHz comes from the agreement bench at tt, and the model has not been run at low range.
+The extracted slice figures come from the sign-off run of .ci/run on a clean clone of commit ea629f1, with the phase slice as its layout extraction (capacitance only) and the other blocks as schematics, without mismatch. They predate the drawn switch blocks and loads. The README's Results section gives every row from the sign-off run of commit 57c8f86, with the slice, the switch blocks and the loads as their extractions, and this table has not been redone from it. Every whole-circuit figure and every model figure of that run includes the logic's own timing: each bench first runs the routed netlist in Icarus with the SDF of its corner's logic supply (slow at 1.08 V, typical at 1.2 V, fast at 1.32 V) and drives the switch blocks from the recorded edges of both rails of every bit, from the real reset on. The kit's slow view is at 125 C and its fast view at -40 C, so at slow_cold and fast_hot the logic's delays come from the other end of the temperature range than the analog blocks'. The schematic figures come from `signoff sim --schematic` runs of the dc and noise benches made outside CI before the switch block took its two rails, and have not been repeated since. The whole-circuit benches have not been run on the schematic. The whole-circuit transient runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise. The model figures come from the model, evenorder and agreement benches of the same sign-off run. The model's tone at 5 MHz and 2.75 MHz comes from the agreement bench at tt, and the model has not been run at low range.
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +414,7 @@ The logic has 80 outputs, a true rail T and a complement rail C for each of the 
 Switch drivers
 --------------
 
-Each switch block turns the two rails of a bit into the gates of its pair. The drivers bench (`make drivers`) drives one switch block, fed by one slice and the bias mirror at high range, from rails with the flow's slowest slews at the corner's logic supply. It runs three rounds of six transitions, with T and C crossing together, T 0.2 ns late and T 0.2 ns early. The figures below come from one `signoff sim signoff/edemix.toml drivers --corner C` run at each corner, made outside CI on commit 6e01af4, with the slice as its layout extraction and the other blocks as schematics.
+Each switch block turns the two rails of a bit into the gates of its pair. The drivers bench (`make drivers`) drives one switch block, fed by one slice and the bias mirror at high range, from rails with the flow's slowest slews at the corner's logic supply. It runs three rounds of six transitions, with T and C crossing together, T 0.2 ns late and T 0.2 ns early. The table below comes from one `signoff sim signoff/edemix.toml drivers --corner C` run at each corner, made outside CI on commit 6e01af4, with the slice as its layout extraction and the other blocks as schematics. On the drawn switch block, in the sign-off run of commit 57c8f86 with the slice, switch block and loads extracted, gate_spread_ns reads 0.0304, 0.0365 and 0.0308 ns, cascode_margin_mv 207, -28.0 and 454 mV and the tail dip 98, 122 and 67 mV at tt, slow_cold and fast_hot. The drawn wiring makes the dip shallower, not deeper. At slow_cold with the bias mirror, the slice and the loads as schematics, the dip reads 132 mV on the drawn switch block against 200 mV on its schematic, and the margin -38 mV against -98 mV.
 
 .. list-table::
    :header-rows: 1

@@ -13,40 +13,41 @@ The mixer is a multiphase nonlinear current-steering DAC with N = 10 divisions a
 
 ## Results
 
-The table gives the main figure of each row of the specification at the three corners. doc/datasheet.rst holds the full results, with one column for each view and corner, the plots and the noise estimate. The view column says whether a figure comes from the whole circuit with the extracted slice (capacitance only) and the other blocks as schematics, from the real-number model with its parameters from those blocks at the same corner, or from the logic alone. The logic column says which timing of the logic the figure includes. A routed record is the routed netlist run in Icarus with the SDF of the corner's logic supply (see Logic record), so every spur, tone, power and range figure of the whole circuit and every model figure includes the logic's own edges, both rails of every bit.
+The table gives the main figure of each row of the specification at the three corners. doc/datasheet.rst holds the full results, with one column for each view and corner, the plots and the noise estimate. The view column says whether a figure comes from the whole circuit with the drawn slice, switch blocks and loads as their extractions (capacitance only) and the bias mirror as a schematic, from the real-number model with its parameters from those blocks at the same corner, or from the logic alone. The logic column says which timing of the logic the figure includes. A routed record is the routed netlist run in Icarus with the SDF of the corner's logic supply (see Logic record), so every spur, tone, power and range figure of the whole circuit and every model figure includes the logic's own edges, both rails of every bit.
 
-Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit ea629f1. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise, at reltol 1.5e-3 (see Numerical floor), and every whole-circuit and model bench starts from the real reset.
+Every figure in the table comes from the sign-off run of .ci/run on a clean clone of commit 57c8f86, the first with the switch blocks and the loads drawn. The gate_spread row of signoff/edemix.toml reads the drivers bench with every drawn block extracted, and signoff/edemix_switch.toml reads the same bench on the extracted switch block alone, with the other blocks as schematics, at 0.0313, 0.0359 and 0.0320 ns. The tran bench runs F1 = 5 MHz and F2 = 2.75 MHz in difference mode at high range unless the row says otherwise, at reltol 1.5e-3 (see Numerical floor), and every whole-circuit and model bench starts from the real reset.
 
 | Row | Figure | Limit | View | Logic | tt | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| spur_high | spur_dbc | -55 dBc or lower | whole circuit | routed record | -70.5 | -70.3 | -71.0 | met |
-| spur_low | spur_dbc at low range | -50 dBc or lower | whole circuit | routed record | -64.5 | -62.9 | -64.4 | met |
-| function_typical, function_corners | tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | whole circuit | routed record | -5.459 | -5.498 | -5.423 | met |
-| static_error | level_error_pct, high / low range | 0.1 % or less | whole circuit | none, static rails | 0.0190 / 0.0155 | 0.0188 / 0.0152 | 0.0197 / 0.0158 | met |
+| spur_high | spur_dbc | -55 dBc or lower | whole circuit | routed record | -68.5 | -68.7 | -72.8 | met |
+| spur_low | spur_dbc at low range | -50 dBc or lower | whole circuit | routed record | -63.6 | -63.2 | -66.1 | met |
+| function_typical, function_corners | tone_dbfs | -5.94 to -4.94 at tt, -6.44 to -4.44 at every corner | whole circuit | routed record | -5.462 | -5.500 | -5.426 | met |
+| static_error | level_error_pct, high / low range | 0.1 % or less | whole circuit | none, static rails | 0.0191 / 0.0154 | 0.0189 / 0.0152 | 0.0197 / 0.0158 | met |
 | range_ratio | range_ratio | 0.2375 to 0.2625 | whole circuit | routed record | 0.2517 | 0.2519 | 0.2537 | met |
-| analog_power | analog_power_mw | 3 mW or less at tt | whole circuit | routed record | 1.512 | 1.323 | 1.711 | met |
-| sum_tone (project) | tone_dbfs in sum mode | -5.94 to -4.94 at tt | whole circuit | routed record | -5.461 | | | met |
-| sum_residual (stretch) | difference_dbc in sum mode | -50 dBc or lower at tt | whole circuit | routed record | -72.7 | | | met |
-| spur_crossing (project) | spur_dbc at VDDA 1.08 V, VDDD 1.32 V | -55 dBc or lower at fast_hot | whole circuit | routed record, fast SDF | | | -70.6 | met |
+| analog_power | analog_power_mw | 3 mW or less at tt | whole circuit | routed record | 1.526 | | | met |
+| sum_tone (project) | tone_dbfs in sum mode | -5.94 to -4.94 at tt | whole circuit | routed record | -5.466 | | | met |
+| sum_residual (stretch) | difference_dbc in sum mode | -50 dBc or lower at tt | whole circuit | routed record | -67.9 | | | met |
+| spur_crossing (project) | spur_dbc at VDDA 1.08 V, VDDD 1.32 V | -55 dBc or lower at fast_hot | whole circuit | routed record, fast SDF | | | -72.0 | met |
 | startup (project) | startup_us, high / low range | 5 us or less | whole circuit | reset levels of the routed record | 2.054 / 1.353 | 1.866 / 1.502 | 2.340 / 1.589 | met |
 | bias_ratio (project) | bias_ratio | 0.2375 to 0.2625 | bias and one slice | none, static | 0.2514 | 0.2517 | 0.2531 | met |
-| gate_spread (project) | gate_spread_ns | 0.05 ns or less | switch block | rails with the flow's slews, 0 and +-0.2 ns of skew | 0.0209 | 0.0211 | 0.0284 | met |
+| gate_spread (project) | gate_spread_ns | 0.05 ns or less | switch block | rails with the flow's slews, 0 and +-0.2 ns of skew | 0.0304 | 0.0365 | 0.0308 | met |
+| load_resistance (loads) | load_ohm, OUTP and OUTN | 140 to 360 ohm | drawn loads | none, 0.5 mA in each output | 250.2 | 271.6 | 229.1 | met |
 | diode_cascode_margin (project) | diode_cascode_margin_mv | 50 mV or more | whole circuit | none, static rails | 235 | 374 | 79.2 | met |
-| pair_mismatch (project) | pair_mismatch_pct, 12 seeds | 6.4 % or less | cells | none, static rails | 2.08 | | | met |
-| even_order, even_order_corners (project) | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | routed record, no switch timing | -66.0 | -64.8 | -67.2 | met |
-| model_agreement | fundamental_error_db | 0.5 dB or less at tt | model and whole circuit | routed record in both | 0.0081 | | | met |
-| model_spur (stretch) | spur_dbc at 1 MHz and 551 kHz | -70 dBc or lower | model | routed record | -83.9 | -84.6 | -82.0 | met |
+| pair_mismatch (project) | pair_mismatch_pct, 12 seeds | 6.4 % or less | cells | none, static rails | 1.99 | | | met |
+| even_order, even_order_corners (project) | even_order_dbc, worst of 12 seeds | -50 dBc or lower | model | routed record, no switch timing | -69.5 | -67.9 | -71.1 | met |
+| model_agreement | fundamental_error_db | 0.5 dB or less at tt | model and whole circuit | routed record in both | 0.0119 | | | met |
+| model_spur (stretch) | spur_dbc at 1 MHz and 551 kHz | -70 dBc or lower | model | routed record | -82.6 | -83.1 | -82.5 | met |
 | logic_bench, logic_reset | mismatches, unknown_outputs | 0 | logic | RTL, no delay | 0, 0 | | | met |
-| flow_setup_slack, flow_hold_slack | setup_slack_ns, hold_slack_ns | 0 ns or more | logic, routed | STA, 5 % derate | 1.1391, 0.1902 | | | met |
+| flow_setup_slack, flow_hold_slack | setup_slack_ns, hold_slack_ns | 0 ns or more | logic, routed | STA, 5 % derate | 1.1198, 0.1826 | | | met |
 | flow_violations | route_violations, slice block and top level | 0 | logic, routed | | 0 | | | met |
-| slice_skew (project) | slice_skew_ns | 0.04 ns or less | logic, routed | STA | 0.0194 | | | met |
-| output_spread (project) | output_spread_ns | 0.05 ns or less | logic, routed | STA | 0.2615 | | | missed, pending |
+| slice_skew (project) | slice_skew_ns | 0.04 ns or less | logic, routed | STA | 0.0195 | | | met |
+| output_spread (project) | output_spread_ns | 0.05 ns or less | logic, routed | STA | 0.269 | | | missed, pending |
 
 The flow times its own slow and fast Liberty corners and reports once, so its rows stand in the tt column. The tone is measured against the nominal full scale, 1 mA at high range and 0.25 mA at low range, so a wrong absolute current shows in the function rows. The spur figure is the largest residual against the ideal product over every bin from DC to 20 MHz, with both clock-path delays measured in the record and only the gain fitted. The ideal's clock edges follow from the clock sources' definition in the deck, and the record's own clocks only have to agree with them within a time step.
 
-Every register of the slice logic now resets into the decoded first state of both counters, so every pair steers its weight from reset, and every bench starts there (design review, finding E2). From that start every spur row is met at every corner, with 15.3 dB of margin at the worst corner of spur_high (slow_cold), 12.9 dB at the worst of spur_low (slow_cold) and 15.6 dB at the crossing. At high range the largest residual lies at 2.375 MHz at tt, at 6.75 MHz, the third harmonic (3, -3) of the difference tone, at slow_cold and at DC at fast_hot. At low range it lies on lines of the ideal, F2 at 2.75 MHz at tt and the (3, 1) line at 17.75 MHz at slow_cold, and at DC at fast_hot. The tran's own error at reltol 1.5e-3 reads up to -70.3 dBc at high range and -63.4 dBc at low range in the floor run, so at low range the figures hold part of it. The sign-off run before these changes, on commit 0f1bb7a, read spur_high -61.4, -63.3 and -69.1 dBc with clock edges misread from the record's time points (finding E1) and rails started at the levels of their first edges. Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist (design review, finding T1). Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves the mean steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011) and a single steer by up to 11.7 ps at slow_cold. output_spread still misses 0.05 ns and stands in signoff/pending, and slice_skew_ns, the spread between the copies, carries the logic's timing budget. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
+Every register of the slice logic now resets into the decoded first state of both counters, so every pair steers its weight from reset, and every bench starts there (design review, finding E2). From that start, with the three blocks drawn, every spur row is met at every corner. The margins are 13.5, 13.7 and 17.8 dB for spur_high at tt, slow_cold and fast_hot, 13.6, 13.2 and 16.1 dB for spur_low, and 17.0 dB at the crossing. The worst are 13.5 dB for spur_high (tt) and 13.2 dB for spur_low (slow_cold). With only the slice drawn, on commit ea629f1, spur_high read -70.5, -70.3 and -71.0 dBc and spur_low -64.5, -62.9 and -64.4 dBc, so the drawn switch blocks and loads cost up to 2 dB at high range. The sentences below on where the largest residual lies describe that earlier run. At high range the largest residual lies at 2.375 MHz at tt, at 6.75 MHz, the third harmonic (3, -3) of the difference tone, at slow_cold and at DC at fast_hot. At low range it lies on lines of the ideal, F2 at 2.75 MHz at tt and the (3, 1) line at 17.75 MHz at slow_cold, and at DC at fast_hot. The tran's own error at reltol 1.5e-3 reads up to -70.3 dBc at high range and -63.4 dBc at low range in the floor run, so at low range the figures hold part of it. The sign-off run before these changes, on commit 0f1bb7a, read spur_high -61.4, -63.3 and -69.1 dBc with clock edges misread from the record's time points (finding E1) and rails started at the levels of their first edges. Before the rails, a falling output of the logic arrived up to 0.11 ns after a rising one at the slow corner, which lengthened every high bit and read -49.3 dBc at DC at slow_cold in the model with the routed netlist (design review, finding T1). Each transition is now one rising and one falling rail, and the drivers bench shows that 0.2 ns of skew between the rails moves the mean steer by 7 ps at most (rising_skew_gain from -0.035 to 0.011) and a single steer by up to 11.7 ps at slow_cold. output_spread still misses 0.05 ns and stands in signoff/pending, and slice_skew_ns, the spread between the copies, carries the logic's timing budget. range_ratio sits 1.5 % above 0.25 at fast_hot. The slice cascodes see more drain voltage than the reference's diode-connected cascode, and their drain-induced barrier lowering lifts the slice unit drains at ff, 105 C, low range, as the design failure note "Short cascodes shift the slice drains" explains. The row's 5 % window holds, and the plan's aim of 1 % stays open in signoff/pending.
 
-The planted faults are all caught. The bias-block fault (RANGE adds two copies instead of three) fails bias_ratio, a static bench of two operating points, since range_ratio would rerun the whole circuit at every corner. The switch-block fault (W3's OUTP drain tied to OUTN) fails pair_mismatch in the cells bench, without the evenorder bench's record and model. The logic fault (MODE no longer reverses counter B) fails logic_bench, and the layout fault of signoff/edemix_slice.toml fails LVS.
+The planted faults are all caught. The bias-block fault (RANGE adds two copies instead of three) fails bias_ratio, a static bench of two operating points, since range_ratio would rerun the whole circuit at every corner. The switch-block fault (W3's OUTP drain tied to OUTN) fails pair_mismatch in the cells bench, without the evenorder bench's record and model. The logic fault (MODE no longer reverses counter B) fails logic_bench, and the layout faults of signoff/edemix_slice.toml, signoff/edemix_switch.toml and signoff/edemix_load.toml each fail LVS. The switch-block fault changes the schematic and the drawing alike, since the whole circuit simulates the block as its extraction.
 
 ![Spectrum at tt](doc/spectrum_tt.png)
 
@@ -265,7 +266,7 @@ What remains between the two is the sign-off setting's own error, which the floo
 
 ## Supply and passive crossings
 
-The crossings below were run once outside CI on commit 6e01af4, with the switch block driven from its two rails. Each crossing was run with `signoff sim -j 3`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -67.4 dBc with the fast SDF in the sign-off run named under Results. All figures are on the extracted slice, with the other blocks as schematics.
+The crossings below were run once outside CI on commit 6e01af4, with the switch block driven from its two rails. Each crossing was run with `signoff sim -j 3`, each block with its shortest bench: the drivers bench for the switch block and the dc bench for the bias, slices and loads. The passives against the transistors run on bench/crossings/passives.toml, which adds the two corners to the project for `signoff sim` and is not a sign-off configuration. The whole circuit runs at the crossing of the spur_crossing row in every sign-off, where it reads -67.4 dBc with the fast SDF in the sign-off run named under Results. All figures are on the extracted slice, with the other blocks as schematics, and they predate the drawn switch block, whose gate spread at these crossings has not been run.
 
 | Crossing | VDDA | VDDD | level_error_pct, high / low | slice_gain_spread_pct, high | diode_cascode_margin_mv, high / low | Full-scale ratio | gate_spread_ns | cascode_margin_mv |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -289,10 +290,12 @@ Every block keeps its rows at every crossing, but the gate spread moved against 
 | Quantity | Budget | Measured | Run |
 | --- | --- | --- | --- |
 | CPU time of one tt tran, extracted slice, 8.5 us, one thread | 10 min | 4.9 min (294 s user, 1 s system), of which 286 s in ngspice's transient at reltol 1.5e-3 and 3 s for the logic record | `signoff sim signoff/edemix.toml tran --corner tt --at range_high=1 --at sum_mode=0 --at vdd=1.2 --at vddd=1.2` under /usr/bin/time on the tree of commit ea629f1, nothing else running |
+| CPU time of one tt tran, extracted slice, switch blocks and loads, one thread | 10 min | 5.1 min (308 s user, 1.2 s system), of which 299 s in ngspice's transient at reltol 1.5e-3, spur_dbc -68.49 dBc as in the sign-off | the same command under /usr/bin/time on the tree of commit 57c8f86, nothing else running |
 | Devices in that run | | 588 kit devices (411 sg13_lv_nmos, 164 sg13_lv_pmos, 3 rppd, 10 MIM), 952 linear capacitors, 80 behavioural rail sources, no XSPICE element | counted from the deck as run on commit 7e89a8c, and the analog netlist has not changed since |
 | Wall time of the whole CI | 60 min on 8 cores | 21.4 min (1,282 s), of which 14.7 min for the rows of signoff/edemix.toml and 2.6 min for its three planted faults | .ci/run under /usr/bin/time on a clean clone of commit ea629f1 with ../shared beside it and an empty HOME, 8 cores, at most eight sign-off runs at once, nothing else running |
 | CPU time of the whole CI | 200 min | 122.5 min of user time (7,348 s), and 1.5 min of system time | the same run |
 | Both again | 60 min and 200 min | 23.4 min (1,402 s) and 131.8 min of user time (7,907 s), 1.8 min of system time, with every sign-off figure the same | the same on commit a038b13, which reads the decks' printed figures through one helper |
+| Both with the switch blocks and the loads drawn | 60 min and 200 min | 24.2 min (1,455 s) and 133.4 min of user time (8,006 s), 1.7 min of system time, green, with SIGNOFF PASS for edemix_slice, edemix_switch and edemix_load and SIGNOFF OPEN for edemix (only output_spread open) | .ci/run under /usr/bin/time on a clean clone of commit 57c8f86 with ../shared beside it and an empty HOME, 8 cores, nothing else running |
 
 No 2-core machine was tried. Spread over two cores, 122.5 CPU minutes come to about 61 min, within the 120 min that such a machine has, before any loss to the flow's and the tests' serial steps. The logic flow runs two designs and takes about 4 min of wall time, twice in CI (`make flow` and the flow bench), and each record of the flattened routed netlist takes about 3 s in Icarus. The tran bench's reltol of 1.5e-3 costs about 50 s a run more than the 2e-3 that the earlier logic took, and the startup bench adds six short runs.
 
