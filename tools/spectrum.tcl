@@ -705,8 +705,10 @@ proc spectrum::largestStep {steps clock} {
 
 # Rough delay of one clock path by correlation
 #
-# Sums the record's rise over one search step after each large ideal step,
-# signed by the step, for every trial delay within one clock period.
+# Sums the record's rise across each trial delay after each large ideal
+# step, the mean level over the search reach after the trial less that over
+# the reach before it, signed by the step, for every trial delay within one
+# clock period.
 proc spectrum::roughDelay {times values steps clock period} {
     variable searchStep
     variable searchReach
